@@ -2,6 +2,17 @@ CELLS := fostr__schmitt_inv_1
 BUILD := build
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
+VENV := $(BUILD)/venv
+
+# the tests take their packages from a venv under build/ when PYTHON lacks them
+TEST_PACKAGES := import gdstk, pytest, klayout.db
+ifeq ($(shell $(PYTHON) -c '$(TEST_PACKAGES)' >/dev/null 2>&1 && echo found),found)
+TEST_PYTHON := $(PYTHON)
+TEST_SETUP :=
+else
+TEST_PYTHON := $(VENV)/bin/python
+TEST_SETUP := $(VENV)/ready
+endif
 
 .PHONY: all layout extract test unit integration signoff clean
 
@@ -26,8 +37,14 @@ unit: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -LE known_miss
 
-integration: layout
-	$(PYTHON) -m pytest -q tests/python
+integration: layout $(TEST_SETUP)
+	$(TEST_PYTHON) -m pytest -q tests/python
+
+$(VENV)/ready: tests/requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r tests/requirements.txt
+	touch $@
 
 clean:
 	rm -rf $(BUILD)

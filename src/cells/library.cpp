@@ -8,8 +8,12 @@ namespace fostr::cells {
 
 std::vector<std::string> cellNames() { return {"fostr__schmitt_inv_1"}; }
 
-std::unique_ptr<Cell> makeCell(const std::string& name) {
-    if (name == "fostr__schmitt_inv_1") return makeSchmittInv(schmittInvSizes());
+std::unique_ptr<Cell> makeCell(const std::string& name, const SizeOverrides& overrides) {
+    if (name == "fostr__schmitt_inv_1") {
+        SchmittInvSizes sizes = schmittInvSizes();
+        for (const auto& [key, value] : overrides) setSize(sizes, key, value);
+        return makeSchmittInv(sizes);
+    }
     throw std::invalid_argument("no generator for cell " + name);
 }
 

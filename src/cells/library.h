@@ -2,6 +2,7 @@
 
 #include <memory>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "geometry/cell.h"
@@ -9,6 +10,8 @@
 namespace fostr::cells {
 
 std::vector<std::string> cellNames();
-std::unique_ptr<Cell> makeCell(const std::string& name);
+// sizes by name, such as {"mp3.length", 230}, replace the generator's own for a sizing run
+using SizeOverrides = std::vector<std::pair<std::string, Coord>>;
+std::unique_ptr<Cell> makeCell(const std::string& name, const SizeOverrides& overrides = {});
 
 }  // namespace fostr::cells

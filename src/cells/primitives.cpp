@@ -8,9 +8,11 @@ namespace fostr::cells {
 
 using namespace sky130::rule;
 
-void drawIsland(Cell& cell, Polarity polarity, const Rect& island, const std::vector<Gate>& gates) {
+void drawIsland(Cell& cell, Polarity polarity, const Rect& island, const std::vector<Gate>& gates,
+                Threshold threshold) {
     const std::string diffusion = polarity == Polarity::N ? "ndiff" : "pdiff";
-    const std::string channel = polarity == Polarity::N ? "nmos" : "pmos";
+    std::string channel = polarity == Polarity::N ? "nmos" : "pmos";
+    if (threshold == Threshold::High) channel += "hvt";
     cell.addShape("diff", island);
     cell.addMagic(diffusion, island);
     for (const Gate& gate : gates) {

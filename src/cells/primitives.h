@@ -9,6 +9,9 @@ namespace fostr::cells {
 
 enum class Polarity { N, P };
 
+// a high-threshold channel needs hvtp over it, which the cell draws itself
+enum class Threshold { Standard, High };
+
 // a straight gate across one diffusion island: the channel is the overlap
 struct Gate {
     Coord left = 0;    // poly x range over the island
@@ -16,7 +19,8 @@ struct Gate {
 };
 
 // one diffusion island with its gates; GDS diff and Magic ndiff/pdiff + nmos/pmos
-void drawIsland(Cell& cell, Polarity polarity, const Rect& island, const std::vector<Gate>& gates);
+void drawIsland(Cell& cell, Polarity polarity, const Rect& island, const std::vector<Gate>& gates,
+                Threshold threshold = Threshold::Standard);
 
 // a poly stripe (GDS poly, Magic poly; channels already drawn win over it in Magic)
 void drawPoly(Cell& cell, const Rect& rect, const std::string& net);

@@ -1,8 +1,10 @@
 #include "cells/schmitt_inv.h"
 
 #include <algorithm>
+#include <array>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "cells/primitives.h"
 #include "tech/sky130/tech.h"
@@ -14,12 +16,47 @@ using namespace sky130::rule;
 
 SchmittInvSizes schmittInvSizes() { return {}; }
 
+void setSize(SchmittInvSizes& sizes, const std::string& name, Coord value) {
+    const std::array<std::pair<const char*, Device*>, 6> devices = {{{"mn1", &sizes.mn1},
+                                                                      {"mn2", &sizes.mn2},
+                                                                      {"mn3", &sizes.mn3},
+                                                                      {"mp1", &sizes.mp1},
+                                                                      {"mp2", &sizes.mp2},
+                                                                      {"mp3", &sizes.mp3}}};
+    const auto dot = name.find('.');
+    if (dot != std::string::npos) {
+        const std::string device = name.substr(0, dot);
+        const std::string figure = name.substr(dot + 1);
+        for (const auto& [key, target] : devices) {
+            if (device != key) continue;
+            if (figure == "width") {
+                target->width = value;
+                return;
+            }
+            if (figure == "length") {
+                target->length = value;
+                return;
+            }
+        }
+    }
+    throw std::invalid_argument("no size named " + name);
+}
+
 namespace {
 
-constexpr Coord kGateLength = 150;
 constexpr Coord kHalfCut = 85;
+constexpr Coord kContactToGate = kHalfCut + kDiffLiconToGate.value;
+constexpr Coord kTerminalEnd = kHalfCut + kDiffEncloseLicon.value;
+constexpr Coord kDiffBottom = 235;
+constexpr Coord kDiffTop = 2485;
+constexpr Coord kNwellBottom = 1305;
+constexpr Coord kNsdmTop = 1015;
+constexpr Coord kPsdmBottom = 1355;
+constexpr Coord kHvtpBottom = 1250;
+constexpr Coord kMconGap = 10;
 
 Coord roundUp(Coord value) { return (value + kManufacturingGrid - 1) / kManufacturingGrid * kManufacturingGrid; }
+Coord roundDown(Coord value) { return value / kManufacturingGrid * kManufacturingGrid; }
 
 // li1 strip over a contact column, 80 nm past the end cuts as li.5 asks
 Rect liOver(const std::vector<Rect>& cuts) {
@@ -27,145 +64,229 @@ Rect liOver(const std::vector<Rect>& cuts) {
             cuts.back().top + kLiEncloseLicon.value};
 }
 
+Rect cutAt(Coord x, Coord bottom) { return {x - kHalfCut, bottom, x + kHalfCut, bottom + kLiconSize.value}; }
+
+void requireSize(const Device& device, const char* name, Coord widest) {
+    const std::string label = name;
+    if (device.width < 420 || device.length < 150)
+        throw std::invalid_argument(label + " is smaller than the kit's device models allow");
+    if (device.width > widest) throw std::invalid_argument(label + " is wider than one finger of the row allows");
+    if (!onGrid(device.width) || !onGrid(device.length))
+        throw std::invalid_argument(label + " is off the 5 nm grid");
+}
+
+// one poly column: its span in x and the n and p gates centred in it
+struct GateColumn {
+    Coord left = 0;
+    Coord span = 0;
+    Gate n;
+    Gate p;
+
+    Coord right() const { return left + span; }
+};
+
+GateColumn gateColumn(Coord left, Coord lengthN, Coord lengthP) {
+    GateColumn column;
+    column.left = left;
+    column.span = std::max(lengthN, lengthP);
+    const Coord offsetN = roundDown((column.span - lengthN) / 2);
+    const Coord offsetP = roundDown((column.span - lengthP) / 2);
+    column.n = {left + offsetN, left + offsetN + lengthN};
+    column.p = {left + offsetP, left + offsetP + lengthP};
+    return column;
+}
+
 }  // namespace
 
 std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
-    auto cell = std::make_unique<Cell>("fostr__schmitt_inv_1");
-    const Coord width = 6 * kSiteWidth;
+    requireSize(sizes.mn1, "MN1", 650);
+    requireSize(sizes.mn2, "MN2", 650);
+    requireSize(sizes.mn3, "MN3", 650);
+    requireSize(sizes.mp1, "MP1", 1000);
+    requireSize(sizes.mp2, "MP2", 1000);
+    requireSize(sizes.mp3, "MP3", 1000);
+    if (sizes.mn1.width != sizes.mn2.width || sizes.mp1.width != sizes.mp2.width)
+        throw std::invalid_argument("MN1 and MN2, and MP1 and MP2, share one diffusion width");
+    if (sizes.mn3.width > sizes.mn1.width || sizes.mp3.width > sizes.mp1.width)
+        throw std::invalid_argument("a feedback device is wider than the input devices it shares diffusion with");
+
+    const Coord widthN = sizes.mn1.width;
+    const Coord widthP = sizes.mp1.width;
+    const Coord nTop = kDiffBottom + widthN;
+    const Coord pBottom = kDiffTop - widthP;
+    const Coord feedbackNTop = kDiffBottom + sizes.mn3.width;
+    const Coord feedbackPBottom = kDiffTop - sizes.mp3.width;
+    if (nTop + kNdiffToNwell.value > kNwellBottom) throw std::invalid_argument("n device too wide for the well edge");
+    if (pBottom - kNwellEnclosePdiff.value < kNwellBottom)
+        throw std::invalid_argument("p device too wide for the well edge");
+    if (nTop + kImplantEncloseDiff.value > kNsdmTop) throw std::invalid_argument("n device too wide for nsdm");
+
+    // columns, left to right: Y | MN2 MP2 | stack | MN1 MP1 | rails | MN1 MP1 | stack | MN3 MP3 | feedback rails
+    // The feedback devices share the stack's diffusion, which narrows between MN1 and MN3 (or MP1 and MP3)
+    // 0.25 um past the wider gate (poly.7) and 75 nm short of the narrower one (poly.4).
+    const bool stepN = sizes.mn3.width < widthN;
+    const bool stepP = sizes.mp3.width < widthP;
+    const Coord xY = kDiffSpacing.value / 2 + kTerminalEnd;
+    const GateColumn gate1 = gateColumn(xY + kContactToGate, sizes.mn2.length, sizes.mp2.length);
+    const Coord xStack = gate1.right() + kContactToGate;
+    const GateColumn gate2 = gateColumn(xStack + kContactToGate, sizes.mn1.length, sizes.mp1.length);
+    const Coord xRails = gate2.right() + kContactToGate;
+    const GateColumn gate3 = gateColumn(xRails + kContactToGate, sizes.mn1.length, sizes.mp1.length);
+    const Coord xStack2 = gate3.right() + kContactToGate;
+    Coord gate4Left = xStack2 + kContactToGate;
+    if (stepN || stepP) gate4Left = std::max(gate4Left, gate3.right() + kDiffOverhang.value + kPolyToDiff.value);
+    const GateColumn gate4 = gateColumn(gate4Left, sizes.mn3.length, sizes.mp3.length);
+    const Coord xFeedback = gate4.right() + kContactToGate;
+
+    // MP3's ground goes over to a strap column on met1; MN3's supply goes up on met1 over its own column
+    const Coord strapWidth = kMconSize.value + 2 * kMet1EncloseMcon.value;
+    const Coord xDrop = xFeedback + strapWidth + kMet1Spacing.value;
+    const Coord reach = xDrop + strapWidth / 2 + kMet1Spacing.value / 2;
+    const Coord width = (reach + kSiteWidth - 1) / kSiteWidth * kSiteWidth;
     const Coord height = kRowHeight;
+
+    auto cell = std::make_unique<Cell>("fostr__schmitt_inv_1");
     cell->setBoundary({0, 0, width, height});
     cell->setSite("unithd");
     cell->setSymmetry("X Y");
 
-    if (sizes.stackN > 650 || sizes.feedbackN > 650 || sizes.stackP > 1000 || sizes.feedbackP > 1000)
-        throw std::invalid_argument("device wider than one finger of the row allows");
-
-    // columns: Y | MN2 MP2 | stack | MN1 MP1 | rails, break, feedback stack' | MN3 MP3 | VPWR_n VGND_p
-    const Coord contactToGate = kHalfCut + kDiffLiconToGate.value;
-    const Coord terminalEnd = kHalfCut + kDiffEncloseLicon.value;
-    const Coord xY = kDiffSpacing.value / 2 + terminalEnd;
-    const Coord xGate1 = xY + contactToGate;
-    const Coord xStack = xGate1 + kGateLength + contactToGate;
-    const Coord xGate2 = xStack + contactToGate;
-    const Coord xRails = xGate2 + kGateLength + contactToGate;
-    const Coord xFeedback = xRails + 2 * terminalEnd + kDiffSpacing.value;
-    const Coord feedbackL = std::max(sizes.feedbackNL, sizes.feedbackPL);
-    const Coord xGate3 = xFeedback + contactToGate;
-    const Coord xFeedbackRail = xGate3 + feedbackL + contactToGate;
-    const Coord xDrop = xFeedbackRail + 2 * kHalfCut + kLiSpacing.value;
-    if (xDrop + kHalfCut + kLiSpacing.value / 2 > width) throw std::invalid_argument("feedback devices do not fit");
-
-    // vertical plan
-    const Coord diffBottom = 235;
-    const Coord diffTop = 2485;
-    const Coord stackNTop = diffBottom + sizes.stackN;
-    const Coord stackPBottom = diffTop - sizes.stackP;
-    const Coord feedbackNTop = diffBottom + sizes.feedbackN;
-    const Coord feedbackPBottom = diffTop - sizes.feedbackP;
-    const Coord liLow = kRailLiHalf + kLiSpacing.value + kLiEncloseLicon.value;              // lowest n cut
-    const Coord liHigh = height - kRailLiHalf - kLiSpacing.value - kLiEncloseLicon.value;    // highest p cut
-
-    const Coord nwellBottom = 1305;
-    if (stackNTop + kNdiffToNwell.value > nwellBottom || feedbackNTop + kNdiffToNwell.value > nwellBottom)
-        throw std::invalid_argument("n device too wide for the well edge");
-    if (std::min(stackPBottom, feedbackPBottom) - kNwellEnclosePdiff.value < nwellBottom)
-        throw std::invalid_argument("p device too wide for the well edge");
-
-    // A contact just clear of the n stack, then the Y track, then the p cuts
-    const Coord aCutBottom = roundUp(std::max(stackNTop, feedbackNTop) + kPolyLiconToDiff.value);
-    const Rect aCut{xStack - kHalfCut, aCutBottom, xStack + kHalfCut, aCutBottom + kLiconSize.value};
-    const Rect aLi{aCut.left - kLiEncloseLicon.value, aCut.bottom - 10, aCut.right + kLiEncloseLicon.value,
-                   std::max<Coord>(aCut.top + 10, 1275)};
-    const Coord yTrackBottom = aLi.top + kLiSpacing.value;
-    const Coord yTrackTop = yTrackBottom + kLiWidth.value;
-    const Rect yCut{xGate3 + feedbackL / 2 - kHalfCut, yTrackBottom, xGate3 + feedbackL / 2 + kHalfCut, yTrackTop};
-    if (feedbackPBottom < yCut.top + kPolyLiconToPdiff.value)
-        throw std::invalid_argument("MP3 too wide for the Y contact below it");
-    const Coord pCutLow = yTrackTop + kLiSpacing.value + kLiEncloseLicon.value;
-
     // diffusion and gates
-    const Rect nStack{xY - terminalEnd, diffBottom, xRails + terminalEnd, stackNTop};
-    const Rect pStack{xY - terminalEnd, stackPBottom, xRails + terminalEnd, diffTop};
-    const Rect nFeedback{xFeedback - terminalEnd, diffBottom, xFeedbackRail + terminalEnd, feedbackNTop};
-    const Rect pFeedback{xFeedback - terminalEnd, feedbackPBottom, xFeedbackRail + terminalEnd, diffTop};
-    const Gate gate1{xGate1, xGate1 + kGateLength};
-    const Gate gate2{xGate2, xGate2 + kGateLength};
-    const Coord centre3 = xGate3 + feedbackL / 2;
-    const Gate gate3N{centre3 - sizes.feedbackNL / 2, centre3 + sizes.feedbackNL / 2};
-    const Gate gate3P{centre3 - sizes.feedbackPL / 2, centre3 + sizes.feedbackPL / 2};
-    drawIsland(*cell, Polarity::N, nStack, {gate1, gate2});
-    drawIsland(*cell, Polarity::P, pStack, {gate1, gate2});
-    drawIsland(*cell, Polarity::N, nFeedback, {gate3N});
-    drawIsland(*cell, Polarity::P, pFeedback, {gate3P});
+    const Coord islandLeft = xY - kTerminalEnd;
+    const Coord islandRight = xFeedback + kTerminalEnd;
+    const Coord stepX = gate4.left - kPolyToDiff.value;
+    if (stepN) {
+        drawIsland(*cell, Polarity::N, {islandLeft, kDiffBottom, stepX, nTop}, {gate1.n, gate2.n, gate3.n});
+        drawIsland(*cell, Polarity::N, {gate3.n.right, kDiffBottom, islandRight, feedbackNTop}, {gate4.n});
+    } else {
+        drawIsland(*cell, Polarity::N, {islandLeft, kDiffBottom, islandRight, nTop},
+                   {gate1.n, gate2.n, gate3.n, gate4.n});
+    }
+    if (stepP) {
+        drawIsland(*cell, Polarity::P, {islandLeft, pBottom, stepX, kDiffTop}, {gate1.p, gate2.p, gate3.p},
+                   Threshold::High);
+        drawIsland(*cell, Polarity::P, {gate3.p.right, feedbackPBottom, islandRight, kDiffTop}, {gate4.p},
+                   Threshold::High);
+    } else {
+        drawIsland(*cell, Polarity::P, {islandLeft, pBottom, islandRight, kDiffTop},
+                   {gate1.p, gate2.p, gate3.p, gate4.p}, Threshold::High);
+    }
 
-    const Coord polyLow = diffBottom - kPolyEndcap.value;
-    const Coord polyHigh = diffTop + kPolyEndcap.value;
-    drawPoly(*cell, {gate1.left, polyLow, gate1.right, polyHigh}, "A");
-    drawPoly(*cell, {gate2.left, polyLow, gate2.right, polyHigh}, "A");
-    drawPoly(*cell, {gate1.left, aCut.bottom - kPolyEncloseLicon.value, gate2.right, aCut.top + kPolyEncloseLicon.value},
-             "A");
+    // vertical plan of the band between the islands: the A contact, then the Y track
+    const Coord liLow = kRailLiHalf + kLiSpacing.value + kLiEncloseLicon.value;
+    const Coord liHigh = height - kRailLiHalf - kLiSpacing.value - kLiEncloseLicon.value;
+    const Coord nMcon = liLow + kLiconSize.value + kMconGap;
+    const Coord aCutBottom = roundUp(std::max(nTop + kPolyLiconToDiff.value, nMcon + kMconSize.value + kLiSpacing.value));
+    const Rect aCut = cutAt(xStack, aCutBottom);
+    const Coord pinTrackY = 1190;
+    const Coord yTrackBottom = std::max(aCut.top, pinTrackY + kHalfCut) + kLiSpacing.value;
+    const Coord yTrackTop = yTrackBottom + kLiWidth.value;
+    const Rect yCut = cutAt(xFeedback, yTrackBottom);
+    const Coord pCutLow = yTrackTop + kLiSpacing.value + kLiEncloseLicon.value;
+    if (aCut.top + kPolyLiconToPdiff.value - kImplantEncloseDiff.value > kPsdmBottom)
+        throw std::invalid_argument("the A contact runs into psdm");
+
+    // psdm steps up past the Y contact (licon.9); only the feedback device's narrow diffusion lies beyond
+    const Coord licon9 = kPolyLiconToPdiff.value - kImplantEncloseDiff.value;
+    const Coord psdmHigh = yCut.top + licon9;
+    const Coord wideRight = stepP ? stepX : islandRight;
+    const Coord psdmStep = roundUp(wideRight + kImplantEncloseDiff.value);
+    if (psdmStep + licon9 > yCut.left) throw std::invalid_argument("psdm runs into the Y contact");
+    if (feedbackPBottom - kImplantEncloseDiff.value < psdmHigh)
+        throw std::invalid_argument("MP3 too wide for the Y contact below it");
+    if (feedbackNTop + kPolyLiconToDiff.value > yCut.bottom)
+        throw std::invalid_argument("MN3 too wide for the Y contact above it");
+
+    // poly: A joins the first three columns on a bar at its contact; Y reaches from MN3 MP3 to its contact
+    const Coord polyLow = kDiffBottom - kPolyEndcap.value;
+    const Coord polyHigh = kDiffTop + kPolyEndcap.value;
+    const Rect aBar{gate1.left, aCut.bottom - kPolyEncloseLicon.value, gate3.right(),
+                    aCut.top + kPolyEncloseLicon.value};
+    for (const GateColumn* gate : {&gate1, &gate2, &gate3}) {
+        drawPoly(*cell, {gate->n.left, polyLow, gate->n.right, aBar.top}, "A");
+        drawPoly(*cell, {gate->p.left, aBar.bottom, gate->p.right, polyHigh}, "A");
+    }
+    drawPoly(*cell, aBar, "A");
     drawPolyContact(*cell, aCut, "A");
 
-    const Rect yPad{yCut.left - kPolyEncloseLiconOneWay.value, yCut.bottom - kPolyEncloseLicon.value,
-                    yCut.right + kPolyEncloseLiconOneWay.value, yCut.top + kPolyEncloseLicon.value};
-    drawPoly(*cell, {gate3N.left, polyLow, gate3N.right, yPad.bottom}, "Y");
-    drawPoly(*cell, {gate3P.left, yPad.top, gate3P.right, polyHigh}, "Y");
+    const Rect yPad{gate4.left, yCut.bottom - kPolyEncloseLicon.value, yCut.right + kPolyEncloseLiconOneWay.value,
+                    yCut.top + kPolyEncloseLicon.value};
+    drawPoly(*cell, {gate4.n.left, polyLow, gate4.n.right, yPad.top}, "Y");
+    drawPoly(*cell, {gate4.p.left, yPad.bottom, gate4.p.right, polyHigh}, "Y");
     drawPoly(*cell, yPad, "Y");
     drawPolyContact(*cell, yCut, "Y");
 
-    // diffusion contacts; a column that meets met1 keeps one cut at its outer end and
-    // the mcon beside it, because Magic does not stack mcon on licon here
-    const Coord lowCutBottom = liLow;
-    const Coord lowMconBottom = lowCutBottom + kLiconSize.value + 10;
-    const Coord highCutTop = liHigh;
-    const Coord highMconTop = highCutTop - kLiconSize.value - 10;
-    auto cutAt = [](Coord x, Coord bottom) { return Rect{x - kHalfCut, bottom, x + kHalfCut, bottom + 170}; };
-    auto nColumn = [&](Coord x, Coord top) { return contactColumn(x, std::max(diffBottom + 60, liLow), top - 60); };
+    // diffusion contacts; a column that meets met1 takes its mcon beside its cuts, because Magic
+    // does not stack mcon on licon here
+    const Coord pMconTop = liHigh - kLiconSize.value - kMconGap;
+    auto nColumn = [&](Coord x, Coord top) { return contactColumn(x, kDiffBottom + 60, top - 60); };
     auto pColumn = [&](Coord x, Coord bottom) {
-        return contactColumn(x, std::max(bottom + 60, pCutLow), std::min(diffTop - 60, liHigh));
+        return contactColumn(x, std::max(bottom + 60, pCutLow), kDiffTop - 60);
     };
     struct Terminal {
         Polarity polarity;
         std::vector<Rect> cuts;
         std::string net;
-        bool mcon;
+        Rect mcon;
     };
+    const Rect noMcon{};
+    const Rect stackNMcon = cutAt(0, nMcon);
+    const Rect stackPMcon = cutAt(0, pMconTop - kMconSize.value);
     std::vector<Terminal> terminals = {
-        {Polarity::N, nColumn(xY, stackNTop), "Y", false},
-        {Polarity::N, {cutAt(xStack, lowCutBottom)}, "nstack", true},
-        {Polarity::N, nColumn(xRails, stackNTop), "VGND", false},
-        {Polarity::N, {cutAt(xFeedback, lowCutBottom)}, "nstack", true},
-        {Polarity::N, {cutAt(xFeedbackRail, lowCutBottom)}, "VPWR", true},
-        {Polarity::P, pColumn(xY, stackPBottom), "Y", false},
-        {Polarity::P, {cutAt(xStack, highCutTop - 170)}, "pstack", true},
-        {Polarity::P, pColumn(xRails, stackPBottom), "VPWR", false},
-        {Polarity::P, {cutAt(xFeedback, highCutTop - 170)}, "pstack", true},
-        {Polarity::P, pColumn(xFeedbackRail, feedbackPBottom), "VGND", false},
+        {Polarity::N, contactColumn(xY, liLow, nTop - 60), "Y", noMcon},
+        {Polarity::N, {cutAt(xStack, liLow)}, "nstack", stackNMcon.moved(xStack, 0)},
+        {Polarity::N, nColumn(xRails, nTop), "VGND", noMcon},
+        {Polarity::N, {cutAt(xStack2, liLow)}, "nstack", stackNMcon.moved(xStack2, 0)},
+        {Polarity::N, {cutAt(xFeedback, liLow)}, "VPWR", stackNMcon.moved(xFeedback, 0)},
+        {Polarity::P, contactColumn(xY, pCutLow, liHigh), "Y", noMcon},
+        {Polarity::P, {cutAt(xStack, liHigh - kLiconSize.value)}, "pstack", stackPMcon.moved(xStack, 0)},
+        {Polarity::P, pColumn(xRails, pBottom), "VPWR", noMcon},
+        {Polarity::P, {cutAt(xStack2, liHigh - kLiconSize.value)}, "pstack", stackPMcon.moved(xStack2, 0)},
+        {Polarity::P, contactColumn(xFeedback, std::max(feedbackPBottom + 60, pCutLow), liHigh), "VGND", noMcon},
     };
+    if (liLow + kLiconSize.value + 60 > feedbackNTop) throw std::invalid_argument("MN3 too narrow for its contact");
+    if (liHigh - kLiconSize.value - 60 < feedbackPBottom) throw std::invalid_argument("MP3 too narrow for its contact");
+
     std::vector<Rect> liStrips;
-    for (Terminal& terminal : terminals) {
+    for (const Terminal& terminal : terminals) {
         for (const Rect& cut : terminal.cuts) drawDiffContact(*cell, terminal.polarity, cut, terminal.net);
         Rect strip = liOver(terminal.cuts);
-        if (terminal.mcon) {
-            Coord x = terminal.cuts.front().centre().x;
-            Rect mcon = terminal.polarity == Polarity::N ? cutAt(x, lowMconBottom) : cutAt(x, highMconTop - 170);
-            drawMcon(*cell, mcon, terminal.net);
-            strip = strip.united(mcon);
+        if (!terminal.mcon.empty()) {
+            drawMcon(*cell, terminal.mcon, terminal.net);
+            strip = strip.united(terminal.mcon);
         }
         liStrips.push_back(strip);
     }
-    enum { kYN, kStackN, kGroundN, kStackN2, kPowerN, kYP, kStackP, kPowerP, kStackP2, kGroundP };
+    enum { kYN, kStackN, kGroundN, kStackN2, kPowerN2, kYP, kStackP, kPowerP, kStackP2, kGroundP2 };
 
-    // met1: nstack low, pstack high, VPWR_n strapped up to the rail
+    // rail columns run into their rails
+    liStrips[kGroundN].bottom = -kRailLiHalf;
+    liStrips[kPowerP].top = height + kRailLiHalf;
+
+    // met1: nstack low, pstack high
     const Coord oneWay = kMet1EncloseMconOneWay.value;
     const Coord around = kMet1EncloseMcon.value;
-    drawMet1(*cell, {xStack - kHalfCut - oneWay, lowMconBottom - around, xFeedback + kHalfCut + oneWay,
-                     lowMconBottom + 170 + around}, "nstack");
-    drawMet1(*cell, {xStack - kHalfCut - oneWay, highMconTop - 170 - around, xFeedback + kHalfCut + oneWay,
-                     highMconTop + around}, "pstack");
-    const Rect powerStrap{xFeedbackRail - kHalfCut - oneWay, lowMconBottom - around, xFeedbackRail + kHalfCut + oneWay,
+    const Rect nStackMet{xStack - kHalfCut - oneWay, stackNMcon.bottom - around, xStack2 + kHalfCut + oneWay,
+                         stackNMcon.top + around};
+    const Rect pStackMet{xStack - kHalfCut - oneWay, stackPMcon.bottom - around, xStack2 + kHalfCut + oneWay,
+                         stackPMcon.top + around};
+    drawMet1(*cell, nStackMet, "nstack");
+    drawMet1(*cell, pStackMet, "pstack");
+
+    // MN3's supply: up its own column on met1 to the rail
+    const Rect powerStrap{xFeedback - kHalfCut - around, stackNMcon.bottom - oneWay, xFeedback + kHalfCut + around,
                           height - kRailMet1Half};
     drawMet1(*cell, powerStrap, "VPWR");
+
+    // MP3's ground: li1 over to the strap column, then down on met1; the mcon stays clear of the VPWR rail
+    const Coord groundMconTop = height - kRailMet1Half - kMet1Spacing.value - oneWay;
+    const Rect groundMcon = cutAt(xDrop, groundMconTop - kMconSize.value);
+    const Rect& groundP = liStrips[kGroundP2];
+    if (groundMcon.bottom < groundP.bottom) throw std::invalid_argument("MP3's ground contact sits too low");
+    const Rect groundJog{groundP.left, groundMcon.bottom, groundMcon.right, groundMcon.top};
+    drawMcon(*cell, groundMcon, "VGND");
+    const Rect groundStrap{xDrop - kHalfCut - around, -kRailMet1Half, xDrop + kHalfCut + around,
+                           groundMcon.top + oneWay};
+    drawMet1(*cell, groundStrap, "VGND");
 
     // rails on li1 and met1 with mcons on the track columns
     const Rect groundLi{0, -kRailLiHalf, width, kRailLiHalf};
@@ -181,53 +302,53 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
         drawMcon(*cell, cutAt(x, height - kRailLiHalf), "VPWR");
     }
 
-    // supply columns run into their rails
-    liStrips[kGroundN].bottom = -kRailLiHalf;
-    liStrips[kPowerP].top = height + kRailLiHalf;
-
-    // VGND_p: over to the drop column, then down to the ground rail
-    const Rect& groundP = liStrips[kGroundP];
-    const Rect dropJog{groundP.left, groundP.top - kLiWidth.value, xDrop + kHalfCut, groundP.top};
-    const Rect drop{xDrop - kHalfCut, -kRailLiHalf, xDrop + kHalfCut, groundP.top};
+    // A: the pad over its contact reaches the nearest routing track, with room for an mcon
+    const Coord trackX =
+        kTrackOffsetX + (xStack - kTrackOffsetX + kTrackPitchX / 2) / kTrackPitchX * kTrackPitchX;
+    const Rect aLi{std::min(aCut.left - kLiEncloseLicon.value, trackX - kHalfCut), aCut.bottom,
+                   std::max(aCut.right + kLiEncloseLicon.value, trackX + kHalfCut),
+                   std::max(aCut.top, pinTrackY + kHalfCut)};
 
     // Y: the output column, the track across the band and the feedback gate's landing
-    Rect yColumn{xY - kHalfCut - 30, liStrips[kYN].bottom, xY + kHalfCut, liStrips[kYP].top};
+    const Rect yColumn{xY - kHalfCut - 30, liStrips[kYN].bottom, xY + kHalfCut, liStrips[kYP].top};
     const Rect yTrack{yColumn.left, yTrackBottom, yCut.right + kLiEncloseLicon.value, yTrackTop};
+    if (aLi.left < yColumn.right + kLiSpacing.value) throw std::invalid_argument("A pad runs into the Y column");
 
-    for (int index : {kStackN, kStackN2, kPowerN, kGroundN, kStackP, kStackP2, kPowerP, kGroundP})
-        drawLi(*cell, liStrips[index], terminals[static_cast<std::size_t>(index)].net);
-    drawLi(*cell, dropJog, "VGND");
-    drawLi(*cell, drop, "VGND");
+    for (int index : {kStackN, kStackN2, kPowerN2, kGroundN, kStackP, kStackP2, kPowerP, kGroundP2})
+        drawLi(*cell, liStrips[static_cast<std::size_t>(index)], terminals[static_cast<std::size_t>(index)].net);
+    drawLi(*cell, groundJog, "VGND");
     drawLi(*cell, aLi, "A");
     drawLi(*cell, yColumn, "Y");
     drawLi(*cell, yTrack, "Y");
 
     // wells and implants; they run to the cell edges so that neighbours merge
-    const Rect nwell{-190, nwellBottom, width + 190, height + 190};
+    const Rect nwell{-190, kNwellBottom, width + 190, height + 190};
     cell->addShape("nwell", nwell);
     cell->addMagic("nwell", nwell);
-    const Rect pwell{0, 0, width, 1015};
+    const Rect pwell{0, 0, width, kNsdmTop};
     cell->addMagic("pwell", pwell);
-    cell->addShape("nsdm", {0, -190, width, 1015});
+    cell->addShape("nsdm", {0, -190, width, kNsdmTop});
+    cell->addShape("psdm", Polygon{{{0, kPsdmBottom}, {psdmStep, kPsdmBottom}, {psdmStep, psdmHigh},
+                                     {width, psdmHigh}, {width, height + 190}, {0, height + 190}}});
 
-    // psdm steps up past the Y contact (licon.9)
-    const Coord psdmLow = 1355;
-    const Coord licon9 = kPolyLiconToPdiff.value - kImplantEncloseDiff.value;
-    const Coord psdmHigh = yCut.top + licon9;
-    const Coord psdmStep = roundUp(xRails + terminalEnd + kImplantEncloseDiff.value + 150);
-    if (psdmStep + licon9 > yCut.left) throw std::invalid_argument("psdm step runs into the Y contact");
-    cell->addShape("psdm", Polygon{{{0, psdmLow}, {psdmStep, psdmLow}, {psdmStep, psdmHigh}, {width, psdmHigh},
-                                     {width, height + 190}, {0, height + 190}}});
+    // hvtp over the whole p half, as in every kit cell; a cell without it leaves corners where the
+    // hvtp of diagonal neighbours in the rows above and below meet at a point (hvtp.1, hvtp.2)
+    const Rect hvtp{0, kHvtpBottom, width, height};
+    cell->addShape("hvtp", hvtp);
+    cell->addMaskHint("HVTP", hvtp);
     cell->addShape("boundary", cell->boundary());
 
     // ports, in the kit's order
-    cell->addPort({"A", 1, PinDirection::Input, PinUse::Signal, "li1", {aLi}, aLi.centre()});
-    cell->addPort({"VGND", 2, PinDirection::Inout, PinUse::Ground, "met1", {groundMet}, {kTrackOffsetX, 0}});
+    const Point aLabel{roundDown(aLi.centre().x), roundDown(aLi.centre().y)};
+    cell->addPort({"A", 1, PinDirection::Input, PinUse::Signal, "li1", {aLi}, aLabel});
+    cell->addPort({"VGND", 2, PinDirection::Inout, PinUse::Ground, "met1", {groundMet, groundStrap},
+                   {kTrackOffsetX, 0}});
     cell->addPort({"VNB", 3, PinDirection::Inout, PinUse::PWellBias, "pwell", {pwell}, {kTrackOffsetX, 0}});
     cell->addPort({"VPB", 4, PinDirection::Inout, PinUse::NWellBias, "nwell", {nwell}, {kTrackOffsetX, height}});
-    cell->addPort({"VPWR", 5, PinDirection::Inout, PinUse::Power, "met1", {powerMet, powerStrap}, {kTrackOffsetX, height}});
+    cell->addPort({"VPWR", 5, PinDirection::Inout, PinUse::Power, "met1", {powerMet, powerStrap},
+                   {kTrackOffsetX, height}});
     cell->addPort({"Y", 6, PinDirection::Output, PinUse::Signal, "li1", {yColumn, yTrack},
-                   {yColumn.centre().x - yColumn.centre().x % 5, yTrack.centre().y - yTrack.centre().y % 5}});
+                   {roundDown(yColumn.centre().x), roundDown(yTrack.centre().y)}});
     return cell;
 }
 

@@ -33,6 +33,13 @@ void Cell::addMagic(const std::string& type, const Rect& rect) {
     magic_.push_back({type, rect});
 }
 
+void Cell::addMaskHint(const std::string& layer, const Rect& rect) {
+    if (layer.empty()) throw std::invalid_argument(name_ + ": mask hint without a layer");
+    if (rect.empty()) throw std::invalid_argument(name_ + ": empty mask hint on " + layer);
+    requireOnGrid(Polygon{rect.points()}, name_ + " mask hint " + layer);
+    maskHints_[layer].push_back(rect);
+}
+
 void Cell::addPort(const Port& port) {
     if (port.name.empty()) throw std::invalid_argument(name_ + ": port without a name");
     if (port.shapes.empty()) throw std::invalid_argument(name_ + ": port " + port.name + " has no shape");

@@ -60,11 +60,14 @@ public:
     void addShape(const std::string& layer, const Rect& rect, const std::string& net = "");
     void addShape(const std::string& layer, const Polygon& polygon, const std::string& net = "");
     void addMagic(const std::string& type, const Rect& rect);
+    // a mask layer that Magic has no drawing type for, such as hvtp, written as MASKHINTS_<LAYER>
+    void addMaskHint(const std::string& layer, const Rect& rect);
     void addPort(const Port& port);
     void addInstance(const Cell& cell, const std::string& name, const Transform& transform);
 
     const std::vector<Shape>& shapes() const { return shapes_; }
     const std::vector<MagicShape>& magicShapes() const { return magic_; }
+    const std::map<std::string, std::vector<Rect>>& maskHints() const { return maskHints_; }
     const std::vector<Port>& ports() const { return ports_; }
     const std::vector<Instance>& instances() const { return instances_; }
 
@@ -81,6 +84,7 @@ private:
     std::string symmetry_ = "X Y";
     std::vector<Shape> shapes_;
     std::vector<MagicShape> magic_;
+    std::map<std::string, std::vector<Rect>> maskHints_;
     std::vector<Port> ports_;
     std::vector<Instance> instances_;
 };

@@ -227,6 +227,11 @@ std::string renderMag(const Cell& cell, const TypeTable& types, const LayerTable
 
     text << "<< properties >>\n";
     text << "string FIXED_BBOX " << magRect(cell.boundary()) << "\n";
+    for (const auto& [layer, rects] : cell.maskHints()) {
+        text << "string MASKHINTS_" << layer;
+        for (const Rect& rect : rects) text << ' ' << magRect(rect);
+        text << "\n";
+    }
     if (!cell.site().empty()) {
         text << "string LEFclass " << options.leafClass << "\n";
         text << "string LEFsite " << cell.site() << "\n";

@@ -12,7 +12,8 @@
 namespace {
 
 int usage() {
-    std::cerr << "usage: fostr-layout [--out DIR] [CELL ...]\n       fostr-layout --rules\n";
+    std::cerr << "usage: fostr-layout [--out DIR] [--size DEVICE.FIGURE=NM ...] [CELL ...]\n"
+                 "       fostr-layout --rules\n";
     return 2;
 }
 
@@ -21,6 +22,7 @@ int usage() {
 int main(int argc, char** argv) {
     std::filesystem::path out = "build";
     std::vector<std::string> names;
+    fostr::cells::SizeOverrides sizes;
     for (int i = 1; i < argc; ++i) {
         std::string argument = argv[i];
         if (argument == "--rules") {
@@ -30,6 +32,20 @@ int main(int argc, char** argv) {
         if (argument == "--out") {
             if (++i >= argc) return usage();
             out = argv[i];
+        } else if (argument == "--size") {
+            if (++i >= argc) return usage();
+            const std::string setting = argv[i];
+            const auto equals = setting.find('=');
+            if (equals == std::string::npos) return usage();
+            try {
+                std::size_t used = 0;
+                const std::string number = setting.substr(equals + 1);
+                const long long value = std::stoll(number, &used);
+                if (used != number.size()) return usage();
+                sizes.emplace_back(setting.substr(0, equals), value);
+            } catch (const std::exception&) {
+                return usage();
+            }
         } else if (!argument.empty() && argument[0] == '-') {
             return usage();
         } else {
@@ -41,7 +57,7 @@ int main(int argc, char** argv) {
     try {
         for (const char* folder : {"gds", "mag", "lef"}) std::filesystem::create_directories(out / folder);
         for (const std::string& name : names) {
-            auto cell = fostr::cells::makeCell(name);
+            auto cell = fostr::cells::makeCell(name, sizes);
             fostr::gds::writeLibrary((out / "gds" / (name + ".gds")).string(), *cell, fostr::sky130::layers(), name);
             fostr::magic::writeMag((out / "mag" / (name + ".mag")).string(), *cell, fostr::sky130::magicTypes(),
                                    fostr::sky130::layers(), {});

@@ -18,6 +18,8 @@ CELL = "fostr__schmitt_inv_1"
 GROUP = "inv_hysteresis"
 FIGURES = ("vplus_frac", "vminus_frac", "width_v", "centre_frac")
 HOLD_US = 2
+# 100 us legs left V+ at sf 1.05 mV above the 200 us value, past the slope check's 1 mV
+LEG_US = 200
 STEP_NS = 20
 SLOPE_TOLERANCE_V = 1e-3
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -284,7 +286,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=REPOSITORY / "signoff" / "fostr.limits.toml", type=Path)
     parser.add_argument("--build", default=REPOSITORY / "build" / "studies" / "sizing", type=Path)
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
-    parser.add_argument("--leg", default=100.0, type=float, help="length of each triangle leg in us")
+    parser.add_argument("--leg", default=float(LEG_US), type=float, help="length of each triangle leg in us")
     parser.add_argument("--slope-check", action="store_true",
                         help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
     parser.add_argument("--jobs", default=min(5, os.cpu_count() or 1), type=int)

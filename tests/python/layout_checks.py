@@ -2,8 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import gdstk
@@ -13,25 +11,12 @@ SITE_WIDTH = 460
 ROW_HEIGHT = 2720
 
 BOUNDARY = (235, 4)
-DRAWING = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (64, 20), (93, 44), (94, 20), (95, 20), BOUNDARY}
+DRAWING = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (64, 20), (78, 44), (93, 44), (94, 20), (95, 20),
+           BOUNDARY}
 PINS = {(67, 16), (68, 16), (64, 16), (122, 16)}
 LABELS = {(67, 5), (68, 5), (64, 5), (64, 59)}
 
-# label layer: (drawn layer under it, pin layer under it); pwell has no drawn GDS layer
-LABEL_SHAPES = {
-    (67, 5): ((67, 20), (67, 16)),
-    (68, 5): ((68, 20), (68, 16)),
-    (64, 5): ((64, 20), (64, 16)),
-    (64, 59): (None, (122, 16)),
-}
 
-# LEF layer: (GDS pin layer, GDS label layer)
-LEF_LAYERS = {
-    "li1": ((67, 16), (67, 5)),
-    "met1": ((68, 16), (68, 5)),
-    "nwell": ((64, 16), (64, 5)),
-    "pwell": ((122, 16), (64, 59)),
-}
 
 XOR_LAYERS = {
     "diff": (65, 20),
@@ -117,17 +102,6 @@ def as_rectangle(points):
     return (xs[0], ys[0], xs[1], ys[1])
 
 
-def contains(points, point):
-    x, y = point
-    inside = False
-    for (x1, y1), (x2, y2) in zip(points, points[1:] + points[:1]):
-        cross = (x2 - x1) * (y - y1) - (y2 - y1) * (x - x1)
-        if cross == 0 and min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2):
-            return True
-        if (y1 > y) != (y2 > y) and cross * (y2 - y1) > 0:
-            inside = not inside
-    return inside
-
 
 def flat_polygons(cell):
     return cell.get_polygons(depth=None)
@@ -136,11 +110,6 @@ def flat_polygons(cell):
 def shapes_on(cell, pair):
     return [vertices(polygon) for polygon in flat_polygons(cell) if (polygon.layer, polygon.datatype) == pair]
 
-
-def label_position(label):
-    where = f"label {label.text!r} on {pair_name((label.layer, label.texttype))}"
-    x, y = label.origin
-    return (nanometres(x, where), nanometres(y, where))
 
 
 # cell checks
@@ -180,199 +149,6 @@ def off_grid(cell, grid=GRID):
             misses.append(f"{where} at ({float(x):g}, {float(y):g}) nm")
     return misses
 
-
-def misplaced_labels(cell):
-    misses = []
-    for label in cell.labels:
-        pair = (label.layer, label.texttype)
-        if pair not in LABEL_SHAPES:
-            continue
-        position = label_position(label)
-        for under in LABEL_SHAPES[pair]:
-            if under is None:
-                continue
-            if not any(contains(points, position) for points in shapes_on(cell, under)):
-                misses.append(f"label {label.text} on {pair_name(pair)} at {position} nm "
-                              f"is off every shape on {pair_name(under)}")
-    return misses
-
-
-def labels_by_name(cell):
-    found = {}
-    for label in cell.labels:
-        found.setdefault(label.text, set()).add((label.layer, label.texttype))
-    return found
-
-
-def pin_rectangles(cell, pair):
-    boxes = []
-    for points in shapes_on(cell, pair):
-        box = as_rectangle(points)
-        if box is None:
-            raise LayoutError(f"pin shape on {pair_name(pair)} is not a rectangle: {points}")
-        boxes.append(box)
-    return sorted(boxes)
-
-
-# lef
-
-@dataclass
-class LefMacro:
-    name: str
-    size: tuple = None
-    origin: tuple = None
-    pins: dict = field(default_factory=dict)
-
-
-def lef_nanometres(text, where):
-    try:
-        value = Decimal(text) * 1000
-    except InvalidOperation as error:
-        raise LayoutError(f"{where}: {text!r} is not a number") from error
-    if value != value.to_integral_value():
-        raise LayoutError(f"{where}: {text} um is not a whole nm")
-    return int(value)
-
-
-def read_lef(path):
-    path = require_file(path, "LEF file")
-    statements = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if words:
-            statements.append((number, words))
-
-    macros = {}
-    closed = False
-    index = 0
-
-    def fail(number, words, why):
-        raise LayoutError(f"{path}:{number}: {why}: {' '.join(words)}")
-
-    def statement(number, words):
-        if words[-1] != ";":
-            fail(number, words, "statement without ';'")
-        return words[:-1]
-
-    while index < len(statements):
-        number, words = statements[index]
-        index += 1
-        keyword = words[0]
-        if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE"):
-            statement(number, words)
-        elif keyword == "SITE" and len(words) == 2:
-            while index < len(statements) and statements[index][1] != ["END", words[1]]:
-                index += 1
-            index += 1
-        elif keyword == "END" and words[1:] == ["LIBRARY"]:
-            if index != len(statements):
-                fail(*statements[index], "text after END LIBRARY")
-            closed = True
-        elif keyword == "MACRO" and len(words) == 2:
-            macro = LefMacro(words[1])
-            index = read_macro(statements, index, macro, fail, statement)
-            macros[macro.name] = macro
-        else:
-            fail(number, words, "unexpected LEF statement")
-    if not closed:
-        raise LayoutError(f"{path} has no END LIBRARY")
-    return macros
-
-
-def read_macro(statements, index, macro, fail, statement):
-    where = f"MACRO {macro.name}"
-    while index < len(statements):
-        number, words = statements[index]
-        index += 1
-        keyword = words[0]
-        if keyword == "END":
-            if words[1:] != [macro.name]:
-                fail(number, words, f"{where} closed by a wrong END")
-            return index
-        if keyword in ("CLASS", "FOREIGN", "SYMMETRY", "SITE", "PROPERTY"):
-            statement(number, words)
-        elif keyword == "ORIGIN":
-            values = statement(number, words)[1:]
-            macro.origin = tuple(lef_nanometres(value, f"{where} ORIGIN") for value in values)
-        elif keyword == "SIZE":
-            values = statement(number, words)
-            if len(values) != 4 or values[2] != "BY":
-                fail(number, words, "malformed SIZE")
-            macro.size = (lef_nanometres(values[1], f"{where} SIZE"), lef_nanometres(values[3], f"{where} SIZE"))
-        elif keyword == "PIN" and len(words) == 2:
-            shapes = []
-            index = read_pin(statements, index, words[1], shapes, fail, statement)
-            macro.pins[words[1]] = shapes
-        elif keyword == "OBS" and len(words) == 1:
-            while index < len(statements) and statements[index][1] != ["END"]:
-                number, words = statements[index]
-                if words[0] not in ("LAYER", "RECT", "POLYGON"):
-                    fail(number, words, f"unexpected statement in {where} OBS")
-                statement(number, words)
-                index += 1
-            index += 1
-        else:
-            fail(number, words, f"unexpected statement in {where}")
-    raise LayoutError(f"{where} has no END")
-
-
-def read_pin(statements, index, name, shapes, fail, statement):
-    where = f"PIN {name}"
-    layer = None
-    in_port = False
-    while index < len(statements):
-        number, words = statements[index]
-        index += 1
-        keyword = words[0]
-        if in_port:
-            if words == ["END"]:
-                in_port = False
-            elif keyword == "LAYER":
-                layer = statement(number, words)[1]
-            elif keyword == "RECT":
-                values = statement(number, words)[1:]
-                if len(values) != 4 or layer is None:
-                    fail(number, words, f"malformed RECT in {where}")
-                shapes.append((layer, tuple(lef_nanometres(value, where) for value in values)))
-            elif keyword == "CLASS":
-                statement(number, words)
-            else:
-                fail(number, words, f"unexpected statement in {where} PORT")
-        elif keyword == "END":
-            if words[1:] != [name]:
-                fail(number, words, f"{where} closed by a wrong END")
-            return index
-        elif words == ["PORT"]:
-            in_port = True
-        elif keyword in ("DIRECTION", "USE", "SHAPE") or keyword.startswith("ANTENNA"):
-            statement(number, words)
-        else:
-            fail(number, words, f"unexpected statement in {where}")
-    raise LayoutError(f"{where} has no END")
-
-
-def read_macro_for(path, cell):
-    macros = read_lef(path)
-    if sorted(macros) != [cell]:
-        raise LayoutError(f"LEF file {path} holds the macros {sorted(macros)}, expected only {cell}")
-    return macros[cell]
-
-
-# spice
-
-def subckt_ports(path, cell):
-    path = require_file(path, "schematic")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise LayoutError(f"schematic {path} has no .subckt line for {cell}")
 
 
 # klayout xor
@@ -435,6 +211,9 @@ def describe_xor(differences):
 MAGIC_NOTES = (
     re.compile(r'^"\S+" has a zero timestamp; it should be written out$'),
     re.compile(r"^\s*to establish a correct timestamp\.$"),
+    # Magic 8.3.629 prints this for any MASKHINTS property, the kit's tap cell included, and still
+    # writes the hinted box whole; a case in test_mag_xor.py reads the box back
+    re.compile(r"^Mask-hint property number of values is not divisible by four\.  Truncated\.$"),
 )
 DONE = "fostr: gds written"
 

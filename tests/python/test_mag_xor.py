@@ -40,6 +40,16 @@ def test_case_magic_round_trip(cases, tmp_path):
     assert "li1 67/20" in xor_layouts(magic, cases / "xor_sliver.gds", "xor_case")
 
 
+def test_case_magic_writes_mask_hint(cases, tmp_path):
+    import klayout.db as db
+
+    magic = magic_gds(cases / "hint_case.mag", tmp_path / "hint_case")
+    layout = db.Layout()
+    layout.read(str(magic))
+    hvtp = db.Region(layout.cell("hint_case").begin_shapes_rec(layout.layer(78, 44)))
+    assert [polygon.bbox() for polygon in hvtp.each()] == [db.Box(0, 1250, 460, 2720)]
+
+
 def test_case_magic_garbled(cases, tmp_path):
     with pytest.raises(LayoutError, match="format error"):
         magic_gds(cases / "garbled.mag", tmp_path / "garbled")

@@ -233,7 +233,7 @@ def test_driver_prints_the_table_and_least_margin(monkeypatch, tmp_path, capsys)
     assert "least margin +36.00 mV, inv_vplus at tt_025C_1v80" in output
     assert any(re.search(r"^\.lib \S+ sf$", deck, re.MULTILINE) for deck in decks)
     assert all(".ic v(y)=1.8" in deck and "uic" not in deck for deck in decks)
-    summary = json.loads((tmp_path / "results-leg100us.json").read_text())
+    summary = json.loads((tmp_path / "results-leg200us.json").read_text())
     assert [entry["vplus"] for entry in summary["results"]] == pytest.approx([1.134, 1.134])
 
 
@@ -242,7 +242,7 @@ def test_driver_slope_check_runs_both_legs(monkeypatch, tmp_path, capsys):
     assert driver(tmp_path, "--slope-check") == 0
     output = capsys.readouterr().out
     assert "tt_025C_1v80  V+ +0.00 mV  V- +0.00 mV" in output
-    assert (tmp_path / "sf_025C_1v80-leg200us" / "triangle.spice").is_file()
+    assert (tmp_path / "sf_025C_1v80-leg400us" / "triangle.spice").is_file()
 
 
 @pytest.mark.parametrize("wave, status, message", [

@@ -59,7 +59,7 @@ def test_quasi_static_thresholds_agree_with_steps():
     tt = next(corner for corner in corners if corner["name"] == "tt_025C_1v80")
     vdd = tt["vdd"]
     build = REPOSITORY / "build" / "pytest" / "sizing_crosscheck"
-    quasi_static = run.run_corner(tt, CELL, 100.0, build)
+    quasi_static = run.run_corner(tt, CELL, float(run.LEG_US), build)
 
     # A starts at a rail, which sets the state, then steps 10 mV either side of each threshold
     steps = {

@@ -38,6 +38,14 @@ TEST(empty_rectangle_refused_naming_layer) {
     CHECK(cell.shapes().empty());
 }
 
+TEST(mask_hint_empty_or_off_grid_refused) {
+    Cell cell("probe");
+    CHECK_THROWS(std::invalid_argument, cell.addMaskHint("HVTP", {0, 1250, 0, 2720}), "HVTP");
+    CHECK_THROWS(std::invalid_argument, cell.addMaskHint("HVTP", {0, 1252, 460, 2720}), "HVTP");
+    CHECK_THROWS(std::invalid_argument, cell.addMaskHint("", {0, 1250, 460, 2720}), "layer");
+    CHECK(cell.maskHints().empty());
+}
+
 TEST(port_label_off_its_shapes_refused) {
     Cell cell("probe");
     CHECK_THROWS(std::invalid_argument, cell.addPort(signalPort("A", 1, {0, 0, 170, 340}, {200, 100})), "A",

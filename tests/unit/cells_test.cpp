@@ -28,7 +28,7 @@ Coord squaredGap(const Rect& a, const Rect& b) {
 TEST(schmitt_inverter_outline_and_site) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK_EQ(cell->name(), std::string("fostr__schmitt_inv_1"));
-    CHECK_EQ(cell->boundary(), Rect{0, 0, 2760, 2720});
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 3680, 2720});
     CHECK_EQ(cell->site(), std::string("unithd"));
 }
 
@@ -66,36 +66,83 @@ TEST(schmitt_inverter_passes_every_writer) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK(!gds::encodeLibrary(*cell, sky130::layers(), "fostr__schmitt_inv_1").empty());
     std::string mag = magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {});
-    CHECK(mag.find("string FIXED_BBOX 0 0 552 544\n") != std::string::npos);
+    CHECK(mag.find("string FIXED_BBOX 0 0 736 544\n") != std::string::npos);
+    CHECK(mag.find("string MASKHINTS_HVTP 0 250 736 544\n") != std::string::npos);
     std::string lef = lef::renderMacro(*cell, sky130::layers(), {});
-    CHECK(lef.find("  SIZE 2.760 BY 2.720 ;\n") != std::string::npos);
+    CHECK(lef.find("  SIZE 3.680 BY 2.720 ;\n") != std::string::npos);
 }
 
-// the generator takes the larger of the two n widths and of the two feedback lengths
+// the kit's rows carry hvtp over the whole p half, so the p devices are high-threshold ones under it
+TEST(schmitt_inverter_p_devices_under_full_width_hvtp) {
+    auto cell = cells::makeCell("fostr__schmitt_inv_1");
+    std::vector<Rect> hvtp;
+    for (const Shape& shape : cell->shapes())
+        if (shape.layer == "hvtp") hvtp.push_back(shape.polygon.bounds());
+    CHECK_EQ(hvtp, std::vector<Rect>{{0, 1250, 3680, 2720}});
+    CHECK_EQ(cell->maskHints().at("HVTP"), hvtp);
+
+    int channels = 0;
+    for (const MagicShape& shape : cell->magicShapes()) {
+        if (shape.type == "pmos") check::fail(__FILE__, __LINE__, "standard-threshold pmos drawn");
+        if (shape.type != "pmoshvt") continue;
+        ++channels;
+        if (!hvtp.front().contains(shape.rect)) check::fail(__FILE__, __LINE__, "pmoshvt outside hvtp");
+    }
+    CHECK_EQ(channels, 4);
+}
+
+namespace {
+
+struct Variant {
+    Coord feedbackN, feedbackP, mn1Length, mp1Length, mn2Length, mp2Length, mn3Length, mp3Length;
+};
+
+std::unique_ptr<Cell> variantCell(const Variant& variant) {
+    cells::SchmittInvSizes sizes = cells::schmittInvSizes();
+    sizes.mn3.width = variant.feedbackN;
+    sizes.mp3.width = variant.feedbackP;
+    sizes.mn1.length = variant.mn1Length;
+    sizes.mp1.length = variant.mp1Length;
+    sizes.mn2.length = variant.mn2Length;
+    sizes.mp2.length = variant.mp2Length;
+    sizes.mn3.length = variant.mn3Length;
+    sizes.mp3.length = variant.mp3Length;
+    return cells::makeSchmittInv(sizes);
+}
+
+std::string describeVariant(const Variant& v) {
+    return ", feedback widths " + std::to_string(v.feedbackN) + "/" + std::to_string(v.feedbackP) + ", lengths " +
+           std::to_string(v.mn1Length) + "/" + std::to_string(v.mp1Length) + " " + std::to_string(v.mn2Length) + "/" +
+           std::to_string(v.mp2Length) + " " + std::to_string(v.mn3Length) + "/" + std::to_string(v.mp3Length);
+}
+
+}  // namespace
+
+// each poly column is as long as the longer of its n and p gates, and the diffusion narrows towards the
+// feedback devices only where it has to, in either polarity
 TEST(schmitt_inverter_with_unequal_sizes_in_either_order) {
-    struct Variant {
-        Coord stackN, feedbackN, feedbackNL, feedbackPL;
+    const std::vector<Variant> variants = {
+        {475, 435, 340, 290, 330, 155, 150, 230}, {515, 600, 290, 340, 155, 330, 230, 150},
+        {420, 600, 150, 150, 150, 150, 150, 150}, {515, 420, 150, 150, 150, 150, 150, 150},
+        {515, 500, 200, 150, 150, 200, 250, 160}, {450, 600, 150, 200, 200, 150, 160, 250},
     };
-    const std::vector<Variant> variants = {{550, 420, 150, 250}, {420, 550, 250, 150}, {650, 450, 200, 300},
-                                           {450, 650, 300, 200}};
     const Coord licon11 = sky130::rule::kDiffLiconToGate.value;
     const Coord licon14 = sky130::rule::kPolyLiconToDiff.value;
+    const Coord poly4 = sky130::rule::kPolyToDiff.value;
     for (const Variant& variant : variants) {
-        cells::SchmittInvSizes sizes = cells::schmittInvSizes();
-        sizes.stackN = variant.stackN;
-        sizes.feedbackN = variant.feedbackN;
-        sizes.feedbackNL = variant.feedbackNL;
-        sizes.feedbackPL = variant.feedbackPL;
-        auto cell = cells::makeSchmittInv(sizes);
+        auto cell = variantCell(variant);
+        const std::string where = describeVariant(variant);
+        std::vector<Rect> channels;
+        for (const MagicShape& shape : cell->magicShapes())
+            if (shape.type == "nmos" || shape.type == "pmoshvt") channels.push_back(shape.rect);
+        CHECK_EQ(channels.size(), std::size_t{8});
 
-        const std::string where = ", stackN " + std::to_string(variant.stackN) + ", feedback lengths " +
-                                  std::to_string(variant.feedbackNL) + "/" + std::to_string(variant.feedbackPL);
         for (const MagicShape& contact : cell->magicShapes()) {
             bool polyContact = contact.type == "polycont";
             bool diffContact = contact.type == "ndiffc" || contact.type == "pdiffc";
             for (const MagicShape& other : cell->magicShapes()) {
                 bool diffusion = other.type == "ndiff" || other.type == "pdiff";
-                bool gate = other.type == "nmos" || other.type == "pmos";
+                bool gate = other.type == "nmos" || other.type == "pmoshvt";
                 Coord gap = squaredGap(contact.rect, other.rect);
                 if (polyContact && diffusion && gap < licon14 * licon14)
                     check::fail(__FILE__, __LINE__, "polycont within licon.14 of " + other.type + where);
@@ -103,8 +150,51 @@ TEST(schmitt_inverter_with_unequal_sizes_in_either_order) {
                     check::fail(__FILE__, __LINE__, contact.type + " within licon.11 of " + other.type + where);
             }
         }
+
+        // field poly keeps poly.4 from diffusion it does not gate; a narrowed island starts at the edge of
+        // the channel it continues, which touches the gate and is not a spacing
+        std::vector<Rect> diffusion;
+        for (const Shape& shape : cell->shapes())
+            if (shape.layer == "diff") diffusion.push_back(shape.polygon.bounds());
+        for (const Shape& shape : cell->shapes()) {
+            if (shape.layer != "poly") continue;
+            const Rect poly = shape.polygon.bounds();
+            for (const Rect& island : diffusion) {
+                Coord gap = squaredGap(poly, island);
+                if (gap > 0 && gap < poly4 * poly4)
+                    check::fail(__FILE__, __LINE__, "field poly within poly.4 of diffusion" + where);
+            }
+        }
         CHECK(!magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {}).empty());
     }
+}
+
+TEST(schmitt_inverter_sizes_by_name) {
+    cells::SchmittInvSizes sizes = cells::schmittInvSizes();
+    cells::setSize(sizes, "mp3.length", 260);
+    cells::setSize(sizes, "mn1.width", 500);
+    CHECK_EQ(sizes.mp3.length, Coord{260});
+    CHECK_EQ(sizes.mn1.width, Coord{500});
+    CHECK_EQ(sizes.mp3.width, cells::schmittInvSizes().mp3.width);
+    CHECK_THROWS(std::invalid_argument, cells::setSize(sizes, "mp4.length", 200), "mp4.length");
+    CHECK_THROWS(std::invalid_argument, cells::setSize(sizes, "mp3.depth", 200), "mp3.depth");
+    CHECK_THROWS(std::invalid_argument, cells::setSize(sizes, "mp3", 200), "mp3");
+    CHECK_THROWS(std::invalid_argument, cells::makeCell("fostr__schmitt_inv_1", {{"mn9.width", 500}}), "mn9.width");
+}
+
+TEST(schmitt_inverter_refuses_sizes_it_cannot_draw) {
+    auto refused = [](const std::string& name, Coord value, const std::string& message) {
+        CHECK_THROWS(std::invalid_argument, cells::makeCell("fostr__schmitt_inv_1", {{name, value}}), message.c_str());
+    };
+    refused("mn1.width", 655, "MN1");
+    refused("mp2.width", 1005, "MP2");
+    refused("mn3.width", 415, "MN3");
+    refused("mp3.length", 145, "MP3");
+    refused("mp1.length", 292, "MP1");
+    refused("mn2.width", 505, "share one diffusion width");
+    refused("mp3.width", 995, "wider than the input devices");
+    refused("mp3.width", 640, "MP3 too wide for the Y contact");
+    refused("mp3.width", 970, "psdm runs into the Y contact");
 }
 
 TEST(unknown_cell_refused) {

@@ -169,6 +169,17 @@ TEST(port_lines_for_rails_and_wells) {
     CHECK_LINES(render(cell), expected);
 }
 
+// hvtp has no Magic drawing type, so it goes into the properties for Magic's GDS output
+TEST(mask_hints_written_as_properties) {
+    Cell cell("probe");
+    cell.setBoundary({0, 0, 920, 2720});
+    cell.addMaskHint("HVTP", {0, 1250, 920, 2720});
+    cell.addMaskHint("HVTP", {460, 0, 920, 340});
+    std::string text = render(cell);
+    CHECK(text.find("<< properties >>\nstring FIXED_BBOX 0 0 184 544\nstring MASKHINTS_HVTP 0 250 184 544 92 0 184 68\n") !=
+          std::string::npos);
+}
+
 TEST(instance_use_lines) {
     Cell leaf("leaf");
     leaf.setBoundary({0, 0, 460, 2720});

@@ -35,6 +35,7 @@ const magic::TypeTable& magicTypes() {
         t.add("poly", {"active"}, 1);
         t.add("nmos", {"active"}, 2);
         t.add("pmos", {"active"}, 2);
+        t.add("pmoshvt", {"active"}, 2);
         t.add("ndiffc", {"active", "locali"}, 3);
         t.add("pdiffc", {"active", "locali"}, 3);
         t.add("polycont", {"active", "locali"}, 3);

@@ -21,10 +21,6 @@ def rectangle(left, bottom, right, top, layer, datatype):
     return gdstk.rectangle(um(left, bottom), um(right, top), layer=layer, datatype=datatype)
 
 
-def label(text, x, y, layer, texttype):
-    return gdstk.Label(text, um(x, y), layer=layer, texttype=texttype)
-
-
 def write(folder, name, *shapes, cell=None):
     library = gdstk.Library(name, unit=1e-6, precision=1e-9)
     library.new_cell(cell or name).add(*shapes)
@@ -33,25 +29,8 @@ def write(folder, name, *shapes, cell=None):
     return path
 
 
-def labelled(folder, name, met1_label, li1_pin_top):
-    return write(
-        folder, name,
-        rectangle(0, 0, 170, 510, 67, 20),
-        rectangle(0, 0, 170, li1_pin_top, 67, 16),
-        label("A", 85, 425, 67, 5),
-        rectangle(0, 680, 460, 920, 68, 20),
-        rectangle(0, 680, 460, 920, 68, 16),
-        label("VPWR", *met1_label, 68, 5),
-    )
-
-
 def write_cases(folder):
     folder = Path(folder)
-
-    # labels: on their metal, one 5 nm above met1, one 5 nm past the li1 pin
-    labelled(folder, "label_on_metal", (230, 800), 510)
-    labelled(folder, "label_off_metal", (230, 925), 510)
-    labelled(folder, "label_off_pin", (230, 800), 420)
 
     # grid: an L of li1, then the same with one vertex 1 nm off
     corner = [(0, 0), (340, 0), (340, 170), (170, 170), (170, 510), (0, 510)]
@@ -66,6 +45,11 @@ def write_cases(folder):
     write(folder, "xor_sliver", rectangle(0, 0, 175, 510, 67, 20), rectangle(*pad), cell="xor_case")
     (folder / "xor_case.mag").write_text(
         MAGIC_HEADER + "<< locali >>\nrect 0 0 34 102\n<< metal1 >>\nrect 0 136 92 184\n<< end >>\n")
+
+    # an hvtp mask hint, which Magic has no drawing type for
+    (folder / "hint_case.mag").write_text(
+        MAGIC_HEADER + "<< locali >>\nrect 0 0 34 102\n<< properties >>\nstring MASKHINTS_HVTP 0 250 92 544\n"
+        "<< end >>\n")
 
     # broken inputs
     data = base.read_bytes()

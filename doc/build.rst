@@ -1,7 +1,7 @@
 Build and CI
 ============
 
-``make`` builds the layout views and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. ``.ci/run`` installs what the build uses, runs both, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
+``make`` builds the layout views and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs both commands, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ Build and CI
    * - ``make layout``
      - CMake build of the geometry core and ``fostr-layout``, then GDS, ``.mag`` and LEF of every cell into ``build/``
    * - ``make extract``
-     - ``signoff extract`` for every cell, into ``build/extracted``
+     - ``signoff extract`` for every cell, with wire resistance, into ``build/extracted``
    * - ``make``
      - ``make layout``, then ``signoff run signoff/fostr.toml``
    * - ``make test``

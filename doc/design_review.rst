@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -18,7 +18,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first schematic sizing gave V+ = 0.657 of VDD at fs and V- = 0.337 of VDD at sf, against the locked 0.65 and 0.35. A buffer output stage like ``buf_1`` gave 6.02% skew at sf on the 10 ns ramp. The skewed corners move the window centre by about 0.028 of VDD.
      - breaks a locked row
      - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage will be chosen at sf and fs.
-     - The sizing study ``studies/sizing`` on the schematic at five corners, tabulated in ``doc/cells.rst``. The ``inv_*`` rows on the extracted netlist need the hysteresis benches, which are not built yet (``fostr:spec:inv_*`` in ``signoff/pending``). The buffer is not built yet.
+     - The sizing study ``studies/sizing`` on the RC-extracted netlist at five corners, tabulated with every row's margin in ``doc/cells.rst`` (least margin 12.52 mV). The ``inv_*`` rows in ``signoff run`` need the hysteresis benches, which are not built yet (``fostr:spec:inv_*`` in ``signoff/pending``). The buffer is not built yet.
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
@@ -47,8 +47,8 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - DR7
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
-     - Single-finger devices, at most 0.65 um for the n devices and 1.0 um for the p devices. The generator refuses wider devices.
-     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 7.5072 um2 (6 sites), equal to the area goal.
+     - Fingers of at most 0.65 um for the n devices and 1.0 um for the p devices. The generator refuses wider ones. RV1 later made MN1 and MP1 two fingers each.
+     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 10.0096 um2 (8 sites) against the goal of 7.5072 um2, and the goal stands in ``signoff/pending`` with that area.
    * - DR8
      - The Verilog ``specify`` values are generated from Liberty but never compared with a rebuilt copy.
      - breaks the rule that committed views equal rebuilt ones
@@ -69,3 +69,18 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - would let a weak slave latch pass the tau and MTBF rows
      - Measure the slave's tau as well, with CLK falling before the flop resolves, compute MTBF from both clock phases, and apply the hardened flop's tau limit to both latches.
      - Not built yet. The rule is written into the pending rows of ``fostr__mhdff_1`` and of the settling comparison.
+   * - RV1
+     - The drawn single-finger inverter met ``inv_centre`` by 0.20 mV on the capacitance-only netlist. With wire resistance extracted (``parasitics = "rc"``), the 853 ohm between MP3 and VGND (a p-diffusion contact and li1) lifted V- by about 6 mV, and the centre at fs_025C_1v80 was +0.0309 of VDD against 0.03 (quasi-static transient, 100 us legs, ngspice 45, reproduced before the change). The centre spread between fs and sf was 0.0597 of VDD against 0.06.
+     - breaks a locked row
+     - ``parasitics = "rc"`` for every cell. MN3 and MP3 share their source diffusion with the second finger of MN1 and MP1, and their rail connections run on met1. MN1 and MP1 are two fingers each, the n input devices are long and MP3 is long, which brings the spread down to 0.0455 of VDD. The area goal is pending.
+     - ``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` on the RC-extracted netlist, tabulated in ``doc/cells.rst``. Every ``inv_*`` row keeps at least 12.52 mV at every corner, and the capacitance-only netlist of the same layout differs by at most 3.9 mV. ``signoff``'s drawn checks pass on the RC-extracted netlist.
+   * - RV2
+     - Widened to 7 sites with standard-threshold p devices and no hvtp, the inverter failed ``signoff``'s abutment check. The hvtp of a kit cell and that of a tap in the flipped row above met at one point where two copies of the inverter met diagonally (hvtp.1, hvtp.2). Every cell of ``sky130_fd_sc_hd`` covers its p half with hvtp, and strips of hvtp at the cell's sides cannot avoid the case for every placement on the 0.46 um site grid.
+     - blocks the routed block
+     - hvtp across the whole cell from y = 1.25 um, as the kit draws it, and ``pfet_01v8_hvt`` for the p devices (the plan names ``pfet_01v8``). The ``.mag`` view carries the rectangle as a mask hint. The high-threshold p devices widen the window's spread at the corners, so the sizing was repeated with them.
+     - ``signoff``'s ``abutment``, ``drc`` and ``lvs`` checks, which pass; the unit test ``cells.schmitt_inverter_p_devices_under_full_width_hvtp``; ``test_mag_xor.py::test_case_magic_writes_mask_hint``, which has Magic write the hinted box.
+   * - RV3
+     - With the long n devices, V+ at sf_025C_1v80 moved by 1.05 mV between quasi-static legs of 100 us and 200 us on the RC-extracted netlist, past the 1 mV that the study allows. The inverter regenerates slowly near V+, so a faster ramp carries A further past it.
+     - breaks the hysteresis study
+     - The study uses legs of 200 us. Halving the slope from there moves no threshold by more than 0.57 mV. The hysteresis bench of the next issue takes the same legs.
+     - The slope check of the sizing study (``--slope-check``), tabulated in ``doc/cells.rst``.

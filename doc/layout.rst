@@ -62,10 +62,12 @@ Row template
 
 Single-height cells are 2.72 um tall on site ``unithd`` and a whole number of 0.46 um sites wide. VGND runs along the bottom edge and VPWR along the top, each as a 0.17 um li1 rail and a 0.48 um met1 rail with an mcon on every 0.46 um track. The n-well starts at y = 1.305 um and runs 0.19 um past the top and the sides, as in the kit's cells. nsdm covers the cell up to y = 1.015 um and psdm from y = 1.355 um, each to the cell's side edges.
 
+hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in every cell of ``sky130_fd_sc_hd``, and the p devices under it are ``pfet_01v8_hvt``. Magic has no drawing type for hvtp, so the ``.mag`` view carries the rectangle as a ``MASKHINTS_HVTP`` property, which Magic writes to GDS whole. A cell without hvtp breaks the kit's rows. In ``signoff``'s abutment array, the hvtp of a kit cell and that of a tap in the flipped row above met at a single point where two copies of a cell without hvtp met diagonally (hvtp.1 and hvtp.2). Strips of hvtp along the cell's sides do not cure this. The inner edges of such strips lie on the 0.46 um site grid, offset by the strip width, so some placement always brings two of them in adjacent rows closer than the 0.38 um that hvtp.2 asks.
+
 Schmitt inverter
 ----------------
 
-``fostr__schmitt_inv_1`` is six sites wide (2.76 um by 2.72 um). Its diffusion is laid out in columns, left to right.
+``fostr__schmitt_inv_1`` is eight sites wide (3.68 um by 2.72 um). Each polarity is one diffusion island with five contact columns and four gates, left to right.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,10 @@ Schmitt inverter
    * - 3
      - VGND
      - VPWR
-   * - 4 (after a diffusion break)
+   * - gate
+     - MN1 (A)
+     - MP1 (A)
+   * - 4
      - nstack
      - pstack
    * - gate
@@ -98,8 +103,10 @@ Schmitt inverter
      - VPWR
      - VGND
 
-The feedback devices MN3 and MP3 connect to the opposite rails, so their rail terminals cannot reach the rails on li1 through the same column. VPWR of MN3 is strapped up to the VPWR rail on met1. VGND of MP3 runs right on li1 to a sixth column without diffusion and down to the VGND rail. The two halves of ``nstack`` and of ``pstack`` are joined on met1 above and below the middle of the cell, where they cross the VGND and VPWR columns.
+The two fingers of MN1 and of MP1 share the rail column. The feedback devices MN3 and MP3 share column 4 with the second finger, so their sources reach the stack through diffusion with no contact or wire between them. The feedback devices are narrower than the stack, and the island narrows 0.25 um past the second finger's gate (poly.7) and 75 nm before the feedback gate (poly.4), as the kit's cells do. Column 4 is widened to 0.325 um for this. The n and p gates of one column lie on one poly line, and each part is as long as its own device, centred in the column.
 
-A (li1) is the poly contact on the bar that joins the two A gates, at x = 0.69 um. Y (li1) is the full-height output column at x = 0.145 um to 0.345 um and the track across the middle of the cell to the poly contact of the feedback gates. psdm steps up to y = 1.725 um past x = 1.52 um to keep 0.235 um between that poly contact and the p-diffusion implant (licon.9 with psdm.5a).
+Columns 2 and 4 of each polarity are joined on met1, ``nstack`` near the bottom and ``pstack`` near the top, with the mcon of each column beside its diffusion contact. The feedback devices connect to the opposite rails. MN3's drain goes up to the VPWR rail on a met1 strap over its own column. MP3's drain goes right on li1 to a strap column past the island and down to the VGND rail on met1.
 
-Single-finger devices are used throughout. The generator refuses an n device wider than 0.65 um, a p device wider than 1.0 um, and any width that would bring a diffusion within 0.34 um (n) or 0.18 um (p) of the well edge.
+A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 1.15 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.67 um, so psdm steps up there to keep licon.9 with the Y contact.
+
+The generator refuses sizes it cannot draw: an n device wider than 0.65 um, a p device wider than 1.0 um, a device narrower than 0.42 um or shorter than 0.15 um, a feedback device wider than the stack, stack devices of unequal width, and any width that would bring a diffusion within 0.34 um (n) or 0.18 um (p) of the well edge or a feedback device too close to the Y contact. ``fostr-layout --size mp3.length=320`` and the like replace a size for a sizing run.

@@ -23,9 +23,9 @@ The views are written to `build/`. The committed LEF in `lef/` must equal the re
 
 ## Tools
 
-The build needs CMake and a C++17 compiler, Python 3 with the packages in `tests/requirements.txt`, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-`.ci/run` installs what the build uses and runs both commands, then prints `signoff/pending`.
+`.ci/run` installs the system packages that the build uses and runs both commands, then prints `signoff/pending`.
 
 ## Documents
 

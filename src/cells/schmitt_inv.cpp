@@ -49,10 +49,6 @@ constexpr Coord kContactToGate = kHalfCut + kDiffLiconToGate.value;
 constexpr Coord kTerminalEnd = kHalfCut + kDiffEncloseLicon.value;
 constexpr Coord kDiffBottom = 235;
 constexpr Coord kDiffTop = 2485;
-constexpr Coord kNwellBottom = 1305;
-constexpr Coord kNsdmTop = 1015;
-constexpr Coord kPsdmBottom = 1355;
-constexpr Coord kHvtpBottom = 1250;
 constexpr Coord kMconGap = 10;
 
 Coord roundUp(Coord value) { return (value + kManufacturingGrid - 1) / kManufacturingGrid * kManufacturingGrid; }

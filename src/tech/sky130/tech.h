@@ -69,5 +69,9 @@ constexpr Coord kTrackPitchX = 460;
 constexpr Coord kTrackOffsetX = 230;
 constexpr Coord kTrackPitchY = 340;
 constexpr Coord kTrackOffsetY = 170;
+constexpr Coord kNwellBottom = 1305;
+constexpr Coord kNsdmTop = 1015;
+constexpr Coord kPsdmBottom = 1355;
+constexpr Coord kHvtpBottom = 1250;
 
 }  // namespace fostr::sky130

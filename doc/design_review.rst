@@ -84,3 +84,25 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - breaks the hysteresis study
      - The study uses legs of 200 us. Halving the slope from there moves no threshold by more than 0.57 mV. The hysteresis bench of the next issue takes the same legs.
      - The slope check of the sizing study (``--slope-check``), tabulated in ``doc/cells.rst``.
+   * - AR1
+     - The written account of the change put no contact on the stack node next to the feedback device. Without one, MN3 and MP3 would sit on nodes of their own and the window would close (0.05 mV to 0.14 mV wide on the schematic at every corner). The join to the other stack column carries the first MN1 (MP1) finger's current, and a bound of 1170 ohm on it in both polarities lowered the sf centre margin on the schematic from 14 mV to 7 mV.
+     - blocks a later cell or the block
+     - Column 4 of each polarity has a diffusion contact and an mcon inside the narrow part of the island, joined to column 2 on met1. The RC-extracted netlist carries the join (about 1.2 kOhm for ``pstack`` and 0.42 kOhm for ``nstack``), and the sizing was trimmed on that netlist.
+     - ``signoff``'s ``lvs``, which passes; the sizing study on the RC-extracted netlist in ``doc/cells.rst`` (least margin 12.52 mV).
+   * - AR2
+     - The XOR of Magic's GDS against the core's compares eight layers, which are the same for a standard and a high-threshold p device. A ``.mag`` that drew ``pmos`` would pass it, and Magic would extract ``pfet_01v8``, which at the same sizes puts the centre at +0.0538 of VDD at fs on the schematic. Magic also writes hvtp only around high-threshold gates unless the ``.mag`` carries the rectangle.
+     - would let a fault pass
+     - The ``.mag`` writer draws ``pmoshvt`` and carries hvtp as a ``MASKHINTS_HVTP`` property. A new test has Magic extract the ``.mag`` and compares the model, W and L of every device with the hand schematic. A comparison of hvtp between the two GDS files was not added, because with the hint Magic writes the same rectangle whatever the device type.
+     - ``test_mag_xor.py::test_magic_devices_match_schematic``, with the cases ``test_case_magic_device_models`` (one high-threshold and one standard p device) and ``test_case_schematic_devices_garbled``.
+   * - AR3
+     - Only the inverter is required to draw hvtp. A 3-site cell without hvtp between kit ``inv_1`` cells, with a copy offset by its own width in the flipped row above, gave two hvtp.1 errors in the kit's KLayout deck, and none with the hvtp rectangle. The double-height cells and the hardened flip-flop would leave the same gap, and the flip-flop's lvt devices must keep lvtn 0.38 um from hvtp (lvtn.9).
+     - blocks a later cell or the block
+     - Every row cell draws hvtp across its whole width, from y = 1.25 um to 2.72 um in a single-height cell and to 4.19 um in a double-height one. The rule is in the row template of ``doc/layout.rst`` and in the pending rows of the three cells not built yet.
+     - Not built yet. ``signoff``'s ``abutment`` check of each cell will cover it.
+   * - AR4
+     - The Schmitt buffer is the 8-site inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. It will need at least 9 sites (11.2608 um2) against its goal of 7 (8.7584 um2).
+     - minor
+     - The pending row of the buffer's area goal says so, and the buffer is planned from 9 sites.
+     - Not built yet. The buffer's area goal in ``signoff run`` will cover it.
+
+The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the present sizing, that fault leaves a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing.

@@ -42,6 +42,10 @@ class BuiltCell:
     def mag(self):
         return self.view("mag")
 
+    @property
+    def schematic(self):
+        return require_file(REPOSITORY / "cells" / f"{self.name}.spice", f"schematic of {self.name}:")
+
     def scratch(self, purpose):
         return self.build / "pytest" / purpose / self.name
 

@@ -215,7 +215,8 @@ MAGIC_NOTES = (
     # writes the hinted box whole; a case in test_mag_xor.py reads the box back
     re.compile(r"^Mask-hint property number of values is not divisible by four\.  Truncated\.$"),
 )
-DONE = "fostr: gds written"
+DONE = "fostr: script done"
+DEVICE_LINE = re.compile(r"^X\S+ (?:\S+ ){4}(sky130_fd_pr__\S+)\b(.*)$")
 
 
 def magic_rcfile():
@@ -223,7 +224,7 @@ def magic_rcfile():
     return require_file(root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc", "Magic start-up file")
 
 
-def magic_gds(mag_path, folder, timeout=MAGIC_TIMEOUT):
+def run_magic(mag_path, folder, commands, timeout):
     mag_path = require_file(Path(mag_path).resolve(), "Magic file")
     cell = mag_path.stem
     magic = shutil.which("magic")
@@ -235,9 +236,8 @@ def magic_gds(mag_path, folder, timeout=MAGIC_TIMEOUT):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    output = folder / f"{cell}.gds"
-    script = folder / "write_gds.tcl"
-    script.write_text(f"load {{{mag_path}}}\ngds write {{{output}}}\nputs stdout {{{DONE}}}\nquit -noprompt\n")
+    script = folder / "script.tcl"
+    script.write_text(f"load {{{mag_path}}}\n{commands}\nputs stdout {{{DONE}}}\nquit -noprompt\n")
 
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     environment = dict(os.environ, PDK_ROOT=str(rcfile.parents[3]))
@@ -265,6 +265,73 @@ def magic_gds(mag_path, folder, timeout=MAGIC_TIMEOUT):
         fail(f"cell {cell} was not read")
     if DONE not in run.stdout.splitlines():
         fail("the script stopped before its end")
+    return folder, fail
+
+
+def magic_gds(mag_path, folder, timeout=MAGIC_TIMEOUT):
+    output = Path(folder).resolve() / f"{Path(mag_path).stem}.gds"
+    _, fail = run_magic(mag_path, folder, f"gds write {{{output}}}", timeout)
     if not output.is_file() or output.stat().st_size == 0:
         fail(f"no GDS written at {output}")
     return output
+
+
+def device_sizes(text, where):
+    sizes = {}
+    for word in text.split():
+        key, _, value = word.partition("=")
+        if key in ("w", "l", "m"):
+            try:
+                sizes[key] = float(value)
+            except ValueError:
+                raise LayoutError(f"{where}: cannot read {word!r}") from None
+    if "w" not in sizes or "l" not in sizes:
+        raise LayoutError(f"{where}: a device without w or l")
+    return sizes
+
+
+# each device of the .mag as Magic extracts it: (model, w, l) in um, one entry a finger
+def magic_devices(mag_path, folder, timeout=MAGIC_TIMEOUT):
+    netlist = Path(folder).resolve() / "devices.spice"
+    folder, fail = run_magic(mag_path, folder,
+                             f"extract path {{{Path(folder).resolve()}}}\nextract all\next2spice lvs\n"
+                             f"ext2spice -o {{{netlist}}}", timeout)
+    if not netlist.is_file():
+        fail(f"no netlist written at {netlist}")
+    devices = []
+    for number, line in enumerate(netlist.read_text().splitlines(), 1):
+        found = DEVICE_LINE.match(line)
+        if found:
+            sizes = device_sizes(found.group(2), f"{netlist}:{number}")
+            devices.append((found.group(1), round(sizes["w"], 4), round(sizes["l"], 4)))
+        elif line.startswith(("X", "M")):
+            raise LayoutError(f"{netlist}:{number}: cannot read the device {line!r}")
+    return sorted(devices)
+
+
+# the hand schematic's devices, one entry a finger where m says so
+def schematic_devices(path, cell):
+    path = require_file(path, "schematic")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    inside = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return sorted(devices)
+        elif inside and words and words[0].upper().startswith("X"):
+            if len(words) < 6:
+                raise LayoutError(f"{path}:{number}: cannot read the device {line!r}")
+            sizes = device_sizes(" ".join(words[6:]), f"{path}:{number}")
+            count = sizes.get("m", 1)
+            if count != int(count) or count < 1:
+                raise LayoutError(f"{path}:{number}: m={count} is not a whole count")
+            devices += [(words[5], round(sizes["w"], 4), round(sizes["l"], 4))] * int(count)
+    raise LayoutError(f"{path} has no complete .subckt {cell}")

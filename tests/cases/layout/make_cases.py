@@ -51,6 +51,12 @@ def write_cases(folder):
         MAGIC_HEADER + "<< locali >>\nrect 0 0 34 102\n<< properties >>\nstring MASKHINTS_HVTP 0 250 92 544\n"
         "<< end >>\n")
 
+    # one p device, high-threshold and standard
+    for name, channel in (("hvt_case", "pmoshvt"), ("svt_case", "pmos")):
+        (folder / f"{name}.mag").write_text(
+            MAGIC_HEADER + "<< nwell >>\nrect -40 -40 140 124\n<< pdiff >>\nrect 0 0 40 84\nrect 70 0 110 84\n"
+            f"<< {channel} >>\nrect 40 0 70 84\n<< poly >>\nrect 40 -26 70 0\nrect 40 84 70 110\n<< end >>\n")
+
     # broken inputs
     data = base.read_bytes()
     (folder / "truncated.gds").write_bytes(data[: len(data) // 2])

@@ -22,7 +22,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-19, each in a fresh clone of ``main`` (at the commit that added the stepped-transient cross-check) with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only, with no Liberty and no routed block, so most of the budget is not yet used.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-19, each in a fresh clone of ``main`` at commit 4101bdc with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction), with no Liberty and no routed block, so most of the budget is not yet used. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -31,25 +31,25 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - 8 cores (s)
      - 2 cores (s)
      - Budget on 2 cores
-   * - install (apt and pip, packages already present)
-     - 6
-     - 7
+   * - install (apt, packages already present)
+     - 4
+     - 4
      -
    * - C++ build and layout of every cell
-     - 9
+     - 12
      - 16
      - 3 min
    * - ``signoff run`` whole, one cell
      - 11
-     - 16
+     - 14
      - 25 min with the fault runs
-   * - tests (57 ctest, 93 pytest)
-     - 25
+   * - tests (62 ctest, 99 pytest), with the venv
      - 45
+     - 56
      - 5 min
    * - total
-     - 51
-     - 84
+     - 72
+     - 90
      - under 60 min
 
-In the two-core run the slowest ``signoff`` checks on the one cell were ``logic`` (14 s), ``abutment`` (14 s) and ``drc`` (10 s), which run side by side. Most of the test time is the sizing cross-check, which runs ngspice twice (about 18 s on 8 cores). Extraction, characterisation and the routed block have no stage yet.
+In the two-core run the slowest ``signoff`` checks on the one cell were ``logic`` (12 s), ``abutment`` (10 s) and ``drc`` (7 s), which run side by side. pytest itself took 20 s of the test stage there, most of it in the sizing cross-check, which runs ngspice twice, and in Magic's GDS writing and extraction of the ``.mag``. Extraction, characterisation and the routed block have no stage yet.

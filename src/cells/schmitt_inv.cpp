@@ -118,8 +118,8 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     if (nTop + kImplantEncloseDiff.value > kNsdmTop) throw std::invalid_argument("n device too wide for nsdm");
 
     // columns, left to right: Y | MN2 MP2 | stack | MN1 MP1 | rails | MN1 MP1 | stack | MN3 MP3 | feedback rails
-    // The feedback devices share the stack's diffusion, which narrows between MN1 and MN3 (or MP1 and MP3)
-    // 0.25 um past the wider gate (poly.7) and 75 nm short of the narrower one (poly.4).
+    // the feedback devices share the stack's diffusion, which narrows between MN1 and MN3 (or MP1 and MP3)
+    // 0.25 um past the wider gate (poly.7) and 75 nm short of the narrower one (poly.4)
     const bool stepN = sizes.mn3.width < widthN;
     const bool stepP = sizes.mp3.width < widthP;
     const Coord xY = kDiffSpacing.value / 2 + kTerminalEnd;

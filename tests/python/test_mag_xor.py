@@ -111,3 +111,8 @@ def test_case_schematic_devices_garbled(tmp_path, change, message):
     deck.write_text(text)
     with pytest.raises(LayoutError, match=message):
         schematic_devices(deck, "case")
+
+
+def test_case_magic_devices_of_garbled_mag(cases, tmp_path):
+    with pytest.raises(LayoutError, match="format error"):
+        magic_devices(cases / "garbled.mag", tmp_path / "garbled")

@@ -1,0 +1,2 @@
+#!/bin/sh
+echo "vplus = 1.125"

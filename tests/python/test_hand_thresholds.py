@@ -42,6 +42,11 @@ def test_fit_recovers_the_square_law(points, vt, k):
     assert fitted.k == pytest.approx(k, rel=1e-12)
 
 
+def test_fit_takes_a_current_that_barely_rises():
+    fitted = run.fit([(1.3, 50.5e-6), (1.0, 50e-6)])
+    assert fitted.k > 0 and fitted.vt < 1.0
+
+
 @pytest.mark.parametrize("points, message", [
     ([(1.0, 50e-6), (1.3, 50e-6)], "does not rise"),
     ([(1.3, 50e-6), (1.0, 50e-6)], "does not rise"),

@@ -203,6 +203,16 @@ def test_built_tool_refusal_fails_the_study(tmp_path):
         run.hand_values(TOOL, path)
 
 
+def test_built_tool_limit_fails_the_study(tmp_path):
+    # bn = 0.01, so V+ = (1.8 + 0.531 - 0.4 + 0.1 * 0.5) / 1.1 = 1.8009 V, above VDD
+    fits = {"MN1": run.Fit(0.5, 1e-6), "MN2": run.Fit(0.531, 50e-6), "MN3": run.Fit(0.4, 100e-6),
+            "MP1": run.Fit(0.5, 225e-6), "MP2": run.Fit(0.45, 100e-6), "MP3": run.Fit(0.4, 100e-6)}
+    path = tmp_path / "square_law.txt"
+    path.write_text(run.tool_input(1.8, fits))
+    with pytest.raises(run.StudyError, match="past a validity limit .*V\\+ = 1.8009"):
+        run.hand_values(TOOL, path)
+
+
 # fitted VT against the model's own threshold, one short ngspice run
 
 def test_fitted_vt_is_near_the_bsim_vth(tmp_path):

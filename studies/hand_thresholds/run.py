@@ -419,15 +419,15 @@ def table(body):
     return columns(lines)
 
 
-def list_table(heads, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
+def list_table(title, heads, lines):
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for line in [heads] + lines:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]
     return "\n".join(text) + "\n"
 
 
-def rst_tables(body):
+def rst_tables(body, corners, results, bias):
     names = list(body[0]["devices"])
     heads = ["Corner"] + names
     vt = [[line["corner"]] + [f"{line['devices'][name]['vt']:.3f}" for name in names] for line in body]
@@ -438,8 +438,19 @@ def rst_tables(body):
              f"{line['hand_vplus']:.4f}", f"{line['ngspice_vplus']:.4f}", f"{line['vplus_difference'] * 1000:+.1f}",
              f"{line['hand_vminus']:.4f}", f"{line['ngspice_vminus']:.4f}", f"{line['vminus_difference'] * 1000:+.1f}"]
             for line in body]
-    return "\n".join(["fitted VT (V)", "", list_table(heads, vt), "fitted K (uA/V²)", "", list_table(heads, k),
-                      "hand values against ngspice", "", list_table(hand_heads, hand)])
+    tables = [list_table("Fitted VT (V)", heads, vt), list_table("Fitted K (uA/V²)", heads, k),
+              list_table("Hand values against ngspice", hand_heads, hand)]
+
+    check_heads = ["Device", "Fitted VT (V)", *(f"vth at {value:g} V (V)" for value in bias),
+                   *(f"VT − vth at {value:g} V (mV)" for value in bias)]
+    for corner in corners:
+        lines = []
+        for name, result in results[corner["name"]].items():
+            fitted = result["fit"].vt
+            lines.append([name, f"{fitted:.4f}", *(f"{value:.4f}" for value in result["vth"]),
+                          *(f"{(fitted - value) * 1000:+.1f}" for value in result["vth"])])
+        tables.append(list_table(f"Fitted VT against the BSIM vth at {corner['name']}", check_heads, lines))
+    return "\n".join(tables)
 
 
 def vth_table(corners, results, bias):
@@ -507,7 +518,7 @@ def main(argv=None):
 
     args.build.mkdir(parents=True, exist_ok=True)
     (args.build / "table.txt").write_text(text + "\n\n" + checks + "\n")
-    (args.build / "table.rst").write_text(rst_tables(body))
+    (args.build / "table.rst").write_text(rst_tables(body, corners, results, BIAS_V))
     summary = {"schematic": str(args.schematic), "values": str(args.values), "tool": str(args.tool),
                "bias_v": list(BIAS_V), "rows": body,
                "devices": {name: {device: {"currents": result["currents"], "vth": result["vth"]}

@@ -285,7 +285,10 @@ def test_driver_fits_every_device_and_prints_the_table(monkeypatch, tmp_path, ca
     assert re.search(r"fs_025C_1v80 +MP3 +0\.8500 +0\.9000 +0\.9000 +-50\.0 +-50\.0$", output, re.MULTILINE)
     summary = json.loads((tmp_path / "results.json").read_text())
     assert [row["corner"] for row in summary["rows"]] == ["tt_025C_1v80", "fs_025C_1v80"]
-    assert (tmp_path / "table.rst").is_file()
+    report = (tmp_path / "table.rst").read_text()
+    assert ".. list-table:: Hand values against ngspice" in report
+    assert "   * - tt_025C_1v80\n     - 1.80\n     - 1.1250\n     - 1.0800\n     - +45.0\n" in report
+    assert ".. list-table:: Fitted VT against the BSIM vth at fs_025C_1v80" in report
 
 
 @pytest.mark.parametrize("status, drop, message", [

@@ -14,6 +14,14 @@ TEST_PYTHON := $(VENV)/bin/python
 TEST_SETUP := $(VENV)/ready
 endif
 
+# a cache made for another checkout, such as a copy of this tree, would build that checkout's sources
+CACHED_SOURCE := $(shell sed -n 's/^CMAKE_HOME_DIRECTORY:INTERNAL=//p' $(BUILD)/cmake/CMakeCache.txt 2>/dev/null)
+ifneq ($(CACHED_SOURCE),)
+ifneq ($(CACHED_SOURCE),$(realpath $(CURDIR)))
+$(shell rm -rf $(BUILD)/cmake)
+endif
+endif
+
 .PHONY: all layout extract test unit integration signoff clean
 
 all: layout signoff

@@ -22,7 +22,7 @@ $(shell rm -rf $(BUILD)/cmake)
 endif
 endif
 
-.PHONY: all layout extract test unit integration signoff clean
+.PHONY: all layout thresholds extract test unit integration signoff clean
 
 all: layout signoff
 
@@ -32,6 +32,9 @@ $(BUILD)/cmake/Makefile: CMakeLists.txt tests/unit/CMakeLists.txt
 layout: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS) fostr-layout
 	$(BUILD)/cmake/fostr-layout --out $(BUILD) $(CELLS)
+
+thresholds: $(BUILD)/cmake/Makefile
+	$(MAKE) -C $(BUILD)/cmake -j$(JOBS) fostr-thresholds
 
 extract: layout
 	signoff extract signoff/fostr.toml $(CELLS)
@@ -45,7 +48,7 @@ unit: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -LE known_miss
 
-integration: layout $(TEST_SETUP)
+integration: extract thresholds $(TEST_SETUP)
 	$(TEST_PYTHON) -m pytest -q tests/python
 
 $(VENV)/ready: tests/requirements.txt

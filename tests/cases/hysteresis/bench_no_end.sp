@@ -1,0 +1,2 @@
+* bench without its end
+vpwr vpwr 0 1.8

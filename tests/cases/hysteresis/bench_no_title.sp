@@ -1,0 +1,2 @@
+vpwr vpwr 0 1.8
+.end

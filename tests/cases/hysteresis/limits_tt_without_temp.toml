@@ -1,0 +1,6 @@
+kind = "cells"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8

@@ -247,4 +247,4 @@ The plain schematic gives the same picture (``python3 studies/sizing/run.py``, s
 Cross-check
 ~~~~~~~~~~~
 
-The quasi-static thresholds are compared at tt with a second kind of simulation by ``tests/python/test_sizing_crosscheck.py``. After A has set the state at a rail for 2 us, it steps to 10 mV either side of each threshold and is held for 20 us. Y must switch past the threshold and hold short of it. Two separate ``.dc`` sweeps of an earlier schematic were tried first as the second simulation (``dc va 0 1.8 0.001`` then ``dc va 1.8 0 -0.001`` in one ngspice 45 run at tt). The up sweep crossed VDD/2 seven times between 0.69 V and 0.97 V, because the solver jumped between the two branches of the window, so it was not used.
+The quasi-static thresholds are compared at tt with a second kind of simulation by ``tests/python/test_sizing_crosscheck.py``. After A has set the state at a rail for 2 us, it steps to 10 mV either side of each threshold and is held for 20 us. Y must switch past the threshold and hold short of it. Two separate ``.dc`` sweeps of an earlier schematic were tried first as the second simulation (``dc va 0 1.8 0.001`` then ``dc va 1.8 0 -0.001`` in one ngspice 45 run at tt). The up sweep crossed VDD/2 seven times between 0.69 V and 0.97 V, because the solver jumped between the two branches of the window, so it was not used. The sweep-method study in ``doc/hysteresis.rst`` shows why: in the ``hsa`` compatibility mode that the sky130 decks run in, ngspice solves many points of such a sweep afresh. The benches ``inv_hysteresis`` and ``inv_steps`` measure and confirm the same thresholds at all five corners in ``signoff run``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -18,7 +18,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first schematic sizing gave V+ = 0.657 of VDD at fs and V- = 0.337 of VDD at sf, against the locked 0.65 and 0.35. A buffer output stage like ``buf_1`` gave 6.02% skew at sf on the 10 ns ramp. The skewed corners move the window centre by about 0.028 of VDD.
      - breaks a locked row
      - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage will be chosen at sf and fs.
-     - The sizing study ``studies/sizing`` on the RC-extracted netlist at five corners, tabulated with every row's margin in ``doc/cells.rst`` (least margin 12.52 mV). The ``inv_*`` rows in ``signoff run`` need the hysteresis benches, which are not built yet (``fostr:spec:inv_*`` in ``signoff/pending``). The buffer is not built yet.
+     - The six ``inv_*`` rows in ``signoff run``, which pass at all five corners on the RC-extracted netlist with the benches ``inv_hysteresis`` and ``inv_steps`` (least margin 12.5 mV, ``inv_centre`` at sf, in ``doc/hysteresis.rst``). The sizing study ``studies/sizing`` tabulates every row's margin in ``doc/cells.rst``. The buffer is not built yet.
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
@@ -38,7 +38,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - A quasi-static sweep that starts inside the window powers up with Y low and never crosses V+. A different hold moved V- by 1.3 mV. Separate ``.dc`` sweeps were seen to keep their state in one set-up.
      - breaks the hysteresis study
      - Every run starts from ``.ic v(Y)`` at the rail that the starting input implies, without ``uic``, with a fixed 2 us hold. What ``.dc`` does is measured, not assumed.
-     - The sizing study uses this start, and its thresholds are confirmed at tt by stepped transients in ``tests/python/test_sizing_crosscheck.py``. Two separate ``.dc`` sweeps of the final schematic at tt were seen to jump between branches (``doc/cells.rst``). The sweep-method study and its 1 mV agreement test are not built yet (``library:study:hysteresis_methods``).
+     - Both benches and the sizing study use this start. The sweep-method study in ``doc/hysteresis.rst`` measures what ``.dc`` does over the fixed ranges and both step rules, on the RC-extracted netlist and the schematic at tt. In the ``hsa`` mode that the sky130 decks run in, the merged sweeps needed 100 to 137 fresh operating points a sweep and lost their state. Without it they kept their state but moved with the 200-point grid by up to 7.9 mV, and a schematic sweep that started inside the window began on the unstable middle solution. The bench's triangle holds both thresholds within 0.18 mV across the ranges, which ``test_quasi_static_thresholds_agree_across_ranges`` checks within 1 mV in CI. Halving its slope moves them by at most 0.56 mV.
    * - DR6
      - A constraint bisection that watches Q of a three-flop synchroniser needs three clock periods a run, about 17 to 23 minutes on 2 cores, while the stage budgets already add up to 56 of 60 minutes.
      - breaks the 60-minute CI
@@ -104,5 +104,10 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - minor
      - The pending row of the buffer's area goal says so, and the buffer is planned from 9 sites.
      - Not built yet. The buffer's area goal in ``signoff run`` will cover it.
+   * - HY1
+     - ``signoff``'s faults check copies ``build/`` with the project. The copied CMake cache still named the original tree, so ``make layout`` in the copy compiled the original, healthy generator, and the MN3 fault was not caught ("no item of spec:inv_width went from pass to fail").
+     - breaks the faults check
+     - The Makefile removes a CMake cache that was made for another source tree before it configures, so a copy builds its own sources. The fault's build stays ``make layout``, as in the plan.
+     - ``signoff``'s ``faults`` check with the ``mn3_gate_to_input`` entry, which passes (``inv_width`` 0.0752 V at ss against 0.25).
 
-The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the present sizing, that fault leaves a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing.
+The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the present sizing, that fault leaves a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -1,0 +1,278 @@
+Hysteresis measurement
+======================
+
+The window of ``fostr__schmitt_inv_1`` is measured by one quasi-static up-then-down triangle on the input, and each threshold is then confirmed by stepped transients. Both are ``signoff`` benches (``inv_hysteresis`` and ``inv_steps`` in ``signoff/fostr.toml``), run at the five corners on the netlist that ``signoff extract`` writes with wire resistance. The sweep-method study below compares the triangle with the two merged ``.dc`` sweeps of the reference "Simulation Method for the Schmitt Trigger", part 2, over a fixed list of input ranges.
+
+Triangle bench
+--------------
+
+``benches/schmitt_inv_hysteresis.sp`` holds A at ``vlow`` (0 V) for 2 us, ramps it to ``vhigh`` (VDD) and back, and leaves Y unloaded. A leg from 0 V to VDD takes 200 us, and a shorter range keeps the same slope. The run starts from ``.ic v(y)={vdd}``, the state that a low input implies, without ``uic``. The time step and the largest step are both 20 ns (0.18 mV of input at 1.8 V). The deck sets no other options, and ``signoff`` runs it in ngspice's ``hsa`` compatibility mode with one thread.
+
+V+ is the input at which Y first crosses VDD/2 falling, and V- the input at which it first crosses rising, both interpolated between time points. The deck prints the figures only when the run is clean:
+
+* Y is above VDD/2 at the end of the hold.
+* The falling crossing lies on the rising leg, and Y stays below VDD/2 from one time step after it to the top of the triangle.
+* The rising crossing lies on the falling leg, and Y stays above VDD/2 from one time step after it to the end.
+
+Otherwise the deck prints an ``error:`` line, which voids the run in ``signoff``. It prints ``vplus`` and ``vminus`` in volts for each clean leg, and the four figures of the ``inv_*`` rows when both legs are clean:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``vplus_frac``
+     - V+ / VDD
+   * - ``vminus_frac``
+     - V- / VDD
+   * - ``width_v``
+     - V+ − V- (V)
+   * - ``centre_frac``
+     - (V+ + V-) / (2 VDD) − 0.5
+
+Stepped transients
+------------------
+
+``benches/schmitt_inv_steps.sp`` first finds V+ and V- with the same triangle, then sets them into a second input source with ``alterparam`` and runs a second transient on another copy of the cell. That input starts at 0 V with ``.ic`` on Y at VDD, and visits four levels in turn. Each level is reached by a 1 ns edge after a 2 us hold at the opposite rail, and is held for 20 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Preceding rail
+     - Y must
+   * - V+ − 10 mV
+     - 0 V
+     - stay above VDD/2 for the whole 20 us
+   * - V+ + 10 mV
+     - 0 V
+     - be within 10% of VDD of 0 V at the end
+   * - V- + 10 mV
+     - VDD
+     - stay below VDD/2 for the whole 20 us
+   * - V- − 10 mV
+     - VDD
+     - be within 10% of VDD of VDD at the end
+
+``vplus_confirmed`` is 1 when the first two hold and the triangle found V+ on its rising leg, and ``vminus_confirmed`` likewise for the last two. Otherwise each is 0.
+
+Results at the corners
+----------------------
+
+The table is from ``signoff run signoff/fostr.toml`` at commit 6625ee5, with ngspice 45. Both confirmations are 1 at every corner. The least margins are those of ``inv_centre`` at sf (12.5 mV) and fs (13.5 mV) and of ``inv_vminus`` at sf (15.2 mV), with the fractions of VDD multiplied by the corner's VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V+ (V)
+     - ``vplus_frac``
+     - V- (V)
+     - ``vminus_frac``
+     - ``width_v`` (V)
+     - ``centre_frac``
+     - Steps confirmed
+   * - tt_025C_1v80
+     - 1.0893
+     - 0.6052
+     - 0.7052
+     - 0.3918
+     - 0.3840
+     - -0.0015
+     - both
+   * - ss_100C_1v60
+     - 0.9612
+     - 0.6008
+     - 0.6479
+     - 0.4049
+     - 0.3133
+     - +0.0029
+     - both
+   * - ff_n40C_1v95
+     - 1.1775
+     - 0.6039
+     - 0.7463
+     - 0.3827
+     - 0.4312
+     - -0.0067
+     - both
+   * - sf_025C_1v80
+     - 1.0719
+     - 0.5955
+     - 0.6452
+     - 0.3584
+     - 0.4267
+     - -0.0230
+     - both
+   * - fs_025C_1v80
+     - 1.1101
+     - 0.6167
+     - 0.7708
+     - 0.4282
+     - 0.3393
+     - +0.0225
+     - both
+
+The sizing study in ``doc/cells.rst`` uses its own deck of the same triangle with ``reltol=1e-4``, and its thresholds agree with the bench's within 0.2 mV.
+
+Planted fault
+-------------
+
+``tests/faults/mn3_gate_to_input.patch`` moves MN3's gate from Y to A in the generator and in the schematic. In the layout a poly spur joins MN3's gate to A's poly bar and stops 0.21 um below Y's poly pad, so that layout and schematic still agree. The ``[[fault]]`` entry in ``signoff/fostr.toml`` rebuilds the layout with ``make layout`` and must fail ``spec:inv_width``. Without feedback on the n side the window collapses to between a quarter and a fifth of its width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V+ (V)
+     - V- (V)
+     - Width (V)
+     - Faulty V+ (V)
+     - Faulty V- (V)
+     - Faulty width (V)
+   * - tt_025C_1v80
+     - 1.0893
+     - 0.7052
+     - 0.3840
+     - 0.8026
+     - 0.7173
+     - 0.0853
+   * - ss_100C_1v60
+     - 0.9612
+     - 0.6479
+     - 0.3133
+     - 0.7301
+     - 0.6549
+     - 0.0752
+   * - ff_n40C_1v95
+     - 1.1775
+     - 0.7463
+     - 0.4312
+     - 0.8607
+     - 0.7647
+     - 0.0960
+   * - sf_025C_1v80
+     - 1.0719
+     - 0.6452
+     - 0.4267
+     - 0.7511
+     - 0.6713
+     - 0.0798
+   * - fs_025C_1v80
+     - 1.1101
+     - 0.7708
+     - 0.3393
+     - 0.8653
+     - 0.7755
+     - 0.0899
+
+Both columns come from ``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 08a6109, the faulty one on a copy with the patch applied. The faulty cell also misses ``inv_centre`` (−0.105 of VDD at sf), and its DRC, LVS and abutment checks pass.
+
+Sweep-method study
+------------------
+
+``studies/hysteresis/run.py`` (``make -C studies/hysteresis``) runs at tt_025C_1v80, on the netlist of ``make extract`` and on the schematic in ``cells/``. It writes every deck and log under ``build/studies/hysteresis``. The input ranges are 0 to 1.8 V, 0 to 1.5 V, −0.2 to 2.0 V and 0.3 to 1.6 V, and two up-sweeps that start inside the window, 0.8 to 1.8 V and 1.0 to 1.8 V. Each range is swept up and then down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Deck and options
+   * - Triangle
+     - the bench deck above, with ``vlow``, ``vhigh`` and ``step`` set by ``.param`` lines after it, so that the legs keep the bench's slope
+   * - Merged ``.dc``
+     - two separate ngspice runs, ``dc va vlow vhigh step`` and ``dc va vhigh vlow -step``, with no ``.ic`` or ``.nodeset``. V+ is the first falling crossing of VDD/2 on the up sweep and V- the first rising crossing on the down sweep, interpolated between points
+
+Every deck starts with ``.lib sky130.lib.spice tt``, ``.temp 25``, ``.param vdd=1.8`` and the netlist, and sets no ``.option``. Each run has one ngspice 45 thread and ``ng_nomodcheck``. The triangle runs in the ``hsa`` compatibility mode that ``signoff`` uses for sky130. The merged sweeps run once in that mode (hsa) and once without a compatibility mode (plain).
+
+Two step rules are applied to both methods, a fixed 1 mV of input and a fixed count of 200 points a leg, as a schematic tool sets by default. For the triangle they set the largest time step to the time the input takes to move by that much (111 ns for 1 mV). The triangle also runs with the bench's own 20 ns.
+
+The tables below are from ``make -C studies/hysteresis`` at commit 6625ee5. "none" means that the output did not cross VDD/2 in that direction, which is expected where the falling leg ends above V-.
+
+.. table:: V+ (V) on the extracted netlist
+
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   Range (V)    Triangle  Triangle  Triangle    .dc plain  .dc plain   .dc hsa  .dc hsa
+                20 ns     1 mV      200 points  1 mV       200 points  1 mV     200 points
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   0.0 to 1.8   1.0893    1.0892    1.0851      1.0885     1.0845      1.0885   1.0845
+   0.0 to 1.5   1.0893    1.0891    1.0891      1.0885     1.0912      1.0885   1.0912
+   -0.2 to 2.0  1.0893    1.0894    1.0870      1.0885     1.0924      1.0885   1.0924
+   0.3 to 1.6   1.0893    1.0894    1.0901      1.0885     1.0897      1.0885   1.0897
+   0.8 to 1.8   1.0894    1.0894    1.0883      1.0885     1.0875      1.0885   1.0875
+   1.0 to 1.8   1.0894    1.0886    1.0880      1.0885     1.0900      1.0885   1.0900
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+
+.. table:: V- (V) on the extracted netlist
+
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   Range (V)    Triangle  Triangle  Triangle    .dc plain  .dc plain   .dc hsa  .dc hsa
+                20 ns     1 mV      200 points  1 mV       200 points  1 mV     200 points
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   0.0 to 1.8   0.7052    0.7052    0.7052      0.7055     0.7066      1.0885   1.0845
+   0.0 to 1.5   0.7052    0.7053    0.7058      0.7055     0.7088      1.0885   1.0912
+   -0.2 to 2.0  0.7053    0.7053    0.7075      0.7055     0.7076      1.0885   1.0924
+   0.3 to 1.6   0.7051    0.7052    0.7051      0.7055     0.7063      1.0885   1.0897
+   0.8 to 1.8   none      none      none        none       none        1.0885   1.0875
+   1.0 to 1.8   none      none      none        none       none        1.0885   1.0900
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+
+.. table:: V+ (V) on the schematic netlist
+
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   Range (V)    Triangle  Triangle  Triangle    .dc plain  .dc plain   .dc hsa  .dc hsa
+                20 ns     1 mV      200 points  1 mV       200 points  1 mV     200 points
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   0.0 to 1.8   1.0917    1.0906    1.0899      1.0915     1.0935      0.7055   0.7068
+   0.0 to 1.5   1.0918    1.0918    1.0917      1.0915     1.0912      0.7055   0.7091
+   -0.2 to 2.0  1.0918    1.0907    1.0912      1.0915     1.0925      0.7055   0.7080
+   0.3 to 1.6   1.0918    1.0910    1.0930      1.0915     1.0897      0.7055   0.7065
+   0.8 to 1.8   1.0918    1.0918    1.0878      1.0915     1.0924      0.8350   0.8352
+   1.0 to 1.8   1.0918    1.0916    1.0902      1.0915     1.0899      1.0915   1.0899
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+
+.. table:: V- (V) on the schematic netlist
+
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   Range (V)    Triangle  Triangle  Triangle    .dc plain  .dc plain   .dc hsa  .dc hsa
+                20 ns     1 mV      200 points  1 mV       200 points  1 mV     200 points
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+   0.0 to 1.8   0.7058    0.7060    0.7064      0.7055     0.7066      1.0915   1.0934
+   0.0 to 1.5   0.7057    0.7060    0.7041      0.7055     0.7088      1.0915   1.0911
+   -0.2 to 2.0  0.7058    0.7059    0.7021      0.7055     0.7076      1.0915   1.0923
+   0.3 to 1.6   0.7058    0.7064    0.7061      0.7055     0.7063      1.0915   1.0896
+   0.8 to 1.8   none      none      none        none       none        1.0915   1.0924
+   1.0 to 1.8   none      none      none        none       none        1.0915   1.0899
+   ===========  ========  ========  ==========  =========  ==========  =======  ==========
+
+Where the thresholds hold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The triangle at the bench's step does not move with the range. Over the six ranges V+ spreads by 0.18 mV and V- by 0.13 mV on the extracted netlist, and by 0.16 mV and 0.07 mV on the schematic. It needs no particular start: the ranges that begin inside the window start with Y high from ``.ic`` and find the same V+. The test ``test_quasi_static_thresholds_agree_across_ranges`` in ``tests/python/test_hysteresis_study.py`` runs these twelve triangles in CI and requires each spread within 1 mV.
+
+Halving the slope (legs of 400 us instead of 200 us, step 20 ns) moves no threshold by more than 0.56 mV on the extracted netlist:
+
+.. table:: Threshold shift from 200 us to 400 us legs
+
+   ============  =========  =========
+   Corner        V+ (mV)    V- (mV)
+   ============  =========  =========
+   tt_025C_1v80  −0.29      −0.01
+   ss_100C_1v60  −0.07      +0.08
+   ff_n40C_1v95  −0.29      −0.01
+   sf_025C_1v80  −0.56      +0.00
+   fs_025C_1v80  −0.11      +0.05
+   ============  =========  =========
+
+The plain merged sweeps at 1 mV give V+ = 1.0885 V and V- = 0.7055 V on the extracted netlist in every range that crosses them, 0.8 mV below and 0.3 mV above the triangle. The sweep follows one branch by taking each point's solution as the next point's starting guess, and needs a fresh operating point once, at the fold where its branch ends.
+
+Where the thresholds move
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 200-point rule moves every method, because the step grows with the range (6.5 mV to 11 mV of input). The plain merged sweeps put V+ anywhere between 1.0845 V and 1.0924 V on the extracted netlist, and V- between 0.7063 V and 0.7088 V. The switch falls between two grid points, one on each branch, so the interpolated crossing lies up to one step from the fold, wherever the grid happens to fall. The triangle with the same rule moves by up to 5.0 mV (V+) and 4.3 mV (V-, schematic). Its time steps of 0.7 us to 1.2 us let the solver leave a branch before the fold. In the 0 to 1.8 V run on the extracted netlist, a rerun of the study's deck with the waveform written showed Y falling from 1.788 V to 0.0005 V within one 125 ns step, at an input of 1.0845 V to 1.0857 V. The 1 mV rule moves the triangle by at most 1.2 mV (V+ on the schematic).
+
+In the hsa mode the merged sweeps lose their state. Each 1 mV sweep needed 100 to 137 fresh operating points, and each 200-point sweep 8 to 30. ngspice's log notes each as "Starting dynamic gmin stepping": Newton's iteration from the previous point did not converge, so the point was solved again from the initial junction voltages, which can land on either branch. On the extracted netlist the fresh solutions land with Y high up to V+ and with Y low above it, so both sweeps switch at the same input and the merged curve has no window at all (V- reads 1.0885 V). On the schematic they land on either branch, and Y crosses VDD/2 four or five times on every sweep. The first falling crossing of the 0 to 1.8 V up sweep lies at 0.7055 V, and the other crossings at 0.825 V, 0.835 V, 0.984 V and 1.092 V. The plain mode never needed more than one fresh operating point a sweep. Why Newton fails from the previous point in the hsa mode was not investigated.
+
+An up-sweep that starts inside the window starts from whatever operating point ngspice finds there. On the extracted netlist it found Y at VDD at 0.8 V and at 1.0 V. On the schematic at 0.8 V it found Y at 0.789 V, the unstable middle solution of the window, which no transient holds. The plain up sweep then followed that solution up through VDD/2 at about 0.82 V, a rising edge that the circuit does not have, before falling at V+.
+
+The reference's method therefore gives the thresholds only with a fine fixed step and without the compatibility mode that the sky130 decks run in, and even then a range that starts inside the window can draw a false edge. The benches use the triangle.

@@ -6,7 +6,7 @@ Every cell is generated from C++17 source by the project's own geometry core, wh
 
 | Cell | Function | State |
 |---|---|---|
-| `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn; benches and Liberty to follow |
+| `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn, hysteresis benches met at five corners; Liberty to follow |
 | `fostr__schmitt_buf_1` | Schmitt buffer with balanced edges | not built |
 | `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | not built |
 | `fostr__schmitt_sync3r_1` | three-flop synchroniser with reset, double height | not built |
@@ -29,4 +29,4 @@ The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv`
 
 ## Documents
 
-The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the geometry core and the layouts (`doc/layout.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).
+The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the hysteresis benches and the sweep-method study (`doc/hysteresis.rst`), the hand-calculated thresholds (`doc/thresholds.rst`), the geometry core and the layouts (`doc/layout.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).

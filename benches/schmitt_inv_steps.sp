@@ -37,8 +37,11 @@ set num_threads=1
 set numdgt=7
 let half = supply/2
 tran $&step $&stop 0 $&step
+* defaults that leave both confirmations at 0 when the triangle finds no threshold
 let t_fall = 0
 let t_rise = 0
+let vplus = half
+let vminus = half
 meas tran t_fall when v(y)=$&half fall=1
 meas tran t_rise when v(y)=$&half rise=1
 meas tran vplus find v(a) at=$&t_fall

@@ -56,6 +56,8 @@ Stepped transients
 
 ``vplus_confirmed`` is 1 when the first two hold and the triangle found V+ on its rising leg, and ``vminus_confirmed`` likewise for the last two. Otherwise each is 0.
 
+``tests/python/test_benches.py`` runs both decks on behavioural stand-ins for the cell. A stand-in whose state switches at 1.0 V rising and 0.8 V falling must give those thresholds within 2 mV, and one at 1.1 V and 0.6 V a centre of −0.028 of VDD. An output that never switches and one that crosses VDD/2 three times a leg must leave the figures unprinted. Each criterion of the stepped transients is tested on either side: a low level of 9% and 11% of VDD, a high level of 91% and 89%, and a dip of Y to 1.12 V and to 0.79 V at the step to V+ − 10 mV.
+
 Results at the corners
 ----------------------
 

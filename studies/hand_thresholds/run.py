@@ -4,21 +4,21 @@ import concurrent.futures
 import csv
 import json
 import math
-import os
 import re
 import string
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+from common import SPICEINIT, StudyError, load_corners, models  # noqa: E402
+
 CELL = "fostr__schmitt_inv_1"
 BIAS_V = (1.0, 1.3)
 MAX_JOBS = 3
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # drain, gate and source that the hand formulas assume
 TOPOLOGY = {
@@ -32,10 +32,6 @@ TOPOLOGY = {
 TOOL_KEYS = ("vdd", "mn1.vt", "mn1.k", "mn2.vt", "mn3.vt", "mn3.k", "mp1.vt", "mp1.k", "mp2.vt", "mp3.vt", "mp3.k")
 VALUE_ROWS = {"inv_vplus": "vplus", "inv_vminus": "vminus"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -58,28 +54,7 @@ class Fit:
     k: float
 
 
-def models():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return kit / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
 # inputs
-
-def load_corners(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from error
-
-    corners = data.get("corner", [])
-    if not corners:
-        raise StudyError(f"{path}: no corners")
-    for corner in corners:
-        missing = {"name", "process", "vdd", "temp"} - corner.keys()
-        if missing:
-            raise StudyError(f"{path}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
-    return corners
-
 
 def read_devices(path):
     path = Path(path)

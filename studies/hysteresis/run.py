@@ -9,12 +9,14 @@ import string
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+from common import StudyError, load_corners, models, read_table  # noqa: E402
+
 CELL = "fostr__schmitt_inv_1"
 BENCH = REPOSITORY / "benches" / "schmitt_inv_hysteresis.sp"
 CORNER = "tt_025C_1v80"
@@ -41,10 +43,6 @@ FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
 NO_CROSSING = re.compile(r"^error: Y does not (fall|rise) once on the (rising|falling) leg$")
 
 
-class StudyError(Exception):
-    pass
-
-
 @dataclass
 class Result:
     netlist: str
@@ -57,21 +55,9 @@ class Result:
     notes: list = field(default_factory=list)
 
 
-def models():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return kit / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
 def load_corner(path, name):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from error
-    for corner in data.get("corner", []):
-        if corner.get("name") == name:
-            missing = {"process", "vdd", "temp"} - corner.keys()
-            if missing:
-                raise StudyError(f"{path}: corner {name} lacks {', '.join(sorted(missing))}")
+    for corner in load_corners(path):
+        if corner["name"] == name:
             return corner
     raise StudyError(f"{path}: no corner {name}")
 
@@ -108,25 +94,7 @@ def transient_step(rule, low, high, vdd, leg=LEG_S):
 # sweep files and logs
 
 def read_sweep(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the sweep ({error.strerror})") from error
-    if not lines or lines[0].split() != ["v-sweep", "v(y)"]:
-        raise StudyError(f"{path}:1: expected the header 'v-sweep v(y)'")
-    points = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = tuple(float(field) for field in line.split())
-            if len(values) != 2 or not all(math.isfinite(value) for value in values):
-                raise ValueError
-        except ValueError:
-            raise StudyError(f"{path}:{number}: cannot parse {line!r}") from None
-        points.append(values)
-    if len(points) < 2:
-        raise StudyError(f"{path}: fewer than two points")
-    return points
+    return read_table(path, ["v-sweep", "v(y)"], "sweep")
 
 
 # input values where the output crosses the level, with +1 for a rising output and -1 for a falling one
@@ -368,9 +336,7 @@ def main(argv=None):
         spreads = quasi_static_spreads(results) if "quasi-static" in methods else {}
         slopes = None
         if "slope" in methods:
-            data = tomllib.loads(args.limits.read_text())
-            corners = [load_corner(args.limits, entry["name"]) for entry in data["corner"]]
-            slopes = slope_study(args.extracted, corners, args.build, args.jobs)
+            slopes = slope_study(args.extracted, load_corners(args.limits), args.build, args.jobs)
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import string
 import subprocess
@@ -14,6 +13,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+from common import SPICEINIT, StudyError, load_corners, models, read_table  # noqa: E402
+
 CELL = "fostr__schmitt_inv_1"
 GROUP = "inv_hysteresis"
 FIGURES = ("vplus_frac", "vminus_frac", "width_v", "centre_frac")
@@ -22,11 +24,6 @@ HOLD_US = 2
 LEG_US = 200
 STEP_NS = 20
 SLOPE_TOLERANCE_V = 1e-3
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -36,27 +33,11 @@ class Crossing:
     direction: int
 
 
-def models():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return kit / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
 # limits
 
 def load_limits(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from error
-
-    corners = data.get("corner", [])
-    if not corners:
-        raise StudyError(f"{path}: no corners")
-    for corner in corners:
-        missing = {"name", "process", "vdd", "temp"} - corner.keys()
-        if missing:
-            raise StudyError(f"{path}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
-
+    corners = load_corners(path)
+    data = tomllib.loads(Path(path).read_text())
     rows = [spec for spec in data.get("spec", []) if spec.get("figure", "").startswith(GROUP + ".")]
     for row in rows:
         figure = row["figure"].split(".", 1)[1]
@@ -74,26 +55,7 @@ def load_limits(path):
 # waveform
 
 def read_wave(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the waveform ({error.strerror})") from error
-
-    if not lines or lines[0].split() != ["time", "v(a)", "v(y)"]:
-        raise StudyError(f"{path}:1: expected the header 'time v(a) v(y)'")
-    samples = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = tuple(float(field) for field in fields)
-            if len(values) != 3 or not all(math.isfinite(value) for value in values):
-                raise ValueError
-            samples.append(values)
-        except ValueError:
-            raise StudyError(f"{path}:{number}: cannot parse {line!r}") from None
-    if len(samples) < 2:
-        raise StudyError(f"{path}: fewer than two samples")
+    samples = read_table(path, ["time", "v(a)", "v(y)"], "waveform")
     for number, (before, after) in enumerate(zip(samples, samples[1:]), start=3):
         if after[0] <= before[0]:
             raise StudyError(f"{path}:{number}: time does not increase")

@@ -1,7 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+import study_modules
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 HYSTERESIS = REPOSITORY / "benches" / "schmitt_inv_hysteresis.sp"
@@ -9,14 +10,7 @@ STEPS = REPOSITORY / "benches" / "schmitt_inv_steps.sp"
 VDD = 1.8
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("hysteresis_run", REPOSITORY / "studies" / "hysteresis" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_study()
+run = study_modules.load("hysteresis")
 
 # a behavioural stand-in for the cell: its state switches where A crosses a threshold that follows the state
 # between vdown (low state) and vup (high state), and Y copies the state less a kick against A's edges

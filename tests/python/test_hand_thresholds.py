@@ -1,10 +1,11 @@
-import importlib.util
 import json
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import study_modules
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CASES = REPOSITORY / "tests" / "cases" / "hand_thresholds"
@@ -15,15 +16,7 @@ CORNERS = [
 ]
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("hand_thresholds_run",
-                                                  REPOSITORY / "studies" / "hand_thresholds" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_study()
+run = study_modules.load("hand_thresholds")
 
 
 # two-point fit, worked by hand

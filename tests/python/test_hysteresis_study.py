@@ -1,8 +1,9 @@
-import importlib.util
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import study_modules
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CASES = REPOSITORY / "tests" / "cases" / "hysteresis"
@@ -10,14 +11,7 @@ EXTRACTED = REPOSITORY / "build" / "extracted" / "fostr__schmitt_inv_1.spice"
 SCHEMATIC = REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice"
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("hysteresis_run", REPOSITORY / "studies" / "hysteresis" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_study()
+run = study_modules.load("hysteresis")
 
 
 def result(netlist="extracted", method="quasi-static", rule="bench", vplus=None, vminus=None, low=0.0, high=1.8):
@@ -36,7 +30,7 @@ def test_clean_sweep_is_read():
     ("sweep_garbled.txt", r"sweep_garbled.txt:4: cannot parse"),
     ("sweep_nan.txt", r"sweep_nan.txt:3: cannot parse"),
     ("sweep_other_vector.txt", "header"),
-    ("sweep_one_point.txt", "fewer than two points"),
+    ("sweep_one_point.txt", "fewer than two rows"),
     ("sweep_missing.txt", "cannot read the sweep"),
 ])
 def test_unreadable_sweeps_fail(name, message):

@@ -1,10 +1,11 @@
-import importlib.util
 import json
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import study_modules
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CASES = REPOSITORY / "tests" / "cases" / "sizing"
@@ -13,14 +14,7 @@ LEG = 100e-6
 VDD = 1.8
 
 
-def load_driver():
-    spec = importlib.util.spec_from_file_location("sizing_run", REPOSITORY / "studies" / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_driver()
+run = study_modules.load("sizing")
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,9 @@
-import importlib.util
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import study_modules
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CELL = REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice"
@@ -28,13 +29,6 @@ set num_threads=1
 """
 
 
-def load_driver():
-    spec = importlib.util.spec_from_file_location("sizing_run", REPOSITORY / "studies" / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def final_outputs(text, names):
     values = {}
     for line in text.splitlines():
@@ -54,7 +48,7 @@ def test_final_outputs_refuses_a_missing_value():
 
 # the quasi-static thresholds of the sizing study against stepped transients, a second kind of simulation
 def test_quasi_static_thresholds_agree_with_steps():
-    run = load_driver()
+    run = study_modules.load("sizing")
     corners, _ = run.load_limits(REPOSITORY / "signoff" / "fostr.limits.toml")
     tt = next(corner for corner in corners if corner["name"] == "tt_025C_1v80")
     vdd = tt["vdd"]

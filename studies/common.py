@@ -1,0 +1,56 @@
+import math
+import os
+import tomllib
+from pathlib import Path
+
+# ngspice reads .spiceinit from the working folder before the deck; sky130 decks need the hsa mode
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class StudyError(Exception):
+    pass
+
+
+def models():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return kit / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def load_corners(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from error
+
+    corners = data.get("corner", [])
+    if not corners:
+        raise StudyError(f"{path}: no corners")
+    for corner in corners:
+        missing = {"name", "process", "vdd", "temp"} - corner.keys()
+        if missing:
+            raise StudyError(f"{path}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
+    return corners
+
+
+# a whitespace table as wrdata writes it: one header line, then rows of finite numbers
+def read_table(path, header, noun):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the {noun} ({error.strerror})") from error
+
+    if not lines or lines[0].split() != header:
+        raise StudyError(f"{path}:1: expected the header '{' '.join(header)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = tuple(float(field) for field in line.split())
+            if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+                raise ValueError
+        except ValueError:
+            raise StudyError(f"{path}:{number}: cannot parse {line!r}") from None
+        rows.append(values)
+    if len(rows) < 2:
+        raise StudyError(f"{path}: fewer than two rows")
+    return rows

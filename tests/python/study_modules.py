@@ -1,0 +1,11 @@
+import importlib.util
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+
+
+def load(study):
+    spec = importlib.util.spec_from_file_location(f"{study}_run", REPOSITORY / "studies" / study / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -16,8 +16,14 @@ Build and CI
      - ``make layout``, then ``signoff run signoff/fostr.toml``
    * - ``make test``
      - ``make unit`` (ctest) and ``make integration`` (pytest in ``tests/python``)
+   * - ``make thresholds``
+     - the hand-threshold tool ``fostr-thresholds`` into ``build/cmake``
    * - ``make -C studies/sizing``
      - the five-corner sizing study of the Schmitt inverter (not part of CI)
+   * - ``make -C studies/hysteresis``
+     - the sweep-method study of ``doc/hysteresis.rst`` (not part of CI; its agreement test is)
+   * - ``make -C studies/hand_thresholds``
+     - the hand thresholds against ngspice of ``doc/thresholds.rst`` (not part of CI)
 
 Stage times
 -----------

@@ -266,15 +266,15 @@ Halving the slope (legs of 400 us instead of 200 us, step 20 ns) moves no thresh
    fs_025C_1v80  −0.11      +0.05
    ============  =========  =========
 
-The plain merged sweeps at 1 mV give V+ = 1.0885 V and V- = 0.7055 V on the extracted netlist in every range that crosses them, 0.8 mV below and 0.3 mV above the triangle. The sweep follows one branch by taking each point's solution as the next point's starting guess, and needs a fresh operating point once, at the fold where its branch ends.
+The plain merged sweeps at 1 mV give V+ = 1.0885 V and V- = 0.7055 V on the extracted netlist in every range that crosses them, 0.8 mV below and 0.3 mV above the triangle. The sweep follows one branch by taking each point's solution as the next point's starting guess. The log of some of these sweeps notes one fresh operating point, at a place in the sweep that the log does not give.
 
 Where the thresholds move
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 200-point rule moves every method, because the step grows with the range (6.5 mV to 11 mV of input). The plain merged sweeps put V+ anywhere between 1.0845 V and 1.0924 V on the extracted netlist, and V- between 0.7063 V and 0.7088 V. The switch falls between two grid points, one on each branch, so the interpolated crossing lies up to one step from the fold, wherever the grid happens to fall. The triangle with the same rule moves by up to 5.0 mV (V+) and 4.3 mV (V-, schematic). Its time steps of 0.7 us to 1.2 us let the solver leave a branch before the fold. In the 0 to 1.8 V run on the extracted netlist, a rerun of the study's deck with the waveform written showed Y falling from 1.788 V to 0.0005 V within one 125 ns step, at an input of 1.0845 V to 1.0857 V. The 1 mV rule moves the triangle by at most 1.2 mV (V+ on the schematic).
+The 200-point rule moves every method, because its step follows the range (4 mV to 11 mV of input). The plain merged sweeps put V+ anywhere between 1.0845 V and 1.0924 V on the extracted netlist, and V- between 0.7063 V and 0.7088 V. The switch falls between two grid points, one on each branch, so the interpolated crossing lies up to one step from the fold, wherever the grid happens to fall. The triangle with the same rule moves by up to 5.0 mV (V+) and 4.3 mV (V-, schematic). Its largest time steps of 0.44 us to 1.2 us let the solver leave a branch before the fold. In the 0 to 1.8 V run on the extracted netlist, a rerun of the study's deck with the waveform written showed Y falling from 1.788 V to 0.0005 V within one 125 ns step, at an input of 1.0845 V to 1.0857 V. The 1 mV rule moves the triangle by at most 1.2 mV (V+ on the schematic).
 
-In the hsa mode the merged sweeps lose their state. Each 1 mV sweep needed 100 to 137 fresh operating points, and each 200-point sweep 8 to 30. ngspice's log notes each as "Starting dynamic gmin stepping": Newton's iteration from the previous point did not converge, so the point was solved again from the initial junction voltages, which can land on either branch. On the extracted netlist the fresh solutions land with Y high up to V+ and with Y low above it, so both sweeps switch at the same input and the merged curve has no window at all (V- reads 1.0885 V). On the schematic they land on either branch, and Y crosses VDD/2 four or five times on every sweep. The first falling crossing of the 0 to 1.8 V up sweep lies at 0.7055 V, and the other crossings at 0.825 V, 0.835 V, 0.984 V and 1.092 V. The plain mode never needed more than one fresh operating point a sweep. Why Newton fails from the previous point in the hsa mode was not investigated.
+In the hsa mode the merged sweeps lose their state. Each 1 mV sweep needed 100 to 137 fresh operating points, and each 200-point sweep 8 to 30. ngspice's log notes each as "Starting dynamic gmin stepping". Where Newton's iteration from the previous point does not converge, ngspice's DC sweep (``dctrcurv.c``) solves the point again as an operating point from the initial junction voltages, and that solution can land on either branch. On the extracted netlist the fresh solutions land with Y high up to V+ and with Y low above it, so both sweeps switch at the same input and the merged curve has no window at all (V- reads 1.0885 V). On the schematic they land on either branch, and Y crosses VDD/2 four or five times on every sweep. The 0 to 1.8 V up sweep falls through VDD/2 at 0.7055 V, rises at 0.8251 V, falls at 0.8350 V, rises at 0.9835 V and falls at 1.0915 V, so its first falling crossing reads the real V- as V+. The plain mode never needed more than one fresh operating point a sweep. Why Newton fails from the previous point in the hsa mode was not investigated.
 
-An up-sweep that starts inside the window starts from whatever operating point ngspice finds there. On the extracted netlist it found Y at VDD at 0.8 V and at 1.0 V. On the schematic at 0.8 V it found Y at 0.789 V, the unstable middle solution of the window, which no transient holds. The plain up sweep then followed that solution up through VDD/2 at about 0.82 V, a rising edge that the circuit does not have, before falling at V+.
+An up-sweep that starts inside the window starts from whatever operating point ngspice finds there. On the extracted netlist it found Y at VDD at 0.8 V and at 1.0 V. On the schematic at 0.8 V it found Y at 0.789 V, the unstable middle solution of the window, which no transient holds. The plain up sweep then followed that solution up through VDD/2 at 0.8251 V, a rising edge that the circuit does not have, before falling at V+. At 1.0 V it found Y at 1.464 V, also off the upper branch (1.79999 V at that input in the 0 to 1.8 V sweep), but above VDD/2, so that sweep still read V+.
 
 The reference's method therefore gives the thresholds only with a fine fixed step and without the compatibility mode that the sky130 decks run in, and even then a range that starts inside the window can draw a false edge. The benches use the triangle.

@@ -54,3 +54,19 @@ def read_table(path, header, noun):
     if len(rows) < 2:
         raise StudyError(f"{path}: fewer than two rows")
     return rows
+
+
+# rows where the last column crosses the level, interpolated in every column, with +1 rising and -1 falling
+def crossings(rows, level):
+    found = []
+    for before, after in zip(rows, rows[1:]):
+        if before[-1] >= level > after[-1]:
+            direction = -1
+        elif before[-1] < level <= after[-1]:
+            direction = 1
+        else:
+            continue
+        fraction = (level - before[-1]) / (after[-1] - before[-1])
+        found.append((tuple(a + fraction * (b - a) for a, b in zip(before, after)), direction))
+    return found
+

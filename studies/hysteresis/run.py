@@ -15,7 +15,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, load_corners, models, read_table  # noqa: E402
+from common import StudyError, crossings, load_corners, models, read_table  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 BENCH = REPOSITORY / "benches" / "schmitt_inv_hysteresis.sp"
@@ -98,17 +98,8 @@ def read_sweep(path):
 
 
 # input values where the output crosses the level, with +1 for a rising output and -1 for a falling one
-def crossings(points, level):
-    found = []
-    for (a0, y0), (a1, y1) in zip(points, points[1:]):
-        if y0 >= level > y1:
-            direction = -1
-        elif y0 < level <= y1:
-            direction = 1
-        else:
-            continue
-        found.append((a0 + (level - y0) / (y1 - y0) * (a1 - a0), direction))
-    return found
+def input_crossings(points, level):
+    return [(row[0], direction) for row, direction in crossings(points, level)]
 
 
 def ngspice_errors(log):
@@ -188,7 +179,7 @@ def merged_dc(netlist, name, corner, low, high, rule, mode, build):
     result = Result(name, f"merged .dc, {mode}", rule, low, high)
     for start, stop, direction in ((low, high, -1), (high, low, 1)):
         points, fresh = dc_leg(netlist, name, corner, start, stop, rule, mode, build)
-        found = crossings(points, half)
+        found = input_crossings(points, half)
         wanted = [value for value, sense in found if sense == direction]
         leg = "up" if direction == -1 else "down"
         if wanted:

@@ -14,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import SPICEINIT, StudyError, load_corners, models, read_table  # noqa: E402
+from common import SPICEINIT, StudyError, crossings, load_corners, models, read_table  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 GROUP = "inv_hysteresis"
@@ -63,17 +63,7 @@ def read_wave(path):
 
 
 def find_crossings(samples, level):
-    found = []
-    for (t0, a0, y0), (t1, a1, y1) in zip(samples, samples[1:]):
-        if y0 >= level > y1:
-            direction = -1
-        elif y0 < level <= y1:
-            direction = 1
-        else:
-            continue
-        fraction = (level - y0) / (y1 - y0)
-        found.append(Crossing(t0 + fraction * (t1 - t0), a0 + fraction * (a1 - a0), direction))
-    return found
+    return [Crossing(row[0], row[1], direction) for row, direction in crossings(samples, level)]
 
 
 def thresholds(samples, vdd, hold, leg):

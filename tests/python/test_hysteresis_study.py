@@ -39,20 +39,20 @@ def test_unreadable_sweeps_fail(name, message):
 
 
 def test_crossing_is_interpolated_on_the_input():
-    [(value, direction)] = run.crossings(run.read_sweep(CASES / "sweep_clean.txt"), 0.9)
+    [(value, direction)] = run.input_crossings(run.read_sweep(CASES / "sweep_clean.txt"), 0.9)
     assert direction == -1
     assert value == pytest.approx(1.0 + 0.1 * 0.7 / 1.5)
 
 
 def test_down_sweep_gives_a_rising_crossing():
-    [(value, direction)] = run.crossings([(1.8, 0.0), (0.75, 0.2), (0.7, 1.7)], 0.9)
+    [(value, direction)] = run.input_crossings([(1.8, 0.0), (0.75, 0.2), (0.7, 1.7)], 0.9)
     assert direction == 1
     assert value == pytest.approx(0.75 - 0.05 * 0.7 / 1.5)
 
 
 def test_every_crossing_of_a_jumping_sweep_is_kept():
     points = [(0.70, 1.8), (0.71, 0.0), (0.82, 0.0), (0.83, 1.8), (1.09, 1.8), (1.10, 0.0)]
-    assert [direction for _, direction in run.crossings(points, 0.9)] == [-1, 1, -1]
+    assert [direction for _, direction in run.input_crossings(points, 0.9)] == [-1, 1, -1]
 
 
 # step rules

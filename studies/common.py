@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -70,3 +71,22 @@ def crossings(rows, level):
         found.append((tuple(a + fraction * (b - a) for a, b in zip(before, after)), direction))
     return found
 
+
+
+# one batch run in its own folder; the log lands beside the deck
+def run_ngspice(folder, deck, text, label, spiceinit=SPICEINIT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck).write_text(text)
+    # ngspice reads .spiceinit from the working folder before the deck
+    (folder / ".spiceinit").write_text(spiceinit)
+    log = folder / "ngspice.log"
+    with open(log, "w") as output:
+        try:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+        except FileNotFoundError:
+            raise StudyError("ngspice is not on PATH") from None
+    if status != 0:
+        raise StudyError(f"{label}: ngspice exited with {status}, see {log}")
+    return log.read_text()

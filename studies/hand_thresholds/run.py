@@ -14,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import SPICEINIT, StudyError, load_corners, models  # noqa: E402
+from common import StudyError, load_corners, models, run_ngspice  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 BIAS_V = (1.0, 1.3)
@@ -266,18 +266,7 @@ def run_corner(corner, devices, bias, build):
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "values.txt"
     output.unlink(missing_ok=True)
-    (folder / "devices.spice").write_text(deck(corner, devices, bias))
-    # ngspice reads .spiceinit from the working folder before the deck, which the compatibility mode needs
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    with open(folder / "ngspice.log", "w") as log:
-        try:
-            status = subprocess.run(["ngspice", "-b", "devices.spice"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        except FileNotFoundError:
-            raise StudyError("ngspice is not on PATH") from None
-    if status != 0:
-        raise StudyError(f"{corner['name']}: ngspice exited with {status}, see {folder / 'ngspice.log'}")
+    run_ngspice(folder, "devices.spice", deck(corner, devices, bias), corner["name"])
 
     printed = read_printed(output)
     results = {}

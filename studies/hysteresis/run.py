@@ -6,7 +6,6 @@ import math
 import os
 import re
 import string
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -15,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, crossings, load_corners, models, read_table  # noqa: E402
+from common import StudyError, crossings, load_corners, models, read_table, run_ngspice  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 BENCH = REPOSITORY / "benches" / "schmitt_inv_hysteresis.sp"
@@ -124,19 +123,8 @@ def printed_values(log):
     return values
 
 
-def run_ngspice(folder, deck, mode):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck)
-    # ngspice reads .spiceinit from the working folder before the deck
-    (folder / ".spiceinit").write_text(SPICEINIT + MODES[mode])
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise StudyError(f"{folder}: ngspice exited with {result.returncode}")
+def run_deck(folder, deck, mode):
+    log = run_ngspice(folder, "deck.spice", deck, folder, SPICEINIT + MODES[mode])
     errors = ngspice_errors(log)
     if errors:
         raise StudyError(f"{folder}: {errors[0]}")
@@ -152,7 +140,7 @@ def quasi_static(netlist, name, corner, low, high, rule, build, leg=LEG_S):
         vdd=corner["vdd"], netlist=Path(netlist).resolve(), bench=bench_body(),
         start=f"{low:g}", stop=f"{high:g}", leg=f"{leg:.6g}", step=f"{step:.6g}")
     folder = Path(build) / f"{name}-{corner['name']}-triangle-{low:g}-{high:g}-{rule.replace(' ', '')}-{leg * 1e6:g}us"
-    values = printed_values(run_ngspice(folder, deck, "hsa"))
+    values = printed_values(run_deck(folder, deck, "hsa"))
     result = Result(name, "quasi-static", rule, low, high, values.get("vplus"), values.get("vminus"))
     if result.vplus is None:
         result.notes.append("Y does not fall once on the rising leg")
@@ -169,7 +157,7 @@ def dc_leg(netlist, name, corner, start, stop, rule, mode, build):
         vdd=corner["vdd"], netlist=Path(netlist).resolve(), start=f"{start:g}", stop=f"{stop:g}",
         step=f"{math.copysign(step, stop - start):.6g}", sweep="sweep.txt")
     (folder / "sweep.txt").unlink(missing_ok=True)
-    log = run_ngspice(folder, deck, mode)
+    log = run_deck(folder, deck, mode)
     return read_sweep(folder / "sweep.txt"), len(FRESH_START.findall(log))
 
 

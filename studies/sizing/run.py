@@ -4,7 +4,6 @@ import concurrent.futures
 import json
 import os
 import string
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,7 +13,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import SPICEINIT, StudyError, crossings, load_corners, models, read_table  # noqa: E402
+from common import StudyError, crossings, load_corners, models, read_table, run_ngspice  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 GROUP = "inv_hysteresis"
@@ -155,18 +154,7 @@ def run_corner(corner, cell, leg_us, build):
         step=STEP_NS,
         wave=wave.name,
     )
-    (folder / "triangle.spice").write_text(deck)
-    # ngspice reads .spiceinit from the working folder before the deck, which the compatibility mode needs
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    with open(folder / "ngspice.log", "w") as log:
-        try:
-            status = subprocess.run(["ngspice", "-b", "triangle.spice"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        except FileNotFoundError:
-            raise StudyError("ngspice is not on PATH") from None
-    if status != 0:
-        raise StudyError(f"{corner['name']}: ngspice exited with {status}, see {folder / 'ngspice.log'}")
+    run_ngspice(folder, "triangle.spice", deck, corner["name"])
 
     try:
         vplus, vminus = thresholds(read_wave(wave), corner["vdd"], HOLD_US * 1e-6, leg_us * 1e-6)

@@ -58,7 +58,7 @@ def folder(name):
 
 def simulate(bench, cell, where):
     deck = f"* bench on a stand-in cell\n.param vdd={VDD}\n{cell}\n{run.bench_body(bench)}\n.end\n"
-    log = run.run_ngspice(where, deck, "hsa")
+    log = run.run_deck(where, deck, "hsa")
     return run.printed_values(log), log
 
 

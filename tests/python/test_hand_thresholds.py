@@ -227,7 +227,7 @@ SQUARE_LAW = {"mn1": (0.5, 200e-6), "mn2": (0.52, 100e-6), "mn3": (0.48, 150e-6)
 
 def fake_ngspice(monkeypatch, status=0, drop=None):
     decks = []
-    real_run = run.subprocess.run
+    real_run = subprocess.run
 
     def fake_run(command, **options):
         if command[0] != "ngspice":
@@ -249,7 +249,7 @@ def fake_ngspice(monkeypatch, status=0, drop=None):
             (folder / "values.txt").write_text("\n".join(lines) + "\n")
         return subprocess.CompletedProcess(command, status)
 
-    monkeypatch.setattr(run.subprocess, "run", fake_run)
+    monkeypatch.setattr(subprocess, "run", fake_run)
     return decks
 
 

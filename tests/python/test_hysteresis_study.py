@@ -184,12 +184,12 @@ def test_missing_netlist_fails(tmp_path):
 def test_ngspice_error_fails_the_run(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 1\n.control\ntran 1n 0\nquit 0\n.endc\n.end\n"
     with pytest.raises(run.StudyError, match="TSTOP is invalid"):
-        run.run_ngspice(tmp_path / "broken", deck, "hsa")
+        run.run_deck(tmp_path / "broken", deck, "hsa")
 
 
 def test_ngspice_exit_status_fails_the_run(tmp_path):
     with pytest.raises(run.StudyError, match="exited with 1"):
-        run.run_ngspice(tmp_path / "broken", "* broken\nv1 a 0 1\n.control\ntran 1n 0\n.endc\n.end\n", "hsa")
+        run.run_deck(tmp_path / "broken", "* broken\nv1 a 0 1\n.control\ntran 1n 0\n.endc\n.end\n", "hsa")
 
 
 # the bench's triangle over every range, on both netlists, with the bench's own step

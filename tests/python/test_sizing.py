@@ -212,7 +212,7 @@ def fake_ngspice(monkeypatch, wave=None, status=0):
             (folder / "wave.txt").write_text("\n".join(out) + "\n")
         return subprocess.CompletedProcess(command, status)
 
-    monkeypatch.setattr(run.subprocess, "run", fake_run)
+    monkeypatch.setattr(subprocess, "run", fake_run)
     return decks
 
 

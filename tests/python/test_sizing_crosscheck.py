@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -66,14 +65,10 @@ def test_quasi_static_thresholds_agree_with_steps():
         f"alterparam start={start:.4f}\nalterparam level={level:.4f}\nreset\ntran 10n 22u\n"
         f"let {name} = v(y)[length(v(y)) - 1]\nprint {name}\n"
         for name, (start, level) in steps.items())
-    folder = build / "steps"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "steps.spice").write_text(STEP_DECK.format(models=run.models(), cell=CELL, runs=runs))
-    (folder / ".spiceinit").write_text(run.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "steps.spice"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
+    deck = STEP_DECK.format(models=run.models(), cell=CELL, runs=runs)
+    log = run.run_ngspice(build / "steps", "steps.spice", deck, "stepped transients")
 
-    final = final_outputs(result.stdout, steps)
+    final = final_outputs(log, steps)
     assert final["final_vplus_above"] < 0.1 * vdd
     assert final["final_vplus_below"] > 0.9 * vdd
     assert final["final_vminus_below"] > 0.9 * vdd

@@ -189,7 +189,7 @@ Every deck starts with ``.lib sky130.lib.spice tt``, ``.temp 25``, ``.param vdd=
 
 Two step rules are applied to both methods, a fixed 1 mV of input and a fixed count of 200 points a leg, as a schematic tool sets by default. For the triangle they set the largest time step to the time the input takes to move by that much (111 ns for 1 mV). The triangle also runs with the bench's own 20 ns.
 
-The tables below are from ``make -C studies/hysteresis`` at commit 6625ee5. "none" means that the output did not cross VDD/2 in that direction, which is expected where the falling leg ends above V-.
+The tables below are from ``make -C studies/hysteresis`` at commit 6625ee5. A second run at commit 57b41c6, after the studies were moved onto shared code, gave the same values and notes in every row. "none" means that the output did not cross VDD/2 in that direction, which is expected where the falling leg ends above V-.
 
 .. table:: V+ (V) on the extracted netlist
 

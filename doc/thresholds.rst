@@ -423,7 +423,7 @@ Results
 
 The ngspice values are those of ``signoff sim signoff/fostr.toml inv_hysteresis``, which extracts the layout with wire resistance (``parasitics = "rc"`` in ``signoff/fostr.toml``) and runs ``benches/schmitt_inv_hysteresis.sp`` (one quasi-static up-then-down triangle with 200 us legs) at all five corners. The study reads V+/VDD and V-/VDD from its ``values.csv`` and scales them by the corner's VDD.
 
-The tables in this section were made by ``python3 studies/hand_thresholds/run.py`` at commit ee7586e (branch ``hand``), after ``make layout`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` at the same commit, with ngspice 45. The study writes them to ``build/studies/hand_thresholds/table.rst``.
+The tables in this section were made by ``python3 studies/hand_thresholds/run.py`` at commit ee7586e (branch ``hand``), after ``make layout`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` at the same commit, with ngspice 45. A second run at commit 57b41c6 printed the same fits and hand values. The study writes them to ``build/studies/hand_thresholds/table.rst``.
 
 .. list-table:: Hand values against ngspice
    :header-rows: 1

@@ -28,7 +28,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-19, each in a fresh clone of ``main`` at commit 4101bdc with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction), with no Liberty and no routed block, so most of the budget is not yet used. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit 1dbb42a with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction) with its hysteresis and stepped-transient benches and the MN3 fault, but no Liberty and no routed block, so most of the budget is not yet used. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -39,23 +39,23 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - Budget on 2 cores
    * - install (apt, packages already present)
      - 4
-     - 4
+     - 5
      -
    * - C++ build and layout of every cell
-     - 12
-     - 16
+     - 13
+     - 19
      - 3 min
-   * - ``signoff run`` whole, one cell
-     - 11
-     - 14
+   * - ``signoff run`` whole, one cell, with its two benches and one fault
+     - 52
+     - 89
      - 25 min with the fault runs
-   * - tests (62 ctest, 99 pytest), with the venv
-     - 45
-     - 56
+   * - tests (99 ctest, 206 pytest), with the venv
+     - 100
+     - 135
      - 5 min
    * - total
-     - 72
-     - 90
+     - 169
+     - 248
      - under 60 min
 
-In the two-core run the slowest ``signoff`` checks on the one cell were ``logic`` (12 s), ``abutment`` (10 s) and ``drc`` (7 s), which run side by side. pytest itself took 20 s of the test stage there, most of it in the sizing cross-check, which runs ngspice twice, and in Magic's GDS writing and extraction of the ``.mag``. Extraction, characterisation and the routed block have no stage yet.
+In the two-core run the slowest ``signoff`` checks were ``spec`` (45 s for the two benches at five corners), ``faults`` (43 s, which rebuilds the layout in a copy and re-runs ``inv_width``) and ``logic`` (20 s). pytest took 92 s of the test stage there. On 8 cores its slowest tests were the agreement of the quasi-static thresholds across ranges (27 s, twelve triangle runs), the sizing cross-check (19 s) and the fitted threshold against the model's (6 s). Characterisation and the routed block have no stage yet.

@@ -1,0 +1,40 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/liberty.h"
+
+namespace fostr::characterise {
+
+// levels of the cell's inputs, 0 or 1 each, by pin name
+using InputState = std::map<std::string, int>;
+
+struct ArcSpec {
+    std::string input;
+    std::string sense;  // positive_unate or negative_unate
+    std::vector<InputState> sideStates;  // levels of the other inputs that let the edge through; none for one input
+};
+
+struct OutputSpec {
+    std::string name;
+    std::string function;
+    std::vector<ArcSpec> arcs;
+};
+
+struct CellSpec {
+    std::string name;
+    std::vector<std::string> inputs;
+    std::vector<OutputSpec> outputs;
+    std::vector<double> slews;  // ns, 20% to 80%
+    std::vector<double> loads;  // pF
+};
+
+const std::vector<Corner>& libertyCorners();
+const CellSpec& cellSpec(const std::string& name);
+
+// n values from first to last in equal ratios
+std::vector<double> geometricGrid(double first, double last, int count);
+
+}  // namespace fostr::characterise

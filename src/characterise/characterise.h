@@ -1,0 +1,33 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/liberty.h"
+#include "characterise/pool.h"
+
+namespace fostr::characterise {
+
+struct Setting {
+    std::string build = "build";  // extracted netlists are read from build/extracted, jobs run in build/characterise
+    std::string modelLibrary;     // sky130.lib.spice of the combined models
+    std::vector<Corner> corners;
+    int workers = 1;
+    std::string ngspice = "ngspice";
+};
+
+struct Outcome {
+    std::vector<LibraryView> libraries;  // one for each corner, in the setting's order
+    std::vector<JobRun> runs;
+};
+
+class CharacterisationError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// every arc and leakage job of the cells at every corner in one pool, merged in a fixed order
+Outcome characterise(const std::vector<std::string>& cells, const Setting& setting);
+
+}  // namespace fostr::characterise

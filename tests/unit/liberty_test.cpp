@@ -1,0 +1,368 @@
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/liberty.h"
+#include "check.h"
+
+using namespace fostr::characterise;
+
+namespace {
+
+const double kNotANumber = std::numeric_limits<double>::quiet_NaN();
+const double kInfinity = std::numeric_limits<double>::infinity();
+
+std::string readFile(const std::string& path) {
+    std::ifstream file(path, std::ios::binary);
+    if (!file) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+bool hasLine(const std::string& text, const std::string& line) {
+    for (const std::string& candidate : check::splitLines(text))
+        if (candidate == line) return true;
+    return false;
+}
+
+int countLines(const std::string& text, const std::string& line) {
+    int count = 0;
+    for (const std::string& candidate : check::splitLines(text)) count += candidate == line;
+    return count;
+}
+
+// values[i][j] = base + i + j / 10, so that every entry differs
+Table grid(std::size_t rows, std::size_t columns, double base) {
+    Table table;
+    for (std::size_t i = 0; i < rows; ++i) table.index1.push_back(0.01 * (i + 1));
+    for (std::size_t j = 0; j < columns; ++j) table.index2.push_back(0.001 * (j + 1));
+    table.values.assign(rows, std::vector<double>(columns));
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t j = 0; j < columns; ++j) table.values[i][j] = base + i + j / 10.0;
+    return table;
+}
+
+CellView probeInverter() {
+    const std::vector<double> slews{0.01, 1.5};
+    const std::vector<double> loads{0.0005, 0.0035653, 0.181284};
+
+    TimingArc timing;
+    timing.relatedPin = "A";
+    timing.sense = "negative_unate";
+    timing.cellRise = {slews, loads, {{0.0203433, 0.0388749, 1.0383745}, {0.1833476, 0.2904738, 1.6968695}}};
+    timing.cellFall = {slews, loads, {{0.0143656, 0.0252454, 0.6168033}, {0.0317479, 0.1188517, 1.2016104}}};
+    timing.riseTransition = {slews, loads, {{0.0145424, 0.0395425, 1.4687663}, {0.1521643, 0.2319170, 1.4983498}}};
+    timing.fallTransition = {slews, loads, {{0.0078064, 0.0214097, 0.8034127}, {0.1370231, 0.1933634, 0.9242953}}};
+
+    PowerArc power;
+    power.relatedPin = "A";
+    power.risePower = {slews, loads, {{0.0077341, 0.0130076, 0.2980101}, {0.0117396, 0.0162555, 0.2963656}}};
+    power.fallPower = {slews, loads, {{-0.0020153, -0.0066826, -0.2943854}, {0.0018716, -0.0040818, -0.2941599}}};
+
+    CellView cell;
+    cell.name = "fostr__probe_inv";
+    cell.area = 3.7536;
+    cell.leakage = {{"A", 0.0104575}, {"!A", 0.0001958}};
+    cell.inputs = {{"A", 0.00239, 0.002214, 1.5}};
+    cell.outputs = {{"Y", "(!A)", 0.181284, 1.49835, {timing}, {power}}};
+    return cell;
+}
+
+CellView probeAnd() {
+    const std::vector<double> slews{0.01, 0.5, 1.5};
+    const std::vector<double> loads{0.0005, 0.1};
+
+    TimingArc timing;
+    timing.relatedPin = "A";
+    timing.sense = "positive_unate";
+    timing.when = "B";
+    timing.cellRise = {slews, loads, {{0.05, 0.25}, {0.09, 0.3}, {0.15, 0.4}}};
+    timing.cellFall = {slews, loads, {{0.06, 0.2}, {0.1, 0.26}, {0.18, 0.35}}};
+    timing.riseTransition = {slews, loads, {{0.02, 0.4}, {0.05, 0.42}, {0.1, 0.45}}};
+    timing.fallTransition = {slews, loads, {{0.015, 0.3}, {0.04, 0.31}, {0.09, 0.33}}};
+
+    PowerArc power;
+    power.relatedPin = "A";
+    power.when = "B";
+    power.risePower = {{0.01}, loads, {{0.004, 0.0045}}};
+    power.fallPower = {{0.01}, loads, {{-0.001, 0.0002}}};
+
+    CellView cell;
+    cell.name = "fostr__probe_and2";
+    cell.area = 6.256;
+    cell.leakage = {{"!A&!B", 0.002}, {"!A&B", 0.003}, {"A&!B", 0.004}, {"A&B", 0.011}};
+    cell.inputs = {{"A", 0.0015, 0.0016, 1.5}, {"B", 0.0017, 0.0015, 1.5}};
+    cell.outputs = {{"X", "(A&B)", 0.3, 1.5, {timing}, {power}}};
+    return cell;
+}
+
+LibraryView library(std::vector<CellView> cells) {
+    LibraryView view;
+    view.name = "fostr__tt_025C_1v80";
+    view.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    view.generator = "fostr-characterise";
+    view.cells = std::move(cells);
+    return view;
+}
+
+// the inverter with every table of one size
+CellView squareInverter(std::size_t size) {
+    CellView cell = probeInverter();
+    TimingArc& timing = cell.outputs[0].timing[0];
+    timing.cellRise = grid(size, size, 1);
+    timing.cellFall = grid(size, size, 2);
+    timing.riseTransition = grid(size, size, 3);
+    timing.fallTransition = grid(size, size, 4);
+    cell.outputs[0].power[0].risePower = grid(size, size, 5);
+    cell.outputs[0].power[0].fallPower = grid(size, size, -6);
+    return cell;
+}
+
+}  // namespace
+
+// the expected text follows the kit's sky130_fd_sc_hd__tt_025C_1v80.lib group by group
+TEST(small_library_matches_expected) {
+    const std::string expected = readFile(FOSTR_SOURCE_DIR "/tests/cases/characterise/small_library.lib");
+    const std::string text = renderLiberty(library({probeInverter(), probeAnd()}));
+    CHECK_LINES(text, expected);
+    CHECK(text.find("driver_waveform") == std::string::npos);
+}
+
+TEST(templates_of_kit_size) {
+    const std::string text = renderLiberty(library({squareInverter(7)}));
+    CHECK_EQ(countLines(text, "    lu_table_template (\"del_1_7_7\") {"), 1);
+    CHECK_EQ(countLines(text, "    power_lut_template (\"power_outputs_1\") {"), 1);
+    CHECK_EQ(countLines(text, "        index_1(\"1, 2, 3, 4, 5, 6, 7\");"), 2);
+    CHECK_EQ(countLines(text, "        index_2(\"1, 2, 3, 4, 5, 6, 7\");"), 2);
+    CHECK_EQ(countLines(text, "                cell_rise (\"del_1_7_7\") {"), 1);
+    CHECK_EQ(countLines(text, "                rise_power (\"power_outputs_1\") {"), 1);
+    CHECK(hasLine(text, "                    values(\"1.0000000000, 1.1000000000, 1.2000000000, 1.3000000000, "
+                        "1.4000000000, 1.5000000000, 1.6000000000\", \\"));
+    CHECK(hasLine(text, "                        \"7.0000000000, 7.1000000000, 7.2000000000, 7.3000000000, "
+                        "7.4000000000, 7.5000000000, 7.6000000000\");"));
+}
+
+TEST(one_template_per_size) {
+    CellView second = squareInverter(2);
+    second.name = "fostr__probe_inv_2";
+    const std::string text = renderLiberty(library({squareInverter(7), second, squareInverter(7)}));
+    CHECK_EQ(countLines(text, "    lu_table_template (\"del_1_7_7\") {"), 1);
+    CHECK_EQ(countLines(text, "    lu_table_template (\"del_1_2_2\") {"), 1);
+    CHECK_EQ(countLines(text, "    power_lut_template (\"power_outputs_1\") {"), 1);
+    CHECK_EQ(countLines(text, "    power_lut_template (\"power_outputs_1_2_2\") {"), 1);
+    CHECK_EQ(countLines(text, "                cell_fall (\"del_1_2_2\") {"), 1);
+    CHECK_EQ(countLines(text, "                cell_fall (\"del_1_7_7\") {"), 2);
+}
+
+TEST(number_formatting) {
+    CHECK_EQ(libertyNumber(0.0143656), "0.0143656000");
+    CHECK_EQ(libertyNumber(-0.0020153), "-0.0020153000");
+    CHECK_EQ(libertyNumber(25), "25.0000000000");
+    CHECK_EQ(libertyNumber(-40), "-40.0000000000");
+    CHECK_EQ(libertyNumber(1234.5), "1234.5000000000");
+    CHECK_EQ(libertyNumber(0), "0.0000000000");
+
+    // the tenth decimal rounds, and a negative value that rounds to zero loses its sign
+    CHECK_EQ(libertyNumber(0.00000000006), "0.0000000001");
+    CHECK_EQ(libertyNumber(0.00000000004), "0.0000000000");
+    CHECK_EQ(libertyNumber(-0.00000000006), "-0.0000000001");
+    CHECK_EQ(libertyNumber(-0.00000000004), "0.0000000000");
+    CHECK_EQ(libertyNumber(-0.0), "0.0000000000");
+}
+
+TEST(corner_in_header) {
+    LibraryView view = library({probeInverter()});
+    view.name = "fostr__ss_n40C_1v60";
+    view.corner = {"ss_n40C_1v60", "ss", 1.6, -40};
+    const std::string text = renderLiberty(view);
+    CHECK_EQ(check::splitLines(text).at(0), "library (\"fostr__ss_n40C_1v60\") {");
+    CHECK(hasLine(text, "    default_operating_conditions : \"ss_n40C_1v60\";"));
+    CHECK(hasLine(text, "    operating_conditions (\"ss_n40C_1v60\") {"));
+    CHECK(hasLine(text, "        voltage : 1.6000000000;"));
+    CHECK(hasLine(text, "        temperature : -40.0000000000;"));
+    CHECK(hasLine(text, "    nom_temperature : -40.0000000000;"));
+    CHECK(hasLine(text, "    nom_voltage : 1.6000000000;"));
+    CHECK(hasLine(text, "    voltage_map(\"VPWR\", 1.6000000000);"));
+    CHECK(hasLine(text, "    voltage_map(\"VPB\", 1.6000000000);"));
+}
+
+TEST(cell_leakage_power_is_mean_of_states) {
+    CellView cell = probeInverter();
+    cell.leakage = {{"A", 0.0104}, {"!A", 0.0002}};
+    CHECK(hasLine(renderLiberty(library({cell})), "        cell_leakage_power : 0.0053000000;"));
+    cell.leakage = {{"!A", 0.0002}, {"A", 0.0104}};
+    CHECK(hasLine(renderLiberty(library({cell})), "        cell_leakage_power : 0.0053000000;"));
+
+    cell.leakage = {{"", 0.0071}};
+    const std::string text = renderLiberty(library({cell}));
+    CHECK(hasLine(text, "        cell_leakage_power : 0.0071000000;"));
+    CHECK(text.find("when : \"\"") == std::string::npos);
+}
+
+TEST(input_capacitance_is_mean_of_edges) {
+    CellView cell = probeInverter();
+    cell.inputs[0].riseCapacitance = 0.0024;
+    cell.inputs[0].fallCapacitance = 0.0020;
+    std::string text = renderLiberty(library({cell}));
+    CHECK(hasLine(text, "            capacitance : 0.0022000000;"));
+    CHECK(hasLine(text, "            rise_capacitance : 0.0024000000;"));
+    CHECK(hasLine(text, "            fall_capacitance : 0.0020000000;"));
+
+    cell.inputs[0].riseCapacitance = 0.0020;
+    cell.inputs[0].fallCapacitance = 0.0024;
+    text = renderLiberty(library({cell}));
+    CHECK(hasLine(text, "            capacitance : 0.0022000000;"));
+    CHECK(hasLine(text, "            rise_capacitance : 0.0020000000;"));
+    CHECK(hasLine(text, "            fall_capacitance : 0.0024000000;"));
+}
+
+TEST(power_values_may_be_negative) {
+    CellView cell = probeInverter();
+    cell.outputs[0].power[0].risePower.values[1][2] = -0.5;
+    CHECK(hasLine(renderLiberty(library({cell})), "                        \"0.0117396000, 0.0162555000, "
+                                                  "-0.5000000000\");"));
+}
+
+TEST(values_not_matching_index_refused) {
+    CellView cell = probeInverter();
+    cell.outputs[0].timing[0].cellRise.values.pop_back();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "cell_rise",
+                 "1 rows");
+
+    cell = probeInverter();
+    cell.outputs[0].timing[0].cellFall.values.push_back({0.1, 0.2, 0.3});
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "cell_fall",
+                 "3 rows");
+
+    cell = probeInverter();
+    cell.outputs[0].power[0].fallPower.values[1].pop_back();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y",
+                 "internal_power from A", "fall_power", "row 1");
+
+    cell = probeAnd();
+    cell.outputs[0].timing[0].riseTransition.values[2].push_back(0.5);
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({probeInverter(), cell})), "fostr__probe_and2",
+                 "pin X", "timing from A when B", "rise_transition", "row 2");
+}
+
+TEST(empty_index_refused) {
+    CellView cell = probeInverter();
+    cell.outputs[0].timing[0].riseTransition = {{}, {0.001}, {}};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y",
+                 "rise_transition", "index_1 is empty");
+
+    cell = probeInverter();
+    cell.outputs[0].power[0].risePower = {{0.01}, {}, {{}}};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "rise_power",
+                 "index_2 is empty");
+}
+
+TEST(index_not_increasing_refused) {
+    CellView cell = probeInverter();
+    cell.outputs[0].timing[0].fallTransition.index1 = {0.5, 0.5};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y",
+                 "fall_transition", "index_1 is not strictly increasing");
+
+    cell = probeInverter();
+    cell.outputs[0].timing[0].cellRise.index2 = {0.0005, 0.181284, 0.0035653};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "cell_rise",
+                 "index_2 is not strictly increasing");
+
+    // the smallest step still counts as increasing
+    cell = probeInverter();
+    cell.outputs[0].timing[0].cellRise.index1 = {0.5, std::nextafter(0.5, 1.0)};
+    CHECK(renderLiberty(library({cell})).find("cell_rise") != std::string::npos);
+}
+
+TEST(value_not_finite_refused) {
+    CellView cell = probeInverter();
+    cell.outputs[0].timing[0].cellFall.values[0][1] = kNotANumber;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "cell_fall",
+                 "not a finite number");
+
+    cell = probeInverter();
+    cell.outputs[0].power[0].fallPower.values[1][0] = -kInfinity;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "fall_power",
+                 "not a finite number");
+
+    cell = probeInverter();
+    cell.outputs[0].timing[0].riseTransition.index1[1] = kInfinity;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y",
+                 "rise_transition", "index_1", "not a finite number");
+
+    cell = probeInverter();
+    cell.inputs[0].maxTransition = kNotANumber;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin A",
+                 "max_transition", "not a finite number");
+
+    cell = probeInverter();
+    cell.leakage[1].power = kInfinity;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "leakage_power when !A",
+                 "not a finite number");
+
+    cell = probeInverter();
+    cell.area = kNotANumber;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "area",
+                 "not a finite number");
+}
+
+TEST(cell_without_leakage_refused) {
+    CellView cell = probeInverter();
+    cell.leakage.clear();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "no leakage state");
+}
+
+TEST(output_without_function_refused) {
+    CellView cell = probeAnd();
+    cell.outputs[0].function.clear();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_and2", "pin X",
+                 "empty function");
+}
+
+TEST(negative_capacitance_refused) {
+    const double justBelowZero = -1e-12;
+
+    CellView cell = probeAnd();
+    cell.inputs[1].riseCapacitance = justBelowZero;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_and2", "pin B",
+                 "rise_capacitance", "negative");
+
+    cell = probeAnd();
+    cell.inputs[0].fallCapacitance = justBelowZero;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_and2", "pin A",
+                 "fall_capacitance", "negative");
+
+    cell = probeAnd();
+    cell.outputs[0].maxCapacitance = justBelowZero;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_and2", "pin X",
+                 "max_capacitance", "negative");
+
+    cell = probeInverter();
+    cell.outputs[0].timing[0].cellRise.index2[0] = justBelowZero;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_inv", "pin Y", "cell_rise",
+                 "index_2", "negative");
+
+    // zero is a capacitance
+    cell = probeAnd();
+    cell.inputs[1].riseCapacitance = 0;
+    cell.outputs[0].timing[0].cellRise.index2[0] = 0;
+    CHECK(hasLine(renderLiberty(library({cell})), "            rise_capacitance : 0.0000000000;"));
+}
+
+TEST(write_text_round_trip) {
+    const std::string path = "liberty_test_written.lib";
+    const std::string text = renderLiberty(library({probeInverter()}));
+    writeText(path, text);
+    CHECK_EQ(readFile(path), text);
+}
+
+TEST(write_text_to_missing_folder_refused) {
+    CHECK_THROWS(std::runtime_error, writeText("no_such_folder/fostr.lib", "library"), "no_such_folder/fostr.lib");
+}
+
+TEST_MAIN()

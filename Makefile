@@ -22,9 +22,12 @@ $(shell rm -rf $(BUILD)/cmake)
 endif
 endif
 
-.PHONY: all layout thresholds extract test unit integration signoff clean
+LIBERTY_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHARACTERISED := $(BUILD)/lib/characterised
 
-all: layout signoff
+.PHONY: all layout thresholds extract liberty views test unit integration signoff clean
+
+all: layout liberty signoff
 
 $(BUILD)/cmake/Makefile: CMakeLists.txt tests/unit/CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
@@ -39,6 +42,21 @@ thresholds: $(BUILD)/cmake/Makefile
 extract: layout
 	signoff extract signoff/fostr.toml $(CELLS)
 
+liberty: extract
+	$(MAKE) -C $(BUILD)/cmake -j$(JOBS) fostr-characterise
+	$(BUILD)/cmake/fostr-characterise --build $(BUILD) --jobs $(JOBS) $(CELLS)
+	touch $(CHARACTERISED)
+
+# the tests read the characterised views, and build them only when there are none
+$(CHARACTERISED):
+	$(MAKE) liberty
+
+# committed copies of the rebuilt views, which signoff compares
+views: $(CHARACTERISED)
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(LIBERTY_CORNERS:%=$(BUILD)/lib/fostr__%.lib) lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+
 signoff:
 	signoff run signoff/fostr.toml
 
@@ -48,7 +66,7 @@ unit: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -LE known_miss
 
-integration: extract thresholds $(TEST_SETUP)
+integration: extract thresholds $(CHARACTERISED) $(TEST_SETUP)
 	$(TEST_PYTHON) -m pytest -q tests/python
 
 $(VENV)/ready: tests/requirements.txt

@@ -1,6 +1,9 @@
-# runs TOOL [INPUT] and compares its exit code with EXIT, its output with STDOUT_FILE (or nothing),
+# runs TOOL [INPUT] (or the space-separated ARGUMENTS) and compares its exit code with EXIT, its output with STDOUT_FILE (or nothing),
 # and looks for STDERR in its messages (or expects none)
-if(DEFINED INPUT)
+if(DEFINED ARGUMENTS)
+  separate_arguments(arguments UNIX_COMMAND "${ARGUMENTS}")
+  execute_process(COMMAND ${TOOL} ${arguments} RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
+elseif(DEFINED INPUT)
   execute_process(COMMAND ${TOOL} ${INPUT} RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
 else()
   execute_process(COMMAND ${TOOL} RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)

@@ -111,7 +111,7 @@ def main():
              f"one clock edge of three flops at ss: {one_edge:.3f} s a transient",
              f"three and a half periods of three flops at ss: {three_periods:.3f} s a transient",
              f"fostr__schmitt_inv_1, measured: {inverter:.1f} s of ngspice at three corners", "",
-             "cell\tjobs\ttransients a corner\tseconds, three corners"]
+             "cell\tjobs a corner\ttransients a corner\tseconds, three corners"]
     lines += [f"{cell}\t{jobs}\t{transients}\t{cell_seconds:.0f}" for cell, jobs, transients, cell_seconds in rows]
     total = sum(row[3] for row in rows)
     lines.append(f"all five cells on {CORES} cores: {total / CORES / 60:.1f} min")

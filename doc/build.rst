@@ -1,7 +1,7 @@
 Build and CI
 ============
 
-``make`` builds the layout views and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs both commands, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
+``make`` builds the layout views, extracts and characterises every cell, and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs the three parts of ``make`` as stages of their own and then ``make test``, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
 
 .. list-table::
    :header-rows: 1
@@ -12,8 +12,14 @@ Build and CI
      - CMake build of the geometry core and ``fostr-layout``, then GDS, ``.mag`` and LEF of every cell into ``build/``
    * - ``make extract``
      - ``signoff extract`` for every cell, with wire resistance, into ``build/extracted``
+   * - ``make liberty``
+     - ``make extract``, then ``fostr-characterise`` at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
+   * - ``make views``
+     - copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
+   * - ``make signoff``
+     - ``signoff run signoff/fostr.toml``
    * - ``make``
-     - ``make layout``, then ``signoff run signoff/fostr.toml``
+     - ``make layout``, ``make liberty`` and ``make signoff``
    * - ``make test``
      - ``make unit`` (ctest) and ``make integration`` (pytest in ``tests/python``)
    * - ``make thresholds``
@@ -24,6 +30,8 @@ Build and CI
      - the sweep-method study of ``doc/hysteresis.rst`` (not part of CI; its agreement test is)
    * - ``make -C studies/hand_thresholds``
      - the hand thresholds against ngspice of ``doc/thresholds.rst`` (not part of CI)
+   * - ``make -C studies/characterisation_budget``
+     - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv``)
 
 Stage times
 -----------
@@ -59,3 +67,86 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - under 60 min
 
 In the two-core run the slowest ``signoff`` checks were ``spec`` (45 s for the two benches at five corners), ``faults`` (43 s, which rebuilds the layout in a copy and re-runs ``inv_width``) and ``logic`` (20 s). pytest took 92 s of the test stage there. On 8 cores its slowest tests were the agreement of the quasi-static thresholds across ranges (27 s, twelve triangle runs), the sizing cross-check (19 s) and the fitted threshold against the model's (6 s). Characterisation and the routed block have no stage yet.
+
+Characterisation time
+---------------------
+
+``fostr-characterise`` runs nine jobs for ``fostr__schmitt_inv_1``: the rising and the falling input edge (49 transients each) and the leakage at each corner. The times below are from two runs of the tool at commit e858fa9 on this machine: ``make liberty JOBS=8``, and the tool alone under ``taskset -c 0,1`` with ``--jobs 2``. Both wrote the same Liberty and Verilog.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - 8 workers (s)
+     - 2 workers (s)
+   * - tt_025C_1v80, A rising
+     - 25.3
+     - 19.5
+   * - tt_025C_1v80, A falling
+     - 22.8
+     - 24.4
+   * - tt_025C_1v80, leakage
+     - 9.3
+     - 9.9
+   * - ss_100C_1v60, A rising
+     - 23.6
+     - 23.2
+   * - ss_100C_1v60, A falling
+     - 24.0
+     - 20.2
+   * - ss_100C_1v60, leakage
+     - 10.2
+     - 8.3
+   * - ff_n40C_1v95, A rising
+     - 23.8
+     - 22.8
+   * - ff_n40C_1v95, A falling
+     - 24.5
+     - 23.6
+   * - ff_n40C_1v95, leakage
+     - 9.1
+     - 9.3
+   * - all jobs, ngspice time
+     - 172.6
+     - 161.2
+   * - wall time
+     - 28.8 (with extraction and the C++ build)
+     - 81.8
+
+Reading the models and the extracted netlist takes about 9 s of each job, which is why a job covers a whole edge.
+
+No flip-flop cell exists yet, so the time of the other cells is projected by ``studies/characterisation_budget``. It times, in one ngspice process at ss with the characteriser's options, transients of three ``sky130_fd_sc_hd__dfrtp_1`` in a chain from the kit's schematic netlist. A transient of one clock edge stands for a constraint or pulse-width bisection step, which watches the first flop only (DR6), and one of three and a half clock periods of 5 ns stands for a clock-to-Q point of the last flop. The buffer is taken to cost as much as the inverter. Both synchronisers and the hardened flip-flop are taken to cost as much as three flops, with 7 by 7 clock-to-Q tables for each output edge (and one from the reset to Q in the three-flop synchroniser), 3 by 3 setup and hold tables (and recovery and removal for the reset) for both data edges bisected in 10 steps, and 10 steps for each pulse width. The run of ``python3 studies/characterisation_budget/run.py`` at commit 4ee8765 gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Jobs a corner
+     - Transients a corner
+     - ngspice time, three corners (s)
+   * - ``fostr__schmitt_inv_1``
+     - 3
+     - 98
+     - 173 (measured)
+   * - ``fostr__schmitt_buf_1``
+     - 3
+     - 98
+     - 173
+   * - ``fostr__schmitt_sync2_1``
+     - 9
+     - 478
+     - 1308
+   * - ``fostr__schmitt_sync3r_1``
+     - 13
+     - 717
+     - 1949
+   * - ``fostr__mhdff_1``
+     - 9
+     - 478
+     - 1308
+   * - all five cells on 2 cores
+     -
+     -
+     - 40.9 min
+
+A transient of one clock edge took 0.554 s and one of three and a half periods 1.462 s, and the models and the kit's netlist took 9.15 s to read. An earlier run at commit 929baf2 gave 39.5 min. The projection is more than twice the 15 minutes that extraction and characterisation have on 2 cores, and it leaves out the RC-extracted netlists, which hold more nodes than the kit's schematic. Design review row CH1 records it.

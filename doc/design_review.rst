@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -43,7 +43,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - A constraint bisection that watches Q of a three-flop synchroniser needs three clock periods a run, about 17 to 23 minutes on 2 cores, while the stage budgets already add up to 56 of 60 minutes.
      - breaks the 60-minute CI
      - Bisect on the first flop's own output over one clock edge, and time a synchroniser job on 2 cores before the cell enters CI.
-     - Not built yet. The characteriser's stage times in ``doc/build.rst`` and the constraint bench will cover it.
+     - The characteriser has no constraint bisection yet. Its job times for the inverter and the budget study ``studies/characterisation_budget``, which times one-edge transients of three kit flops at ss, are in ``doc/build.rst`` (see CH1). The constraint bench and the timing of a synchroniser job on 2 cores come with the first synchroniser.
    * - DR7
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
@@ -53,7 +53,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The Verilog ``specify`` values are generated from Liberty but never compared with a rebuilt copy.
      - breaks the rule that committed views equal rebuilt ones
      - The Verilog is written to ``build/verilog`` and compared by a ``[[rebuilt]]`` pair.
-     - Not built yet, because no ``specify`` values exist before Liberty. The LEF already has its ``[[rebuilt]]`` pair.
+     - ``signoff``'s ``rebuilt`` check with the pairs ``verilog/*.v``, ``lib/*.lib`` and ``lef/*.lef``, which passes, and its ``liberty`` check, which finds every ``specify`` delay of ``fostr__schmitt_inv_1`` within its tables.
    * - DR9
      - New settling, MTBF and constraint rows in the locked limits make ``signoff``'s lock check fail until the project's copy is updated.
      - costs time
@@ -109,5 +109,10 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - breaks the faults check
      - The Makefile removes a CMake cache that was made for another source tree before it configures, so a copy builds its own sources. The fault's build stays ``make layout``, as in the plan.
      - ``signoff``'s ``faults`` check with the ``mn3_gate_to_input`` entry, which passes (``inv_width`` 0.0752 V at ss against 0.25).
+   * - CH1
+     - Projected from transients of three kit flops at ss with the characteriser's options, the five cells take 40.9 min to characterise at three corners on 2 cores, against the 15 minutes that extraction and characterisation have. The synchronisers and the hardened flip-flop take 38 of those minutes, although their bisections watch the first flop over one clock edge (DR6).
+     - breaks the 60-minute CI when the flip-flop cells enter
+     - None yet, because no flip-flop cell or constraint bisection exists to measure. The projection is kept in ``doc/build.rst``, and a synchroniser job is timed on 2 cores before the cell enters CI, as DR6 requires.
+     - ``python3 studies/characterisation_budget/run.py`` at commit 4ee8765, in ``doc/build.rst``. The pending row ``library:views:liberty`` names the overrun.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the present sizing, that fault leaves a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -2,11 +2,11 @@
 
 Fostr is a SKY130 standard-cell library for a sensor front end that brings eight asynchronous, slow-edged and noisy lines into a 1.8 V clock domain. Its cells condition each line with a CMOS Schmitt input and synchronise it, with equal rise and fall delay on slow edges. They sit in `sky130_fd_sc_hd` rows, abut the kit's cells and are placed and routed with them.
 
-Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics in `cells/` are written by hand, never taken from the layout.
+Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice.
 
 | Cell | Function | State |
 |---|---|---|
-| `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn, hysteresis benches met at five corners; Liberty to follow |
+| `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn, hysteresis benches met at five corners, Liberty at tt, ss and ff |
 | `fostr__schmitt_buf_1` | Schmitt buffer with balanced edges | not built |
 | `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | not built |
 | `fostr__schmitt_sync3r_1` | three-flop synchroniser with reset, double height | not built |
@@ -19,7 +19,7 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
     make        # build every view, then run signoff run signoff/fostr.toml
     make test   # C++ unit tests (ctest) and integration tests (pytest)
 
-The views are written to `build/`. The committed LEF in `lef/` must equal the rebuilt one.
+The views are written to `build/`. The committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, so `make views` copies them there whenever a cell changes.
 
 ## Tools
 
@@ -29,4 +29,4 @@ The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv`
 
 ## Documents
 
-The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the hysteresis benches and the sweep-method study (`doc/hysteresis.rst`), the hand-calculated thresholds (`doc/thresholds.rst`), the geometry core and the layouts (`doc/layout.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).
+The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the hysteresis benches and the sweep-method study (`doc/hysteresis.rst`), the hand-calculated thresholds (`doc/thresholds.rst`), the characterisation and Liberty (`doc/characterisation.rst`), the geometry core and the layouts (`doc/layout.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).

@@ -200,26 +200,25 @@ void writeHeader(Writer& out, const LibraryView& library, const std::set<Size>& 
 }
 
 void writePgPins(Writer& out) {
-    out.open(2, "pg_pin (\"VGND\")");
-    out.quoted(3, "pg_type", "primary_ground");
-    out.quoted(3, "related_bias_pin", "VNB");
-    out.quoted(3, "voltage_name", "VGND");
-    out.close(2);
-    out.open(2, "pg_pin (\"VNB\")");
-    out.quoted(3, "pg_type", "pwell");
-    out.quoted(3, "physical_connection", "device_layer");
-    out.quoted(3, "voltage_name", "VNB");
-    out.close(2);
-    out.open(2, "pg_pin (\"VPB\")");
-    out.quoted(3, "pg_type", "nwell");
-    out.quoted(3, "physical_connection", "device_layer");
-    out.quoted(3, "voltage_name", "VPB");
-    out.close(2);
-    out.open(2, "pg_pin (\"VPWR\")");
-    out.quoted(3, "pg_type", "primary_power");
-    out.quoted(3, "related_bias_pin", "VPB");
-    out.quoted(3, "voltage_name", "VPWR");
-    out.close(2);
+    struct PgPin {
+        const char* name;
+        const char* type;
+        const char* relation;  // related_bias_pin of a rail, physical_connection of a well
+        const char* value;
+    };
+    static const PgPin pins[] = {
+        {"VGND", "primary_ground", "related_bias_pin", "VNB"},
+        {"VNB", "pwell", "physical_connection", "device_layer"},
+        {"VPB", "nwell", "physical_connection", "device_layer"},
+        {"VPWR", "primary_power", "related_bias_pin", "VPB"},
+    };
+    for (const PgPin& pin : pins) {
+        out.open(2, std::string("pg_pin (\"") + pin.name + "\")");
+        out.quoted(3, "pg_type", pin.type);
+        out.quoted(3, pin.relation, pin.value);
+        out.quoted(3, "voltage_name", pin.name);
+        out.close(2);
+    }
 }
 
 // attributes within a group follow the kit's alphabetical order

@@ -1,7 +1,5 @@
 #include <cmath>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -19,13 +17,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::string kCases = FOSTR_CASES;
-
-std::string readText(const fs::path& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 bool near(double actual, double expected, double tolerance = 1e-9) {
     return std::abs(actual - expected) <= tolerance * std::max(1.0, std::abs(expected));
@@ -217,7 +208,7 @@ TEST(tables_take_the_grid) {
 // decks
 
 TEST(reads_subcircuit_ports_in_order) {
-    std::string netlist = readText(kCases + "/extracted_inv.spice");
+    std::string netlist = check::readFile(kCases + "/extracted_inv.spice");
     CHECK_EQ(subcircuitPorts(netlist, "fostr__schmitt_inv_1"),
              std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
     CHECK_EQ(subcircuitPorts(".SUBCKT cell A Y params: w=1\n", "cell"), std::vector<std::string>{"A", "Y"});
@@ -331,8 +322,8 @@ TEST(pool_keeps_job_order) {
     for (int i = 0; i < 5; ++i) {
         CHECK_EQ(runs[i].name, "job" + std::to_string(i));
         CHECK_EQ(runs[i].status, 0);
-        CHECK_EQ(readText(runs[i].log), "* deck " + std::to_string(i) + " in folder" + std::to_string(i) + "\n");
-        CHECK(readText(root / ("folder" + std::to_string(i)) / ".spiceinit").find("set num_threads=1\n") !=
+        CHECK_EQ(check::readFile(runs[i].log), "* deck " + std::to_string(i) + " in folder" + std::to_string(i) + "\n");
+        CHECK(check::readFile((root / ("folder" + std::to_string(i)) / ".spiceinit").string()).find("set num_threads=1\n") !=
               std::string::npos);
     }
 }
@@ -347,30 +338,31 @@ TEST(pool_reports_failures) {
 
 // whole runs on a stand-in ngspice
 
-TEST(characterisation_fails_on_failed_job) {
-    fs::path root = scratch("failed_job");
+namespace {
+
+Setting standInSetting(const std::string& name, const std::string& program, int workers) {
+    fs::path root = scratch(name);
     fs::create_directories(root / "extracted");
     fs::copy_file(kCases + "/extracted_inv.spice", root / "extracted" / "fostr__schmitt_inv_1.spice");
     Setting setting;
     setting.build = root.string();
     setting.modelLibrary = "/kit/sky130.lib.spice";
     setting.corners = {libertyCorners()[0]};
-    setting.workers = 2;
-    setting.ngspice = kCases + "/fake_ngspice_fails.sh";
+    setting.workers = workers;
+    setting.ngspice = kCases + "/" + program;
+    return setting;
+}
+
+}  // namespace
+
+TEST(characterisation_fails_on_failed_job) {
+    Setting setting = standInSetting("failed_job", "fake_ngspice_fails.sh", 2);
     CHECK_THROWS(CharacterisationError, characterise({"fostr__schmitt_inv_1"}, setting),
                  "tt_025C_1v80/fostr__schmitt_inv_1/A_rise_Y exited with 1", "leakage exited with 1");
 }
 
 TEST(characterisation_fails_without_measurements) {
-    fs::path root = scratch("silent");
-    fs::create_directories(root / "extracted");
-    fs::copy_file(kCases + "/extracted_inv.spice", root / "extracted" / "fostr__schmitt_inv_1.spice");
-    Setting setting;
-    setting.build = root.string();
-    setting.modelLibrary = "/kit/sky130.lib.spice";
-    setting.corners = {libertyCorners()[0]};
-    setting.workers = 1;
-    setting.ngspice = kCases + "/fake_ngspice_silent.sh";
+    Setting setting = standInSetting("silent", "fake_ngspice_silent.sh", 1);
     CHECK_THROWS(MeasurementError, characterise({"fostr__schmitt_inv_1"}, setting), "no measurement printed");
 }
 

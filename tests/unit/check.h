@@ -4,9 +4,11 @@
 #include <cstdint>
 #include <cstdio>
 #include <exception>
+#include <fstream>
 #include <initializer_list>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <type_traits>
 #include <utility>
@@ -97,6 +99,14 @@ void throws(Statement&& statement, std::initializer_list<const char*> names, con
         return;
     }
     fail(file, line, std::string(text) + " did not throw");
+}
+
+inline std::string readFile(const std::string& path) {
+    std::ifstream file(path, std::ios::binary);
+    if (!file) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
 }
 
 inline std::vector<std::string> splitLines(const std::string& text) {

@@ -16,14 +16,6 @@ namespace {
 const double kNotANumber = std::numeric_limits<double>::quiet_NaN();
 const double kInfinity = std::numeric_limits<double>::infinity();
 
-std::string readFile(const std::string& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 bool hasLine(const std::string& text, const std::string& line) {
     for (const std::string& candidate : check::splitLines(text))
         if (candidate == line) return true;
@@ -127,7 +119,7 @@ CellView squareInverter(std::size_t size) {
 
 // the expected text follows the kit's sky130_fd_sc_hd__tt_025C_1v80.lib group by group
 TEST(small_library_matches_expected) {
-    const std::string expected = readFile(FOSTR_SOURCE_DIR "/tests/cases/characterise/small_library.lib");
+    const std::string expected = check::readFile(FOSTR_SOURCE_DIR "/tests/cases/characterise/small_library.lib");
     const std::string text = renderLiberty(library({probeInverter(), probeAnd()}));
     CHECK_LINES(text, expected);
     CHECK(text.find("driver_waveform") == std::string::npos);
@@ -358,7 +350,7 @@ TEST(write_text_round_trip) {
     const std::string path = "liberty_test_written.lib";
     const std::string text = renderLiberty(library({probeInverter()}));
     writeText(path, text);
-    CHECK_EQ(readFile(path), text);
+    CHECK_EQ(check::readFile(path), text);
 }
 
 TEST(write_text_to_missing_folder_refused) {

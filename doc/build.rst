@@ -36,7 +36,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit 1dbb42a with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction) with its hysteresis and stepped-transient benches and the MN3 fault, but no Liberty and no routed block, so most of the budget is not yet used. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit ad621b8 with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction) with its hysteresis and stepped-transient benches, the MN3 fault and its Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -50,23 +50,27 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - 5
      -
    * - C++ build and layout of every cell
-     - 13
+     - 14
      - 19
      - 3 min
+   * - extraction and characterisation at three corners (``make liberty``)
+     - 38
+     - 119
+     - 15 min
    * - ``signoff run`` whole, one cell, with its two benches and one fault
-     - 52
-     - 89
+     - 51
+     - 97
      - 25 min with the fault runs
-   * - tests (99 ctest, 206 pytest), with the venv
-     - 100
-     - 135
+   * - tests (172 ctest, 265 pytest), with the venv
+     - 131
+     - 204
      - 5 min
    * - total
-     - 169
-     - 248
+     - 238
+     - 445
      - under 60 min
 
-In the two-core run the slowest ``signoff`` checks were ``spec`` (45 s for the two benches at five corners), ``faults`` (43 s, which rebuilds the layout in a copy and re-runs ``inv_width``) and ``logic`` (20 s). pytest took 92 s of the test stage there. On 8 cores its slowest tests were the agreement of the quasi-static thresholds across ranges (27 s, twelve triangle runs), the sizing cross-check (19 s) and the fitted threshold against the model's (6 s). Characterisation and the routed block have no stage yet.
+In the two-core run the characteriser's nine jobs took 177.9 s of ngspice time. The slowest ``signoff`` checks were ``spec`` (48 s for the two benches at five corners), ``faults`` (47 s, which rebuilds the layout in a copy and re-runs ``inv_width``), ``arcs`` (35 s) and ``logic`` (23 s). pytest took 127 s of the test stage there. The routed block has no stage yet.
 
 Characterisation time
 ---------------------

@@ -51,8 +51,8 @@ liberty: extract
 $(CHARACTERISED):
 	$(MAKE) liberty
 
-# committed copies of the rebuilt views, which signoff compares
-views: $(CHARACTERISED)
+# committed copies of views rebuilt just now, which signoff compares
+views: liberty
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 	cp $(LIBERTY_CORNERS:%=$(BUILD)/lib/fostr__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/

@@ -163,22 +163,17 @@ void writeHeader(Writer& out, const LibraryView& library, const std::set<Size>& 
     out.quoted(2, "tree_type", "balanced_tree");
     out.close(1);
 
-    for (Size size : powerSizes) {
-        out.open(1, "power_lut_template (\"" + powerTemplate(size) + "\")");
-        out.quoted(2, "variable_1", "input_transition_time");
+    auto writeTemplate = [&](const std::string& group, const std::string& name, const char* slewVariable, Size size) {
+        out.open(1, group + " (\"" + name + "\")");
+        out.quoted(2, "variable_1", slewVariable);
         out.quoted(2, "variable_2", "total_output_net_capacitance");
         out.line(2, "index_1(" + countingList(size.first) + ");");
         out.line(2, "index_2(" + countingList(size.second) + ");");
         out.close(1);
-    }
-    for (Size size : delaySizes) {
-        out.open(1, "lu_table_template (\"" + delayTemplate(size) + "\")");
-        out.quoted(2, "variable_1", "input_net_transition");
-        out.quoted(2, "variable_2", "total_output_net_capacitance");
-        out.line(2, "index_1(" + countingList(size.first) + ");");
-        out.line(2, "index_2(" + countingList(size.second) + ");");
-        out.close(1);
-    }
+    };
+    for (Size size : powerSizes)
+        writeTemplate("power_lut_template", powerTemplate(size), "input_transition_time", size);
+    for (Size size : delaySizes) writeTemplate("lu_table_template", delayTemplate(size), "input_net_transition", size);
 
     out.line(1, "voltage_map(\"VGND\", " + zero + ");");
     out.line(1, "voltage_map(\"VNB\", " + zero + ");");

@@ -15,7 +15,7 @@ Build and CI
    * - ``make liberty``
      - ``make extract``, then ``fostr-characterise`` at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
    * - ``make views``
-     - copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
+     - ``make liberty``, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
    * - ``make signoff``
      - ``signoff run signoff/fostr.toml``
    * - ``make``

@@ -74,7 +74,7 @@ The Schmitt input's slews run to 50 ns, because the cell exists for slow edges. 
 Views
 -----
 
-Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same units, 50% delay and 20%/80% slew thresholds, ``pg_pin`` groups and ``voltage_map``, 7 by 7 delay, transition and internal-power tables, pin capacitances, leakage per state with ``cell_leakage_power`` as their mean, and the area of the generator's drawing, which is the LEF's. The Verilog model is the hand-written function in ``cells/CELL.v`` with a ``specify`` block added. Each delay is written as min:typ:max from the ff, tt and ss libraries at the middle entry of the table (``index_1[3]``, ``index_2[3]``, a slew of 0.7071 ns into 4.743 fF). The tool writes ``build/lib`` and ``build/verilog``. ``make views`` copies them (and the LEF) into ``lib/``, ``verilog/`` and ``lef/``, where ``signoff``'s ``[[rebuilt]]`` pairs compare them with every new build.
+Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same units, 50% delay and 20%/80% slew thresholds, ``pg_pin`` groups and ``voltage_map``, 7 by 7 delay, transition and internal-power tables, pin capacitances, leakage per state with ``cell_leakage_power`` as their mean, and the area of the generator's drawing, which is the LEF's. The Verilog model is the hand-written function in ``cells/CELL.v`` with a ``specify`` block added. Each delay is written as min:typ:max from the ff, tt and ss libraries at the middle entry of the table (``index_1[3]``, ``index_2[3]``, a slew of 0.7071 ns into 4.743 fF). The tool writes ``build/lib`` and ``build/verilog``. ``make views`` rebuilds them and copies them (and the LEF) into ``lib/``, ``verilog/`` and ``lef/``, where ``signoff``'s ``[[rebuilt]]`` pairs compare them with every new build.
 
 fostr__schmitt_inv_1
 --------------------

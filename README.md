@@ -19,7 +19,7 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
     make        # build every view, then run signoff run signoff/fostr.toml
     make test   # C++ unit tests (ctest) and integration tests (pytest)
 
-The views are written to `build/`. The committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, so `make views` copies them there whenever a cell changes.
+The views are written to `build/`. The committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, so `make views` rebuilds them and copies them there whenever a cell changes.
 
 ## Tools
 

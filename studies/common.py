@@ -33,6 +33,35 @@ def load_corners(path):
     return corners
 
 
+# the kit's corner names: tt_025C_1v80, ff_n40C_1v95
+def point_name(process, temp, vdd):
+    degrees = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"{process}_{degrees}C_{vdd:.2f}".replace(".", "v")
+
+
+# every corner at its own temperature, and again at each temperature that a row names in its at table;
+# each point lists the rows that hold there
+def spread_points(corners, rows):
+    points = {}
+    for corner in corners:
+        for row in rows:
+            at = row.get("at", {})
+            unknown = set(at) - {"temp"}
+            if unknown:
+                raise StudyError(f"row {row['name']} varies {', '.join(sorted(unknown))}, which the studies do not")
+            temps = at.get("temp", [corner["temp"]])
+            if not isinstance(temps, list) or not temps or not all(isinstance(t, int) for t in temps):
+                raise StudyError(f"row {row['name']}: at.temp must be a list of whole degrees")
+            for temp in temps:
+                key = (corner["name"], temp)
+                if key not in points:
+                    points[key] = {"name": point_name(corner["process"], temp, corner["vdd"]),
+                                   "corner": corner["name"], "process": corner["process"],
+                                   "vdd": corner["vdd"], "temp": temp, "rows": []}
+                points[key]["rows"].append(row["name"])
+    order = {corner["name"]: index for index, corner in enumerate(corners)}
+    return sorted(points.values(), key=lambda point: (order[point["corner"]], point["temp"]))
+
 # a whitespace table as wrdata writes it: one header line, then rows of finite numbers
 def read_table(path, header, noun):
     path = Path(path)

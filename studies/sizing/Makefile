@@ -1,9 +1,15 @@
 PYTHON ?= python3
+EXTRACTED ?= ../../build/extracted/fostr__schmitt_inv_1.spice
 
-.PHONY: all slope
+.PHONY: all search check slope
 
-all:
+all: search
+
+search:
 	$(PYTHON) run.py
 
+check:
+	$(PYTHON) run.py --cell $(EXTRACTED)
+
 slope:
-	$(PYTHON) run.py --slope-check
+	$(PYTHON) run.py --cell $(EXTRACTED) --slope-check

@@ -2,8 +2,13 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
+import random
+import re
+import shutil
 import string
+import subprocess
 import sys
 import time
 import tomllib
@@ -13,7 +18,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, crossings, load_corners, models, read_table, run_ngspice  # noqa: E402
+from common import (StudyError, crossings, load_corners, models, read_table,  # noqa: E402
+                    run_ngspice, spread_points)
 
 CELL = "fostr__schmitt_inv_1"
 GROUP = "inv_hysteresis"
@@ -23,6 +29,40 @@ HOLD_US = 2
 LEG_US = 200
 STEP_NS = 20
 SLOPE_TOLERANCE_V = 1e-3
+
+# search space in nm; MN2 and MP2 take the width of MN1 and MP1, whose diffusion they share, and a
+# feedback device is no wider than that diffusion; MP3 past 630 nm meets the Y contact
+PARAMETERS = (
+    ("mn1.width", 420, 650),
+    ("mn1.length", 150, 900),
+    ("mn2.length", 150, 900),
+    ("mn3.width", 420, 650),
+    ("mn3.length", 150, 900),
+    ("mp1.width", 420, 1000),
+    ("mp1.length", 150, 900),
+    ("mp2.length", 150, 900),
+    ("mp3.width", 420, 630),
+    ("mp3.length", 150, 900),
+)
+FEEDBACK = (("mn3.width", "mn1.width"), ("mp3.width", "mp1.width"))
+GRID_NM = 5
+SITE_NM = 460
+SEED = 15
+POPULATION = 20
+GENERATIONS = 15
+MAX_SITES = 10
+CONFIRMED = 3
+# differential evolution, rand/1/bin
+WEIGHT = 0.6
+CROSSOVER = 0.8
+
+
+class NoWindow(StudyError):
+    pass
+
+
+class Refused(StudyError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -48,7 +88,11 @@ def load_limits(path):
             raise StudyError(f"{path}: row {row['name']} has unit {row.get('unit')!r}, expected 'of VDD' or 'V'")
     if not rows:
         raise StudyError(f"{path}: no {GROUP} rows")
-    return corners, rows
+    try:
+        points = spread_points(corners, rows)
+    except StudyError as error:
+        raise StudyError(f"{path}: {error}") from None
+    return points, rows
 
 
 # waveform
@@ -65,6 +109,7 @@ def find_crossings(samples, level):
     return [Crossing(row[0], row[1], direction) for row, direction in crossings(samples, level)]
 
 
+# a waveform that ends early is a broken run; one without a clean crossing a leg is a cell without a window
 def thresholds(samples, vdd, hold, leg):
     top = hold + leg
     stop = hold + 2 * leg
@@ -76,16 +121,16 @@ def thresholds(samples, vdd, hold, leg):
     falling_leg = [c for c in crossings if top < c.time]
     stray = [c for c in crossings if c.time <= hold]
     if stray:
-        raise StudyError(f"Y crosses VDD/2 during the hold at {stray[0].time:.6g} s, so it did not start at VPWR")
+        raise NoWindow(f"Y crosses VDD/2 during the hold at {stray[0].time:.6g} s, so it did not start at VPWR")
 
     def single(leg_crossings, direction, name):
         if not leg_crossings:
-            raise StudyError(f"Y does not cross VDD/2 on the {name} leg")
+            raise NoWindow(f"Y does not cross VDD/2 on the {name} leg")
         if len(leg_crossings) > 1:
             times = ", ".join(f"{c.time:.6g}" for c in leg_crossings)
-            raise StudyError(f"Y crosses VDD/2 {len(leg_crossings)} times on the {name} leg (at {times} s)")
+            raise NoWindow(f"Y crosses VDD/2 {len(leg_crossings)} times on the {name} leg (at {times} s)")
         if leg_crossings[0].direction != direction:
-            raise StudyError(f"Y crosses VDD/2 the wrong way on the {name} leg")
+            raise NoWindow(f"Y crosses VDD/2 the wrong way on the {name} leg")
         return leg_crossings[0].input
 
     return single(rising_leg, -1, "rising"), single(falling_leg, 1, "falling")
@@ -117,14 +162,20 @@ def margin_volts(row, value, vdd):
     return margin(row, value) * scale
 
 
+def applies(row, result):
+    return "rows" not in result or row["name"] in result["rows"]
+
+
 def least_margin(results, rows):
     worst = None
     for result in results:
         for row in rows:
+            if not applies(row, result):
+                continue
             value = result["figures"][row["figure"].split(".", 1)[1]]
             volts = margin_volts(row, value, result["vdd"])
             if worst is None or volts < worst[0]:
-                worst = (volts, row["name"], result["corner"])
+                worst = (volts, row["name"], result["point"])
     return worst
 
 
@@ -134,124 +185,422 @@ def leg_tag(leg_us):
     return f"leg{leg_us:g}us"
 
 
-def run_corner(corner, cell, leg_us, build):
-    folder = Path(build) / f"{corner['name']}-{leg_tag(leg_us)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    wave = folder / "wave.txt"
-    wave.unlink(missing_ok=True)
+def wave_name(point):
+    return f"wave_{point['name']}.txt"
 
+
+# one ngspice process a process corner, looping over its temperatures, because loading the models
+# takes longer than one triangle
+def run_points(points, cell, leg_us, build):
+    first = points[0]
+    if any((point["process"], point["vdd"]) != (first["process"], first["vdd"]) for point in points):
+        raise StudyError("one run takes the points of one process and supply")
+    folder = Path(build) / f"{first['corner']}-{leg_tag(leg_us)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for point in points:
+        (folder / wave_name(point)).unlink(missing_ok=True)
+
+    stop = HOLD_US + 2 * leg_us
+    runs = "".join(f"option temp={point['temp']}\ntran {STEP_NS}n {stop:g}u 0 {STEP_NS}n\n"
+                   f"wrdata {wave_name(point)} v(a) v(y)\ndestroy all\n" for point in points)
     template = string.Template((HERE / "triangle.spice.in").read_text())
     deck = template.substitute(
-        corner=corner["name"],
+        corner=first["corner"],
         models=models(),
-        process=corner["process"],
+        process=first["process"],
         cell=Path(cell).resolve(),
-        temp=corner["temp"],
-        vdd=corner["vdd"],
+        vdd=first["vdd"],
         hold=f"{HOLD_US:g}",
         top=f"{HOLD_US + leg_us:g}",
-        stop=f"{HOLD_US + 2 * leg_us:g}",
-        step=STEP_NS,
-        wave=wave.name,
+        stop=f"{stop:g}",
+        runs=runs,
     )
-    run_ngspice(folder, "triangle.spice", deck, corner["name"])
+    run_ngspice(folder, "triangle.spice", deck, first["corner"])
 
-    try:
-        vplus, vminus = thresholds(read_wave(wave), corner["vdd"], HOLD_US * 1e-6, leg_us * 1e-6)
-    except StudyError as error:
-        raise StudyError(f"{corner['name']}: {error}") from None
-    return {
-        "corner": corner["name"],
-        "vdd": corner["vdd"],
-        "vplus": vplus,
-        "vminus": vminus,
-        "figures": figures(vplus, vminus, corner["vdd"]),
-        "folder": str(folder),
-    }
+    results = []
+    for point in points:
+        try:
+            vplus, vminus = thresholds(read_wave(folder / wave_name(point)), point["vdd"],
+                                       HOLD_US * 1e-6, leg_us * 1e-6)
+        except NoWindow as error:
+            raise NoWindow(f"{point['name']}: {error}") from None
+        except StudyError as error:
+            raise StudyError(f"{point['name']}: {error}") from None
+        results.append({
+            "point": point["name"],
+            "corner": point["corner"],
+            "temp": point["temp"],
+            "vdd": point["vdd"],
+            "rows": point["rows"],
+            "vplus": vplus,
+            "vminus": vminus,
+            "figures": figures(vplus, vminus, point["vdd"]),
+            "folder": str(folder),
+        })
+    return results
 
 
-def study(cell, corners, legs_us, build, jobs):
+def run_corner(corner, cell, leg_us, build):
+    point = dict(corner, corner=corner["name"], rows=[])
+    [result] = run_points([point], cell, leg_us, build)
+    return result
+
+
+def by_corner(points):
+    groups = {}
+    for point in points:
+        groups.setdefault(point["corner"], []).append(point)
+    return list(groups.values())
+
+
+def study(cell, points, legs_us, build, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(leg, corner["name"]): pool.submit(run_corner, corner, cell, leg, build)
-                   for leg in legs_us for corner in corners}
+        futures = {(leg, group[0]["corner"]): pool.submit(run_points, group, cell, leg, build)
+                   for leg in legs_us for group in by_corner(points)}
     results = {leg: [] for leg in legs_us}
     errors = []
     for (leg, name), future in futures.items():
         try:
-            results[leg].append(future.result())
+            results[leg].extend(future.result())
         except StudyError as error:
             errors.append(str(error))
     if errors:
         raise StudyError("\n".join(errors))
+    order = [point["name"] for point in points]
+    for leg in legs_us:
+        results[leg].sort(key=lambda result: order.index(result["point"]))
     return results
 
 
 def slope_shifts(slow, fast):
-    by_corner = {result["corner"]: result for result in fast}
+    by_point = {result["point"]: result for result in fast}
     shifts = []
     for result in slow:
-        other = by_corner[result["corner"]]
-        shifts.append((result["corner"], result["vplus"] - other["vplus"], result["vminus"] - other["vminus"]))
+        other = by_point[result["point"]]
+        shifts.append((result["point"], result["vplus"] - other["vplus"], result["vminus"] - other["vminus"]))
     return shifts
 
 
 def slope_outliers(shifts):
-    return [corner for corner, vplus, vminus in shifts if max(abs(vplus), abs(vminus)) > SLOPE_TOLERANCE_V]
+    return [point for point, vplus, vminus in shifts if max(abs(vplus), abs(vminus)) > SLOPE_TOLERANCE_V]
+
+
+# candidate sizes
+
+def devices(sizes):
+    return {
+        "MN1": (sizes["mn1.width"], sizes["mn1.length"]),
+        "MN2": (sizes["mn1.width"], sizes["mn2.length"]),
+        "MN3": (sizes["mn3.width"], sizes["mn3.length"]),
+        "MP1": (sizes["mp1.width"], sizes["mp1.length"]),
+        "MP2": (sizes["mp1.width"], sizes["mp2.length"]),
+        "MP3": (sizes["mp3.width"], sizes["mp3.length"]),
+    }
+
+
+NETS = {
+    "MN1": ("nstack A VGND VNB", "sky130_fd_pr__nfet_01v8", 2),
+    "MN2": ("Y A nstack VNB", "sky130_fd_pr__nfet_01v8", 1),
+    "MN3": ("VPWR Y nstack VNB", "sky130_fd_pr__nfet_01v8", 1),
+    "MP1": ("pstack A VPWR VPB", "sky130_fd_pr__pfet_01v8_hvt", 2),
+    "MP2": ("Y A pstack VPB", "sky130_fd_pr__pfet_01v8_hvt", 1),
+    "MP3": ("VGND Y pstack VPB", "sky130_fd_pr__pfet_01v8_hvt", 1),
+}
+
+
+def schematic(sizes):
+    lines = [f"* {CELL}", "* sizes in um, so simulate with .option scale=1e-6; MN1 and MP1 are two fingers each", "",
+             f".subckt {CELL} A VGND VNB VPB VPWR Y"]
+    for name, (width, length) in devices(sizes).items():
+        nets, model, fingers = NETS[name]
+        line = f"X{name} {nets} {model} w={width / 1000:g} l={length / 1000:g}"
+        lines.append(line + (f" m={fingers}" if fingers > 1 else ""))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+DEVICE_LINE = re.compile(r"^X(M[NP][123])\s.*\sw=([0-9.]+)\s+l=([0-9.]+)", re.MULTILINE)
+
+
+# the search starts from the sizes of the committed schematic
+def read_sizes(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the schematic ({error.strerror})") from error
+    found = {name: (round(float(width) * 1000), round(float(length) * 1000))
+             for name, width, length in DEVICE_LINE.findall(text)}
+    missing = sorted(set(NETS) - found.keys())
+    if missing:
+        raise StudyError(f"{path}: no size for {', '.join(missing)}")
+    sizes = {
+        "mn1.width": found["MN1"][0], "mn1.length": found["MN1"][1], "mn2.length": found["MN2"][1],
+        "mn3.width": found["MN3"][0], "mn3.length": found["MN3"][1],
+        "mp1.width": found["MP1"][0], "mp1.length": found["MP1"][1], "mp2.length": found["MP2"][1],
+        "mp3.width": found["MP3"][0], "mp3.length": found["MP3"][1],
+    }
+    if found["MN2"][0] != sizes["mn1.width"] or found["MP2"][0] != sizes["mp1.width"]:
+        raise StudyError(f"{path}: MN2 and MP2 must share the width of MN1 and MP1")
+    return sizes
+
+
+def key(sizes):
+    return tuple(sizes[name] for name, _, _ in PARAMETERS)
+
+
+def size_arguments(sizes):
+    arguments = []
+    for name, value in sorted(dict(sizes, **{"mn2.width": sizes["mn1.width"],
+                                               "mp2.width": sizes["mp1.width"]}).items()):
+        arguments += ["--size", f"{name}={value}"]
+    return arguments
+
+
+# the generator refuses what it cannot draw; its LEF gives the width in sites
+def draw(sizes, tool, folder):
+    folder = Path(folder)
+    try:
+        run = subprocess.run([str(tool), "--out", str(folder), *size_arguments(sizes), CELL],
+                             capture_output=True, text=True)
+    except OSError as error:
+        raise StudyError(f"{tool}: {error.strerror}") from None
+    if run.returncode == 1 and run.stderr.startswith("fostr-layout: "):
+        raise Refused(run.stderr.strip().removeprefix("fostr-layout: "))
+    if run.returncode != 0:
+        raise StudyError(f"{tool} exited with {run.returncode}: {run.stderr.strip()}")
+    return sites_of(folder / "lef" / f"{CELL}.lef")
+
+
+def sites_of(lef):
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise StudyError(f"{lef}: cannot read the LEF ({error.strerror})") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise StudyError(f"{lef}: no SIZE")
+    width_nm = round(float(match.group(1)) * 1000)
+    if width_nm % SITE_NM:
+        raise StudyError(f"{lef}: width {match.group(1)} um is not a whole number of sites")
+    return width_nm // SITE_NM
+
+
+# search
+
+def snap(value, low, high):
+    return min(high, max(low, int(round(value / GRID_NM)) * GRID_NM))
+
+
+def drawable(sizes):
+    for feedback, stack in FEEDBACK:
+        sizes[feedback] = min(sizes[feedback], sizes[stack])
+    return sizes
+
+
+def random_sizes(rng):
+    return drawable({name: snap(rng.uniform(low, high), low, high) for name, low, high in PARAMETERS})
+
+
+def mutant(members, index, rng):
+    others = [number for number in range(len(members)) if number != index]
+    first, second, third = (members[number] for number in rng.sample(others, 3))
+    forced = rng.randrange(len(PARAMETERS))
+    trial = {}
+    for position, (name, low, high) in enumerate(PARAMETERS):
+        if position == forced or rng.random() < CROSSOVER:
+            trial[name] = snap(first[name] + WEIGHT * (second[name] - third[name]), low, high)
+        else:
+            trial[name] = members[index][name]
+    return drawable(trial)
+
+
+# a measured candidate beats one without a window, which beats one that cannot be drawn within the width
+def rank(score):
+    order = {"refused": 0, "no window": 1, "measured": 2}
+    return order[score["status"]], score.get("margin_v", -math.inf)
+
+
+def better(trial, incumbent):
+    return rank(trial) >= rank(incumbent)
+
+
+def differential_evolution(evaluate, start, seed, population, generations):
+    if population < 4:
+        raise StudyError("differential evolution needs at least four members")
+    rng = random.Random(seed)
+    members = [dict(start)] + [random_sizes(rng) for _ in range(population - 1)]
+    scores = evaluate(members)
+    for _ in range(generations):
+        trials = [mutant(members, index, rng) for index in range(population)]
+        trial_scores = evaluate(trials)
+        for index, (trial, score) in enumerate(zip(trials, trial_scores)):
+            if better(score, scores[index]):
+                members[index], scores[index] = trial, score
+    return members, scores
+
+
+class Evaluator:
+    def __init__(self, points, rows, tool, build, jobs, leg_us=LEG_US, max_sites=MAX_SITES):
+        self.points = points
+        self.rows = rows
+        self.tool = tool
+        self.build = Path(build)
+        self.jobs = jobs
+        self.leg_us = leg_us
+        self.max_sites = max_sites
+        self.archive = {}
+
+    def folder(self, sizes):
+        return self.build / "candidates" / "-".join(str(value) for value in key(sizes))
+
+    def __call__(self, candidates):
+        fresh = []
+        for sizes in candidates:
+            if key(sizes) in self.archive or any(key(sizes) == key(other) for other in fresh):
+                continue
+            fresh.append(sizes)
+
+        measured = []
+        for sizes in fresh:
+            entry = {"sizes": dict(sizes)}
+            try:
+                entry["sites"] = draw(sizes, self.tool, self.folder(sizes) / "layout")
+                if entry["sites"] > self.max_sites:
+                    raise Refused(f"{entry['sites']} sites, more than {self.max_sites}")
+            except Refused as error:
+                entry.update(status="refused", reason=str(error))
+            else:
+                measured.append(entry)
+            self.archive[key(sizes)] = entry
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = []
+            for entry in measured:
+                netlist = self.folder(entry["sizes"]) / f"{CELL}.spice"
+                netlist.write_text(schematic(entry["sizes"]))
+                for group in by_corner(self.points):
+                    futures.append((entry, pool.submit(run_points, group, netlist, self.leg_us,
+                                                       self.folder(entry["sizes"]))))
+            results = {}
+            for entry, future in futures:
+                try:
+                    results.setdefault(id(entry), []).extend(future.result())
+                except NoWindow as error:
+                    entry.setdefault("reasons", []).append(str(error))
+        for entry in measured:
+            if entry.get("reasons"):
+                entry.update(status="no window", reason="; ".join(entry.pop("reasons")))
+                continue
+            worst = least_margin(results[id(entry)], self.rows)
+            entry.update(status="measured", margin_v=worst[0], least_row=worst[1], least_point=worst[2],
+                         results=results[id(entry)])
+        return [self.archive[key(sizes)] for sizes in candidates]
+
+
+def best_by_width(archive):
+    best = {}
+    for entry in archive:
+        if entry["status"] != "measured":
+            continue
+        for sites in range(entry["sites"], MAX_SITES + 1):
+            if sites not in best or entry["margin_v"] > best[sites]["margin_v"]:
+                best[sites] = entry
+    return dict(sorted(best.items()))
+
+
+def leaders(archive, count):
+    measured = [entry for entry in archive if entry["status"] == "measured"]
+    return sorted(measured, key=lambda entry: (-entry["margin_v"], entry["sites"], key(entry["sizes"])))[:count]
+
+
+# confirmation on the netlist that signoff extract writes from the candidate's own layout
+
+CANDIDATE_CONFIG = """kind = "cells"
+kit = "sky130"
+
+[library]
+cells = ["{cell}"]
+layout = "build/gds/{{cell}}.gds"
+schematic = "cells/{{cell}}.spice"
+parasitics = "rc"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+"""
+
+
+def extract(sizes, tool, folder):
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "cells").mkdir(parents=True)
+    (folder / "signoff").mkdir()
+    (folder / "cells" / f"{CELL}.spice").write_text(schematic(sizes))
+    (folder / "signoff" / "candidate.toml").write_text(CANDIDATE_CONFIG.format(cell=CELL))
+    draw(sizes, tool, folder / "build")
+    with open(folder / "extract.log", "w") as log:
+        try:
+            status = subprocess.run(["signoff", "extract", "signoff/candidate.toml", CELL], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        except FileNotFoundError:
+            raise StudyError("signoff is not on PATH") from None
+    netlist = folder / "build" / "extracted" / f"{CELL}.spice"
+    if status != 0 or not netlist.is_file():
+        raise StudyError(f"signoff extract failed for the candidate in {folder}, see {folder / 'extract.log'}")
+    return netlist
+
+
+def confirm(entries, points, rows, tool, build, jobs):
+    confirmed = []
+    for rank_number, entry in enumerate(entries, start=1):
+        folder = Path(build) / "confirm" / f"rank{rank_number}"
+        netlist = extract(entry["sizes"], tool, folder)
+        results = study(netlist, points, [LEG_US], folder, jobs)[LEG_US]
+        worst = least_margin(results, rows)
+        confirmed.append({"sizes": entry["sizes"], "sites": entry["sites"], "schematic_margin_v": entry["margin_v"],
+                          "margin_v": worst[0], "least_row": worst[1], "least_point": worst[2],
+                          "results": results, "netlist": str(netlist)})
+    return confirmed
 
 
 # report
 
 def table(results, rows):
-    heads = ["corner", "V+ (V)", "V+/VDD", "V- (V)", "V-/VDD", "width (V)", "centre/VDD"]
+    heads = ["point", "V+ (V)", "V+/VDD", "V- (V)", "V-/VDD", "width (V)", "centre/VDD"]
     heads += [f"{row['name']} (mV)" for row in rows]
     body = []
     for result in results:
         values = result["figures"]
-        line = [result["corner"], f"{result['vplus']:.4f}", f"{values['vplus_frac']:.4f}",
+        line = [result["point"], f"{result['vplus']:.4f}", f"{values['vplus_frac']:.4f}",
                 f"{result['vminus']:.4f}", f"{values['vminus_frac']:.4f}",
                 f"{values['width_v']:.4f}", f"{values['centre_frac']:+.4f}"]
         for row in rows:
-            volts = margin_volts(row, values[row["figure"].split(".", 1)[1]], result["vdd"])
-            line.append(f"{volts * 1000:+.2f}")
+            if applies(row, result):
+                volts = margin_volts(row, values[row["figure"].split(".", 1)[1]], result["vdd"])
+                line.append(f"{volts * 1000:+.2f}")
+            else:
+                line.append("")
         body.append(line)
     widths = [max(len(line[column]) for line in [heads] + body) for column in range(len(heads))]
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in [heads] + body)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description=f"Quasi-static hysteresis of {CELL} at the signoff corners.",
-        epilog="Exit status 1 means a row or the slope check is not met, 2 that a run or its output failed.")
-    parser.add_argument("--cell", default=REPOSITORY / "cells" / f"{CELL}.spice", type=Path)
-    parser.add_argument("--limits", default=REPOSITORY / "signoff" / "fostr.limits.toml", type=Path)
-    parser.add_argument("--build", default=REPOSITORY / "build" / "studies" / "sizing", type=Path)
-    parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
-    parser.add_argument("--leg", default=float(LEG_US), type=float, help="length of each triangle leg in us")
-    parser.add_argument("--slope-check", action="store_true",
-                        help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
-    parser.add_argument("--jobs", default=min(5, os.cpu_count() or 1), type=int)
-    args = parser.parse_args(argv)
+def sizes_line(sizes):
+    return " ".join(f"{name}={value}" for name, value in sizes.items())
 
+
+def check(args, points, rows):
     legs = [args.leg, 2 * args.leg] if args.slope_check else [args.leg]
-    try:
-        corners, rows = load_limits(args.limits)
-        if args.corner:
-            unknown = set(args.corner) - {corner["name"] for corner in corners}
-            if unknown:
-                raise StudyError(f"unknown corner {', '.join(sorted(unknown))}")
-            corners = [corner for corner in corners if corner["name"] in args.corner]
-        if not args.cell.is_file():
-            raise StudyError(f"{args.cell}: no such schematic")
-
-        began = time.monotonic()
-        results = study(args.cell, corners, legs, args.build, args.jobs)
-        elapsed = time.monotonic() - began
-    except StudyError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+    if not args.cell.is_file():
+        raise StudyError(f"{args.cell}: no such netlist")
+    began = time.monotonic()
+    results = study(args.cell, points, legs, args.build, args.jobs)
+    elapsed = time.monotonic() - began
 
     status = 0
-    print(f"{CELL} from {args.cell}, {len(corners)} corners, {len(corners) * len(legs)} runs in {elapsed:.1f} s")
+    print(f"{CELL} from {args.cell}, {len(points)} points, {len(points) * len(legs)} triangles in {elapsed:.1f} s")
     for leg in legs:
         worst = least_margin(results[leg], rows)
         print()
@@ -259,7 +608,7 @@ def main(argv=None):
         print(table(results[leg], rows))
         print(f"least margin {worst[0] * 1000:+.2f} mV, {worst[1]} at {worst[2]}")
         summary = {"cell": str(args.cell), "leg_us": leg, "step_ns": STEP_NS, "hold_us": HOLD_US,
-                   "results": results[leg], "least_margin_v": worst[0], "least_row": worst[1], "least_corner": worst[2]}
+                   "results": results[leg], "least_margin_v": worst[0], "least_row": worst[1], "least_point": worst[2]}
         (args.build / f"results-{leg_tag(leg)}.json").write_text(json.dumps(summary, indent=2) + "\n")
         if worst[0] < 0:
             status = 1
@@ -268,11 +617,91 @@ def main(argv=None):
         print()
         print(f"threshold shift from {legs[0]:g} us to {legs[1]:g} us legs")
         shifts = slope_shifts(results[legs[1]], results[legs[0]])
-        for corner, vplus, vminus in shifts:
-            print(f"{corner}  V+ {vplus * 1000:+.2f} mV  V- {vminus * 1000:+.2f} mV")
-        for corner in slope_outliers(shifts):
-            print(f"{corner}: a threshold moved by more than {SLOPE_TOLERANCE_V * 1000:g} mV", file=sys.stderr)
+        for point, vplus, vminus in shifts:
+            print(f"{point}  V+ {vplus * 1000:+.2f} mV  V- {vminus * 1000:+.2f} mV")
+        for point in slope_outliers(shifts):
+            print(f"{point}: a threshold moved by more than {SLOPE_TOLERANCE_V * 1000:g} mV", file=sys.stderr)
             status = 1
+    return status
+
+
+def search(args, points, rows):
+    if not args.tool.is_file():
+        raise StudyError(f"{args.tool}: no layout generator, run make layout first")
+    start = read_sizes(args.start)
+    evaluator = Evaluator(points, rows, args.tool, args.build, args.jobs)
+    began = time.monotonic()
+    differential_evolution(evaluator, start, args.seed, args.population, args.generations)
+    archive = list(evaluator.archive.values())
+    best = leaders(archive, CONFIRMED)
+    if not best:
+        raise StudyError("no candidate has a window at every point")
+    confirmed = confirm(best, points, rows, args.tool, args.build, args.jobs)
+    elapsed = time.monotonic() - began
+
+    counts = {status: sum(entry["status"] == status for entry in archive)
+              for status in ("measured", "no window", "refused")}
+    print(f"{CELL}: seed {args.seed}, {args.population} members, {args.generations} generations, "
+          f"{len(archive)} distinct candidates ({counts['measured']} measured, {counts['no window']} without a "
+          f"window, {counts['refused']} refused by the generator or past {MAX_SITES} sites) in {elapsed:.0f} s")
+    print(f"start  {sizes_line(start)}")
+    print()
+    print("best least margin on the schematic by cell width")
+    for sites, entry in best_by_width(archive).items():
+        print(f"  up to {sites:2d} sites  {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at "
+              f"{entry['least_point']}  ({entry['sites']} sites: {sizes_line(entry['sizes'])})")
+    print()
+    print("leaders confirmed on the RC-extracted netlist")
+    for number, entry in enumerate(confirmed, start=1):
+        print(f"  rank {number}  {entry['sites']} sites  schematic {entry['schematic_margin_v'] * 1000:+7.2f} mV  "
+              f"extracted {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at {entry['least_point']}")
+    chosen = max(confirmed, key=lambda entry: (entry["margin_v"], -entry["sites"]))
+    print()
+    print(f"chosen  {chosen['sites']} sites  {sizes_line(chosen['sizes'])}")
+    print(table(chosen["results"], rows))
+    print(f"least margin {chosen['margin_v'] * 1000:+.2f} mV, {chosen['least_row']} at {chosen['least_point']}")
+    print()
+    print(schematic(chosen["sizes"]), end="")
+
+    summary = {"seed": args.seed, "population": args.population, "generations": args.generations,
+               "leg_us": LEG_US, "start": start, "archive": archive, "confirmed": confirmed, "chosen": chosen}
+    (args.build / "search.json").write_text(json.dumps(summary, indent=2) + "\n")
+    return 0 if chosen["margin_v"] >= 0 else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=f"Sizing search and quasi-static hysteresis of {CELL} at the signoff corners and temperatures.",
+        epilog="Without --cell the search runs from its seed. Exit status 1 means a row or the slope check is not "
+               "met, 2 that a run or its output failed.")
+    parser.add_argument("--cell", type=Path, help="tabulate this netlist instead of searching")
+    parser.add_argument("--limits", default=REPOSITORY / "signoff" / "fostr.limits.toml", type=Path)
+    parser.add_argument("--build", default=REPOSITORY / "build" / "studies" / "sizing", type=Path)
+    parser.add_argument("--point", action="append", help="run only this point, such as sf_n40C_1v80 (repeatable)")
+    parser.add_argument("--leg", default=float(LEG_US), type=float, help="length of each triangle leg in us")
+    parser.add_argument("--slope-check", action="store_true",
+                        help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
+    parser.add_argument("--start", default=REPOSITORY / "cells" / f"{CELL}.spice", type=Path,
+                        help="schematic whose sizes start the search")
+    parser.add_argument("--tool", default=REPOSITORY / "build" / "cmake" / "fostr-layout", type=Path)
+    parser.add_argument("--seed", default=SEED, type=int)
+    parser.add_argument("--population", default=POPULATION, type=int)
+    parser.add_argument("--generations", default=GENERATIONS, type=int)
+    parser.add_argument("--jobs", default=min(5, os.cpu_count() or 1), type=int)
+    args = parser.parse_args(argv)
+
+    try:
+        points, rows = load_limits(args.limits)
+        if args.point:
+            unknown = set(args.point) - {point["name"] for point in points}
+            if unknown:
+                raise StudyError(f"unknown point {', '.join(sorted(unknown))}")
+            points = [point for point in points if point["name"] in args.point]
+        args.build.mkdir(parents=True, exist_ok=True)
+        status = check(args, points, rows) if args.cell else search(args, points, rows)
+    except StudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     if status == 1:
         print("the study is not met", file=sys.stderr)

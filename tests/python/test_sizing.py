@@ -26,30 +26,46 @@ def row(rows, name):
     return next(entry for entry in rows if entry["name"] == name)
 
 
-def result(corner, vdd, vplus, vminus):
-    return {"corner": corner, "vdd": vdd, "vplus": vplus, "vminus": vminus,
-            "figures": run.figures(vplus, vminus, vdd)}
+def result(point, vdd, vplus, vminus, rows=None):
+    entry = {"point": point, "vdd": vdd, "vplus": vplus, "vminus": vminus,
+             "figures": run.figures(vplus, vminus, vdd)}
+    if rows is not None:
+        entry["rows"] = rows
+    return entry
 
 
 # limits
 
 def test_only_hysteresis_rows_are_taken():
-    corners, rows = run.load_limits(CASES / "limits.toml")
-    assert [corner["name"] for corner in corners] == ["tt_025C_1v80", "sf_025C_1v80"]
-    assert [entry["name"] for entry in rows] == ["inv_vplus", "inv_vminus", "inv_width", "inv_centre"]
+    points, rows = run.load_limits(CASES / "limits.toml")
+    assert [entry["name"] for entry in rows] == ["inv_vplus", "inv_vminus", "inv_width", "inv_centre",
+                                                 "inv_centre_temp"]
+    assert [point["name"] for point in points] == [
+        "tt_n40C_1v80", "tt_025C_1v80", "tt_100C_1v80", "sf_n40C_1v80", "sf_025C_1v80", "sf_100C_1v80"]
 
 
-def test_signoff_limits_hold_five_corners_and_four_rows():
-    corners, rows = run.load_limits(REPOSITORY / "signoff" / "fostr.limits.toml")
-    assert {corner["name"] for corner in corners} == {
-        "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_025C_1v80", "fs_025C_1v80"}
-    assert sorted(entry["name"] for entry in rows) == ["inv_centre", "inv_vminus", "inv_vplus", "inv_width"]
+def test_rows_hold_at_their_own_points():
+    points = {point["name"]: point for point in run.load_limits(CASES / "limits.toml")[0]}
+    assert points["tt_025C_1v80"]["rows"] == ["inv_vplus", "inv_vminus", "inv_width", "inv_centre"]
+    assert points["sf_n40C_1v80"]["rows"] == ["inv_centre_temp"]
+    assert (points["sf_100C_1v80"]["temp"], points["sf_100C_1v80"]["corner"]) == (100, "sf_025C_1v80")
+
+
+def test_signoff_limits_hold_thirteen_points_and_eight_rows():
+    points, rows = run.load_limits(REPOSITORY / "signoff" / "fostr.limits.toml")
+    assert len(points) == 13
+    assert {point["name"] for point in points} >= {"ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"}
+    assert sorted(entry["name"] for entry in rows) == sorted(
+        f"inv_{figure}{suffix}" for figure in ("vplus", "vminus", "width", "centre") for suffix in ("", "_temp"))
+    ss_hot = next(point for point in points if point["name"] == "ss_100C_1v60")
+    assert len(ss_hot["rows"]) == 8
 
 
 @pytest.mark.parametrize("name, message", [
     ("limits_unknown_figure.toml", "does not measure"),
     ("limits_bad_unit.toml", "unit 'mV'"),
     ("limits_missing.toml", "limits_missing.toml"),
+    ("limits_at_supply.toml", "varies vdd"),
 ])
 def test_bad_limits_are_refused(name, message):
     with pytest.raises(run.StudyError, match=message):
@@ -123,6 +139,10 @@ def test_figures_of_a_window():
     ("inv_centre", 0.0301, False),
     ("inv_centre", -0.0299, True),
     ("inv_centre", -0.0301, False),
+    ("inv_centre_temp", 0.0499, True),
+    ("inv_centre_temp", 0.0501, False),
+    ("inv_centre_temp", -0.0499, True),
+    ("inv_centre_temp", -0.0501, False),
 ])
 def test_margin_just_either_side_of_each_limit(rows, name, value, passes):
     assert (run.margin(row(rows, name), value) >= 0) == passes
@@ -162,6 +182,17 @@ def test_least_margin_picks_the_worse_row(rows, reverse):
     assert volts == pytest.approx(0.002)
 
 
+# a row is judged only at the points that it names
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_margin_skips_rows_that_do_not_hold_at_a_point(rows, reverse):
+    cold = result("sf_n40C_1v80", VDD, 1.2, 0.58, rows=["inv_centre_temp"])
+    nominal = result("sf_025C_1v80", VDD, 1.12, 0.645, rows=["inv_vplus", "inv_vminus", "inv_width", "inv_centre"])
+    results = [nominal, cold][::-1] if reverse else [nominal, cold]
+    volts, name, point = run.least_margin(results, rows)
+    assert (name, point) == ("inv_vminus", "sf_025C_1v80")
+    assert volts == pytest.approx(0.645 - 0.35 * VDD)
+
+
 # at 1.6 V a centre margin of 0.0035 of VDD is 5.6 mV, more than the 5 mV width margin
 @pytest.mark.parametrize("centre_frac, expected", [(0.0265, "inv_width"), (0.0275, "inv_centre")])
 def test_least_margin_compares_rows_in_volts(rows, centre_frac, expected):
@@ -173,7 +204,7 @@ def test_least_margin_compares_rows_in_volts(rows, centre_frac, expected):
 # slope check
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_slope_shifts_pair_corners_by_name(reverse):
+def test_slope_shifts_pair_points_by_name(reverse):
     standard = [result("tt_025C_1v80", VDD, 1.1, 0.7), result("ss_100C_1v60", 1.6, 1.0, 0.65)]
     slow = [result("ss_100C_1v60", 1.6, 1.0004, 0.6497), result("tt_025C_1v80", VDD, 1.0999, 0.7002)]
     if reverse:
@@ -190,26 +221,39 @@ def test_slope_outliers_are_past_one_millivolt():
 
 # driver with a stand-in for ngspice
 
-def fake_ngspice(monkeypatch, wave=None, status=0):
+REAL_RUN = subprocess.run
+
+
+def stretched_wave(name, stop):
+    stretch = (stop - HOLD) / (2 * LEG)
+    lines = (CASES / name).read_text().splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        time = float(fields[0])
+        if time > HOLD:
+            time = HOLD + (time - HOLD) * stretch
+        out.append(" ".join([f"{time:.8e}"] + fields[1:]))
+    return "\n".join(out) + "\n"
+
+
+# waves maps a point name to its waveform case, with None for the rest
+def fake_ngspice(monkeypatch, wave=None, status=0, waves=None):
     decks = []
 
-    def fake_run(command, cwd, stdout, stderr):
-        folder = Path(cwd)
+    def fake_run(command, *args, **kwargs):
+        if command[0] != "ngspice":
+            return REAL_RUN(command, *args, **kwargs)
+        folder = Path(kwargs["cwd"])
         deck = (folder / command[-1]).read_text()
         decks.append(deck)
         assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text()
-        if wave is not None:
-            stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.MULTILINE).group(1)) * 1e-6
-            stretch = (stop - HOLD) / (2 * LEG)
-            lines = (CASES / wave).read_text().splitlines()
-            out = [lines[0]]
-            for line in lines[1:]:
-                fields = line.split()
-                time = float(fields[0])
-                if time > HOLD:
-                    time = HOLD + (time - HOLD) * stretch
-                out.append(" ".join([f"{time:.8e}"] + fields[1:]))
-            (folder / "wave.txt").write_text("\n".join(out) + "\n")
+        stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.MULTILINE).group(1)) * 1e-6
+        for output in re.findall(r"^wrdata (\S+)", deck, re.MULTILINE):
+            point = output.removeprefix("wave_").removesuffix(".txt")
+            name = (waves or {}).get(point, wave)
+            if name is not None:
+                (folder / output).write_text(stretched_wave(name, stop))
         return subprocess.CompletedProcess(command, status)
 
     monkeypatch.setattr(subprocess, "run", fake_run)
@@ -217,7 +261,8 @@ def fake_ngspice(monkeypatch, wave=None, status=0):
 
 
 def driver(tmp_path, *extra):
-    return run.main(["--limits", str(CASES / "limits.toml"), "--build", str(tmp_path), "--jobs", "1", *extra])
+    return run.main(["--limits", str(CASES / "limits.toml"), "--build", str(tmp_path), "--jobs", "1",
+                     "--cell", str(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice"), *extra])
 
 
 def test_driver_prints_the_table_and_least_margin(monkeypatch, tmp_path, capsys):
@@ -225,10 +270,23 @@ def test_driver_prints_the_table_and_least_margin(monkeypatch, tmp_path, capsys)
     assert driver(tmp_path) == 0
     output = capsys.readouterr().out
     assert "least margin +36.00 mV, inv_vplus at tt_025C_1v80" in output
+    assert len(decks) == 2
     assert any(re.search(r"^\.lib \S+ sf$", deck, re.MULTILINE) for deck in decks)
     assert all(".ic v(y)=1.8" in deck and "uic" not in deck for deck in decks)
+    assert all(re.findall(r"^option temp=(\S+)", deck, re.MULTILINE) == ["-40", "25", "100"] for deck in decks)
     summary = json.loads((tmp_path / "results-leg200us.json").read_text())
-    assert [entry["vplus"] for entry in summary["results"]] == pytest.approx([1.134, 1.134])
+    assert [entry["point"] for entry in summary["results"]] == [
+        "tt_n40C_1v80", "tt_025C_1v80", "tt_100C_1v80", "sf_n40C_1v80", "sf_025C_1v80", "sf_100C_1v80"]
+    assert [entry["vplus"] for entry in summary["results"]] == pytest.approx([1.134] * 6)
+
+
+def test_driver_runs_a_chosen_point(monkeypatch, tmp_path, capsys):
+    decks = fake_ngspice(monkeypatch, "wave_clean.txt")
+    assert driver(tmp_path, "--point", "sf_n40C_1v80") == 0
+    [deck] = decks
+    assert re.findall(r"^option temp=(\S+)", deck, re.MULTILINE) == ["-40"]
+    assert driver(tmp_path, "--point", "sf_n41C_1v80") == 2
+    assert "unknown point sf_n41C_1v80" in capsys.readouterr().err
 
 
 def test_driver_slope_check_runs_both_legs(monkeypatch, tmp_path, capsys):
@@ -236,6 +294,7 @@ def test_driver_slope_check_runs_both_legs(monkeypatch, tmp_path, capsys):
     assert driver(tmp_path, "--slope-check") == 0
     output = capsys.readouterr().out
     assert "tt_025C_1v80  V+ +0.00 mV  V- +0.00 mV" in output
+    assert "sf_n40C_1v80  V+ +0.00 mV  V- +0.00 mV" in output
     assert (tmp_path / "sf_025C_1v80-leg400us" / "triangle.spice").is_file()
 
 
@@ -249,8 +308,14 @@ def test_driver_fails_on_a_broken_run(monkeypatch, tmp_path, capsys, wave, statu
     fake_ngspice(monkeypatch, wave, status)
     assert driver(tmp_path) == 2
     errors = capsys.readouterr().err
-    assert "tt_025C_1v80" in errors and "sf_025C_1v80" in errors
+    assert re.search(r"tt_\w+_1v80", errors) and re.search(r"sf_\w+_1v80", errors)
     assert message in errors
+
+
+def test_driver_names_the_point_whose_wave_is_missing(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, "wave_clean.txt", waves={"sf_100C_1v80": "wave_truncated.txt"})
+    assert driver(tmp_path) == 2
+    assert "sf_100C_1v80: the waveform ends at" in capsys.readouterr().err
 
 
 def test_driver_reports_a_row_not_met(monkeypatch, tmp_path, capsys):
@@ -259,3 +324,190 @@ def test_driver_reports_a_row_not_met(monkeypatch, tmp_path, capsys):
         "vplus_frac": 0.6501, "vminus_frac": 0.4, "width_v": 0.4, "centre_frac": 0.0})
     assert driver(tmp_path) == 1
     assert "not met" in capsys.readouterr().err
+
+
+# candidate sizes
+
+START = {"mn1.width": 650, "mn1.length": 450, "mn2.length": 435, "mn3.width": 430, "mn3.length": 150,
+         "mp1.width": 970, "mp1.length": 155, "mp2.length": 170, "mp3.width": 420, "mp3.length": 300}
+
+
+def test_sizes_of_the_committed_schematic():
+    assert set(run.read_sizes(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice")) == set(START)
+
+
+def test_written_schematic_reads_back(tmp_path):
+    text = run.schematic(START)
+    assert "XMN1 nstack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.45 m=2" in text
+    assert "XMP2 Y A pstack VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.17\n" in text
+    written = tmp_path / "schematic.spice"
+    written.write_text(text)
+    assert run.read_sizes(written) == START
+
+
+@pytest.mark.parametrize("name, message", [
+    ("schematic_no_mp3.spice", "no size for MP3"),
+    ("schematic_unequal_stack.spice", "share the width"),
+    ("schematic_missing.spice", "cannot read the schematic"),
+])
+def test_bad_schematics_are_refused(name, message):
+    with pytest.raises(run.StudyError, match=message):
+        run.read_sizes(CASES / name)
+
+
+def test_width_in_sites_from_the_lef():
+    assert run.sites_of(CASES / "lef_good.lef") == 9
+
+
+@pytest.mark.parametrize("name, message", [
+    ("lef_part_site.lef", "not a whole number of sites"),
+    ("lef_no_size.lef", "no SIZE"),
+    ("lef_missing.lef", "cannot read the LEF"),
+])
+def test_bad_lefs_are_refused(name, message):
+    with pytest.raises(run.StudyError, match=message):
+        run.sites_of(CASES / name)
+
+
+def test_generator_stand_in_gives_sites(tmp_path):
+    assert run.draw(START, CASES / "tool_draws.sh", tmp_path) == 8
+    assert run.draw(dict(START, **{"mn1.length": 900}), CASES / "tool_draws.sh", tmp_path) == 11
+
+
+def test_generator_refusal_is_a_refused_candidate(tmp_path):
+    with pytest.raises(run.Refused, match="MP3 too wide for the Y contact below it"):
+        run.draw(START, CASES / "tool_refuses.sh", tmp_path)
+
+
+@pytest.mark.parametrize("tool, message", [
+    ("tool_crashes.sh", "exited with 139"),
+    ("tool_silent_failure.sh", "exited with 1"),
+    ("tool_missing.sh", "tool_missing.sh"),
+])
+def test_generator_failures_stop_the_study(tmp_path, tool, message):
+    with pytest.raises(run.StudyError, match=message) as caught:
+        run.draw(START, CASES / tool, tmp_path)
+    assert not isinstance(caught.value, run.Refused)
+
+
+def test_size_arguments_give_the_stack_partners_their_widths():
+    arguments = run.size_arguments(START)
+    assert "mn2.width=650" in arguments and "mp2.width=970" in arguments
+    assert len(arguments) == 24
+
+
+# search
+
+@pytest.mark.parametrize("value, expected", [(147, 150), (152.4, 150), (152.6, 155), (1203, 900), (433, 435)])
+def test_snap_to_grid_and_bounds(value, expected):
+    assert run.snap(value, 150, 900) == expected
+
+
+def test_feedback_devices_are_no_wider_than_their_stack():
+    sizes = run.drawable(dict(START, **{"mn3.width": 600, "mn1.width": 500, "mp3.width": 600}))
+    assert (sizes["mn3.width"], sizes["mp3.width"]) == (500, 600)
+
+
+@pytest.mark.parametrize("first, second", [
+    ({"status": "measured", "margin_v": 0.002}, {"status": "measured", "margin_v": 0.001}),
+    ({"status": "measured", "margin_v": -0.2}, {"status": "no window"}),
+    ({"status": "no window"}, {"status": "refused"}),
+])
+def test_better_candidate_in_both_orders(first, second):
+    assert run.better(first, second)
+    assert not run.better(second, first)
+
+
+def archive_entry(margin, sites, length):
+    return {"status": "measured", "margin_v": margin, "sites": sites, "least_row": "inv_width",
+            "least_point": "tt_025C_1v80", "sizes": dict(START, **{"mn1.length": length})}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_by_width_keeps_the_best_that_fits(reverse):
+    narrow = archive_entry(-0.010, 8, 450)
+    wide = archive_entry(0.004, 10, 800)
+    archive = [wide, narrow] if reverse else [narrow, wide]
+    best = run.best_by_width(archive + [{"status": "refused", "sizes": START}])
+    assert best[8] is narrow and best[9] is narrow and best[10] is wide
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_leaders_by_margin_then_width(reverse):
+    entries = [archive_entry(0.003, 10, 800), archive_entry(0.003, 9, 700), archive_entry(0.005, 10, 600),
+               {"status": "no window", "sizes": START}]
+    if reverse:
+        entries.reverse()
+    assert [entry["sizes"]["mn1.length"] for entry in run.leaders(entries, 2)] == [600, 700]
+
+
+TARGET = {name: (low + high) // 2 // 5 * 5 for name, low, high in run.PARAMETERS}
+
+
+def distance_evaluator(calls):
+    def evaluate(candidates):
+        calls.append(len(candidates))
+        return [{"status": "measured", "margin_v": -sum(abs(sizes[name] - TARGET[name]) for name in TARGET) / 1e4}
+                for sizes in candidates]
+    return evaluate
+
+
+def test_search_is_fixed_by_its_seed_and_count():
+    runs = []
+    for _ in range(2):
+        calls = []
+        members, scores = run.differential_evolution(distance_evaluator(calls), START, 7, 6, 5)
+        runs.append(members)
+        assert calls == [6] * 6
+    assert runs[0] == runs[1]
+    other, _ = run.differential_evolution(distance_evaluator([]), START, 8, 6, 5)
+    assert other != runs[0]
+
+
+def test_search_improves_on_its_start():
+    start_score = distance_evaluator([])([START])[0]["margin_v"]
+    members, scores = run.differential_evolution(distance_evaluator([]), START, 7, 8, 20)
+    assert max(score["margin_v"] for score in scores) > start_score
+    assert all(all(sizes[feedback] <= sizes[stack] for feedback, stack in run.FEEDBACK) for sizes in members)
+
+
+def test_search_needs_four_members():
+    with pytest.raises(run.StudyError, match="four members"):
+        run.differential_evolution(distance_evaluator([]), START, 7, 3, 1)
+
+
+def evaluator(tmp_path, tool="tool_draws.sh"):
+    points, rows = run.load_limits(CASES / "limits.toml")
+    return run.Evaluator(points, rows, CASES / tool, tmp_path, jobs=1)
+
+
+def test_evaluator_measures_each_candidate_once(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, "wave_clean.txt")
+    evaluate = evaluator(tmp_path)
+    first, again = evaluate([START, dict(START)])
+    assert first is again
+    assert first["status"] == "measured" and first["sites"] == 8
+    assert first["margin_v"] == pytest.approx(0.036)
+    assert len(decks) == 2
+    evaluate([START])
+    assert len(decks) == 2
+
+
+def test_evaluator_refuses_candidates_past_ten_sites(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, "wave_clean.txt")
+    [entry] = evaluator(tmp_path)([dict(START, **{"mn1.length": 900})])
+    assert entry["status"] == "refused" and "11 sites" in entry["reason"]
+    assert decks == []
+
+
+def test_evaluator_marks_a_closed_window(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "wave_clean.txt", waves={"sf_100C_1v80": "wave_no_switch.txt"})
+    [entry] = evaluator(tmp_path)([START])
+    assert entry["status"] == "no window"
+    assert "sf_100C_1v80" in entry["reason"]
+
+
+def test_evaluator_stops_on_a_garbled_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "wave_clean.txt", waves={"tt_n40C_1v80": "wave_garbled.txt"})
+    with pytest.raises(run.StudyError, match="cannot parse"):
+        evaluator(tmp_path)([START])

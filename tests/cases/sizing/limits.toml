@@ -48,3 +48,11 @@ name = "buf_width"
 figure = "buf_hysteresis.width_v"
 min = 0.25
 unit = "V"
+
+[[spec]]
+name = "inv_centre_temp"
+figure = "inv_hysteresis.centre_frac"
+min = -0.05
+max = 0.05
+unit = "of VDD"
+at = {temp = [-40, 100]}

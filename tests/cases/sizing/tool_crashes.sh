@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "Segmentation fault" >&2
+exit 139

@@ -1,0 +1,46 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPOSITORY / "studies"))
+from common import StudyError, point_name, spread_points  # noqa: E402
+
+CORNERS = [
+    {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100},
+    {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25},
+]
+
+
+@pytest.mark.parametrize("process, temp, vdd, expected", [
+    ("tt", 25, 1.8, "tt_025C_1v80"),
+    ("ff", -40, 1.95, "ff_n40C_1v95"),
+    ("ss", 100, 1.6, "ss_100C_1v60"),
+    ("sf", -5, 1.8, "sf_n05C_1v80"),
+    ("fs", 0, 1.8, "fs_000C_1v80"),
+])
+def test_point_names_follow_the_kit(process, temp, vdd, expected):
+    assert point_name(process, temp, vdd) == expected
+
+
+def test_each_corner_at_its_own_and_the_named_temperatures():
+    rows = [{"name": "width"}, {"name": "width_temp", "at": {"temp": [100, -40]}}]
+    points = spread_points(CORNERS, rows)
+    assert [point["name"] for point in points] == [
+        "ss_n40C_1v60", "ss_100C_1v60", "tt_n40C_1v80", "tt_025C_1v80", "tt_100C_1v80"]
+    rows_at = {point["name"]: point["rows"] for point in points}
+    assert rows_at["ss_100C_1v60"] == ["width", "width_temp"]
+    assert rows_at["tt_025C_1v80"] == ["width"]
+    assert rows_at["tt_n40C_1v80"] == ["width_temp"]
+
+
+@pytest.mark.parametrize("at, message", [
+    ({"vdd": [1.6]}, "varies vdd"),
+    ({"temp": -40}, "list of whole degrees"),
+    ({"temp": []}, "list of whole degrees"),
+    ({"temp": [-40.5]}, "list of whole degrees"),
+])
+def test_rows_the_studies_cannot_spread_are_refused(at, message):
+    with pytest.raises(StudyError, match=message):
+        spread_points(CORNERS, [{"name": "width_temp", "at": at}])

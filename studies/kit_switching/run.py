@@ -148,14 +148,14 @@ def study(points, build, jobs):
 
 # schmitt thresholds
 
-def number(entry, key, path, name):
+def finite(entry, key, path, name):
     value = entry.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise StudyError(f"{path}: {name} has no finite {key}")
     return float(value)
 
 
-# entries named by point win over those named by corner, because a per-point entry can carry both
+# an entry is named by its point before its corner, because a per-point entry can carry both
 def read_thresholds(path):
     try:
         data = json.loads(Path(path).read_text())
@@ -174,7 +174,7 @@ def read_thresholds(path):
             raise StudyError(f"{path}: result {index} names neither a point nor a corner")
         if name in thresholds:
             raise StudyError(f"{path}: {name} appears twice")
-        thresholds[name] = {key: number(entry, key, path, name) for key in ("vdd", "vplus", "vminus")}
+        thresholds[name] = {key: finite(entry, key, path, name) for key in ("vdd", "vplus", "vminus")}
     return thresholds
 
 

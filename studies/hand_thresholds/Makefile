@@ -1,6 +1,9 @@
 PYTHON ?= python3
 
-.PHONY: all
+.PHONY: all drift
 
 all:
 	$(PYTHON) run.py
+
+drift:
+	$(PYTHON) drift.py

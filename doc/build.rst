@@ -30,6 +30,8 @@ Build and CI
      - the sweep-method study of ``doc/hysteresis.rst`` (not part of CI; its agreement test is)
    * - ``make -C studies/hand_thresholds``
      - the hand thresholds against ngspice of ``doc/thresholds.rst`` (not part of CI)
+   * - ``make -C studies/hand_thresholds drift``
+     - the drift of the hand thresholds with temperature at tt, split by device parameter, against ngspice (not part of CI)
    * - ``make -C studies/characterisation_budget``
      - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv``)
 

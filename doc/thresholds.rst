@@ -544,3 +544,241 @@ The run gives the size of the differences but does not separate their causes. Th
 * MN1 is at the edge of saturation at the switch. The derivation assumes it saturated, which holds only while VT(MN1) ≥ VT(MN2). The fitted VT(MN1) exceeds VT(MN2) by 1.7 to 3.7 mV, so MN1 sits just inside saturation in the hand model. A rise of VT(MN2) by body effect of more than those few millivolts takes it into the linear region. A linear MN1 carries less current than the formula assumes, which alone would put the ngspice V+ above the hand value. The table shows it below, so other terms outweigh this one.
 * MP1 is past the edge at every corner. The fitted VT(MP2) exceeds VT(MP1) by 20 to 68 mV, the most at ff, so with the fitted thresholds, and without body effect, MP1 works in the linear region at the switch and carries less current than the formula assumes. That would lower ``pstack`` and move the real V- below the hand value, which is the direction of the table.
 * The hand values mark the onset of the switch, while the bench reads the input at which Y crosses VDD/2 (see Rising threshold). The run does not measure the gap between the two.
+
+Drift with temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The study ``studies/hand_thresholds/drift.py`` (``make -C studies/hand_thresholds drift``) repeats the device fits at tt and VDD = 1.8 V at −40 C, 25 C and 100 C, computes V+ and V- at each temperature with ``fostr-thresholds``, and takes the ngspice thresholds from the quasi-static triangle of the sizing study (2 us hold, 200 us legs, 20 ns step) run on the extracted netlist at the same temperatures. The device sizes are read from the schematic and the triangle runs on the netlist named by ``--netlist``, by default the one of ``make extract``, so the study can be rerun unchanged after a re-draw. Each fit and each triangle is one single-threaded ngspice run, and at most three run at once. The fits and the ngspice thresholds are written to ``fits.csv`` and ``thresholds.csv`` in ``build/studies/hand_thresholds/drift/``, and ``--reuse`` rebuilds the tables from them without ngspice. A drift is the change of a threshold over −40 to 25 C or 25 to 100 C divided by the span.
+
+Each drift of a hand value is split into one term for each fitted parameter. With the weight w = sqrt(b) / (1 + sqrt(b)) and the excess X = VDD + VT2 − VT3 − VT1 of the stack (MN1 to MN3 for V+, MP1 to MP3 for V-), the thresholds can be rewritten as:
+
+::
+
+    V+ = VDD + VT(MN2) - VT(MN3) - w * X
+    V- = w * X + VT(MP3) - VT(MP2)
+
+Both are bilinear in w and the thresholds, so the change over a span is exactly the sum of the partial derivatives at the mean of its two ends times the change of each parameter. The terms of V- are −w ΔVT(MP1), −(1 − w) ΔVT(MP2), (1 − w) ΔVT(MP3) and X Δw, with w and X at their means. Because w depends on ln sqrt(bp) = (ln K(MP1) − ln K(MP3)) / 2 alone, X Δw is shared between K(MP1) and K(MP3) in proportion to the change of each half logarithm. V+ is split in the same way with the signs of its own form. The study computes the thresholds with these formulas as well and fails when one differs from the tool's by more than 1 uV. The gain drifts in the tables below are changes of ln K, in %/K.
+
+The tables in this section were made by ``make -C studies/hand_thresholds drift`` at commit 5245e1f (branch ``hand-temp``), after ``make layout extract thresholds`` at the same commit, with ngspice 45. The run took 16 s on this machine. The study writes them to ``build/studies/hand_thresholds/drift/table.rst``.
+
+.. list-table:: Fitted VT and K over temperature
+   :header-rows: 1
+
+   * - Device
+     - VT at -40 C (V)
+     - VT at 25 C (V)
+     - VT at 100 C (V)
+     - K at -40 C (uA/V²)
+     - K at 25 C (uA/V²)
+     - K at 100 C (uA/V²)
+   * - MN1
+     - 0.6071
+     - 0.5500
+     - 0.4855
+     - 310.1
+     - 229.3
+     - 170.5
+   * - MN2
+     - 0.6043
+     - 0.5474
+     - 0.4829
+     - 158.4
+     - 117.6
+     - 87.6
+   * - MN3
+     - 0.5838
+     - 0.5144
+     - 0.4399
+     - 187.4
+     - 147.0
+     - 116.8
+   * - MP1
+     - 0.8963
+     - 0.7700
+     - 0.6131
+     - 351.5
+     - 290.2
+     - 229.8
+   * - MP2
+     - 0.9135
+     - 0.8040
+     - 0.6634
+     - 164.1
+     - 139.3
+     - 112.0
+   * - MP3
+     - 0.9474
+     - 0.8654
+     - 0.7455
+     - 39.8
+     - 38.8
+     - 32.5
+
+.. list-table:: Thresholds over temperature
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Hand V+ (V)
+     - ngspice V+ (V)
+     - Hand V- (V)
+     - ngspice V- (V)
+   * - -40
+     - 1.1378
+     - 1.0761
+     - 0.6847
+     - 0.6403
+   * - 25
+     - 1.1205
+     - 1.0893
+     - 0.7707
+     - 0.7052
+   * - 100
+     - 1.1003
+     - 1.1114
+     - 0.8849
+     - 0.7741
+
+.. list-table:: Threshold drift
+   :header-rows: 1
+
+   * - Span
+     - Hand dV+/dT (mV/K)
+     - ngspice dV+/dT (mV/K)
+     - Hand dV-/dT (mV/K)
+     - ngspice dV-/dT (mV/K)
+   * - -40 to 25 C
+     - -0.266
+     - +0.202
+     - +1.322
+     - +0.999
+   * - 25 to 100 C
+     - -0.270
+     - +0.295
+     - +1.523
+     - +0.918
+
+.. list-table:: Terms of dV-/dT
+   :header-rows: 1
+
+   * - Parameter
+     - Parameter drift, -40 to 25 C
+     - Parameter drift, 25 to 100 C
+     - Term, -40 to 25 C (mV/K)
+     - Term, 25 to 100 C (mV/K)
+   * - VT(MP1)
+     - -1.944 mV/K
+     - -2.091 mV/K
+     - +1.439
+     - +1.525
+   * - VT(MP2)
+     - -1.686 mV/K
+     - -1.874 mV/K
+     - +0.438
+     - +0.507
+   * - VT(MP3)
+     - -1.261 mV/K
+     - -1.599 mV/K
+     - -0.327
+     - -0.433
+   * - K(MP1)
+     - -0.295 %/K
+     - -0.311 %/K
+     - -0.261
+     - -0.318
+   * - K(MP3)
+     - -0.037 %/K
+     - -0.236 %/K
+     - +0.033
+     - +0.241
+   * - Sum of terms
+     -
+     -
+     - +1.322
+     - +1.523
+   * - Hand dV-/dT
+     -
+     -
+     - +1.322
+     - +1.523
+
+.. list-table:: Terms of dV+/dT
+   :header-rows: 1
+
+   * - Parameter
+     - Parameter drift, -40 to 25 C
+     - Parameter drift, 25 to 100 C
+     - Term, -40 to 25 C (mV/K)
+     - Term, 25 to 100 C (mV/K)
+   * - VT(MN1)
+     - -0.877 mV/K
+     - -0.860 mV/K
+     - -0.490
+     - -0.474
+   * - VT(MN2)
+     - -0.875 mV/K
+     - -0.860 mV/K
+     - -0.386
+     - -0.386
+   * - VT(MN3)
+     - -1.067 mV/K
+     - -0.994 mV/K
+     - +0.471
+     - +0.446
+   * - K(MN1)
+     - -0.464 %/K
+     - -0.395 %/K
+     - +0.714
+     - +0.646
+   * - K(MN3)
+     - -0.373 %/K
+     - -0.307 %/K
+     - -0.574
+     - -0.501
+   * - Sum of terms
+     -
+     -
+     - -0.266
+     - -0.270
+   * - Hand dV+/dT
+     -
+     -
+     - -0.266
+     - -0.270
+
+The drift of V- is driven by the falling threshold of MP1. VT(MP1) falls by 1.94 mV/K from −40 to 25 C and by 2.09 mV/K from 25 to 100 C, and enters V- with a weight w of 0.74 and 0.73, which raises V- by 1.44 and 1.53 mV/K. The terms of MP2 and MP3 nearly cancel and add only 0.11 and 0.07 mV/K. The gains work against the rise, because K(MP1) falls faster with temperature than K(MP3) (0.30 against 0.04 %/K from −40 to 25 C), so bp falls and the two gain terms together lower V- by 0.23 and 0.08 mV/K. The hand drift of V- has the sign of ngspice's but exceeds it, by 32% from −40 to 25 C and by 66% from 25 to 100 C.
+
+The hand model does not give the sign of V+'s drift. In ngspice V+ rises by 0.20 and 0.30 mV/K, while the hand V+ falls by 0.27 mV/K over both spans. Its drift is the sum of five terms of 0.39 to 0.71 mV/K in magnitude that nearly cancel. The falling thresholds of MN1 and MN2 lower V+ and the falling threshold of MN3 raises it, while K(MN1) falls faster than K(MN3), so bn falls and V+ rises. A small error in any one term can therefore decide the sign. The fitted VT drift of MN3 departs from the model's vth drift by 30%, the largest share of the six devices (table below).
+
+.. list-table:: Fitted VT drift against the BSIM vth drift, -40 to 100 C
+   :header-rows: 1
+
+   * - Device
+     - Fitted dVT/dT (mV/K)
+     - BSIM d vth/dT at 1 V (mV/K)
+     - BSIM d vth/dT at 1.3 V (mV/K)
+   * - MN1
+     - -0.868
+     - -0.904
+     - -0.907
+   * - MN2
+     - -0.867
+     - -0.901
+     - -0.904
+   * - MN3
+     - -1.028
+     - -0.793
+     - -0.796
+   * - MP1
+     - -2.023
+     - -2.015
+     - -2.008
+   * - MP2
+     - -1.787
+     - -1.866
+     - -1.860
+   * - MP3
+     - -1.442
+     - -1.742
+     - -1.736
+
+The fitted VT drift of MP1 is checked by a second route. The test ``test_fitted_vt_drift_of_mp1_follows_the_bsim_vth`` in ``tests/python/test_hand_drift.py`` fits MP1 alone at −40 C and 100 C as the study does and, in a separate ngspice run that sets both temperatures with ``option temp`` in the control block, reads vth of MP1 at ``|Vgs|`` = 1.0 V and ``|Vds|`` = VDD. It requires vth to fall, the two routes to give the same vth within 0.1 mV at each temperature, and the fitted slope to lie within 20% of the vth slope. A slope off by a factor of 2 lies 50% or 100% away and one with a swapped sign 200% away. In the run above the fitted slope is −2.023 mV/K against −2.015 mV/K for vth, 0.4% apart. The test took 7 s on this machine.

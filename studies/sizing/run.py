@@ -34,25 +34,27 @@ SLOPE_TOLERANCE_V = 1e-3
 # feedback device is no wider than that diffusion; MP3 past 630 nm meets the Y contact
 PARAMETERS = (
     ("mn1.width", 420, 650),
-    ("mn1.length", 150, 900),
-    ("mn2.length", 150, 900),
+    ("mn1.length", 150, 2000),
+    ("mn2.length", 150, 2000),
     ("mn3.width", 420, 650),
-    ("mn3.length", 150, 900),
+    ("mn3.length", 150, 2000),
     ("mp1.width", 420, 1000),
-    ("mp1.length", 150, 900),
-    ("mp2.length", 150, 900),
+    ("mp1.length", 150, 2000),
+    ("mp2.length", 150, 2000),
     ("mp3.width", 420, 630),
-    ("mp3.length", 150, 900),
+    ("mp3.length", 150, 2000),
 )
 FEEDBACK = (("mn3.width", "mn1.width"), ("mp3.width", "mp1.width"))
+# lengths span more than a decade, so the search moves them on a log scale
+LOGARITHMIC = {name for name, _, _ in PARAMETERS if name.endswith(".length")}
 GRID_NM = 5
 SITE_NM = 460
 SEED = 15
-POPULATION = 20
-GENERATIONS = 15
+POPULATION = 24
+GENERATIONS = 25
 MAX_SITES = 10
 CONFIRMED = 3
-# differential evolution, rand/1/bin
+# differential evolution, current-to-best/1/bin
 WEIGHT = 0.6
 CROSSOVER = 0.8
 
@@ -97,11 +99,12 @@ def load_limits(path):
 
 # waveform
 
+# ngspice may write the point at the last breakpoint twice, so a repeated time is taken as it is
 def read_wave(path):
     samples = read_table(path, ["time", "v(a)", "v(y)"], "waveform")
     for number, (before, after) in enumerate(zip(samples, samples[1:]), start=3):
-        if after[0] <= before[0]:
-            raise StudyError(f"{path}:{number}: time does not increase")
+        if after[0] < before[0]:
+            raise StudyError(f"{path}:{number}: time goes back")
     return samples
 
 
@@ -397,20 +400,37 @@ def drawable(sizes):
     return sizes
 
 
+def scaled(name, value):
+    return math.log(value) if name in LOGARITHMIC else value
+
+
+def unscaled(name, value):
+    return math.exp(value) if name in LOGARITHMIC else value
+
+
 def random_sizes(rng):
-    return drawable({name: snap(rng.uniform(low, high), low, high) for name, low, high in PARAMETERS})
+    return drawable({name: snap(unscaled(name, rng.uniform(scaled(name, low), scaled(name, high))), low, high)
+                     for name, low, high in PARAMETERS})
 
 
-def mutant(members, index, rng):
+def best_member(members, scores):
+    return members[max(range(len(members)), key=lambda number: rank(scores[number]))]
+
+
+def mutant(members, scores, index, rng):
+    best = best_member(members, scores)
     others = [number for number in range(len(members)) if number != index]
-    first, second, third = (members[number] for number in rng.sample(others, 3))
+    first, second = (members[number] for number in rng.sample(others, 2))
+    current = members[index]
     forced = rng.randrange(len(PARAMETERS))
     trial = {}
     for position, (name, low, high) in enumerate(PARAMETERS):
         if position == forced or rng.random() < CROSSOVER:
-            trial[name] = snap(first[name] + WEIGHT * (second[name] - third[name]), low, high)
+            moved = scaled(name, current[name]) + WEIGHT * (scaled(name, best[name]) - scaled(name, current[name])) \
+                + WEIGHT * (scaled(name, first[name]) - scaled(name, second[name]))
+            trial[name] = snap(unscaled(name, moved), low, high)
         else:
-            trial[name] = members[index][name]
+            trial[name] = current[name]
     return drawable(trial)
 
 
@@ -431,7 +451,7 @@ def differential_evolution(evaluate, start, seed, population, generations):
     members = [dict(start)] + [random_sizes(rng) for _ in range(population - 1)]
     scores = evaluate(members)
     for _ in range(generations):
-        trials = [mutant(members, index, rng) for index in range(population)]
+        trials = [mutant(members, scores, index, rng) for index in range(population)]
         trial_scores = evaluate(trials)
         for index, (trial, score) in enumerate(zip(trials, trial_scores)):
             if better(score, scores[index]):

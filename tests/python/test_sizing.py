@@ -80,6 +80,12 @@ def test_clean_triangle_gives_both_thresholds():
     assert vminus == pytest.approx(0.672)
 
 
+# ngspice writes the last breakpoint twice at times
+def test_repeated_last_time_is_read():
+    vplus, vminus = run.thresholds(run.read_wave(CASES / "wave_repeated_end.txt"), VDD, HOLD, LEG)
+    assert (vplus, vminus) == (pytest.approx(1.134), pytest.approx(0.672))
+
+
 def test_crossing_is_interpolated_between_samples():
     [crossing] = run.find_crossings([(0.0, 1.0, 1.7), (1.0, 1.1, 0.1)], 0.9)
     assert crossing.direction == -1
@@ -112,6 +118,7 @@ def test_waveforms_without_one_clean_crossing_a_leg_fail(name, message):
     ("wave_nan.txt", r"wave_nan.txt:4: cannot parse"),
     ("wave_other_vectors.txt", "header"),
     ("wave_missing.txt", "cannot read the waveform"),
+    ("wave_time_back.txt", r"wave_time_back.txt:5: time goes back"),
 ])
 def test_unreadable_waveforms_fail(name, message):
     with pytest.raises(run.StudyError, match=message):
@@ -416,6 +423,23 @@ def test_feedback_devices_are_no_wider_than_their_stack():
 def test_better_candidate_in_both_orders(first, second):
     assert run.better(first, second)
     assert not run.better(second, first)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_member_by_rank(reverse):
+    members = ["refused", "closed", "worse", "better"]
+    scores = [{"status": "refused"}, {"status": "no window"}, {"status": "measured", "margin_v": -0.011},
+              {"status": "measured", "margin_v": -0.009}]
+    if reverse:
+        members.reverse()
+        scores.reverse()
+    assert run.best_member(members, scores) == "better"
+
+
+@pytest.mark.parametrize("name, value", [("mp3.length", 900), ("mp3.width", 630)])
+def test_scale_round_trip(name, value):
+    assert run.unscaled(name, run.scaled(name, value)) == pytest.approx(value)
+    assert (run.scaled(name, value) == value) == (name not in run.LOGARITHMIC)
 
 
 def archive_entry(margin, sites, length):

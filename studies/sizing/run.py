@@ -54,6 +54,9 @@ POPULATION = 24
 GENERATIONS = 25
 MAX_SITES = 10
 CONFIRMED = 3
+REFINE_ROUNDS = 8
+WIDTH_STEP_NM = 20
+LENGTH_STEP = 0.05
 # differential evolution, current-to-best/1/bin
 WEIGHT = 0.6
 CROSSOVER = 0.8
@@ -194,14 +197,14 @@ def wave_name(point):
 
 # one ngspice process a process corner, looping over its temperatures, because loading the models
 # takes longer than one triangle
-def run_points(points, cell, leg_us, build):
+# with reuse, a run whose deck and netlist are those of a finished run in the same folder is read, not repeated
+def run_points(points, cell, leg_us, build, reuse=False):
     first = points[0]
     if any((point["process"], point["vdd"]) != (first["process"], first["vdd"]) for point in points):
         raise StudyError("one run takes the points of one process and supply")
     folder = Path(build) / f"{first['corner']}-{leg_tag(leg_us)}"
     folder.mkdir(parents=True, exist_ok=True)
-    for point in points:
-        (folder / wave_name(point)).unlink(missing_ok=True)
+    stamp = folder / "finished"
 
     stop = HOLD_US + 2 * leg_us
     runs = "".join(f"option temp={point['temp']}\ntran {STEP_NS}n {stop:g}u 0 {STEP_NS}n\n"
@@ -218,7 +221,13 @@ def run_points(points, cell, leg_us, build):
         stop=f"{stop:g}",
         runs=runs,
     )
-    run_ngspice(folder, "triangle.spice", deck, first["corner"])
+    inputs = deck + Path(cell).read_text()
+    if not (reuse and stamp.is_file() and stamp.read_text() == inputs):
+        stamp.unlink(missing_ok=True)
+        for point in points:
+            (folder / wave_name(point)).unlink(missing_ok=True)
+        run_ngspice(folder, "triangle.spice", deck, first["corner"])
+        stamp.write_text(inputs)
 
     results = []
     for point in points:
@@ -413,12 +422,12 @@ def random_sizes(rng):
                      for name, low, high in PARAMETERS})
 
 
-def best_member(members, scores):
-    return members[max(range(len(members)), key=lambda number: rank(scores[number]))]
+def best_index(scores):
+    return max(range(len(scores)), key=lambda number: rank(scores[number]))
 
 
 def mutant(members, scores, index, rng):
-    best = best_member(members, scores)
+    best = members[best_index(scores)]
     others = [number for number in range(len(members)) if number != index]
     first, second = (members[number] for number in rng.sample(others, 2))
     current = members[index]
@@ -457,6 +466,30 @@ def differential_evolution(evaluate, start, seed, population, generations):
             if better(score, scores[index]):
                 members[index], scores[index] = trial, score
     return members, scores
+
+
+# compass search from the best member: every size one step either way, the best neighbour taken
+# while it improves, the steps halved when none does
+def refine(evaluate, start, start_score, rounds):
+    steps = {name: LENGTH_STEP if name in LOGARITHMIC else WIDTH_STEP_NM for name, _, _ in PARAMETERS}
+    current, score = start, start_score
+    for _ in range(rounds):
+        neighbours = []
+        for name, low, high in PARAMETERS:
+            for sign in (1, -1):
+                moved = unscaled(name, scaled(name, current[name]) + sign * steps[name])
+                trial = drawable(dict(current, **{name: snap(moved, low, high)}))
+                if key(trial) != key(current) and all(key(trial) != key(other) for other in neighbours):
+                    neighbours.append(trial)
+        if not neighbours:
+            break
+        scores = evaluate(neighbours)
+        best = best_index(scores)
+        if rank(scores[best]) > rank(score):
+            current, score = neighbours[best], scores[best]
+        else:
+            steps = {name: step / 2 for name, step in steps.items()}
+    return current, score
 
 
 class Evaluator:
@@ -500,7 +533,7 @@ class Evaluator:
                 netlist.write_text(schematic(entry["sizes"]))
                 for group in by_corner(self.points):
                     futures.append((entry, pool.submit(run_points, group, netlist, self.leg_us,
-                                                       self.folder(entry["sizes"]))))
+                                                       self.folder(entry["sizes"]), reuse=True)))
             results = {}
             for entry, future in futures:
                 try:
@@ -651,7 +684,9 @@ def search(args, points, rows):
     start = read_sizes(args.start)
     evaluator = Evaluator(points, rows, args.tool, args.build, args.jobs)
     began = time.monotonic()
-    differential_evolution(evaluator, start, args.seed, args.population, args.generations)
+    members, scores = differential_evolution(evaluator, start, args.seed, args.population, args.generations)
+    leader = best_index(scores)
+    refine(evaluator, members[leader], scores[leader], args.refine)
     archive = list(evaluator.archive.values())
     best = leaders(archive, CONFIRMED)
     if not best:
@@ -662,6 +697,7 @@ def search(args, points, rows):
     counts = {status: sum(entry["status"] == status for entry in archive)
               for status in ("measured", "no window", "refused")}
     print(f"{CELL}: seed {args.seed}, {args.population} members, {args.generations} generations, "
+          f"{args.refine} rounds of refinement, "
           f"{len(archive)} distinct candidates ({counts['measured']} measured, {counts['no window']} without a "
           f"window, {counts['refused']} refused by the generator or past {MAX_SITES} sites) in {elapsed:.0f} s")
     print(f"start  {sizes_line(start)}")
@@ -684,6 +720,7 @@ def search(args, points, rows):
     print(schematic(chosen["sizes"]), end="")
 
     summary = {"seed": args.seed, "population": args.population, "generations": args.generations,
+               "refine": args.refine,
                "leg_us": LEG_US, "start": start, "archive": archive, "confirmed": confirmed, "chosen": chosen}
     (args.build / "search.json").write_text(json.dumps(summary, indent=2) + "\n")
     return 0 if chosen["margin_v"] >= 0 else 1
@@ -707,6 +744,7 @@ def main(argv=None):
     parser.add_argument("--seed", default=SEED, type=int)
     parser.add_argument("--population", default=POPULATION, type=int)
     parser.add_argument("--generations", default=GENERATIONS, type=int)
+    parser.add_argument("--refine", default=REFINE_ROUNDS, type=int, help="rounds of compass search after the evolution")
     parser.add_argument("--jobs", default=min(5, os.cpu_count() or 1), type=int)
     args = parser.parse_args(argv)
 

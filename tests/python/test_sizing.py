@@ -426,14 +426,14 @@ def test_better_candidate_in_both_orders(first, second):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_best_member_by_rank(reverse):
+def test_best_index_by_rank(reverse):
     members = ["refused", "closed", "worse", "better"]
     scores = [{"status": "refused"}, {"status": "no window"}, {"status": "measured", "margin_v": -0.011},
               {"status": "measured", "margin_v": -0.009}]
     if reverse:
         members.reverse()
         scores.reverse()
-    assert run.best_member(members, scores) == "better"
+    assert members[run.best_index(scores)] == "better"
 
 
 @pytest.mark.parametrize("name, value", [("mp3.length", 900), ("mp3.width", 630)])
@@ -495,6 +495,24 @@ def test_search_improves_on_its_start():
     assert all(all(sizes[feedback] <= sizes[stack] for feedback, stack in run.FEEDBACK) for sizes in members)
 
 
+def test_refinement_improves_within_its_rounds():
+    calls = []
+    evaluate = distance_evaluator(calls)
+    start = dict(TARGET, **{"mn1.width": TARGET["mn1.width"] + 40, "mp3.length": 400})
+    [start_score] = evaluate([start])
+    best, score = run.refine(evaluate, start, start_score, 6)
+    assert score["margin_v"] > start_score["margin_v"]
+    assert best["mn1.width"] == TARGET["mn1.width"]
+    assert len(calls) == 7 and all(count <= 2 * len(run.PARAMETERS) for count in calls[1:])
+
+
+def test_refinement_keeps_a_start_it_cannot_better():
+    evaluate = distance_evaluator([])
+    [score] = evaluate([TARGET])
+    best, best_score = run.refine(evaluate, TARGET, score, 3)
+    assert best == TARGET and best_score == score
+
+
 def test_search_needs_four_members():
     with pytest.raises(run.StudyError, match="four members"):
         run.differential_evolution(distance_evaluator([]), START, 7, 3, 1)
@@ -515,6 +533,22 @@ def test_evaluator_measures_each_candidate_once(monkeypatch, tmp_path):
     assert len(decks) == 2
     evaluate([START])
     assert len(decks) == 2
+
+
+def test_finished_runs_are_reused_only_with_the_same_inputs(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, "wave_clean.txt")
+    points, _ = run.load_limits(CASES / "limits.toml")
+    tt = [point for point in points if point["corner"] == "tt_025C_1v80"]
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(run.schematic(START))
+    first = run.run_points(tt, netlist, 200, tmp_path, reuse=True)
+    again = run.run_points(tt, netlist, 200, tmp_path, reuse=True)
+    assert len(decks) == 1 and [entry["vplus"] for entry in again] == [entry["vplus"] for entry in first]
+    run.run_points(tt, netlist, 200, tmp_path)
+    assert len(decks) == 2
+    netlist.write_text(run.schematic(dict(START, **{"mp3.length": 350})))
+    run.run_points(tt, netlist, 200, tmp_path, reuse=True)
+    assert len(decks) == 3
 
 
 def test_evaluator_refuses_candidates_past_ten_sites(monkeypatch, tmp_path):

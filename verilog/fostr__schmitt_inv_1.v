@@ -19,7 +19,7 @@ module fostr__schmitt_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.4561:0.5146:0.6061, 0.4142:0.4863:0.5848);
+        (A => Y) = (0.4993:0.5664:0.6677, 0.3486:0.4206:0.5198);
     endspecify
 
 endmodule

@@ -15,12 +15,12 @@ struct Device {
 
 // the schematic in cells/ carries the same numbers; MN1 and MP1 are drawn as two fingers each
 struct SchmittInvSizes {
-    Device mn1{650, 450};
-    Device mn2{650, 435};
-    Device mn3{430, 150};
-    Device mp1{970, 155};
-    Device mp2{970, 170};
-    Device mp3{420, 300};
+    Device mn1{650, 400};
+    Device mn2{650, 200};
+    Device mn3{535, 275};
+    Device mp1{955, 150};
+    Device mp2{955, 235};
+    Device mp3{445, 1545};
 };
 
 SchmittInvSizes schmittInvSizes();

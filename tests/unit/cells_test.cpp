@@ -28,7 +28,7 @@ Coord squaredGap(const Rect& a, const Rect& b) {
 TEST(schmitt_inverter_outline_and_site) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK_EQ(cell->name(), std::string("fostr__schmitt_inv_1"));
-    CHECK_EQ(cell->boundary(), Rect{0, 0, 3680, 2720});
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 4600, 2720});
     CHECK_EQ(cell->site(), std::string("unithd"));
 }
 
@@ -66,10 +66,10 @@ TEST(schmitt_inverter_passes_every_writer) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK(!gds::encodeLibrary(*cell, sky130::layers(), "fostr__schmitt_inv_1").empty());
     std::string mag = magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {});
-    CHECK(mag.find("string FIXED_BBOX 0 0 736 544\n") != std::string::npos);
-    CHECK(mag.find("string MASKHINTS_HVTP 0 250 736 544\n") != std::string::npos);
+    CHECK(mag.find("string FIXED_BBOX 0 0 920 544\n") != std::string::npos);
+    CHECK(mag.find("string MASKHINTS_HVTP 0 250 920 544\n") != std::string::npos);
     std::string lef = lef::renderMacro(*cell, sky130::layers(), {});
-    CHECK(lef.find("  SIZE 3.680 BY 2.720 ;\n") != std::string::npos);
+    CHECK(lef.find("  SIZE 4.600 BY 2.720 ;\n") != std::string::npos);
 }
 
 // the kit's rows carry hvtp over the whole p half, so the p devices are high-threshold ones under it
@@ -78,7 +78,7 @@ TEST(schmitt_inverter_p_devices_under_full_width_hvtp) {
     std::vector<Rect> hvtp;
     for (const Shape& shape : cell->shapes())
         if (shape.layer == "hvtp") hvtp.push_back(shape.polygon.bounds());
-    CHECK_EQ(hvtp, std::vector<Rect>{{0, 1250, 3680, 2720}});
+    CHECK_EQ(hvtp, std::vector<Rect>{{0, 1250, 4600, 2720}});
     CHECK_EQ(cell->maskHints().at("HVTP"), hvtp);
 
     int channels = 0;
@@ -194,7 +194,7 @@ TEST(schmitt_inverter_refuses_sizes_it_cannot_draw) {
     refused("mn2.width", 505, "share one diffusion width");
     refused("mp3.width", 995, "wider than the input devices");
     refused("mp3.width", 640, "MP3 too wide for the Y contact");
-    refused("mp3.width", 970, "psdm runs into the Y contact");
+    refused("mp3.width", 955, "psdm runs into the Y contact");
 }
 
 TEST(unknown_cell_refused) {

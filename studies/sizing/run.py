@@ -738,7 +738,7 @@ def main(argv=None):
     parser.add_argument("--leg", default=float(LEG_US), type=float, help="length of each triangle leg in us")
     parser.add_argument("--slope-check", action="store_true",
                         help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
-    parser.add_argument("--start", default=REPOSITORY / "cells" / f"{CELL}.spice", type=Path,
+    parser.add_argument("--start", default=HERE / "start.spice", type=Path,
                         help="schematic whose sizes start the search")
     parser.add_argument("--tool", default=REPOSITORY / "build" / "cmake" / "fostr-layout", type=Path)
     parser.add_argument("--seed", default=SEED, type=int)

@@ -46,20 +46,24 @@ if rising_leg
   let vplus = a_fall
   print vplus
 else
-  echo "error: Y does not fall once on the rising leg"
+  echo "no window: Y does not fall once on the rising leg"
 end
 if falling_leg
   let vminus = a_rise
   print vminus
 else
-  echo "error: Y does not rise once on the falling leg"
+  echo "no window: Y does not rise once on the falling leg"
 end
+* an output that is stuck or crosses more than once a leg has no window to speak of
 if rising_leg and falling_leg
   let vplus_frac = vplus/supply
   let vminus_frac = vminus/supply
   let width_v = vplus - vminus
   let centre_frac = (vplus + vminus)/(2*supply) - 0.5
   print vplus_frac vminus_frac width_v centre_frac
+else
+  let width_v = 0
+  print width_v
 end
 .endc
 .end

@@ -39,7 +39,7 @@ MODES = {"hsa": "set ngbehavior=hsa\n", "plain": ""}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 FRESH_START = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
-NO_CROSSING = re.compile(r"^error: Y does not (fall|rise) once on the (rising|falling) leg$")
+NO_CROSSING = re.compile(r"^no window: Y does not (fall|rise) once on the (rising|falling) leg$")
 
 
 @dataclass

@@ -80,16 +80,20 @@ def test_off_centre_window_gives_a_negative_centre():
     assert values["centre_frac"] == pytest.approx((0.85 - 0.9) / VDD, abs=2e-3)
 
 
-def test_output_that_never_switches_prints_no_figure():
+# a cell without a clean crossing on each leg has no window, so only a width of zero is printed
+def test_output_that_never_switches_has_no_window():
     values, log = simulate(HYSTERESIS, STUCK, folder("stuck"))
-    assert not {"vplus", "vminus", "vplus_frac", "vminus_frac", "width_v", "centre_frac"} & values.keys()
-    assert "error: Y does not fall once on the rising leg" in log
+    assert not {"vplus", "vminus", "vplus_frac", "vminus_frac", "centre_frac"} & values.keys()
+    assert values["width_v"] == 0
+    assert "no window: Y does not fall once on the rising leg" in log
+    assert run.ngspice_errors(log) == []
 
 
-def test_output_that_crosses_three_times_a_leg_prints_no_figure():
+def test_output_that_crosses_three_times_a_leg_has_no_window():
     values, log = simulate(HYSTERESIS, GLITCHING, folder("glitching"))
-    assert not {"vplus", "vminus", "width_v"} & values.keys()
-    assert "error: Y does not rise once on the falling leg" in log
+    assert not {"vplus", "vminus", "vplus_frac", "centre_frac"} & values.keys()
+    assert values["width_v"] == 0
+    assert "no window: Y does not rise once on the falling leg" in log
 
 
 # stepped transients

@@ -121,7 +121,7 @@ def test_slope_outliers_are_past_one_millivolt():
 def test_failed_measures_and_missing_crossings_are_not_errors():
     log = ("Error: measure  t_rise  when(WHEN) : out of interval\n"
            " meas tran t_rise when v(y)=0.9 rise=1 failed!\n"
-           "error: Y does not rise once on the falling leg\n"
+           "no window: Y does not rise once on the falling leg\n"
            "vplus = 1.0893000e+00\n")
     assert run.ngspice_errors(log) == []
     assert run.printed_values(log) == {"vplus": pytest.approx(1.0893)}

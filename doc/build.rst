@@ -25,7 +25,11 @@ Build and CI
    * - ``make thresholds``
      - the hand-threshold tool ``fostr-thresholds`` into ``build/cmake``
    * - ``make -C studies/sizing``
-     - the five-corner sizing study of the Schmitt inverter (not part of CI)
+     - the seeded sizing search of the Schmitt inverter over thirteen corner and temperature points, about 40 minutes on 8 cores (not part of CI)
+   * - ``make -C studies/sizing check slope``
+     - the hysteresis of the extracted inverter at the thirteen points, and again with legs twice as long (not part of CI)
+   * - ``make -C studies/kit_switching compare``
+     - the switching point of ``sky130_fd_sc_hd__buf_1`` at the thirteen points, and the implied skew of both cells (not part of CI)
    * - ``make -C studies/hysteresis``
      - the sweep-method study of ``doc/hysteresis.rst`` (not part of CI; its agreement test is)
    * - ``make -C studies/hand_thresholds``

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -18,7 +18,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first schematic sizing gave V+ = 0.657 of VDD at fs and V- = 0.337 of VDD at sf, against the locked 0.65 and 0.35. A buffer output stage like ``buf_1`` gave 6.02% skew at sf on the 10 ns ramp. The skewed corners move the window centre by about 0.028 of VDD.
      - breaks a locked row
      - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage will be chosen at sf and fs.
-     - The six ``inv_*`` rows in ``signoff run``, which pass at all five corners on the RC-extracted netlist with the benches ``inv_hysteresis`` and ``inv_steps`` (least margin 12.5 mV, ``inv_centre`` at sf, in ``doc/hysteresis.rst``). The sizing study ``studies/sizing`` tabulates every row's margin in ``doc/cells.rst``. The buffer is not built yet.
+     - The ``inv_*`` rows in ``signoff run`` at five corners on the RC-extracted netlist, with the benches ``inv_hysteresis`` and ``inv_steps``. The sizing of RV4 traded ``inv_centre``, which misses by 5.1 mV at sf and 1.9 mV at fs and is pending, against the rows over temperature. The sizing study ``studies/sizing`` tabulates every row's margin at thirteen points in ``doc/cells.rst``. The buffer is not built yet.
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
@@ -48,7 +48,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
      - Fingers of at most 0.65 um for the n devices and 1.0 um for the p devices. The generator refuses wider ones. RV1 later made MN1 and MP1 two fingers each.
-     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 10.0096 um2 (8 sites) against the goal of 7.5072 um2, and the goal stands in ``signoff/pending`` with that area.
+     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 12.512 um2 (10 sites, after RV4) against the goal of 7.5072 um2, and the goal stands in ``signoff/pending`` with that area.
    * - DR8
      - The Verilog ``specify`` values are generated from Liberty but never compared with a rebuilt copy.
      - breaks the rule that committed views equal rebuilt ones
@@ -73,7 +73,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The drawn single-finger inverter met ``inv_centre`` by 0.20 mV on the capacitance-only netlist. With wire resistance extracted (``parasitics = "rc"``), the 853 ohm between MP3 and VGND (a p-diffusion contact and li1) lifted V- by about 6 mV, and the centre at fs_025C_1v80 was +0.0309 of VDD against 0.03 (quasi-static transient, 100 us legs, ngspice 45, reproduced before the change). The centre spread between fs and sf was 0.0597 of VDD against 0.06.
      - breaks a locked row
      - ``parasitics = "rc"`` for every cell. MN3 and MP3 share their source diffusion with the second finger of MN1 and MP1, and their rail connections run on met1. MN1 and MP1 are two fingers each, the n input devices are long and MP3 is long, which brings the spread down to 0.0455 of VDD. The area goal is pending.
-     - ``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` on the RC-extracted netlist, tabulated in ``doc/cells.rst``. Every ``inv_*`` row keeps at least 12.52 mV at every corner, and the capacitance-only netlist of the same layout differs by at most 3.9 mV. ``signoff``'s drawn checks pass on the RC-extracted netlist.
+     - ``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` on the RC-extracted netlist, tabulated in ``doc/cells.rst``. That layout kept at least 12.52 mV on every ``inv_*`` row at the five corners, and its capacitance-only netlist differed by at most 3.9 mV. The re-sizing of RV4 confirms each of its leading candidates on its own RC-extracted netlist, which lowered their margins by 1.1 mV to 1.8 mV against the schematic. ``signoff``'s drawn checks pass on the RC-extracted netlist.
    * - RV2
      - Widened to 7 sites with standard-threshold p devices and no hvtp, the inverter failed ``signoff``'s abutment check. The hvtp of a kit cell and that of a tap in the flipped row above met at one point where two copies of the inverter met diagonally (hvtp.1, hvtp.2). Every cell of ``sky130_fd_sc_hd`` covers its p half with hvtp, and strips of hvtp at the cell's sides cannot avoid the case for every placement on the 0.46 um site grid.
      - blocks the routed block
@@ -88,7 +88,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The written account of the change put no contact on the stack node next to the feedback device. Without one, MN3 and MP3 would sit on nodes of their own and the window would close (0.05 mV to 0.14 mV wide on the schematic at every corner). The join to the other stack column carries the first MN1 (MP1) finger's current, and a bound of 1170 ohm on it in both polarities lowered the sf centre margin on the schematic from 14 mV to 7 mV.
      - blocks a later cell or the block
      - Column 4 of each polarity has a diffusion contact and an mcon inside the narrow part of the island, joined to column 2 on met1. The RC-extracted netlist carries the join (about 1.2 kOhm for ``pstack`` and 0.42 kOhm for ``nstack``), and the sizing was trimmed on that netlist.
-     - ``signoff``'s ``lvs``, which passes; the sizing study on the RC-extracted netlist in ``doc/cells.rst`` (least margin 12.52 mV).
+     - ``signoff``'s ``lvs``, which passes; the sizing study on the RC-extracted netlist in ``doc/cells.rst``.
    * - AR2
      - The XOR of Magic's GDS against the core's compares eight layers, which are the same for a standard and a high-threshold p device. A ``.mag`` that drew ``pmos`` would pass it, and Magic would extract ``pfet_01v8``, which at the same sizes puts the centre at +0.0538 of VDD at fs on the schematic. Magic also writes hvtp only around high-threshold gates unless the ``.mag`` carries the rectangle.
      - would let a fault pass
@@ -100,19 +100,39 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - Every row cell draws hvtp across its whole width, from y = 1.25 um to 2.72 um in a single-height cell and to 4.19 um in a double-height one. The rule is in the row template of ``doc/layout.rst`` and in the pending rows of the three cells not built yet.
      - Not built yet. ``signoff``'s ``abutment`` check of each cell will cover it.
    * - AR4
-     - The Schmitt buffer is the 8-site inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. It will need at least 9 sites (11.2608 um2) against its goal of 7 (8.7584 um2).
+     - The Schmitt buffer is the inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. With the 10-site inverter of RV4 it will need at least 11 sites (13.7632 um2) against its goal of 7 (8.7584 um2).
      - minor
-     - The pending row of the buffer's area goal says so, and the buffer is planned from 9 sites.
+     - The pending row of the buffer's area goal says so, and the buffer is planned from 11 sites.
      - Not built yet. The buffer's area goal in ``signoff run`` will cover it.
    * - HY1
      - ``signoff``'s faults check copies ``build/`` with the project. The copied CMake cache still named the original tree, so ``make layout`` in the copy compiled the original, healthy generator, and the MN3 fault was not caught ("no item of spec:inv_width went from pass to fail").
      - breaks the faults check
      - The Makefile removes a CMake cache that was made for another source tree before it configures, so a copy builds its own sources. The fault's build stays ``make layout``, as in the plan.
-     - ``signoff``'s ``faults`` check with the ``mn3_gate_to_input`` entry, which passes (``inv_width`` 0.0752 V at ss against 0.25).
+     - ``signoff``'s ``faults`` check with the ``mn3_gate_to_input`` entry, which passes (see TM1 for the present figures).
    * - CH1
      - Projected from transients of three kit flops at ss with the characteriser's options, the five cells take 40.9 min to characterise at three corners on 2 cores, against the 15 minutes that extraction and characterisation have. The synchronisers and the hardened flip-flop take 38 of those minutes, although their bisections watch the first flop over one clock edge (DR6).
      - breaks the 60-minute CI when the flip-flop cells enter
      - None yet, because no flip-flop cell or constraint bisection exists to measure. The projection is kept in ``doc/build.rst``, and a synchroniser job is timed on 2 cores before the cell enters CI, as DR6 requires.
      - ``python3 studies/characterisation_budget/run.py`` at commit 4ee8765, in ``doc/build.rst``. The pending row ``library:views:liberty`` names the overrun.
+   * - RV4
+     - The re-drawn inverter met every ``inv_*`` row at the five nominal corners with 12.5 mV to spare, but not over the kit's temperature span. ``signoff sim`` of ``inv_hysteresis`` at -40 C and 100 C on the RC-extracted netlist gave V- = 0.3229 of VDD at ss -40 C (limit 0.35) and a centre of -0.0411 of VDD there. A quasi-static transient with 100 us legs gave V- = 0.3215 of VDD at sf -40 C, centres of -0.043 (sf -40 C), +0.0385 (ff 100 C) and +0.0465 of VDD (fs 100 C), and at tt a rise of 41 mV in V+ and 155 mV in V- from -40 C to 125 C. At fs 100 C the implied skew on a 100 ns ramp was 9.3%, against 2.9% for ``sky130_fd_sc_hd__buf_1``.
+     - a valid LVCMOS low is not seen at cold; skew above the kit's at fs hot
+     - The ``inv_*_temp`` and ``buf_*_temp`` rows in the locked limits repeat the window rows at -40 C and 100 C at every process corner. The inverter was re-sized against all thirteen points by the committed, seeded search of ``studies/sizing`` and re-drawn at 10 sites with a 1.545 um MP3, which halves the drift of V- at tt (0.96 mV/K to 0.55 mV/K). The mechanism of V-'s drift is worked by hand and compared with ngspice in ``doc/thresholds.rst``. The search found no sizing that meets every row up to 10 sites: the drawn one misses ``inv_vminus_temp`` (0.3469 of VDD at ss -40 C), ``inv_width_temp`` (0.2461 V at fs 100 C) and ``inv_centre`` (-0.0329 of VDD at sf 25 C) by at most 5.14 mV, and these rows are pending.
+     - The ``*_temp`` rows in ``signoff run``; the thirteen-point table of ``doc/cells.rst`` (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` at commit dbd2c3f), with the implied skew beside ``buf_1``'s (largest 8.9% against 24.1%, at sf -40 C); the drift section of ``doc/thresholds.rst``.
+   * - TR1
+     - Over the thirteen points the centre ran from -0.044 of VDD (sf -40 C) to +0.0465 (fs 100 C), a spread of 0.09 against a band of 0.06. No common shift fits, and the plan's levers move V- with ``|VTP|`` whatever the ratio, so a re-size may not reach 0.03 of VDD over temperature.
+     - breaks a locked row
+     - The centre over temperature is bounded at 0.05 of VDD either way (10% skew, under half of ``buf_1``'s 24.1% at sf -40 C) and the buffer's 100 ns skew over temperature at 10%. V+, V- and width keep the standard's limits over the span. The sizing search ran first on the schematic as a feasibility probe over ten sizes at up to 10 sites. Its best least margin was -36.3 mV at 7 sites, -17.4 mV at 8, -8.8 mV at 9 and -3.9 mV at 10, so no sizing it found meets every row. The rows it shows out of reach stand in ``signoff/pending`` with their figures.
+     - ``python3 studies/sizing/run.py`` at commit e4c54e0 (seed 15, 732 candidates), tabulated in ``doc/cells.rst``; its tests in ``tests/python/test_sizing.py``; the ``*_temp`` rows in ``signoff run``.
+   * - TM1
+     - With the re-sized inverter, moving MN3's gate to A closed the window so far that at ff_n40C_1v95 Y crossed VDD/2 more than once on the falling leg. The bench echoed an error, ``signoff`` voided that run, and ``inv_width`` became an error instead of a failure, so the MN3 fault was not caught.
+     - breaks the faults check
+     - An output that does not cross VDD/2 exactly once on each leg has no usable window, so the bench prints a width of zero for it, with a note that is not an ngspice error. Its other figures stay unprinted, so their rows cannot pass.
+     - ``signoff``'s ``faults`` check with the ``mn3_gate_to_input`` entry, which passes (``inv_width`` 0 V at ff_n40C_1v95 and at most 0.0011 V at the other corners, against 0.25, at commit dbd2c3f); the stand-ins of ``tests/python/test_benches.py`` that never switch or cross three times a leg, which must read a width of zero.
+   * - TM2
+     - At -40 C the quasi-static triangle is not quasi-static. Between legs of 200 us and 400 us V+ fell by 7.40 mV at ss -40 C, 3.98 mV at sf -40 C, 2.55 mV at tt -40 C and 1.32 mV at fs -40 C on the RC-extracted netlist, past the 1 mV that the sizing study allows, while V- moved by at most 1.07 mV.
+     - would mislead a margin of a few millivolts at cold
+     - None to the bench, which keeps 200 us legs. The bench reads V+ high at -40 C, which raises the centre there by at most 3.7 mV. No row at -40 C changes its verdict: ``inv_vminus_temp`` does not depend on V+, and ``inv_centre_temp`` at sf -40 C keeps 10.1 mV against a shift of about 2 mV. The slope check's misses at the four cold points are listed in ``doc/cells.rst``.
+     - The slope check of the sizing study (``--slope-check``) at all thirteen points, tabulated in ``doc/cells.rst``.
 
-The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the present sizing, that fault leaves a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).
+The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -196,8 +196,8 @@ def wave_name(point):
 
 
 # one ngspice process a process corner, looping over its temperatures, because loading the models
-# takes longer than one triangle
-# with reuse, a run whose deck and netlist are those of a finished run in the same folder is read, not repeated
+# takes longer than one triangle; with reuse, a run whose deck and netlist are those of a finished run
+# in the same folder is read, not repeated
 def run_points(points, cell, leg_us, build, reuse=False):
     first = points[0]
     if any((point["process"], point["vdd"]) != (first["process"], first["vdd"]) for point in points):
@@ -221,7 +221,10 @@ def run_points(points, cell, leg_us, build, reuse=False):
         stop=f"{stop:g}",
         runs=runs,
     )
-    inputs = deck + Path(cell).read_text()
+    try:
+        inputs = deck + Path(cell).read_text()
+    except OSError as error:
+        raise StudyError(f"{cell}: cannot read the netlist ({error.strerror})") from None
     if not (reuse and stamp.is_file() and stamp.read_text() == inputs):
         stamp.unlink(missing_ok=True)
         for point in points:

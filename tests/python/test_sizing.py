@@ -551,6 +551,12 @@ def test_finished_runs_are_reused_only_with_the_same_inputs(monkeypatch, tmp_pat
     assert len(decks) == 3
 
 
+def test_missing_netlist_stops_the_run(tmp_path):
+    points, _ = run.load_limits(CASES / "limits.toml")
+    with pytest.raises(run.StudyError, match="cannot read the netlist"):
+        run.run_points(points[:1], tmp_path / "absent.spice", 200, tmp_path)
+
+
 def test_evaluator_refuses_candidates_past_ten_sites(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, "wave_clean.txt")
     [entry] = evaluator(tmp_path)([dict(START, **{"mn1.length": 900})])

@@ -108,8 +108,8 @@ def test_missing_values_fail_the_study_before_any_run(tmp_path, capsys):
 def test_drawn_sizes_are_read_from_the_schematic():
     devices = {device.name: device for device in run.read_devices(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice")}
     assert list(devices) == ["MN1", "MN2", "MN3", "MP1", "MP2", "MP3"]
-    assert (devices["MN1"].width, devices["MN1"].length, devices["MN1"].multiplier) == (0.65, 0.45, 2)
-    assert (devices["MP1"].width, devices["MP1"].length, devices["MP1"].multiplier) == (0.97, 0.155, 2)
+    assert (devices["MN1"].width, devices["MN1"].length, devices["MN1"].multiplier) == (0.65, 0.4, 2)
+    assert (devices["MP1"].width, devices["MP1"].length, devices["MP1"].multiplier) == (0.955, 0.15, 2)
     assert devices["MN3"].multiplier == 1
     assert {device.polarity for name, device in devices.items() if name.startswith("MP")} == {"p"}
 

@@ -135,7 +135,7 @@ def test_p_device_gate_sits_below_vdd_and_drain_at_ground():
     assert gate == "vg_mp3_1300mv g_mp3_1300mv 0 0.5"
     assert drain == "vd_mp3_1300mv d_mp3_1300mv 0 0"
     assert instance == ("xmp3_1300mv d_mp3_1300mv g_mp3_1300mv vpwr vpwr "
-                        "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 m=1")
+                        "sky130_fd_pr__pfet_01v8_hvt w=0.445 l=1.545 m=1")
 
 
 def test_garbled_printed_value_is_refused(tmp_path):

@@ -172,7 +172,7 @@ The following are assumptions of the derivation and are not tested:
 
 * MN1 is saturated only when V(nstack) ≥ A − VT(MN1), that is when VT(MN1) ≥ VT(MN2). With equal thresholds MN1 sits exactly at the edge of saturation. Fitted thresholds of MN1 and MN2 differ by their lengths and by fit scatter, so a test here would refuse many cases for a difference that does not matter. When VT(MN2) exceeds VT(MN1) by d, MN1 is in the linear region and carries K(MN1) · ((A − VT(MN1))² − d²), so the formula overstates its current by the relative amount (d / (A − VT(MN1)))². The same holds for MP1 when VT(MP2) exceeds VT(MP1).
 * The sources of MN2 and MN3 sit at V(nstack), and those of MP2 and MP3 at V(pstack), so body effect raises their real thresholds. The thresholds passed in are used as they are given.
-* The square law describes the devices near minimum length (MN3, MP1 and MP2) less well than the long n input devices.
+* The square law describes the short devices (MN2, MP1 and MP2) less well than the longer ones, and describes no device near its threshold.
 * The output holds its rail until MN2 or MP2 turns on.
 
 Worked cases
@@ -302,14 +302,14 @@ The rising threshold printed in the same part follows from its current equation 
 Hand values against ngspice
 ---------------------------
 
-The hand values of V+ and V- are computed by ``fostr-thresholds`` from a threshold VT and a gain K fitted to each of the six devices at each corner. They are compared with the thresholds that ngspice gives on the extracted netlist of the cell. The study ``studies/hand_thresholds/run.py`` makes the fits, calls the tool and tabulates both. It fails only when a run, an input or the tool fails, never on the size of a difference.
+The hand values of V+ and V- are computed by ``fostr-thresholds`` from a threshold VT and a gain K fitted to each of the six devices at each corner. They are compared with the thresholds that ngspice gives on the extracted netlist of the cell. The study ``studies/hand_thresholds/run.py`` makes the fits, calls the tool and tabulates both. It fails only when a run, an input or the tool fails, never on the size of a difference. A hand value that the tool refuses as past a validity limit counts as a failure of the tool.
 
 Device fits
 ~~~~~~~~~~~
 
 Every device is simulated alone at its drawn size, with the width, length and ``m`` of ``cells/fostr__schmitt_inv_1.spice`` read from the schematic. Source and body are at the rail (0 V for the n devices, VDD for the p devices), and the drain is at ``|Vds|`` = VDD. The gate is set to ``|Vgs|`` = 1.0 V and 1.3 V at every corner. Both points lie below the lowest VDD (1.6 V at ss), so the drain at VDD keeps each device saturated. The models are the ``.lib`` sections of ``sky130A/libs.tech/combined/sky130.lib.spice`` in ``/opt/pdk`` named by the corner's process, at the corner's temperature. Each corner is one ngspice operating point with one thread, in its own folder under ``build/studies/hand_thresholds/``, and at most three corners run at once.
 
-The two bias points lie near the gate voltages at which the devices set the thresholds. MN1's ``|Vgs|`` at the switch is V+ itself and MP1's is VDD − V-, which the ngspice values below put at 0.96 to 1.18 V and 0.95 to 1.20 V. MN3 and MP3 work higher. Estimated from the same table without body effect, MN3's ``|Vgs|`` (VDD − V+ + VT(MN2)) is 1.16 to 1.34 V and MP3's (V- + VT(MP2)) is 1.38 to 1.61 V, so MP3 works above the fitted range.
+The two bias points lie near the gate voltages at which the input devices set the thresholds. MN1's ``|Vgs|`` at the switch is V+ itself and MP1's is VDD − V-, which the ngspice values below put at 0.94 to 1.12 V and 0.92 to 1.16 V. MN3 and MP3 work higher. Estimated from the same table without body effect, MN3's ``|Vgs|`` (VDD − V+ + VT(MN2)) is 1.15 to 1.34 V and MP3's (V- + VT(MP2)) is 1.46 to 1.70 V, so MP3 works well above the fitted range.
 
 The square law makes the square root of the drain current linear in the gate voltage:
 
@@ -337,40 +337,40 @@ The fit sorts the points by gate voltage and refuses a current that is not posit
      - MP2
      - MP3
    * - tt_025C_1v80
-     - 0.550
-     - 0.547
+     - 0.541
      - 0.514
-     - 0.770
-     - 0.804
-     - 0.865
+     - 0.486
+     - 0.747
+     - 0.858
+     - 0.917
    * - ss_100C_1v60
-     - 0.519
-     - 0.517
-     - 0.558
-     - 0.711
-     - 0.731
-     - 0.782
+     - 0.512
+     - 0.495
+     - 0.476
+     - 0.697
+     - 0.784
+     - 0.842
    * - ff_n40C_1v95
-     - 0.570
-     - 0.567
-     - 0.431
-     - 0.792
-     - 0.859
-     - 0.925
+     - 0.559
+     - 0.515
+     - 0.478
+     - 0.728
+     - 0.912
+     - 0.965
    * - sf_025C_1v80
-     - 0.491
-     - 0.488
-     - 0.316
-     - 0.854
-     - 0.876
-     - 0.919
+     - 0.478
+     - 0.412
+     - 0.397
+     - 0.839
+     - 0.907
+     - 0.941
    * - fs_025C_1v80
-     - 0.609
-     - 0.607
-     - 0.696
-     - 0.660
-     - 0.705
+     - 0.603
+     - 0.612
+     - 0.574
+     - 0.631
      - 0.779
+     - 0.879
 
 .. list-table:: Fitted K (uA/V²)
    :header-rows: 1
@@ -383,47 +383,49 @@ The fit sorts the points by gate voltage and refuses a current that is not posit
      - MP2
      - MP3
    * - tt_025C_1v80
-     - 229.3
-     - 117.6
-     - 147.0
-     - 290.2
-     - 139.3
-     - 38.8
+     - 249.7
+     - 192.8
+     - 128.7
+     - 283.5
+     - 99.2
+     - 7.1
    * - ss_100C_1v60
-     - 156.0
-     - 80.2
-     - 108.3
-     - 214.6
-     - 100.5
-     - 27.3
+     - 171.8
+     - 141.3
+     - 92.2
+     - 214.2
+     - 75.3
+     - 5.8
    * - ff_n40C_1v95
-     - 330.2
-     - 168.5
-     - 181.9
-     - 365.6
-     - 190.6
-     - 51.4
+     - 353.8
+     - 252.8
+     - 171.0
+     - 316.1
+     - 131.5
+     - 7.4
    * - sf_025C_1v80
-     - 223.5
-     - 114.4
-     - 120.4
-     - 283.1
-     - 129.7
-     - 31.1
+     - 242.1
+     - 177.1
+     - 121.5
+     - 284.8
+     - 84.0
+     - 5.8
    * - fs_025C_1v80
-     - 235.6
-     - 121.0
-     - 182.0
-     - 277.0
-     - 137.3
-     - 41.8
+     - 258.0
+     - 210.4
+     - 136.8
+     - 265.8
+     - 104.4
+     - 8.2
+
+MP3 is 1.545 um long and only 0.445 um wide, and its K is 5.8 to 8.2 uA/V², against 214 to 316 uA/V² for MP1. bp = K(MP1) / K(MP3) therefore lies between 32 and 49.
 
 Results
 ~~~~~~~
 
 The ngspice values are those of ``signoff sim signoff/fostr.toml inv_hysteresis``, which extracts the layout with wire resistance (``parasitics = "rc"`` in ``signoff/fostr.toml``) and runs ``benches/schmitt_inv_hysteresis.sp`` (one quasi-static up-then-down triangle with 200 us legs) at all five corners. The study reads V+/VDD and V-/VDD from its ``values.csv`` and scales them by the corner's VDD.
 
-The tables in this section were made by ``python3 studies/hand_thresholds/run.py`` at commit ee7586e (branch ``hand``), after ``make layout`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` at the same commit, with ngspice 45. A second run at commit 57b41c6 printed the same fits and hand values. The study writes them to ``build/studies/hand_thresholds/table.rst``.
+The tables in this section come from ``python3 studies/hand_thresholds/run.py`` at commit 23e075b, after ``make layout extract thresholds liberty`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` at the same commit, with ngspice 45. That run fitted all five corners and then stopped with exit status 2 at ff_n40C_1v95, where the tool refused V- (see below). The ff rows of the fits are taken from its output in ``build/studies/hand_thresholds/ff_n40C_1v95/``: VT of all six devices and K of MN1, MN3, MP1 and MP3 from ``square_law.txt``, and K of MN2 and MP2, which the tool does not take, fitted with the same formula from the currents in ``values.txt``. The other four corners are from a second run at the same commit, ``python3 studies/hand_thresholds/run.py --corner tt_025C_1v80 --corner ss_100C_1v60 --corner sf_025C_1v80 --corner fs_025C_1v80``, which wrote them to ``build/studies/hand_thresholds/table.rst``.
 
 .. list-table:: Hand values against ngspice
    :header-rows: 1
@@ -438,46 +440,46 @@ The tables in this section were made by ``python3 studies/hand_thresholds/run.py
      - Difference (mV)
    * - tt_025C_1v80
      - 1.80
-     - 1.1205
-     - 1.0893
-     - +31.2
-     - 0.7707
-     - 0.7052
-     - +65.4
+     - 1.0786
+     - 1.0496
+     - +29.0
+     - 0.9173
+     - 0.7429
+     - +174.4
    * - ss_100C_1v60
      - 1.60
-     - 0.9918
-     - 0.9612
-     - +30.6
-     - 0.6693
-     - 0.6479
-     - +21.4
+     - 0.9799
+     - 0.9418
+     - +38.1
+     - 0.7834
+     - 0.6805
+     - +102.9
    * - ff_n40C_1v95
      - 1.95
-     - 1.2160
-     - 1.1775
-     - +38.5
-     - 0.8604
-     - 0.7463
-     - +114.1
+     - none
+     - 1.1230
+     - none
+     - refused
+     - 0.7901
+     - none
    * - sf_025C_1v80
      - 1.80
-     - 1.1178
-     - 1.0719
-     - +45.9
-     - 0.7210
-     - 0.6452
-     - +75.8
+     - 1.0324
+     - 1.0083
+     - +24.1
+     - 0.8459
+     - 0.6732
+     - +172.7
    * - fs_025C_1v80
      - 1.80
-     - 1.1244
-     - 1.1101
-     - +14.3
-     - 0.8417
-     - 0.7708
-     - +70.9
+     - 1.1236
+     - 1.0935
+     - +30.2
+     - 1.0094
+     - 0.8183
+     - +191.1
 
-Every hand value lies above the ngspice value, V+ by 14 to 46 mV and V- by 21 to 114 mV. The V- estimate departs most at ff and least at ss.
+At the four corners where the tool gives both values, every hand value lies above the ngspice value, V+ by 24 to 38 mV and V- by 103 to 191 mV. The V- estimate departs most at fs and least at ss. At ff the tool refuses V-. With the fits of that corner, the switching point of the falling threshold puts ``pstack`` (A + VT(MP2)) at 1.978 V, above VDD (1.95 V). The tool then prints neither threshold, so ff has no hand values.
 
 Threshold cross-check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -494,55 +496,57 @@ The fitted VT is checked against the threshold that the BSIM4 model itself repor
      - VT − vth at 1 V (mV)
      - VT − vth at 1.3 V (mV)
    * - MN1
-     - 0.5500
-     - 0.6275
-     - 0.6288
-     - -77.4
-     - -78.7
+     - 0.5408
+     - 0.6280
+     - 0.6294
+     - -87.2
+     - -88.6
    * - MN2
-     - 0.5474
-     - 0.6275
-     - 0.6289
-     - -80.2
-     - -81.5
+     - 0.5139
+     - 0.6786
+     - 0.6810
+     - -164.7
+     - -167.1
    * - MN3
-     - 0.5144
-     - 0.7762
-     - 0.7788
-     - -261.8
-     - -264.4
+     - 0.4861
+     - 0.6144
+     - 0.6167
+     - -128.3
+     - -130.5
    * - MP1
-     - 0.7700
-     - 0.8485
-     - 0.8506
-     - -78.5
-     - -80.7
+     - 0.7470
+     - 0.8320
+     - 0.8342
+     - -85.0
+     - -87.2
    * - MP2
-     - 0.8040
-     - 0.8725
-     - 0.8744
-     - -68.5
-     - -70.5
+     - 0.8579
+     - 0.9401
+     - 0.9413
+     - -82.2
+     - -83.4
    * - MP3
-     - 0.8654
-     - 0.9223
-     - 0.9237
-     - -56.9
-     - -58.3
+     - 0.9171
+     - 0.9897
+     - 0.9899
+     - -72.6
+     - -72.8
 
-For MN1 at tt the fitted VT of 0.5500 V lies 77 mV below the model's vth of 0.6275 V at 1.0 V and 79 mV below 0.6288 V at 1.3 V, about 12%. A VT off by a factor of 2 (0.275 V or 1.100 V) or with its sign lost (−0.550 V) would lie at least 0.35 V away. The test ``test_fitted_vt_is_near_the_bsim_vth`` in ``tests/python/test_hand_thresholds.py`` runs MN1 and MP1 at tt in one ngspice run and requires the fitted VT within 0.15 V of vth at both bias points. It took 8 to 11 s on this machine, almost all of it in reading the models.
+For MN1 at tt the fitted VT of 0.5408 V lies 87 mV below the model's vth of 0.6280 V at 1.0 V and 89 mV below 0.6294 V at 1.3 V, about 14%. A VT off by a factor of 2 (0.270 V or 1.082 V) or with its sign lost (−0.541 V) would lie at least 0.35 V away. The test ``test_fitted_vt_is_near_the_bsim_vth`` in ``tests/python/test_hand_thresholds.py`` runs MN1 and MP1 at tt in one ngspice run and requires the fitted VT within 0.15 V of vth at both bias points. It took 3.4 s on this machine at commit 04eeef6.
 
-The two thresholds are not the same quantity. vth is the model's threshold at the device's own ``Vds`` and ``Vbs``, including the lowering by the drain at VDD, and it barely depends on the gate (it moves by at most 3.4 mV between the two bias points at any corner). The fitted VT is where the straight line through two points of ``sqrt(Id)`` reaches zero. Above threshold the real ``sqrt(Id)`` rises less than linearly, because mobility degradation and velocity saturation reduce the current at high gate voltage, so a line through two points well above threshold meets the axis below vth. Over all five corners the fitted VT lies 35 to 97 mV below vth for MN1, MN2, MP1, MP2 and MP3, and 189 to 365 mV below for MN3.
+The two thresholds are not the same quantity. vth is the model's threshold at the device's own ``Vds`` and ``Vbs``, including the lowering by the drain at VDD, and it barely depends on the gate (it moves by at most 3.0 mV between the two bias points at any corner). The fitted VT is where the straight line through two points of ``sqrt(Id)`` reaches zero. Above threshold the real ``sqrt(Id)`` rises less than linearly, because mobility degradation and velocity saturation reduce the current at high gate voltage, so a line through two points well above threshold meets the axis below vth. Over all five corners the fitted VT lies 32 to 114 mV below vth for MN1, MP1, MP2 and MP3, 105 to 156 mV below for MN3 and 134 to 202 mV below for MN2.
+
+MP3 is not well above threshold at the lower point. Its vth of 0.874 to 1.075 V lies within 0.13 V of 1.0 V at every corner and above it at sf and ff, where MP3 carries 20 nA and 9 nA at 1.0 V. Its line is drawn through a point in weak inversion, and its K describes the device near threshold rather than at the 1.46 to 1.70 V at which it works at the switch.
 
 Departures
 ~~~~~~~~~~
 
 The run gives the size of the differences but does not separate their causes. The departures of the derivation that can produce them are these:
 
-* The square law holds only near the fit. VT and K describe the line through 1.0 V and 1.3 V, and MP3 works above that range at the falling threshold. The fit is poorest for MN3, the one n device at minimum length (L = 0.15 um): its fitted VT moves from 0.316 V (sf) to 0.696 V (fs) while its vth moves from 0.667 V to 0.885 V. MP1 and MP2 are also near minimum length, but their fitted VT lies 56 to 97 mV below vth, in the range of the longer devices.
+* The square law holds only near the fit. VT and K describe the line through 1.0 V and 1.3 V. MP3 carries 9 to 145 nA at 1.0 V and 0.74 to 1.45 uA at 1.3 V, and at the falling threshold it works far above that range. Its fit is the least reliable of the six, and it enters only V-, which departs from ngspice by 103 to 191 mV against 24 to 38 mV for V+. At ff it puts the hand switching point past the limit on ``pstack``. Of the n devices the fit departs most from vth for MN2, the shortest (L = 0.2 um), whose fitted VT lies 134 to 202 mV below vth. MP1 (L = 0.15 um) and MP2 (L = 0.235 um) are also short, but their fitted VT lies 70 to 114 mV below vth, near the 74 to 103 mV of MN1.
 * Body effect is left out of every fit, because each device is simulated with its source on the rail. In the circuit the sources of MN2 and MN3 sit at ``nstack`` and those of MP2 and MP3 at ``pstack``. A rise common to VT(MN2) and VT(MN3) cancels in V+, because they enter as VT(MN2) − VT(MN3). Only the difference of the two rises moves V+, divided by 1 + sqrt(bn). The same holds for MP2 and MP3 in V-. The run does not measure these rises.
-* MN1 is at the edge of saturation at the switch. The derivation assumes it saturated, which holds only while VT(MN1) ≥ VT(MN2). The fitted VT(MN1) exceeds VT(MN2) by 1.7 to 3.7 mV, so MN1 sits just inside saturation in the hand model. A rise of VT(MN2) by body effect of more than those few millivolts takes it into the linear region. A linear MN1 carries less current than the formula assumes, which alone would put the ngspice V+ above the hand value. The table shows it below, so other terms outweigh this one.
-* MP1 is past the edge at every corner. The fitted VT(MP2) exceeds VT(MP1) by 20 to 68 mV, the most at ff, so with the fitted thresholds, and without body effect, MP1 works in the linear region at the switch and carries less current than the formula assumes. That would lower ``pstack`` and move the real V- below the hand value, which is the direction of the table.
+* MN1 is near the edge of saturation at the switch. The derivation assumes it saturated, which holds only while VT(MN1) ≥ VT(MN2). The fitted VT(MN1) exceeds VT(MN2) by 17 to 66 mV at tt, ss, ff and sf, so MN1 sits inside saturation in the hand model there. At fs VT(MN2) exceeds VT(MN1) by 9.4 mV, against an overdrive of 0.52 V at the hand V+, so the formula overstates the current of MN1 by about 0.03% (see Validity limits). At the other corners a rise of VT(MN2) by body effect of more than those margins takes MN1 into the linear region. A linear MN1 carries less current than the formula assumes, which alone would put the ngspice V+ above the hand value. The table shows it below, so other terms outweigh this one.
+* MP1 is well past the edge at every corner. The fitted VT(MP2) exceeds VT(MP1) by 69 to 184 mV, the most at ff, so with the fitted thresholds, and without body effect, MP1 works in the linear region at the switch. At the four corners with a hand V- its overdrive there is 0.12 to 0.16 V, so the formula overstates its current by about 35% (sf) to 86% (fs). A weaker MP1 lowers ``pstack`` and moves the real V- below the hand value, which is the direction of the table.
 * The hand values mark the onset of the switch, while the bench reads the input at which Y crosses VDD/2 (see Rising threshold). The run does not measure the gap between the two.
 
 Drift with temperature
@@ -559,7 +563,7 @@ Each drift of a hand value is split into one term for each fitted parameter. Wit
 
 Both are bilinear in w and the thresholds, so the change over a span is exactly the sum of the partial derivatives at the mean of its two ends times the change of each parameter. The terms of V- are −w ΔVT(MP1), −(1 − w) ΔVT(MP2), (1 − w) ΔVT(MP3) and X Δw, with w and X at their means. Because w depends on ln sqrt(bp) = (ln K(MP1) − ln K(MP3)) / 2 alone, X Δw is shared between K(MP1) and K(MP3) in proportion to the change of each half logarithm. V+ is split in the same way with the signs of its own form. The study computes the thresholds with these formulas as well and fails when one differs from the tool's by more than 1 uV. The gain drifts in the tables below are changes of ln K, in %/K.
 
-The tables in this section were made by ``make -C studies/hand_thresholds drift`` at commit 5245e1f (branch ``hand-temp``), after ``make layout extract thresholds`` at the same commit, with ngspice 45. The run took 16 s on this machine. The study writes them to ``build/studies/hand_thresholds/drift/table.rst``.
+The tables in this section come from ``make -C studies/hand_thresholds drift`` at commit 23e075b, after ``make layout extract thresholds liberty`` at the same commit, with ngspice 45. The run took 9 s on this machine. The study writes them to ``build/studies/hand_thresholds/drift/table.rst``.
 
 .. list-table:: Fitted VT and K over temperature
    :header-rows: 1
@@ -572,47 +576,47 @@ The tables in this section were made by ``make -C studies/hand_thresholds drift`
      - K at 25 C (uA/V²)
      - K at 100 C (uA/V²)
    * - MN1
-     - 0.6071
-     - 0.5500
-     - 0.4855
-     - 310.1
-     - 229.3
-     - 170.5
+     - 0.5974
+     - 0.5408
+     - 0.4763
+     - 333.6
+     - 249.7
+     - 187.5
    * - MN2
-     - 0.6043
-     - 0.5474
-     - 0.4829
-     - 158.4
-     - 117.6
-     - 87.6
+     - 0.5732
+     - 0.5139
+     - 0.4449
+     - 244.7
+     - 192.8
+     - 151.4
    * - MN3
-     - 0.5838
-     - 0.5144
-     - 0.4399
-     - 187.4
-     - 147.0
-     - 116.8
+     - 0.5427
+     - 0.4861
+     - 0.4206
+     - 165.2
+     - 128.7
+     - 100.0
    * - MP1
-     - 0.8963
-     - 0.7700
-     - 0.6131
-     - 351.5
-     - 290.2
-     - 229.8
+     - 0.8825
+     - 0.7470
+     - 0.5814
+     - 352.5
+     - 283.5
+     - 220.8
    * - MP2
-     - 0.9135
-     - 0.8040
-     - 0.6634
-     - 164.1
-     - 139.3
-     - 112.0
+     - 0.9425
+     - 0.8579
+     - 0.7311
+     - 98.5
+     - 99.2
+     - 84.1
    * - MP3
-     - 0.9474
-     - 0.8654
-     - 0.7455
-     - 39.8
-     - 38.8
-     - 32.5
+     - 0.9696
+     - 0.9171
+     - 0.8242
+     - 5.7
+     - 7.1
+     - 6.7
 
 .. list-table:: Thresholds over temperature
    :header-rows: 1
@@ -623,20 +627,20 @@ The tables in this section were made by ``make -C studies/hand_thresholds drift`
      - Hand V- (V)
      - ngspice V- (V)
    * - -40
-     - 1.1378
-     - 1.0761
-     - 0.6847
-     - 0.6403
+     - 1.1067
+     - 1.0520
+     - 0.8173
+     - 0.7012
    * - 25
-     - 1.1205
-     - 1.0893
-     - 0.7707
-     - 0.7052
+     - 1.0786
+     - 1.0495
+     - 0.9173
+     - 0.7431
    * - 100
-     - 1.1003
-     - 1.1114
-     - 0.8849
-     - 0.7741
+     - 1.0452
+     - 1.0540
+     - 1.0513
+     - 0.7782
 
 .. list-table:: Threshold drift
    :header-rows: 1
@@ -647,15 +651,15 @@ The tables in this section were made by ``make -C studies/hand_thresholds drift`
      - Hand dV-/dT (mV/K)
      - ngspice dV-/dT (mV/K)
    * - -40 to 25 C
-     - -0.266
-     - +0.202
-     - +1.322
-     - +0.999
+     - -0.433
+     - -0.039
+     - +1.538
+     - +0.645
    * - 25 to 100 C
-     - -0.270
-     - +0.295
-     - +1.523
-     - +0.918
+     - -0.446
+     - +0.061
+     - +1.787
+     - +0.467
 
 .. list-table:: Terms of dV-/dT
    :header-rows: 1
@@ -666,40 +670,40 @@ The tables in this section were made by ``make -C studies/hand_thresholds drift`
      - Term, -40 to 25 C (mV/K)
      - Term, 25 to 100 C (mV/K)
    * - VT(MP1)
-     - -1.944 mV/K
-     - -2.091 mV/K
-     - +1.439
-     - +1.525
+     - -2.085 mV/K
+     - -2.208 mV/K
+     - +1.825
+     - +1.893
    * - VT(MP2)
-     - -1.686 mV/K
-     - -1.874 mV/K
-     - +0.438
-     - +0.507
-   * - VT(MP3)
-     - -1.261 mV/K
-     - -1.599 mV/K
-     - -0.327
-     - -0.433
-   * - K(MP1)
-     - -0.295 %/K
-     - -0.311 %/K
-     - -0.261
-     - -0.318
-   * - K(MP3)
-     - -0.037 %/K
-     - -0.236 %/K
-     - +0.033
+     - -1.301 mV/K
+     - -1.691 mV/K
+     - +0.162
      - +0.241
+   * - VT(MP3)
+     - -0.808 mV/K
+     - -1.239 mV/K
+     - -0.101
+     - -0.177
+   * - K(MP1)
+     - -0.335 %/K
+     - -0.334 %/K
+     - -0.172
+     - -0.216
+   * - K(MP3)
+     - +0.345 %/K
+     - -0.070 %/K
+     - -0.176
+     - +0.045
    * - Sum of terms
      -
      -
-     - +1.322
-     - +1.523
+     - +1.538
+     - +1.787
    * - Hand dV-/dT
      -
      -
-     - +1.322
-     - +1.523
+     - +1.538
+     - +1.787
 
 .. list-table:: Terms of dV+/dT
    :header-rows: 1
@@ -710,44 +714,46 @@ The tables in this section were made by ``make -C studies/hand_thresholds drift`
      - Term, -40 to 25 C (mV/K)
      - Term, 25 to 100 C (mV/K)
    * - VT(MN1)
-     - -0.877 mV/K
+     - -0.871 mV/K
      - -0.860 mV/K
-     - -0.490
-     - -0.474
+     - -0.509
+     - -0.499
    * - VT(MN2)
-     - -0.875 mV/K
-     - -0.860 mV/K
-     - -0.386
+     - -0.913 mV/K
+     - -0.919 mV/K
+     - -0.379
      - -0.386
    * - VT(MN3)
-     - -1.067 mV/K
-     - -0.994 mV/K
-     - +0.471
-     - +0.446
+     - -0.869 mV/K
+     - -0.874 mV/K
+     - +0.361
+     - +0.367
    * - K(MN1)
-     - -0.464 %/K
-     - -0.395 %/K
-     - +0.714
-     - +0.646
+     - -0.446 %/K
+     - -0.382 %/K
+     - +0.682
+     - +0.614
    * - K(MN3)
-     - -0.373 %/K
-     - -0.307 %/K
-     - -0.574
-     - -0.501
+     - -0.384 %/K
+     - -0.337 %/K
+     - -0.587
+     - -0.541
    * - Sum of terms
      -
      -
-     - -0.266
-     - -0.270
+     - -0.433
+     - -0.446
    * - Hand dV+/dT
      -
      -
-     - -0.266
-     - -0.270
+     - -0.433
+     - -0.446
 
-The drift of V- is driven by the falling threshold of MP1. VT(MP1) falls by 1.94 mV/K from −40 to 25 C and by 2.09 mV/K from 25 to 100 C, and enters V- with a weight w of 0.74 and 0.73, which raises V- by 1.44 and 1.53 mV/K. The terms of MP2 and MP3 nearly cancel and add only 0.11 and 0.07 mV/K. The gains work against the rise, because K(MP1) falls faster with temperature than K(MP3) (0.30 against 0.04 %/K from −40 to 25 C), so bp falls and the two gain terms together lower V- by 0.23 and 0.08 mV/K. The hand drift of V- has the sign of ngspice's but exceeds it, by 32% from −40 to 25 C and by 66% from 25 to 100 C.
+In the hand model the drift of V- is driven by the falling threshold of MP1. VT(MP1) falls by 2.09 mV/K from −40 to 25 C and by 2.21 mV/K from 25 to 100 C, and enters V- with a weight w of 0.88 and 0.86, which raises V- by 1.83 and 1.89 mV/K. Because bp is large, w is near 0.87 and the hand V- follows most of the change of VT(MP1). The terms of MP2 and MP3 nearly cancel and add only 0.06 mV/K over each span. The gains work against the rise. K(MP1) falls by 0.34 %/K over both spans, while K(MP3) rises by 0.35 %/K from −40 to 25 C and falls by 0.07 %/K from 25 to 100 C, so bp falls and the two gain terms together lower V- by 0.35 and 0.17 mV/K. The hand drift of V- has the sign of ngspice's but is 2.4 and 3.8 times as large (1.54 against 0.65 mV/K and 1.79 against 0.47 mV/K).
 
-The hand model does not give the sign of V+'s drift. In ngspice V+ rises by 0.20 and 0.30 mV/K, while the hand V+ falls by 0.27 mV/K over both spans. Its drift is the sum of five terms of 0.39 to 0.71 mV/K in magnitude that nearly cancel. The falling thresholds of MN1 and MN2 lower V+ and the falling threshold of MN3 raises it, while K(MN1) falls faster than K(MN3), so bn falls and V+ rises. A small error in any one term can therefore decide the sign. The fitted VT drift of MN3 departs from the model's vth drift by 30%, the largest share of the six devices (table below).
+The fits of MP3 that set w are the least reliable of the six. At −40 C its vth of 1.097 V lies above the lower bias point, its K rises from 5.7 uA/V² at −40 C to 7.1 uA/V² at 25 C while K(MP1) falls, and its fitted VT drift departs from the model's vth drift by 37% (table below). The split above is that of the hand model and does not show how ngspice's smaller drift divides among the devices.
+
+The hand model does not give the drift of V+. In ngspice V+ is almost constant, falling by 0.04 mV/K from −40 to 25 C and rising by 0.06 mV/K from 25 to 100 C, while the hand V+ falls by 0.43 and 0.45 mV/K. Its drift is the sum of five terms of 0.36 to 0.68 mV/K in magnitude that nearly cancel. The falling thresholds of MN1 and MN2 lower V+ and the falling threshold of MN3 raises it, while K(MN1) falls faster than K(MN3), so bn falls and V+ rises. A small error in any one term can therefore decide the sign. Of the n devices the fitted VT drift of MN2 departs most from the model's vth drift, by 11%.
 
 .. list-table:: Fitted VT drift against the BSIM vth drift, -40 to 100 C
    :header-rows: 1
@@ -757,28 +763,28 @@ The hand model does not give the sign of V+'s drift. In ngspice V+ rises by 0.20
      - BSIM d vth/dT at 1 V (mV/K)
      - BSIM d vth/dT at 1.3 V (mV/K)
    * - MN1
-     - -0.868
-     - -0.904
-     - -0.907
+     - -0.865
+     - -0.895
+     - -0.898
    * - MN2
-     - -0.867
-     - -0.901
-     - -0.904
+     - -0.916
+     - -0.825
+     - -0.829
    * - MN3
-     - -1.028
-     - -0.793
-     - -0.796
+     - -0.872
+     - -0.885
+     - -0.889
    * - MP1
-     - -2.023
-     - -2.015
-     - -2.008
+     - -2.151
+     - -2.068
+     - -2.061
    * - MP2
-     - -1.787
-     - -1.866
-     - -1.860
+     - -1.510
+     - -1.731
+     - -1.726
    * - MP3
-     - -1.442
-     - -1.742
-     - -1.736
+     - -1.039
+     - -1.654
+     - -1.653
 
-The fitted VT drift of MP1 is checked by a second route. The test ``test_fitted_vt_drift_of_mp1_follows_the_bsim_vth`` in ``tests/python/test_hand_drift.py`` fits MP1 alone at −40 C and 100 C as the study does and, in a separate ngspice run that sets both temperatures with ``option temp`` in the control block, reads vth of MP1 at ``|Vgs|`` = 1.0 V and ``|Vds|`` = VDD. It requires vth to fall, the two routes to give the same vth within 0.1 mV at each temperature, and the fitted slope to lie within 20% of the vth slope. A slope off by a factor of 2 lies 50% or 100% away and one with a swapped sign 200% away. In the run above the fitted slope is −2.023 mV/K against −2.015 mV/K for vth, 0.4% apart. The test took 7 s on this machine.
+The fitted VT drift of MP1 is checked by a second route. The test ``test_fitted_vt_drift_of_mp1_follows_the_bsim_vth`` in ``tests/python/test_hand_drift.py`` fits MP1 alone at −40 C and 100 C as the study does and, in a separate ngspice run that sets both temperatures with ``option temp`` in the control block, reads vth of MP1 at ``|Vgs|`` = 1.0 V and ``|Vds|`` = VDD. It requires vth to fall, the two routes to give the same vth within 0.1 mV at each temperature, and the fitted slope to lie within 20% of the vth slope. A slope off by a factor of 2 lies 50% or 100% away and one with a swapped sign 200% away. In the run above the fitted slope is −2.151 mV/K against −2.068 mV/K for vth, 4.0% apart. The test took 3.4 s on this machine at commit 04eeef6.

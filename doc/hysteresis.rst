@@ -61,7 +61,7 @@ Stepped transients
 Results at the corners
 ----------------------
 
-The table is from ``signoff run signoff/fostr.toml`` at commit 6625ee5, with ngspice 45. Both confirmations are 1 at every corner. The least margins are those of ``inv_centre`` at sf (12.5 mV) and fs (13.5 mV) and of ``inv_vminus`` at sf (15.2 mV), with the fractions of VDD multiplied by the corner's VDD.
+The table is from ``signoff run signoff/fostr.toml --only spec -v`` at commit 04eeef6, which holds the cell as re-drawn at commit 23e075b, with ngspice 45. Both confirmations are 1 at every corner. ``inv_centre`` is not met at two corners. Its limit is 0.03 of VDD either way, and the centre lies at −0.0329 of VDD at sf and at +0.0311 at fs, 5.2 mV and 1.9 mV past the limit. The other rows at the nominal temperatures are met. Their least margins are those of ``inv_width`` at ss (11.2 mV) and fs (25.1 mV), with the fractions of VDD multiplied by the corner's VDD.
 
 .. list-table::
    :header-rows: 1
@@ -75,47 +75,49 @@ The table is from ``signoff run signoff/fostr.toml`` at commit 6625ee5, with ngs
      - ``centre_frac``
      - Steps confirmed
    * - tt_025C_1v80
-     - 1.0893
-     - 0.6052
-     - 0.7052
-     - 0.3918
-     - 0.3840
-     - -0.0015
+     - 1.0496
+     - 0.5831
+     - 0.7429
+     - 0.4127
+     - 0.3067
+     - -0.0021
      - both
    * - ss_100C_1v60
-     - 0.9612
-     - 0.6008
-     - 0.6479
-     - 0.4049
-     - 0.3133
-     - +0.0029
+     - 0.9418
+     - 0.5886
+     - 0.6805
+     - 0.4253
+     - 0.2612
+     - +0.0070
      - both
    * - ff_n40C_1v95
-     - 1.1775
-     - 0.6039
-     - 0.7463
-     - 0.3827
-     - 0.4312
-     - -0.0067
+     - 1.1230
+     - 0.5759
+     - 0.7901
+     - 0.4052
+     - 0.3328
+     - -0.0095
      - both
    * - sf_025C_1v80
-     - 1.0719
-     - 0.5955
-     - 0.6452
-     - 0.3584
-     - 0.4267
-     - -0.0230
+     - 1.0083
+     - 0.5602
+     - 0.6732
+     - 0.3740
+     - 0.3351
+     - -0.0329
      - both
    * - fs_025C_1v80
-     - 1.1101
-     - 0.6167
-     - 0.7708
-     - 0.4282
-     - 0.3393
-     - +0.0225
+     - 1.0935
+     - 0.6075
+     - 0.8183
+     - 0.4546
+     - 0.2751
+     - +0.0311
      - both
 
-The sizing study in ``doc/cells.rst`` uses its own deck of the same triangle with ``reltol=1e-4``, and its thresholds agree with the bench's within 0.2 mV.
+The same run misses two of the rows at −40 C and 100 C. ``inv_vminus_temp`` lies at 0.3469 of VDD at ss and 0.3476 at sf, both at −40 C, against at least 0.35 (5.0 mV and 4.3 mV short), and ``inv_width_temp`` lies at 0.2461 V at fs and 100 C, against at least 0.25 V (3.9 mV short).
+
+The sizing study (see Sizing in Cells) uses its own deck of the same triangle with ``reltol=1e-4``. On the extracted netlist of this cell its thresholds agree with the bench's within 0.22 mV at all thirteen points of the study (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice`` at commit 04eeef6).
 
 Planted fault
 -------------

@@ -59,7 +59,7 @@ Measurements
 
 A transient starts from the operating point with the input at its starting rail, holds it for one ramp time and 20 ps, and ends 2 ns plus 0.5 ns per fF of load after the ramp. The largest time step is a twentieth of the ramp or a hundredth of the transient, whichever is smaller. Where an arc has side states (other inputs that let the edge through), each is run and the slowest delay at each grid point is kept, with its transition and energy. The inverter has none.
 
-The Schmitt input's slews run to 50 ns, because the cell exists for slow edges. The loads run to 45 fF, where the output's rise transition at the fastest input slew is 0.90 ns at tt.
+The Schmitt input's slews run to 50 ns, because the cell exists for slow edges. The loads run to 45 fF, where the output's rise transition at the fastest input slew is 1.19 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same
 fostr__schmitt_inv_1
 --------------------
 
-The figures below are from ``make liberty`` at commit e858fa9, committed at 7995b15.
+The figures below are from ``make liberty`` at commit 23e075b, and equal those of the Liberty committed there.
 
 .. list-table::
    :header-rows: 1
@@ -89,38 +89,40 @@ The figures below are from ``make liberty`` at commit e858fa9, committed at 7995
      - ss_100C_1v60
      - ff_n40C_1v95
    * - A capacitance, rise / fall (fF)
-     - 10.90 / 10.87
-     - 10.62 / 10.59
-     - 11.10 / 11.08
+     - 9.59 / 9.57
+     - 9.34 / 9.31
+     - 9.78 / 9.77
    * - leakage, !A / A (pW)
-     - 2.83 / 1.45
-     - 16.98 / 12.58
-     - 6.24 / 5.26
+     - 2.11 / 0.57
+     - 23.62 / 21.59
+     - 4.01 / 0.32
    * - cell_rise / cell_fall, 10 ps into 0.5 fF (ns)
-     - 0.1245 / 0.0954
-     - 0.1774 / 0.1518
-     - 0.0953 / 0.0645
+     - 0.1515 / 0.0771
+     - 0.2146 / 0.1235
+     - 0.1156 / 0.0529
    * - cell_rise / cell_fall, 0.7071 ns into 4.743 fF (ns)
-     - 0.5146 / 0.4863
-     - 0.6061 / 0.5848
-     - 0.4561 / 0.4142
+     - 0.5664 / 0.4206
+     - 0.6677 / 0.5198
+     - 0.4993 / 0.3486
    * - cell_rise / cell_fall, 50 ns into 0.5 fF (ns)
-     - 10.86 / 12.40
-     - 10.82 / 12.66
-     - 11.06 / 12.05
+     - 10.46 / 10.55
+     - 10.91 / 12.15
+     - 10.22 / 9.34
    * - largest output transition (ns)
-     - 3.93
-     - 5.29
-     - 3.04
+     - 6.07
+     - 7.65
+     - 4.85
 
-On slow edges the delay is set by the window rather than by the drive. A 50 ns slew is a ramp of 83.3 ns, during which A takes (V+ - VDD/2) / VDD x 83.3 ns to go from half supply to V+. With the ``inv_hysteresis`` bench's V+ of 1.0893 V at tt (``signoff run`` at commit 6625ee5) this is 8.76 ns, and with V- of 0.7052 V it is 9.02 ns on the falling input. The rest of the table's 12.40 ns and 10.86 ns is the output's own delay as the cell regenerates from just past its threshold, 3.64 ns for the falling output and 1.84 ns for the rising one. The falling output is the later one on slow edges, although it is the faster one at small slews.
+The largest output transition is that of the rising output at a 50 ns slew into 45 fF at every corner.
+
+On slow edges the delay is set by the window rather than by the drive. A 50 ns slew is a ramp of 83.3 ns, during which A takes (V+ - VDD/2) / VDD x 83.3 ns to go from half supply to V+. With the ``inv_hysteresis`` bench's V+ of 1.0496 V at tt (``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 23e075b) this is 6.92 ns, and with V- of 0.7429 V it is 7.27 ns on the falling input. The rest of the table's 10.55 ns and 10.46 ns is the output's own delay as the cell regenerates from just past its threshold, 3.63 ns for the falling output and 3.19 ns for the rising one. At tt and ss the falling output is the later one on slow edges, although it is the faster one at small slews. At ff it is the earlier one on slow edges as well (9.34 ns against 10.22 ns).
 
 Agreement
 ---------
 
-``signoff run signoff/fostr.toml --only liberty,arcs,logic,rebuilt`` on the tree of commit 7995b15 passed every item at the three corners: OpenSTA and Yosys read the files without complaint, pins, area and senses agree with the other views, and each ``specify`` delay lies within its tables. Its own ngspice runs agreed with the tables at the grid points and bends it chose within 0.4% for delays and slews, within 0.3% for pin capacitance, within 0.8% for rise plus fall energy and within 0.1% for leakage at gmin 1e-15.
+``signoff run signoff/fostr.toml --only liberty,arcs,logic,rebuilt -v`` at commit 04eeef6, on the views of commit 23e075b, passed every item at the three corners: OpenSTA and Yosys read the files without complaint, pins, area (12.512 um²) and senses agree with the other views, and each ``specify`` delay lies within its tables. Its own ngspice runs agreed with the tables at the grid points and bends it chose within 0.07% for delays, within 0.22% for slews, within 0.42% for pin capacitance, within 0.51% for rise plus fall energy and within 1.6% for leakage at gmin 1e-15. The leakage departs most where it is smallest, at ff with A high (0.320 pW in the Liberty against 0.315 pW).
 
-``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.32759 ns, cell_fall 1.32161 ns, rise_transition 0.38333 ns and fall_transition 0.21187 ns, against 1.32598, 1.31912, 0.38454 and 0.21272 ns in the Liberty, and leakage of 1.45267 pW against 1.45261 pW (run at commit e4e205d). The test allows 2%.
+``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.43980 ns, cell_fall 1.12699 ns, rise_transition 0.62413 ns and fall_transition 0.21277 ns, against 1.43224, 1.12464, 0.63366 and 0.21378 ns in the Liberty, and leakage of 0.56552 pW against 0.56548 pW (run at commit 04eeef6). The test allows 2%, and the largest departure is that of rise_transition, 1.5%.
 
 Limits
 ------

@@ -67,7 +67,7 @@ hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in 
 Schmitt inverter
 ----------------
 
-``fostr__schmitt_inv_1`` is eight sites wide (3.68 um by 2.72 um). Each polarity is one diffusion island with five contact columns and four gates, left to right.
+``fostr__schmitt_inv_1`` is ten sites wide (4.6 um by 2.72 um). Each polarity is one diffusion island with five contact columns and four gates, left to right.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +103,10 @@ Schmitt inverter
      - VPWR
      - VGND
 
-The two fingers of MN1 and of MP1 share the rail column. The feedback devices MN3 and MP3 share column 4 with the second finger, so their sources reach the stack through diffusion with no contact or wire between them. The feedback devices are narrower than the stack, and the island narrows 0.25 um past the second finger's gate (poly.7) and 75 nm before the feedback gate (poly.4), as the kit's cells do. Column 4 is widened to 0.325 um for this. The n and p gates of one column lie on one poly line, and each part is as long as its own device, centred in the column.
+The two fingers of MN1 and of MP1 share the rail column. The feedback devices MN3 and MP3 share column 4 with the second finger, so their sources reach the stack through diffusion with no contact or wire between them. The feedback devices are narrower than the stack, and the island narrows 0.25 um past the second finger's gate (poly.7) and 75 nm before the feedback gate (poly.4), as the kit's cells do. Column 4 is widened to 0.325 um for this. The n and p gates of one column lie on one poly line, and each part is as long as its own device, centred in the column. The feedback column is as long as MP3 (1.545 um, from x = 2.32 um to 3.865 um) and takes a third of the cell's width. MN3's gate of 0.275 um sits in its middle, so the ``nstack`` diffusion runs on for 0.735 um past the contact of column 4 before it reaches MN3.
 
 Columns 2 and 4 of each polarity are joined on met1, ``nstack`` near the bottom and ``pstack`` near the top, with the mcon of each column beside its diffusion contact. The feedback devices connect to the opposite rails. MN3's drain goes up to the VPWR rail on a met1 strap over its own column. MP3's drain goes right on li1 to a strap column past the island and down to the VGND rail on met1.
 
-A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 1.15 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.67 um, so psdm steps up there to keep licon.9 with the Y contact.
+A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 0.69 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.37 um, so psdm steps up there to keep licon.9 with the Y contact.
 
 The generator refuses sizes it cannot draw: an n device wider than 0.65 um, a p device wider than 1.0 um, a device narrower than 0.42 um or shorter than 0.15 um, a feedback device wider than the stack, stack devices of unequal width, and any width that would bring a diffusion within 0.34 um (n) or 0.18 um (p) of the well edge or a feedback device too close to the Y contact. ``fostr-layout --size mp3.length=320`` and the like replace a size for a sizing run.

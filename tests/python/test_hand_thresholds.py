@@ -108,8 +108,8 @@ def test_missing_values_fail_the_study_before_any_run(tmp_path, capsys):
 def test_drawn_sizes_are_read_from_the_schematic():
     devices = {device.name: device for device in run.read_devices(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice")}
     assert list(devices) == ["MN1", "MN2", "MN3", "MP1", "MP2", "MP3"]
-    assert (devices["MN1"].width, devices["MN1"].length, devices["MN1"].multiplier) == (0.65, 0.45, 2)
-    assert (devices["MP1"].width, devices["MP1"].length, devices["MP1"].multiplier) == (0.97, 0.155, 2)
+    assert (devices["MN1"].width, devices["MN1"].length, devices["MN1"].multiplier) == (0.65, 0.4, 2)
+    assert (devices["MP1"].width, devices["MP1"].length, devices["MP1"].multiplier) == (0.955, 0.15, 2)
     assert devices["MN3"].multiplier == 1
     assert {device.polarity for name, device in devices.items() if name.startswith("MP")} == {"p"}
 
@@ -135,7 +135,7 @@ def test_p_device_gate_sits_below_vdd_and_drain_at_ground():
     assert gate == "vg_mp3_1300mv g_mp3_1300mv 0 0.5"
     assert drain == "vd_mp3_1300mv d_mp3_1300mv 0 0"
     assert instance == ("xmp3_1300mv d_mp3_1300mv g_mp3_1300mv vpwr vpwr "
-                        "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 m=1")
+                        "sky130_fd_pr__pfet_01v8_hvt w=0.445 l=1.545 m=1")
 
 
 def test_garbled_printed_value_is_refused(tmp_path):

@@ -14,7 +14,7 @@ V+ is the input at which Y first crosses VDD/2 falling, and V- the input at whic
 * The falling crossing lies on the rising leg, and Y stays below VDD/2 from one time step after it to the top of the triangle.
 * The rising crossing lies on the falling leg, and Y stays above VDD/2 from one time step after it to the end.
 
-Otherwise the deck prints an ``error:`` line, which voids the run in ``signoff``. It prints ``vplus`` and ``vminus`` in volts for each clean leg, and the four figures of the ``inv_*`` rows when both legs are clean:
+It prints ``vplus`` and ``vminus`` in volts for each clean leg, and the four figures of the ``inv_*`` rows when both legs are clean. An output that is stuck, or crosses VDD/2 more than once on a leg, has no usable window, so the deck then prints a ``no window:`` note and a ``width_v`` of 0 alone, which fails ``inv_width`` while the other rows get no value. The note is not an ngspice error, because an error line would void the run in ``signoff`` and leave ``inv_width`` without a value instead of failing it (design review TM1).
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ Stepped transients
 
 ``vplus_confirmed`` is 1 when the first two hold and the triangle found V+ on its rising leg, and ``vminus_confirmed`` likewise for the last two. Otherwise each is 0.
 
-``tests/python/test_benches.py`` runs both decks on behavioural stand-ins for the cell. A stand-in whose state switches at 1.0 V rising and 0.8 V falling must give those thresholds within 2 mV, and one at 1.1 V and 0.6 V a centre of −0.028 of VDD. An output that never switches and one that crosses VDD/2 three times a leg must leave the figures unprinted. Each criterion of the stepped transients is tested on either side: a low level of 9% and 11% of VDD, a high level of 91% and 89%, and a dip of Y to 1.12 V and to 0.79 V at the step to V+ − 10 mV.
+``tests/python/test_benches.py`` runs both decks on behavioural stand-ins for the cell. A stand-in whose state switches at 1.0 V rising and 0.8 V falling must give those thresholds within 2 mV, and one at 1.1 V and 0.6 V a centre of −0.028 of VDD. An output that never switches and one that crosses VDD/2 three times a leg must print a width of 0 and no other figure. Each criterion of the stepped transients is tested on either side: a low level of 9% and 11% of VDD, a high level of 91% and 89%, and a dip of Y to 1.12 V and to 0.79 V at the step to V+ − 10 mV.
 
 Results at the corners
 ----------------------
@@ -170,7 +170,9 @@ Planted fault
      - 0.7755
      - 0.0899
 
-Both columns come from ``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 08a6109, the faulty one on a copy with the patch applied. The faulty cell also misses ``inv_centre`` (−0.105 of VDD at sf), and its DRC, LVS and abutment checks pass.
+Both columns come from ``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 08a6109, on the sizing of that time, the faulty one on a copy with the patch applied. The faulty cell also misses ``inv_centre`` (−0.105 of VDD at sf), and its DRC, LVS and abutment checks pass.
+
+On the cell as re-drawn at commit 23e075b the fault leaves almost no window. In ``signoff``'s faults check at commit dbd2c3f the faulty widths were 0.08 mV at tt, sf and fs and 1.10 mV at ss, and at ff_n40C_1v95 Y crossed VDD/2 more than once on the falling leg, which the bench reads as a width of 0. ``inv_width`` fails at every corner.
 
 Sweep-method study
 ------------------

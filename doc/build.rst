@@ -25,7 +25,7 @@ Build and CI
    * - ``make thresholds``
      - the hand-threshold tool ``fostr-thresholds`` into ``build/cmake``
    * - ``make -C studies/sizing``
-     - the seeded sizing search of the Schmitt inverter over thirteen corner and temperature points, about 40 minutes on 8 cores (not part of CI)
+     - the seeded sizing search of the Schmitt inverter over thirteen corner and temperature points, 50 minutes with 6 runs at a time on 8 cores (not part of CI)
    * - ``make -C studies/sizing check slope``
      - the hysteresis of the extracted inverter at the thirteen points, and again with legs twice as long (not part of CI)
    * - ``make -C studies/kit_switching compare``

@@ -114,7 +114,7 @@ The sizes were chosen by the search in ``studies/sizing/run.py``. Its objective 
    * - confirmation
      - the three best candidates drawn, extracted by ``signoff extract`` with ``parasitics = "rc"``, and run again at the thirteen points
 
-The run below is ``python3 studies/sizing/run.py`` at commit e4c54e0, with ngspice 45 on this machine (8 cores, 6 runs at a time). It measured 732 distinct candidates, of which 129 were refused by the generator or for their width and none lost its window.
+The run below is ``python3 studies/sizing/run.py --jobs 6`` at commit e4c54e0, with ngspice 45 on this machine (8 cores), and took 3007 s. It chose the sizes that are drawn, as an earlier run of the same search had. It measured 732 distinct candidates, of which 129 were refused by the generator or for their width and none lost its window.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit ad621b8 with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (8 sites, RC extraction) with its hysteresis and stepped-transient benches, the MN3 fault and its Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit 493fa1c with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (10 sites, RC extraction) with its hysteresis and stepped-transient benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, the MN3 fault and its Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -52,31 +52,31 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - 2 cores (s)
      - Budget on 2 cores
    * - install (apt, packages already present)
-     - 4
-     - 5
+     - 2
+     - 3
      -
    * - C++ build and layout of every cell
-     - 14
-     - 19
+     - 9
+     - 10
      - 3 min
    * - extraction and characterisation at three corners (``make liberty``)
-     - 38
-     - 119
+     - 25
+     - 55
      - 15 min
-   * - ``signoff run`` whole, one cell, with its two benches and one fault
-     - 51
-     - 97
+   * - ``signoff run`` whole, one cell, with its two benches, the rows over temperature and one fault
+     - 35
+     - 52
      - 25 min with the fault runs
-   * - tests (172 ctest, 265 pytest), with the venv
-     - 131
-     - 204
+   * - tests (172 ctest, 433 pytest), with the venv
+     - 89
+     - 114
      - 5 min
    * - total
-     - 238
-     - 445
+     - 160
+     - 234
      - under 60 min
 
-In the two-core run the characteriser's nine jobs took 177.9 s of ngspice time. The slowest ``signoff`` checks were ``spec`` (48 s for the two benches at five corners), ``faults`` (47 s, which rebuilds the layout in a copy and re-runs ``inv_width``), ``arcs`` (35 s) and ``logic`` (23 s). pytest took 127 s of the test stage there. The routed block has no stage yet.
+In the two-core run the slowest ``signoff`` checks were ``spec`` (29 s, with the ``inv_hysteresis`` bench at fifteen corner and temperature runs), ``faults`` (22 s), ``arcs`` (12 s) and ``logic`` (11 s). pytest took 80 s of the test stage there. The same two runs at commit ad621b8, on the 8-site inverter before the rows over temperature, took 238 s and 445 s, of which ``make liberty`` took 38 s and 119 s. The routed block has no stage yet.
 
 Characterisation time
 ---------------------

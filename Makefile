@@ -1,4 +1,4 @@
-CELLS := fostr__schmitt_inv_1
+CELLS := fostr__schmitt_inv_1 fostr__schmitt_buf_1
 BUILD := build
 JOBS ?= $(shell nproc)
 PYTHON ?= python3

@@ -6,13 +6,18 @@
 
 namespace fostr::cells {
 
-std::vector<std::string> cellNames() { return {"fostr__schmitt_inv_1"}; }
+std::vector<std::string> cellNames() { return {"fostr__schmitt_inv_1", "fostr__schmitt_buf_1"}; }
 
 std::unique_ptr<Cell> makeCell(const std::string& name, const SizeOverrides& overrides) {
     if (name == "fostr__schmitt_inv_1") {
         SchmittInvSizes sizes = schmittInvSizes();
         for (const auto& [key, value] : overrides) setSize(sizes, key, value);
         return makeSchmittInv(sizes);
+    }
+    if (name == "fostr__schmitt_buf_1") {
+        SchmittBufSizes sizes = schmittBufSizes();
+        for (const auto& [key, value] : overrides) setSize(sizes, key, value);
+        return makeSchmittBuf(sizes);
     }
     throw std::invalid_argument("no generator for cell " + name);
 }

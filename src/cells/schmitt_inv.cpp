@@ -15,6 +15,7 @@ using namespace sky130;
 using namespace sky130::rule;
 
 SchmittInvSizes schmittInvSizes() { return {}; }
+SchmittBufSizes schmittBufSizes() { return {}; }
 
 void setSize(SchmittInvSizes& sizes, const std::string& name, Coord value) {
     const std::array<std::pair<const char*, Device*>, 6> devices = {{{"mn1", &sizes.mn1},
@@ -40,6 +41,21 @@ void setSize(SchmittInvSizes& sizes, const std::string& name, Coord value) {
         }
     }
     throw std::invalid_argument("no size named " + name);
+}
+
+void setSize(SchmittBufSizes& sizes, const std::string& name, Coord value) {
+    const std::array<std::pair<const char*, Device*>, 2> devices = {{{"mn4", &sizes.mn4}, {"mp4", &sizes.mp4}}};
+    for (const auto& [key, target] : devices) {
+        if (name == std::string(key) + ".width") {
+            target->width = value;
+            return;
+        }
+        if (name == std::string(key) + ".length") {
+            target->length = value;
+            return;
+        }
+    }
+    setSize(sizes.stage, name, value);
 }
 
 namespace {
@@ -92,9 +108,36 @@ GateColumn gateColumn(Coord left, Coord lengthN, Coord lengthP) {
     return column;
 }
 
-}  // namespace
+// the output inverter's island ends: licon.5a's 40 nm along x, with licon.5c's 60 nm kept along y
+constexpr Coord kShortTerminalEnd = kHalfCut + kDiffEncloseLicon.value;
 
-std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
+// where the stage's islands start, and how far the diffusion runs past its output contacts there
+struct StagePlacement {
+    Coord islandLeft = 0;
+    Coord outputEnd = 0;
+    std::string output;
+};
+
+// what the rest of the cell joins to
+struct SchmittStage {
+    Coord reach = 0;
+    Rect aPin;
+    Rect outputColumn;
+    Rect outputTrack;
+    Rect groundStrap;
+    Rect powerStrap;
+    Coord psdmStep = 0;
+    Coord psdmHigh = 0;
+};
+
+struct RowFrame {
+    Rect groundMet;
+    Rect powerMet;
+    Rect nwell;
+    Rect pwell;
+};
+
+void checkSchmittSizes(const SchmittInvSizes& sizes) {
     requireSize(sizes.mn1, "MN1", 650);
     requireSize(sizes.mn2, "MN2", 650);
     requireSize(sizes.mn3, "MN3", 650);
@@ -105,6 +148,11 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
         throw std::invalid_argument("MN1 and MN2, and MP1 and MP2, share one diffusion width");
     if (sizes.mn3.width > sizes.mn1.width || sizes.mp3.width > sizes.mp1.width)
         throw std::invalid_argument("a feedback device is wider than the input devices it shares diffusion with");
+}
+
+SchmittStage drawSchmittStage(Cell& cell, const SchmittInvSizes& sizes, const StagePlacement& placement) {
+    checkSchmittSizes(sizes);
+    const std::string& out = placement.output;
 
     const Coord widthN = sizes.mn1.width;
     const Coord widthP = sizes.mp1.width;
@@ -122,7 +170,7 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     // 0.25 um past the wider gate (poly.7) and 75 nm short of the narrower one (poly.4)
     const bool stepN = sizes.mn3.width < widthN;
     const bool stepP = sizes.mp3.width < widthP;
-    const Coord xY = kDiffSpacing.value / 2 + kTerminalEnd;
+    const Coord xY = placement.islandLeft + placement.outputEnd;
     const GateColumn gate1 = gateColumn(xY + kContactToGate, sizes.mn2.length, sizes.mp2.length);
     const Coord xStack = gate1.right() + kContactToGate;
     const GateColumn gate2 = gateColumn(xStack + kContactToGate, sizes.mn1.length, sizes.mp1.length);
@@ -138,32 +186,26 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     const Coord strapWidth = kMconSize.value + 2 * kMet1EncloseMcon.value;
     const Coord xDrop = xFeedback + strapWidth + kMet1Spacing.value;
     const Coord reach = xDrop + strapWidth / 2 + kMet1Spacing.value / 2;
-    const Coord width = (reach + kSiteWidth - 1) / kSiteWidth * kSiteWidth;
     const Coord height = kRowHeight;
 
-    auto cell = std::make_unique<Cell>("fostr__schmitt_inv_1");
-    cell->setBoundary({0, 0, width, height});
-    cell->setSite("unithd");
-    cell->setSymmetry("X Y");
-
     // diffusion and gates
-    const Coord islandLeft = xY - kTerminalEnd;
+    const Coord islandLeft = placement.islandLeft;
     const Coord islandRight = xFeedback + kTerminalEnd;
     const Coord stepX = gate4.left - kPolyToDiff.value;
     if (stepN) {
-        drawIsland(*cell, Polarity::N, {islandLeft, kDiffBottom, stepX, nTop}, {gate1.n, gate2.n, gate3.n});
-        drawIsland(*cell, Polarity::N, {gate3.n.right, kDiffBottom, islandRight, feedbackNTop}, {gate4.n});
+        drawIsland(cell, Polarity::N, {islandLeft, kDiffBottom, stepX, nTop}, {gate1.n, gate2.n, gate3.n});
+        drawIsland(cell, Polarity::N, {gate3.n.right, kDiffBottom, islandRight, feedbackNTop}, {gate4.n});
     } else {
-        drawIsland(*cell, Polarity::N, {islandLeft, kDiffBottom, islandRight, nTop},
+        drawIsland(cell, Polarity::N, {islandLeft, kDiffBottom, islandRight, nTop},
                    {gate1.n, gate2.n, gate3.n, gate4.n});
     }
     if (stepP) {
-        drawIsland(*cell, Polarity::P, {islandLeft, pBottom, stepX, kDiffTop}, {gate1.p, gate2.p, gate3.p},
+        drawIsland(cell, Polarity::P, {islandLeft, pBottom, stepX, kDiffTop}, {gate1.p, gate2.p, gate3.p},
                    Threshold::High);
-        drawIsland(*cell, Polarity::P, {gate3.p.right, feedbackPBottom, islandRight, kDiffTop}, {gate4.p},
+        drawIsland(cell, Polarity::P, {gate3.p.right, feedbackPBottom, islandRight, kDiffTop}, {gate4.p},
                    Threshold::High);
     } else {
-        drawIsland(*cell, Polarity::P, {islandLeft, pBottom, islandRight, kDiffTop},
+        drawIsland(cell, Polarity::P, {islandLeft, pBottom, islandRight, kDiffTop},
                    {gate1.p, gate2.p, gate3.p, gate4.p}, Threshold::High);
     }
 
@@ -198,18 +240,18 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     const Rect aBar{gate1.left, aCut.bottom - kPolyEncloseLicon.value, gate3.right(),
                     aCut.top + kPolyEncloseLicon.value};
     for (const GateColumn* gate : {&gate1, &gate2, &gate3}) {
-        drawPoly(*cell, {gate->n.left, polyLow, gate->n.right, aBar.top}, "A");
-        drawPoly(*cell, {gate->p.left, aBar.bottom, gate->p.right, polyHigh}, "A");
+        drawPoly(cell, {gate->n.left, polyLow, gate->n.right, aBar.top}, "A");
+        drawPoly(cell, {gate->p.left, aBar.bottom, gate->p.right, polyHigh}, "A");
     }
-    drawPoly(*cell, aBar, "A");
-    drawPolyContact(*cell, aCut, "A");
+    drawPoly(cell, aBar, "A");
+    drawPolyContact(cell, aCut, "A");
 
     const Rect yPad{gate4.left, yCut.bottom - kPolyEncloseLicon.value, yCut.right + kPolyEncloseLiconOneWay.value,
                     yCut.top + kPolyEncloseLicon.value};
-    drawPoly(*cell, {gate4.n.left, polyLow, gate4.n.right, yPad.top}, "Y");
-    drawPoly(*cell, {gate4.p.left, yPad.bottom, gate4.p.right, polyHigh}, "Y");
-    drawPoly(*cell, yPad, "Y");
-    drawPolyContact(*cell, yCut, "Y");
+    drawPoly(cell, {gate4.n.left, polyLow, gate4.n.right, yPad.top}, out);
+    drawPoly(cell, {gate4.p.left, yPad.bottom, gate4.p.right, polyHigh}, out);
+    drawPoly(cell, yPad, out);
+    drawPolyContact(cell, yCut, out);
 
     // diffusion contacts; a column that meets met1 takes its mcon beside its cuts, because Magic
     // does not stack mcon on licon here
@@ -228,12 +270,12 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     const Rect stackNMcon = cutAt(0, nMcon);
     const Rect stackPMcon = cutAt(0, pMconTop - kMconSize.value);
     std::vector<Terminal> terminals = {
-        {Polarity::N, contactColumn(xY, liLow, nTop - 60), "Y", noMcon},
+        {Polarity::N, contactColumn(xY, liLow, nTop - 60), out, noMcon},
         {Polarity::N, {cutAt(xStack, liLow)}, "nstack", stackNMcon.moved(xStack, 0)},
         {Polarity::N, nColumn(xRails, nTop), "VGND", noMcon},
         {Polarity::N, {cutAt(xStack2, liLow)}, "nstack", stackNMcon.moved(xStack2, 0)},
         {Polarity::N, {cutAt(xFeedback, liLow)}, "VPWR", stackNMcon.moved(xFeedback, 0)},
-        {Polarity::P, contactColumn(xY, pCutLow, liHigh), "Y", noMcon},
+        {Polarity::P, contactColumn(xY, pCutLow, liHigh), out, noMcon},
         {Polarity::P, {cutAt(xStack, liHigh - kLiconSize.value)}, "pstack", stackPMcon.moved(xStack, 0)},
         {Polarity::P, pColumn(xRails, pBottom), "VPWR", noMcon},
         {Polarity::P, {cutAt(xStack2, liHigh - kLiconSize.value)}, "pstack", stackPMcon.moved(xStack2, 0)},
@@ -244,10 +286,10 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
 
     std::vector<Rect> liStrips;
     for (const Terminal& terminal : terminals) {
-        for (const Rect& cut : terminal.cuts) drawDiffContact(*cell, terminal.polarity, cut, terminal.net);
+        for (const Rect& cut : terminal.cuts) drawDiffContact(cell, terminal.polarity, cut, terminal.net);
         Rect strip = liOver(terminal.cuts);
         if (!terminal.mcon.empty()) {
-            drawMcon(*cell, terminal.mcon, terminal.net);
+            drawMcon(cell, terminal.mcon, terminal.net);
             strip = strip.united(terminal.mcon);
         }
         liStrips.push_back(strip);
@@ -265,13 +307,13 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
                          stackNMcon.top + around};
     const Rect pStackMet{xStack - kHalfCut - oneWay, stackPMcon.bottom - around, xStack2 + kHalfCut + oneWay,
                          stackPMcon.top + around};
-    drawMet1(*cell, nStackMet, "nstack");
-    drawMet1(*cell, pStackMet, "pstack");
+    drawMet1(cell, nStackMet, "nstack");
+    drawMet1(cell, pStackMet, "pstack");
 
     // MN3's supply: up its own column on met1 to the rail
     const Rect powerStrap{xFeedback - kHalfCut - around, stackNMcon.bottom - oneWay, xFeedback + kHalfCut + around,
                           height - kRailMet1Half};
-    drawMet1(*cell, powerStrap, "VPWR");
+    drawMet1(cell, powerStrap, "VPWR");
 
     // MP3's ground: li1 over to the strap column, then down on met1; the mcon stays clear of the VPWR rail
     const Coord groundMconTop = height - kRailMet1Half - kMet1Spacing.value - oneWay;
@@ -279,24 +321,10 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
     const Rect& groundP = liStrips[kGroundP2];
     if (groundMcon.bottom < groundP.bottom) throw std::invalid_argument("MP3's ground contact sits too low");
     const Rect groundJog{groundP.left, groundMcon.bottom, groundMcon.right, groundMcon.top};
-    drawMcon(*cell, groundMcon, "VGND");
+    drawMcon(cell, groundMcon, "VGND");
     const Rect groundStrap{xDrop - kHalfCut - around, -kRailMet1Half, xDrop + kHalfCut + around,
                            groundMcon.top + oneWay};
-    drawMet1(*cell, groundStrap, "VGND");
-
-    // rails on li1 and met1 with mcons on the track columns
-    const Rect groundLi{0, -kRailLiHalf, width, kRailLiHalf};
-    const Rect powerLi{0, height - kRailLiHalf, width, height + kRailLiHalf};
-    const Rect groundMet{0, -kRailMet1Half, width, kRailMet1Half};
-    const Rect powerMet{0, height - kRailMet1Half, width, height + kRailMet1Half};
-    drawLi(*cell, groundLi, "VGND");
-    drawLi(*cell, powerLi, "VPWR");
-    drawMet1(*cell, groundMet, "VGND");
-    drawMet1(*cell, powerMet, "VPWR");
-    for (Coord x = kTrackOffsetX; x < width; x += kTrackPitchX) {
-        drawMcon(*cell, cutAt(x, -kRailLiHalf), "VGND");
-        drawMcon(*cell, cutAt(x, height - kRailLiHalf), "VPWR");
-    }
+    drawMet1(cell, groundStrap, "VGND");
 
     // A: the pad over its contact reaches the nearest routing track, with room for an mcon
     const Coord trackX =
@@ -305,46 +333,167 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
                    std::max(aCut.right + kLiEncloseLicon.value, trackX + kHalfCut),
                    std::max(aCut.top, pinTrackY + kHalfCut)};
 
-    // Y: the output column, the track across the band and the feedback gate's landing
+    // output: the column, the track across the band and the feedback gate's landing
     const Rect yColumn{xY - kHalfCut - 30, liStrips[kYN].bottom, xY + kHalfCut, liStrips[kYP].top};
     const Rect yTrack{yColumn.left, yTrackBottom, yCut.right + kLiEncloseLicon.value, yTrackTop};
-    if (aLi.left < yColumn.right + kLiSpacing.value) throw std::invalid_argument("A pad runs into the Y column");
+    if (aLi.left < yColumn.right + kLiSpacing.value) throw std::invalid_argument("A pad runs into the output column");
 
     for (int index : {kStackN, kStackN2, kPowerN2, kGroundN, kStackP, kStackP2, kPowerP, kGroundP2})
-        drawLi(*cell, liStrips[static_cast<std::size_t>(index)], terminals[static_cast<std::size_t>(index)].net);
-    drawLi(*cell, groundJog, "VGND");
-    drawLi(*cell, aLi, "A");
-    drawLi(*cell, yColumn, "Y");
-    drawLi(*cell, yTrack, "Y");
+        drawLi(cell, liStrips[static_cast<std::size_t>(index)], terminals[static_cast<std::size_t>(index)].net);
+    drawLi(cell, groundJog, "VGND");
+    drawLi(cell, aLi, "A");
+    drawLi(cell, yColumn, out);
+    drawLi(cell, yTrack, out);
+
+
+    SchmittStage stage;
+    stage.reach = reach;
+    stage.aPin = aLi;
+    stage.outputColumn = yColumn;
+    stage.outputTrack = yTrack;
+    stage.groundStrap = groundStrap;
+    stage.powerStrap = powerStrap;
+    stage.psdmStep = psdmStep;
+    stage.psdmHigh = psdmHigh;
+    return stage;
+}
+
+RowFrame drawRowFrame(Cell& cell, Coord width, const SchmittStage& stage) {
+    const Coord height = kRowHeight;
+    cell.setBoundary({0, 0, width, height});
+    cell.setSite("unithd");
+    cell.setSymmetry("X Y");
+    RowFrame frame;
+
+    // rails on li1 and met1 with mcons on the track columns
+    const Rect groundLi{0, -kRailLiHalf, width, kRailLiHalf};
+    const Rect powerLi{0, height - kRailLiHalf, width, height + kRailLiHalf};
+    frame.groundMet = {0, -kRailMet1Half, width, kRailMet1Half};
+    frame.powerMet = {0, height - kRailMet1Half, width, height + kRailMet1Half};
+    drawLi(cell, groundLi, "VGND");
+    drawLi(cell, powerLi, "VPWR");
+    drawMet1(cell, frame.groundMet, "VGND");
+    drawMet1(cell, frame.powerMet, "VPWR");
+    for (Coord x = kTrackOffsetX; x < width; x += kTrackPitchX) {
+        drawMcon(cell, cutAt(x, -kRailLiHalf), "VGND");
+        drawMcon(cell, cutAt(x, height - kRailLiHalf), "VPWR");
+    }
 
     // wells and implants; they run to the cell edges so that neighbours merge
-    const Rect nwell{-190, kNwellBottom, width + 190, height + 190};
-    cell->addShape("nwell", nwell);
-    cell->addMagic("nwell", nwell);
-    const Rect pwell{0, 0, width, kNsdmTop};
-    cell->addMagic("pwell", pwell);
-    cell->addShape("nsdm", {0, -190, width, kNsdmTop});
-    cell->addShape("psdm", Polygon{{{0, kPsdmBottom}, {psdmStep, kPsdmBottom}, {psdmStep, psdmHigh},
-                                     {width, psdmHigh}, {width, height + 190}, {0, height + 190}}});
+    frame.nwell = {-190, kNwellBottom, width + 190, height + 190};
+    cell.addShape("nwell", frame.nwell);
+    cell.addMagic("nwell", frame.nwell);
+    frame.pwell = {0, 0, width, kNsdmTop};
+    cell.addMagic("pwell", frame.pwell);
+    cell.addShape("nsdm", {0, -190, width, kNsdmTop});
+    cell.addShape("psdm", Polygon{{{0, kPsdmBottom}, {stage.psdmStep, kPsdmBottom}, {stage.psdmStep, stage.psdmHigh},
+                                    {width, stage.psdmHigh}, {width, height + 190}, {0, height + 190}}});
 
     // hvtp over the whole p half, as in every kit cell; a cell without it leaves corners where the
     // hvtp of diagonal neighbours in the rows above and below meet at a point (hvtp.1, hvtp.2)
     const Rect hvtp{0, kHvtpBottom, width, height};
-    cell->addShape("hvtp", hvtp);
-    cell->addMaskHint("HVTP", hvtp);
-    cell->addShape("boundary", cell->boundary());
+    cell.addShape("hvtp", hvtp);
+    cell.addMaskHint("HVTP", hvtp);
+    cell.addShape("boundary", cell.boundary());
+    return frame;
+}
 
-    // ports, in the kit's order
-    const Point aLabel{roundDown(aLi.centre().x), roundDown(aLi.centre().y)};
-    cell->addPort({"A", 1, PinDirection::Input, PinUse::Signal, "li1", {aLi}, aLabel});
-    cell->addPort({"VGND", 2, PinDirection::Inout, PinUse::Ground, "met1", {groundMet, groundStrap},
-                   {kTrackOffsetX, 0}});
-    cell->addPort({"VNB", 3, PinDirection::Inout, PinUse::PWellBias, "pwell", {pwell}, {kTrackOffsetX, 0}});
-    cell->addPort({"VPB", 4, PinDirection::Inout, PinUse::NWellBias, "nwell", {nwell}, {kTrackOffsetX, height}});
-    cell->addPort({"VPWR", 5, PinDirection::Inout, PinUse::Power, "met1", {powerMet, powerStrap},
-                   {kTrackOffsetX, height}});
-    cell->addPort({"Y", 6, PinDirection::Output, PinUse::Signal, "li1", {yColumn, yTrack},
-                   {roundDown(yColumn.centre().x), roundDown(yTrack.centre().y)}});
+// ports, in the kit's order
+void addRowPorts(Cell& cell, const SchmittStage& stage, const RowFrame& frame, const std::string& output,
+                 const std::vector<Rect>& outputShapes, Point outputLabel) {
+    const Coord height = kRowHeight;
+    const Point aLabel{roundDown(stage.aPin.centre().x), roundDown(stage.aPin.centre().y)};
+    cell.addPort({"A", 1, PinDirection::Input, PinUse::Signal, "li1", {stage.aPin}, aLabel});
+    cell.addPort({"VGND", 2, PinDirection::Inout, PinUse::Ground, "met1", {frame.groundMet, stage.groundStrap},
+                  {kTrackOffsetX, 0}});
+    cell.addPort({"VNB", 3, PinDirection::Inout, PinUse::PWellBias, "pwell", {frame.pwell}, {kTrackOffsetX, 0}});
+    cell.addPort({"VPB", 4, PinDirection::Inout, PinUse::NWellBias, "nwell", {frame.nwell}, {kTrackOffsetX, height}});
+    cell.addPort({"VPWR", 5, PinDirection::Inout, PinUse::Power, "met1", {frame.powerMet, stage.powerStrap},
+                  {kTrackOffsetX, height}});
+    cell.addPort({output, 6, PinDirection::Output, PinUse::Signal, "li1", outputShapes, outputLabel});
+}
+
+}  // namespace
+
+std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes) {
+    auto cell = std::make_unique<Cell>("fostr__schmitt_inv_1");
+    const StagePlacement placement{kDiffSpacing.value / 2, kTerminalEnd, "Y"};
+    const SchmittStage stage = drawSchmittStage(*cell, sizes, placement);
+    const Coord width = (stage.reach + kSiteWidth - 1) / kSiteWidth * kSiteWidth;
+    const RowFrame frame = drawRowFrame(*cell, width, stage);
+    addRowPorts(*cell, stage, frame, "Y", {stage.outputColumn, stage.outputTrack},
+                {roundDown(stage.outputColumn.centre().x), roundDown(stage.outputTrack.centre().y)});
+    return cell;
+}
+
+}  // namespace fostr::cells
+
+namespace fostr::cells {
+
+std::unique_ptr<Cell> makeSchmittBuf(const SchmittBufSizes& sizes) {
+    requireSize(sizes.mn4, "MN4", 650);
+    requireSize(sizes.mp4, "MP4", 1000);
+    auto cell = std::make_unique<Cell>("fostr__schmitt_buf_1");
+
+    // columns, left to right: X | MN4 MP4 | rails, then the Schmitt stage from its output y
+    const Coord islandLeft = kDiffSpacing.value / 2;
+    const Coord xX = islandLeft + kShortTerminalEnd;
+    const GateColumn gate = gateColumn(xX + kContactToGate, sizes.mn4.length, sizes.mp4.length);
+    const Coord xRails = gate.right() + kContactToGate;
+    const Coord islandRight = xRails + kShortTerminalEnd;
+    const Coord nTop = kDiffBottom + sizes.mn4.width;
+    const Coord pBottom = kDiffTop - sizes.mp4.width;
+    if (pBottom - kNwellEnclosePdiff.value < kNwellBottom)
+        throw std::invalid_argument("MP4 too wide for the well edge");
+    const StagePlacement placement{islandRight + kDiffSpacing.value, kShortTerminalEnd, "y"};
+    const SchmittStage stage = drawSchmittStage(*cell, sizes.stage, placement);
+
+    drawIsland(*cell, Polarity::N, {islandLeft, kDiffBottom, islandRight, nTop}, {gate.n});
+    drawIsland(*cell, Polarity::P, {islandLeft, pBottom, islandRight, kDiffTop}, {gate.p}, Threshold::High);
+
+    // y lands on a poly pad just above MN4, over the rail column, and runs on li1 to the stage's output column
+    const Coord liLow = kRailLiHalf + kLiSpacing.value + kLiEncloseLicon.value;
+    const Coord liHigh = kRowHeight - liLow;
+    const std::vector<Rect> groundCuts = contactColumn(xRails, kDiffBottom + 60, nTop - 60);
+    const Coord yCutBottom =
+        roundUp(std::max(nTop + kPolyLiconToDiff.value, liOver(groundCuts).top + kLiSpacing.value));
+    const Rect yCut = cutAt(xRails, yCutBottom);
+    if (yCut.top + kPolyLiconToPdiff.value > pBottom) throw std::invalid_argument("MP4 too wide for the y contact");
+    const Rect yPad{gate.left, yCut.bottom - kPolyEncloseLicon.value, yCut.right + kPolyEncloseLiconOneWay.value,
+                    yCut.top + kPolyEncloseLicon.value};
+    if (yPad.right + kPolyToDiff.value > placement.islandLeft) throw std::invalid_argument("y pad runs into the stage");
+    const Coord polyLow = kDiffBottom - kPolyEndcap.value;
+    const Coord polyHigh = kDiffTop + kPolyEndcap.value;
+    drawPoly(*cell, {gate.n.left, polyLow, gate.n.right, yPad.top}, "y");
+    drawPoly(*cell, {gate.p.left, yPad.bottom, gate.p.right, polyHigh}, "y");
+    drawPoly(*cell, yPad, "y");
+    drawPolyContact(*cell, yCut, "y");
+    const Rect yStrip{yCut.left - kLiEncloseLicon.value, yCut.bottom, stage.outputColumn.right, yCut.top};
+    drawLi(*cell, yStrip, "y");
+
+    // diffusion contacts
+    const Coord pCutLow = yStrip.top + kLiSpacing.value + kLiEncloseLicon.value;
+    const std::vector<Rect> xN = contactColumn(xX, liLow, nTop - 60);
+    const std::vector<Rect> xP = contactColumn(xX, std::max(pBottom + 60, pCutLow), liHigh);
+    const std::vector<Rect> powerCuts = contactColumn(xRails, std::max(pBottom + 60, pCutLow), kDiffTop - 60);
+    for (const Rect& cut : xN) drawDiffContact(*cell, Polarity::N, cut, "X");
+    for (const Rect& cut : xP) drawDiffContact(*cell, Polarity::P, cut, "X");
+    for (const Rect& cut : groundCuts) drawDiffContact(*cell, Polarity::N, cut, "VGND");
+    for (const Rect& cut : powerCuts) drawDiffContact(*cell, Polarity::P, cut, "VPWR");
+    Rect groundLi = liOver(groundCuts);
+    groundLi.bottom = -kRailLiHalf;
+    Rect powerLi = liOver(powerCuts);
+    powerLi.top = kRowHeight + kRailLiHalf;
+    drawLi(*cell, groundLi, "VGND");
+    drawLi(*cell, powerLi, "VPWR");
+    const Rect xColumn{xX - kHalfCut, liOver(xN).bottom, xX + kHalfCut, liOver(xP).top};
+    if (yStrip.left < xColumn.right + kLiSpacing.value) throw std::invalid_argument("y strip runs into the X column");
+    drawLi(*cell, xColumn, "X");
+
+    const Coord width = (stage.reach + kSiteWidth - 1) / kSiteWidth * kSiteWidth;
+    const RowFrame frame = drawRowFrame(*cell, width, stage);
+    const Coord pinTrackY = 1190;
+    addRowPorts(*cell, stage, frame, "X", {xColumn}, {xX, pinTrackY});
     return cell;
 }
 

@@ -30,4 +30,16 @@ void setSize(SchmittInvSizes& sizes, const std::string& name, Coord value);
 
 std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes);
 
+// the buffer's Schmitt stage is the inverter's; MN4 and MP4 form the output inverter, whose n device is
+// sky130_fd_sc_hd__buf_1's
+struct SchmittBufSizes {
+    SchmittInvSizes stage;
+    Device mn4{520, 150};
+    Device mp4{790, 150};
+};
+
+SchmittBufSizes schmittBufSizes();
+void setSize(SchmittBufSizes& sizes, const std::string& name, Coord value);
+std::unique_ptr<Cell> makeSchmittBuf(const SchmittBufSizes& sizes);
+
 }  // namespace fostr::cells

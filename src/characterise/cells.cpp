@@ -30,10 +30,12 @@ std::vector<double> geometricGrid(double first, double last, int count) {
 const CellSpec& cellSpec(const std::string& name) {
     // Schmitt inputs are characterised out to the slow line edges they exist for
     static const std::vector<double> schmittSlews = geometricGrid(0.01, 50, 7);
+    static const std::vector<double> loads = geometricGrid(0.0005, 0.045, 7);
     static const std::map<std::string, CellSpec> cells = {
         {"fostr__schmitt_inv_1",
-         {"fostr__schmitt_inv_1", {"A"}, {{"Y", "(!A)", {{"A", "negative_unate", {}}}}}, schmittSlews,
-          geometricGrid(0.0005, 0.045, 7)}},
+         {"fostr__schmitt_inv_1", {"A"}, {{"Y", "(!A)", {{"A", "negative_unate", {}}}}}, schmittSlews, loads}},
+        {"fostr__schmitt_buf_1",
+         {"fostr__schmitt_buf_1", {"A"}, {{"X", "(A)", {{"A", "positive_unate", {}}}}}, schmittSlews, loads}},
     };
     auto found = cells.find(name);
     if (found == cells.end()) throw std::invalid_argument("no characterisation set-up for cell " + name);

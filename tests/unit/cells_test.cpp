@@ -197,6 +197,84 @@ TEST(schmitt_inverter_refuses_sizes_it_cannot_draw) {
     refused("mp3.width", 955, "psdm runs into the Y contact");
 }
 
+TEST(schmitt_buffer_outline_and_ports) {
+    auto cell = cells::makeCell("fostr__schmitt_buf_1");
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 5520, 2720});
+    CHECK_EQ(cell->site(), std::string("unithd"));
+    std::vector<std::string> names;
+    for (const Port& port : cell->sortedPorts()) names.push_back(port.name);
+    CHECK_EQ(names, std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "X"});
+    for (const Shape& shape : cell->flatShapes())
+        for (const Point& p : shape.polygon.vertices)
+            if (!onGrid(p)) check::fail(__FILE__, __LINE__, shape.layer + " shape off the 5 nm grid");
+}
+
+// the output inverter's gate is the stage's output, so the stage's own output net must not be the pin
+TEST(schmitt_buffer_output_inverter_joins_the_stage) {
+    auto cell = cells::makeCell("fostr__schmitt_buf_1");
+    int internal = 0;
+    int pin = 0;
+    int channels = 0;
+    for (const Shape& shape : cell->shapes()) {
+        if (shape.net == "y" && shape.layer == "poly") ++internal;
+        if (shape.net == "X") ++pin;
+        if (shape.net == "Y") check::fail(__FILE__, __LINE__, "the inverter's output name is drawn in the buffer");
+    }
+    for (const MagicShape& shape : cell->magicShapes())
+        if (shape.type == "nmos" || shape.type == "pmoshvt") ++channels;
+    CHECK(internal > 0);
+    CHECK(pin > 0);
+    CHECK_EQ(channels, 10);
+}
+
+// every output p width of one finger, narrow to wide, keeps the contacts clear of diffusion and gates
+TEST(schmitt_buffer_output_widths) {
+    const Coord licon11 = sky130::rule::kDiffLiconToGate.value;
+    const Coord licon14 = sky130::rule::kPolyLiconToDiff.value;
+    for (Coord width : {420, 650, 790, 1000}) {
+        for (Coord nWidth : {420, 650}) {
+            auto cell = cells::makeCell("fostr__schmitt_buf_1", {{"mp4.width", width}, {"mn4.width", nWidth}});
+            const std::string where = " at MP4 " + std::to_string(width) + ", MN4 " + std::to_string(nWidth);
+            CHECK_EQ(cell->boundary().width(), Coord{5520});
+            for (const MagicShape& contact : cell->magicShapes()) {
+                for (const MagicShape& other : cell->magicShapes()) {
+                    Coord gap = squaredGap(contact.rect, other.rect);
+                    bool diffusion = other.type == "ndiff" || other.type == "pdiff";
+                    bool gate = other.type == "nmos" || other.type == "pmoshvt";
+                    if (contact.type == "polycont" && diffusion && gap < licon14 * licon14)
+                        check::fail(__FILE__, __LINE__, "polycont within licon.14 of " + other.type + where);
+                    if ((contact.type == "ndiffc" || contact.type == "pdiffc") && gate && gap < licon11 * licon11)
+                        check::fail(__FILE__, __LINE__, contact.type + " within licon.11 of " + other.type + where);
+                }
+            }
+        }
+    }
+}
+
+TEST(schmitt_buffer_sizes_by_name) {
+    cells::SchmittBufSizes sizes = cells::schmittBufSizes();
+    cells::setSize(sizes, "mp4.width", 900);
+    cells::setSize(sizes, "mn4.length", 180);
+    cells::setSize(sizes, "mp3.length", 1500);
+    CHECK_EQ(sizes.mp4.width, Coord{900});
+    CHECK_EQ(sizes.mn4.length, Coord{180});
+    CHECK_EQ(sizes.stage.mp3.length, Coord{1500});
+    CHECK_EQ(sizes.mn4.width, cells::schmittBufSizes().mn4.width);
+    CHECK_THROWS(std::invalid_argument, cells::setSize(sizes, "mp5.width", 900), "mp5.width");
+    CHECK_THROWS(std::invalid_argument, cells::setSize(sizes, "mp4", 900), "mp4");
+}
+
+TEST(schmitt_buffer_refuses_sizes_it_cannot_draw) {
+    auto refused = [](const std::string& name, Coord value, const std::string& message) {
+        CHECK_THROWS(std::invalid_argument, cells::makeCell("fostr__schmitt_buf_1", {{name, value}}), message.c_str());
+    };
+    refused("mp4.width", 1005, "MP4");
+    refused("mn4.width", 655, "MN4");
+    refused("mn4.width", 415, "MN4");
+    refused("mp4.length", 147, "MP4");
+    refused("mn2.width", 505, "share one diffusion width");
+}
+
 TEST(unknown_cell_refused) {
     CHECK_THROWS(std::invalid_argument, cells::makeCell("nokit_cell"), "nokit_cell");
 }

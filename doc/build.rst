@@ -36,6 +36,8 @@ Build and CI
      - the hand thresholds against ngspice of ``doc/thresholds.rst`` (not part of CI)
    * - ``make -C studies/hand_thresholds drift``
      - the drift of the hand thresholds with temperature at tt, split by device parameter, against ngspice (not part of CI)
+   * - ``make -C studies/buffer_checks``
+     - ``signoff sim`` of the buffer's noise bench at tt and of its hysteresis and skew benches at sf, the noisy-edge counts against the saved waveform and the 100 ns skew against the hand formula, into ``build/studies/buffer_checks/report.txt`` (not part of CI; under a minute, needs ``make layout``)
    * - ``make -C studies/characterisation_budget``
      - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv``)
 

@@ -1,0 +1,6 @@
+PYTHON ?= python3
+
+.PHONY: all
+
+all:
+	$(PYTHON) run.py

@@ -1,0 +1,5 @@
+* another cell
+
+.subckt fostr__schmitt_inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+.ends

@@ -110,3 +110,14 @@ Columns 2 and 4 of each polarity are joined on met1, ``nstack`` near the bottom 
 A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 0.69 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.37 um, so psdm steps up there to keep licon.9 with the Y contact.
 
 The generator refuses sizes it cannot draw: an n device wider than 0.65 um, a p device wider than 1.0 um, a device narrower than 0.42 um or shorter than 0.15 um, a feedback device wider than the stack, stack devices of unequal width, and any width that would bring a diffusion within 0.34 um (n) or 0.18 um (p) of the well edge or a feedback device too close to the Y contact. ``fostr-layout --size mp3.length=320`` and the like replace a size for a sizing run.
+
+Schmitt buffer
+--------------
+
+``fostr__schmitt_buf_1`` is twelve sites wide (5.52 um by 2.72 um, 15.0144 um2). Its Schmitt stage is drawn by the inverter's code, with the stage's output named ``y``, and sits to the right of the output inverter. The output inverter is a separate island of each polarity with two contact columns, X at the left edge and the rails, and one gate (MN4 and MP4). The two islands are 0.27 um apart (difftap.3), so the stage starts 0.93 um to the right of where it starts in the inverter.
+
+The output inverter's islands and the stage's ``y`` end take 40 nm of diffusion past their contacts along x (licon.5a) and keep 60 nm along y (licon.5c), where the inverter keeps 60 nm both ways. This saves 60 nm of width, without which the buffer would need a thirteenth site. Twelve sites leave 10 nm to spare at the right edge.
+
+MN4 and MP4 share one poly line. Their gate contact sits over the rail column, in the band just above MN4, where a poly pad runs right from the gate. A li1 strip at that height joins the contact to the stage's output column, so ``y`` needs no met1. X (li1) is the full-height column at the left edge, and A (li1) is the stage's pad, now on the track at x = 1.61 um. psdm steps up over the feedback column as in the inverter.
+
+The generator refuses an MN4 wider than 0.65 um, an MP4 wider than 1.0 um or any size that would bring the ``y`` contact within licon.9 of MP4, besides the stage's own limits. ``fostr-layout --size mp4.width=650`` and the like replace a size for a sizing run.

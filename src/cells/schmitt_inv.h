@@ -35,7 +35,7 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes);
 struct SchmittBufSizes {
     SchmittInvSizes stage;
     Device mn4{520, 150};
-    Device mp4{790, 150};
+    Device mp4{420, 150};
 };
 
 SchmittBufSizes schmittBufSizes();

@@ -409,3 +409,179 @@ Cross-check
 ~~~~~~~~~~~
 
 The quasi-static thresholds are compared at tt with a second kind of simulation by ``tests/python/test_sizing_crosscheck.py``. After A has set the state at a rail for 2 us, it steps to 10 mV either side of each threshold and is held for 20 us. Y must switch past the threshold and hold short of it. Two separate ``.dc`` sweeps of an earlier schematic were tried first as the second simulation (``dc va 0 1.8 0.001`` then ``dc va 1.8 0 -0.001`` in one ngspice 45 run at tt). The up sweep crossed VDD/2 seven times between 0.69 V and 0.97 V, because the solver jumped between the two branches of the window, so it was not used. The sweep-method study in ``doc/hysteresis.rst`` shows why: in the ``hsa`` compatibility mode that the sky130 decks run in, ngspice solves many points of such a sweep afresh. The benches ``inv_hysteresis`` and ``inv_steps`` measure and confirm the same thresholds at all five corners in ``signoff run``.
+
+fostr__schmitt_buf_1
+--------------------
+
+``fostr__schmitt_buf_1`` is a Schmitt buffer (X = A). Its first stage is the Schmitt inverter above, drawn by the same generator code with the same sizes, and its output ``y`` drives an output inverter (MN4 and MP4) whose n device is that of ``sky130_fd_sc_hd__buf_1``. The window is therefore the stage's, and X rises at V+ and falls at V-. The schematic is ``cells/fostr__schmitt_buf_1.spice``. The installed ``sky130_fd_sc_hd`` has no ``sky130_fd_sc_hd__schmittbuf_1``, so no comparison with a kit Schmitt buffer is made, and ``sky130_fd_sc_hd__buf_1`` stands beside it in every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - data input
+   * - X
+     - output
+     - A, with hysteresis
+   * - VPWR
+     - power
+     - supply
+   * - VGND
+     - ground
+     - ground
+   * - VPB
+     - power
+     - n-well bias
+   * - VNB
+     - ground
+     - p-substrate bias
+
+MN1 to MN3 and MP1 to MP3 are those of ``fostr__schmitt_inv_1``, with the stage's output named ``y`` in place of Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Body
+     - W (um)
+     - L (um)
+   * - MN4
+     - X
+     - y
+     - VGND
+     - VNB
+     - 0.52
+     - 0.15
+   * - MP4
+     - X
+     - y
+     - VPWR
+     - VPB
+     - 0.42
+     - 0.15
+
+The cell is 12 sites wide (5.52 um by 2.72 um, 15.0144 um2). The area goal of 7 sites (8.7584 um2) is not met and stands in ``signoff/pending`` with this area. The 10-site Schmitt stage leaves no diffusion that the output inverter could share, because the stage's outer columns are its output and the feedback rails.
+
+Output stage
+~~~~~~~~~~~~
+
+On a linear ramp of time T the rise delay (input 50% to X 50%, X rising) is (V+/VDD - 0.5) T plus the stage delay on that edge, and the fall delay is (0.5 - V-/VDD) T plus the stage delay on the other. Their difference is 2 x centre x T plus the difference of the stage delays, so the output stage can trim the skew but not undo an off-centre window. MP4's width was chosen by ``studies/buffer_ratio/run.py``, which sweeps it from 0.42 um to 1.0 um (one finger) on the schematic with a 10 ns ramp into 10 fF at the five corners and takes the width with the least skew at the worse of sf and fs. A narrower MP4 delays X's rise, which helps at sf and costs a little at fs. The signed skew below is rise delay less fall delay, in percent of the ramp (``make -C studies/buffer_ratio``, 31 widths in about 72 s with three runs at a time, at commit 0f63c30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP4 W (um)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0.42 (drawn)
+     - -1.68
+     - -0.56
+     - -2.16
+     - -6.58
+     - +4.04
+   * - 0.44
+     - -1.79
+     - -0.79
+     - -2.24
+     - -6.74
+     - +3.97
+   * - 0.79 (``buf_1``'s p width)
+     - -2.88
+     - -2.59
+     - -2.98
+     - -8.19
+     - +3.10
+   * - 1.00
+     - -3.25
+     - -3.10
+     - -3.21
+     - -8.61
+     - +2.77
+
+No width meets the 6% row at sf. The window's centre there, -0.0317 of VDD on the schematic, gives -6.34% by itself, and the stage delays add to it at every width. Probes with the study's ``--netlist`` option on edited copies of the schematic gave -5.94% at sf for MP4 0.42 um by 0.25 um, and -5.74% with MN4 widened to 0.65 um as well. The extraction adds about half a point at sf (-7.05% against -6.58% for the drawn sizes), so neither would meet the row on the drawn cell, and both slow X's rise further. They were not drawn. On the netlist that ``signoff extract`` writes for the drawn cell (``make -C studies/buffer_ratio check``) the 10 ns skew is -2.32% at tt, -1.02% at ss, -2.91% at ff, -7.05% at sf and +3.25% at fs.
+
+The price of the narrow MP4 is a weak rise. With a fast input the stage delays into 10 fF are 364 ps rising and 296 ps falling at tt, against 162 ps and 137 ps for ``sky130_fd_sc_hd__buf_1``, and the largest rise transition in the Liberty (50 ns into 45 fF) is 1.24 ns at tt against 0.56 ns falling. The Schmitt stage accounts for most of the delay, because its long MP3 and the two-finger stack load ``y``.
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+The table is from ``signoff run signoff/fostr.toml`` at commit d1df9a5 on the RC-extracted netlists, each corner at its own temperature. ``buf_1`` is the kit's cell extracted from the kit's layout by ``signoff`` in the same decks, on the same sources and loads. Its switching point is one value, because it has no window. Skew is the magnitude of the rise delay less the fall delay, in percent of the ramp. Edges are the crossings of VDD/2 by the output on the rising and on the falling leg of the ``buf_noise`` ramp (10 us legs with uniform noise of ±0.1 V that changes every 10 ns, seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V+ (of VDD)
+     - V- (of VDD)
+     - Width (V)
+     - Centre (of VDD)
+     - ``buf_1`` switching point (of VDD)
+     - Skew at 10 ns, ours / ``buf_1`` (%)
+     - Skew at 100 ns, ours / ``buf_1`` (%)
+     - Edges rising, falling, ours / ``buf_1``
+   * - tt_025C_1v80
+     - 0.5832
+     - 0.4127
+     - 0.3069
+     - -0.0021
+     - 0.4464
+     - 2.32 / 10.45
+     - 0.34 / 10.64
+     - 1, 1 / 35, 25
+   * - ss_100C_1v60
+     - 0.5888
+     - 0.4252
+     - 0.2617
+     - +0.0070
+     - 0.4639
+     - 0.96 / 7.41
+     - 1.66 / 7.11
+     - 1, 1 / 41, 27
+   * - ff_n40C_1v95
+     - 0.5760
+     - 0.4051
+     - 0.3332
+     - -0.0094
+     - 0.4350
+     - 2.91 / 12.46
+     - 0.85 / 12.97
+     - 1, 1 / 31, 35
+   * - sf_025C_1v80
+     - 0.5604
+     - 0.3741
+     - 0.3353
+     - -0.0328
+     - 0.3948
+     - 7.03 / 20.49
+     - 5.16 / 20.95
+     - 1, 1 / 41, 37
+   * - fs_025C_1v80
+     - 0.6075
+     - 0.4545
+     - 0.2754
+     - +0.0310
+     - 0.5009
+     - 3.25 / 0.21
+     - 6.32 / 0.25
+     - 1, 1 / 27, 43
+
+The buffer gives one output edge per input edge at every corner, where ``buf_1`` gives 25 to 43. Its skew is a third or less of ``buf_1``'s at tt, ss, ff and sf. At fs the kit cell's switching point sits at VDD/2 and its skew nearly vanishes, while the buffer's window sits high, so the stretch row ``buf_skew_vs_kit`` (at most half of ``buf_1``'s skew) is missed there with a ratio of 25.1. The rows that fail are those of the window's centre (``buf_centre`` at sf and fs), the skew that follows from it (``buf_skew_10ns`` at sf with 7.03% and ``buf_skew_100ns`` at fs with 6.32%) and, over temperature, ``buf_vminus_temp`` (0.3465 of VDD at ss -40 C, 0.3476 at sf -40 C) and ``buf_width_temp`` (0.2464 V at fs 100 C). They follow the inverter's misses, because the stage is the same, and stand in ``signoff/pending``. The skew over temperature stays within its 10% at every point, with 7.97% at fs 100 C the largest.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``studies/buffer_checks/run.py`` (``make -C studies/buffer_checks``) checks each new kind of figure once by a second way, on the extracted netlists through ``signoff sim``. At commit d1df9a5 it took 30 s, and both comparisons agreed.
+
+The noisy-edge count is made again from the waveform that ``buf_noise`` saves with ``wrdata``. At tt the Python count of the crossings of 0.9 V, split where the falling ramp starts (17 us), gave 1 and 1 for the buffer and 35 and 25 for ``buf_1``, equal to the bench's counts.
+
+The 100 ns skew is worked by hand at sf from the ``buf_hysteresis`` centre and the stage delays of ``buf_skew``'s fast edges. Rise is X rising and fall is X falling, so a negative skew means that X rises sooner than it falls. With a centre of -0.03275 of VDD, 2 x centre x 100% is -6.55%. The stage delays (425.1 ps rising, 312.1 ps falling) add +0.11% on a 100 ns ramp, for -6.44% by hand. The bench measured rise 11.30 ns and fall 16.47 ns, or -5.16%. Both edges have the same sign and the difference (1.27 points, 20% of the hand value) is within the study's 30%, which still catches a factor of 2 or swapped edges. The remainder was not broken down further. It is expected from the difference between the quasi-static window and the switching points on a 100 ns ramp, where the stage's own delay depends on how fast the input overdrives it.

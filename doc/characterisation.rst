@@ -57,9 +57,9 @@ Measurements
    * - Leakage
      - power delivered by every source (supplies and the input's driver) at each input state
 
-A transient starts from the operating point with the input at its starting rail, holds it for one ramp time and 20 ps, and ends 2 ns plus 0.5 ns per fF of load after the ramp. The largest time step is a twentieth of the ramp or a hundredth of the transient, whichever is smaller. Where an arc has side states (other inputs that let the edge through), each is run and the slowest delay at each grid point is kept, with its transition and energy. The inverter has none.
+A transient starts from the operating point with the input at its starting rail, holds it for one ramp time and 20 ps, and ends 2 ns plus 0.5 ns per fF of load after the ramp. The largest time step is a twentieth of the ramp or a hundredth of the transient, whichever is smaller. Where an arc has side states (other inputs that let the edge through), each is run and the slowest delay at each grid point is kept, with its transition and energy. Neither Schmitt cell has any.
 
-The Schmitt input's slews run to 50 ns, because the cell exists for slow edges. The loads run to 45 fF, where the output's rise transition at the fastest input slew is 1.19 ns at tt.
+The Schmitt input's slews run to 50 ns, because the cells exist for slow edges. Both cells share the grid below. The loads run to 45 fF, where the inverter's rise transition at the fastest input slew is 1.19 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +117,51 @@ The largest output transition is that of the rising output at a 50 ns slew into 
 
 On slow edges the delay is set by the window rather than by the drive. A 50 ns slew is a ramp of 83.3 ns, during which A takes (V+ - VDD/2) / VDD x 83.3 ns to go from half supply to V+. With the ``inv_hysteresis`` bench's V+ of 1.0496 V at tt (``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 23e075b) this is 6.92 ns, and with V- of 0.7429 V it is 7.27 ns on the falling input. The rest of the table's 10.55 ns and 10.46 ns is the output's own delay as the cell regenerates from just past its threshold, 3.63 ns for the falling output and 3.19 ns for the rising one. At tt and ss the falling output is the later one on slow edges, although it is the faster one at small slews. At ff it is the earlier one on slow edges as well (9.34 ns against 10.22 ns).
 
+fostr__schmitt_buf_1
+--------------------
+
+The figures below are from ``make liberty`` at commit d1df9a5, and equal those of the Liberty committed there. The arc is positive unate (X = A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - A capacitance, rise / fall (fF)
+     - 9.62 / 9.60
+     - 9.37 / 9.35
+     - 9.81 / 9.80
+   * - leakage, !A / A (pW)
+     - 6.17 / 0.68
+     - 26.37 / 24.92
+     - 13.30 / 0.32
+   * - cell_rise / cell_fall, 10 ps into 0.5 fF (ns)
+     - 0.1565 / 0.2039
+     - 0.2601 / 0.3083
+     - 0.1062 / 0.1469
+   * - cell_rise / cell_fall, 0.7071 ns into 4.743 fF (ns)
+     - 0.5462 / 0.5738
+     - 0.7376 / 0.7083
+     - 0.4333 / 0.4855
+   * - cell_rise / cell_fall, 50 ns into 0.5 fF (ns)
+     - 10.88 / 10.67
+     - 12.65 / 11.33
+     - 9.58 / 10.35
+   * - largest output transition, rise / fall (ns)
+     - 1.24 / 0.56
+     - 1.92 / 0.81
+     - 0.94 / 0.42
+
+The rise transition is about twice the fall transition, because MP4 (0.42 um) is narrower than MN4 (0.52 um) to trim the skew on slow edges (see ``doc/cells.rst``). On a 50 ns slew the rise and fall delays differ by 0.21 ns at tt and by 1.32 ns at ss.
+
 Agreement
 ---------
 
 ``signoff run signoff/fostr.toml --only liberty,arcs,logic,rebuilt -v`` at commit 04eeef6, on the views of commit 23e075b, passed every item at the three corners: OpenSTA and Yosys read the files without complaint, pins, area (12.512 um²) and senses agree with the other views, and each ``specify`` delay lies within its tables. Its own ngspice runs agreed with the tables at the grid points and bends it chose within 0.07% for delays, within 0.22% for slews, within 0.42% for pin capacitance, within 0.51% for rise plus fall energy and within 1.6% for leakage at gmin 1e-15. The leakage departs most where it is smallest, at ff with A high (0.320 pW in the Liberty against 0.315 pW).
+
+The same command at commit d1df9a5 passed every item of ``fostr__schmitt_buf_1`` as well (area 15.014 um²). Its ngspice runs agreed with the buffer's tables within 0.08% for delays and within 0.6% for slews (largest at a slew of 10 ps, 92.47 ps in the table against 93.02 ps), within 0.5% for pin capacitance, within 0.4% for rise plus fall energy and within 0.4% for leakage at gmin 1e-15.
 
 ``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.43980 ns, cell_fall 1.12699 ns, rise_transition 0.62413 ns and fall_transition 0.21277 ns, against 1.43224, 1.12464, 0.63366 and 0.21378 ns in the Liberty, and leakage of 0.56552 pW against 0.56548 pW (run at commit 04eeef6). The test allows 2%, and the largest departure is that of rise_transition, 1.5%.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -17,8 +17,8 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - DR1
      - The first schematic sizing gave V+ = 0.657 of VDD at fs and V- = 0.337 of VDD at sf, against the locked 0.65 and 0.35. A buffer output stage like ``buf_1`` gave 6.02% skew at sf on the 10 ns ramp. The skewed corners move the window centre by about 0.028 of VDD.
      - breaks a locked row
-     - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage will be chosen at sf and fs.
-     - The ``inv_*`` rows in ``signoff run`` at five corners on the RC-extracted netlist, with the benches ``inv_hysteresis`` and ``inv_steps``. The sizing of RV4 traded ``inv_centre``, which misses by 5.1 mV at sf and 1.9 mV at fs and is pending, against the rows over temperature. The sizing study ``studies/sizing`` tabulates every row's margin at thirteen points in ``doc/cells.rst``. The buffer is not built yet.
+     - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage is chosen at sf and fs on the 10 ns ramp.
+     - The ``inv_*`` rows in ``signoff run`` at five corners on the RC-extracted netlist, with the benches ``inv_hysteresis`` and ``inv_steps``. The sizing of RV4 traded ``inv_centre``, which misses by 5.1 mV at sf and 1.9 mV at fs and is pending, against the rows over temperature. The sizing study ``studies/sizing`` tabulates every row's margin at thirteen points in ``doc/cells.rst``. The buffer's output stage was chosen at sf and fs by ``studies/buffer_ratio`` (see BF1), and the ``buf_*`` rows run at five corners with the benches ``buf_hysteresis``, ``buf_skew`` and ``buf_noise``.
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
@@ -102,8 +102,8 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - AR4
      - The Schmitt buffer is the inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. With the 10-site inverter of RV4 it will need at least 11 sites (13.7632 um2) against its goal of 7 (8.7584 um2).
      - minor
-     - The pending row of the buffer's area goal says so, and the buffer is planned from 11 sites.
-     - Not built yet. The buffer's area goal in ``signoff run`` will cover it.
+     - The pending row of the buffer's area goal says so. The buffer is drawn at 12 sites (15.0144 um2), because the output inverter's island and the 0.27 um gap to the stage's island take 0.93 um, and it fits in 12 only with 40 nm of diffusion past the end contacts along x (licon.5a).
+     - The buffer's area goal in ``signoff run``, pending with its area; the layout section of ``doc/layout.rst``.
    * - HY1
      - ``signoff``'s faults check copies ``build/`` with the project. The copied CMake cache still named the original tree, so ``make layout`` in the copy compiled the original, healthy generator, and the MN3 fault was not caught ("no item of spec:inv_width went from pass to fail").
      - breaks the faults check
@@ -134,5 +134,20 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - would mislead a margin of a few millivolts at cold
      - None to the bench, which keeps 200 us legs. The bench reads V+ high at -40 C, which raises the centre there by at most 3.7 mV. No row at -40 C changes its verdict: ``inv_vminus_temp`` does not depend on V+, and ``inv_centre_temp`` at sf -40 C keeps 10.1 mV against a shift of about 2 mV. The slope check's misses at the four cold points are listed in ``doc/cells.rst``.
      - The slope check of the sizing study (``--slope-check``) at all thirteen points, tabulated in ``doc/cells.rst``.
+   * - BF1
+     - No width of the buffer's output p device brings the 10 ns skew at sf under 6%. On the schematic it runs from 6.58% (MP4 0.42 um) to 8.61% (1.0 um), because the window's centre at sf (-0.0317 of VDD) gives 6.34% by itself. On the drawn cell ``buf_skew_10ns`` is 7.03% at sf and ``buf_skew_100ns`` 6.32% at fs, where the centre is +0.0310.
+     - breaks a locked row
+     - MP4 is drawn at 0.42 um, the width with the least skew at the worse of sf and fs. The rows stay pending with their figures, since the centre is the inverter's miss (TR1). A longer MP4 or a wider MN4 would gain at most about 0.8 points on the schematic and lose half a point to the extraction, so neither was drawn.
+     - ``make -C studies/buffer_ratio`` (sweep, at commit 0f63c30) and ``make -C studies/buffer_ratio check`` (the drawn cell's extracted netlist), tabulated in ``doc/cells.rst``; the ``buf_skew_*`` rows in ``signoff run``.
+   * - BF2
+     - With MP4 at 0.42 um against MN4's 0.52 um the buffer's rise is weak. The largest rise transition in the tt Liberty is 1.24 ns against 0.56 ns falling, and with a fast input the delays into 10 fF are 364 ps and 296 ps at tt, about twice those of ``sky130_fd_sc_hd__buf_1`` (162 ps and 137 ps).
+     - minor
+     - None. The buffer's rows are about skew on slow edges, which the narrow MP4 serves, and in the block it is to drive a flip-flop's input. The Liberty carries the real transitions, so timing and slew repair see them.
+     - The Liberty tables and ``signoff``'s ``arcs`` check; the tables in ``doc/characterisation.rst``.
+   * - BF3
+     - The MN3 fault patches the generator's shared Schmitt stage, so it moves MN3's gate in the buffer's layout as well. With only the inverter's schematic patched, the buffer's faulted layout would no longer match its own schematic, and no window row of the buffer would be required to catch the fault (read from the patch, not run).
+     - weakens the faults check
+     - The patch moves MN3's gate to A in both schematics, so that both cells pass LVS under the fault, and a second entry, ``mn3_gate_to_input_buffer``, requires ``buf_width`` to catch it.
+     - ``signoff``'s ``faults`` check, which passes both entries (``inv_width`` 0 V at ff_n40C_1v95, ``buf_width`` at most 0.0045 V at every corner, at commit d1df9a5).
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -36,6 +36,10 @@ Build and CI
      - the hand thresholds against ngspice of ``doc/thresholds.rst`` (not part of CI)
    * - ``make -C studies/hand_thresholds drift``
      - the drift of the hand thresholds with temperature at tt, split by device parameter, against ngspice (not part of CI)
+   * - ``make -C studies/buffer_ratio``
+     - the buffer's skew on a 10 ns ramp at the five corners for 31 widths of its output p device on the schematic, about 72 s with three runs at a time (not part of CI; its tests are, and one of them runs two widths at tt)
+   * - ``make -C studies/buffer_ratio check``
+     - the same figures on the buffer's RC-extracted netlist (not part of CI; needs ``make extract``)
    * - ``make -C studies/buffer_checks``
      - ``signoff sim`` of the buffer's noise bench at tt and of its hysteresis and skew benches at sf, the noisy-edge counts against the saved waveform and the 100 ns skew against the hand formula, into ``build/studies/buffer_checks/report.txt`` (not part of CI; under a minute, needs ``make layout``)
    * - ``make -C studies/characterisation_budget``

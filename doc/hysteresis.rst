@@ -58,6 +58,15 @@ Stepped transients
 
 ``tests/python/test_benches.py`` runs both decks on behavioural stand-ins for the cell. A stand-in whose state switches at 1.0 V rising and 0.8 V falling must give those thresholds within 2 mV, and one at 1.1 V and 0.6 V a centre of −0.028 of VDD. An output that never switches and one that crosses VDD/2 three times a leg must print a width of 0 and no other figure. Each criterion of the stepped transients is tested on either side: a low level of 9% and 11% of VDD, a high level of 91% and 89%, and a dip of Y to 1.12 V and to 0.79 V at the step to V+ − 10 mV.
 
+Buffer benches
+--------------
+
+``benches/schmitt_buf_hysteresis.sp`` is the triangle bench measured at X, which rises at V+ and falls at V-. It prints the same four figures for the ``buf_*`` rows, with the same ``no window:`` handling. ``sky130_fd_sc_hd__buf_1`` sits on the same source, and its two switching points are printed as ``kit_vplus_frac`` and ``kit_vminus_frac``.
+
+``benches/schmitt_buf_skew.sp`` drives the buffer and ``buf_1`` from one source, each into its own 10 fF. The input makes a 0 V to VDD ramp of 10 ns up and down, then of 100 ns up and down, with 50 ns to settle after each, and then a pair of 0.1 ns edges for the stage delays. The largest time step is 20 ps. Against a 2 ps step it moved the 10 ns skew at tt by under 0.01% of the ramp. Each delay runs from the input's 50% point to the output's 50% point on the same edge, and each measure searches only between its own edge and the next. ``skew_pct_10ns`` and ``skew_pct_100ns`` are the magnitude of the rise delay less the fall delay in percent of the ramp, and ``ratio_to_kit_100ns`` divides the buffer's 100 ns skew by ``buf_1``'s. A missing output edge prints a ``no skew:`` note and no figure, so its row gets no value.
+
+``benches/schmitt_buf_noise.sp`` adds uniform noise of ±0.1 V to a ramp of 10 us up and, after 5 us at the top, 10 us down, with 2 us holds at each end. The noise is a ``trrandom`` source of type 1 that takes a new value every 10 ns. It repeats with ``signoff``'s seed, and the saved input runs from -0.099 V to 1.8997 V at tt. The largest time step is 1 ns, and 0.2 ns gave the same counts. The deck counts each output's crossings of VDD/2 between neighbouring time points, separately on the rising and on the falling leg, and prints ``output_edges_per_input_edge`` once for each leg, so that a leg with no edge fails even when the other has two. The counts of ``buf_1`` are printed as ``kit_output_edges_per_input_edge``. The deck also writes the input and both outputs to ``noise_waves.txt`` in its run folder, from which ``studies/buffer_checks`` counts the edges again (``doc/cells.rst``).
+
 Results at the corners
 ----------------------
 
@@ -122,7 +131,7 @@ The sizing study (see Sizing in Cells) uses its own deck of the same triangle wi
 Planted fault
 -------------
 
-``tests/faults/mn3_gate_to_input.patch`` moves MN3's gate from Y to A in the generator and in the schematic. In the layout a poly spur joins MN3's gate to A's poly bar and stops 0.21 um below Y's poly pad, so that layout and schematic still agree. The ``[[fault]]`` entry in ``signoff/fostr.toml`` rebuilds the layout with ``make layout`` and must fail ``spec:inv_width``. Without feedback on the n side the window collapses to between a quarter and a fifth of its width:
+``tests/faults/mn3_gate_to_input.patch`` moves MN3's gate from the stage's output to A in the generator and in both schematics. The Schmitt stage is shared code, so the inverter and the buffer change alike. In the layout a poly spur joins MN3's gate to A's poly bar and stops 0.21 um below the output's poly pad, so that layout and schematic still agree. Two ``[[fault]]`` entries in ``signoff/fostr.toml`` rebuild the layout with ``make layout``. One must fail ``spec:inv_width`` and the other ``spec:buf_width`` (design review BF3). Without feedback on the n side the window collapses to between a quarter and a fifth of its width:
 
 .. list-table::
    :header-rows: 1

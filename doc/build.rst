@@ -48,7 +48,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` at commit 493fa1c with an empty ``HOME``, on this machine (8 cores). The second run was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` only (10 sites, RC extraction) with its hysteresis and stepped-transient benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, the MN3 fault and its Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first ran at commit 636fdcf on all cores. The second ran at commit 5ef18cf, which changes only a document, confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` (10 sites) and ``fostr__schmitt_buf_1`` (12 sites), both RC-extracted, with five benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, two fault entries and Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -58,31 +58,31 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - 2 cores (s)
      - Budget on 2 cores
    * - install (apt, packages already present)
-     - 2
-     - 3
+     - 7
+     - 4
      -
    * - C++ build and layout of every cell
-     - 9
-     - 10
+     - 16
+     - 19
      - 3 min
    * - extraction and characterisation at three corners (``make liberty``)
-     - 25
-     - 55
+     - 74
+     - 182
      - 15 min
-   * - ``signoff run`` whole, one cell, with its two benches, the rows over temperature and one fault
-     - 35
-     - 52
+   * - ``signoff run`` whole, two cells, with five benches, the rows over temperature and two faults
+     - 93
+     - 213
      - 25 min with the fault runs
-   * - tests (172 ctest, 433 pytest), with the venv
-     - 89
-     - 114
+   * - tests (177 ctest, 626 pytest), with the venv
+     - 229
+     - 233
      - 5 min
    * - total
-     - 160
-     - 234
+     - 419
+     - 651
      - under 60 min
 
-In the two-core run the slowest ``signoff`` checks were ``spec`` (29 s, with the ``inv_hysteresis`` bench at fifteen corner and temperature runs), ``faults`` (22 s), ``arcs`` (12 s) and ``logic`` (11 s). pytest took 80 s of the test stage there. The same two runs at commit ad621b8, on the 8-site inverter before the rows over temperature, took 238 s and 445 s, of which ``make liberty`` took 38 s and 119 s. The routed block has no stage yet.
+In the two-core run the slowest ``signoff`` checks were ``spec`` (152 s, with the buffer's three benches beside the inverter's two), ``faults`` (60 s), ``arcs`` (47 s) and ``logic`` (42 s). pytest took 165 s of the test stage there and 189 s on 8 cores, because it runs one test at a time. Its slowest test runs the buffer ratio study and a separate deck at tt (50 s). At commit 493fa1c, with the inverter alone, the same two runs took 160 s and 234 s, of which ``make liberty`` took 25 s and 55 s. At commit ad621b8, on the 8-site inverter before the rows over temperature, they took 238 s and 445 s. The routed block has no stage yet.
 
 Characterisation time
 ---------------------
@@ -129,7 +129,7 @@ Characterisation time
      - 28.8 (with extraction and the C++ build)
      - 81.8
 
-Reading the models and the extracted netlist takes about 9 s of each job, which is why a job covers a whole edge.
+Reading the models and the extracted netlist takes about 9 s of each job, which is why a job covers a whole edge. The buffer adds nine jobs of the same kind. In the CI run at commit 636fdcf its edge jobs took 25.2 s to 31.4 s and its leakage jobs 8.2 s to 11.0 s with 8 workers, against 20.9 s to 27.3 s and 8.5 s to 10.1 s for the inverter's. The projection below takes the buffer to cost as much as the inverter, and its edge jobs took 16% more in sum (173 s against 149 s).
 
 No flip-flop cell exists yet, so the time of the other cells is projected by ``studies/characterisation_budget``. It times, in one ngspice process at ss with the characteriser's options, transients of three ``sky130_fd_sc_hd__dfrtp_1`` in a chain from the kit's schematic netlist. A transient of one clock edge stands for a constraint or pulse-width bisection step, which watches the first flop only (DR6), and one of three and a half clock periods of 5 ns stands for a clock-to-Q point of the last flop. The buffer is taken to cost as much as the inverter. Both synchronisers and the hardened flip-flop are taken to cost as much as three flops, with 7 by 7 clock-to-Q tables for each output edge (and one from the reset to Q in the three-flop synchroniser), 3 by 3 setup and hold tables (and recovery and removal for the reset) for both data edges bisected in 10 steps, and 10 steps for each pulse width. The run of ``python3 studies/characterisation_budget/run.py`` at commit 4ee8765 gave the following.
 

@@ -341,6 +341,10 @@ def steps(value):
     return round(value / RESOLUTION_PCT)
 
 
+def worst_of_skewed(processes):
+    return max(processes["sf"]["skew_pct_10ns"], processes["fs"]["skew_pct_10ns"])
+
+
 # the width whose worse skew of sf and fs is least, then the one with less skew at tt, then the narrower
 def choose(results):
     candidates = []
@@ -348,8 +352,7 @@ def choose(results):
         missing = [process for process in ("sf", "fs", "tt") if process not in processes]
         if missing:
             raise StudyError(f"width {shown(width)} um has no result at {', '.join(missing)}")
-        worst = max(processes["sf"]["skew_pct_10ns"], processes["fs"]["skew_pct_10ns"])
-        candidates.append(((steps(worst), steps(processes["tt"]["skew_pct_10ns"]), width), width))
+        candidates.append(((steps(worst_of_skewed(processes)), steps(processes["tt"]["skew_pct_10ns"]), width), width))
     if not candidates:
         raise StudyError("no results to choose from")
     return min(candidates)[1]
@@ -359,10 +362,6 @@ def neighbours(widths_nm, chosen):
     ordered = sorted(widths_nm)
     index = ordered.index(chosen)
     return ordered[max(0, index - 1):index + 2]
-
-
-def worst_of_skewed(processes):
-    return max(processes["sf"]["skew_pct_10ns"], processes["fs"]["skew_pct_10ns"])
 
 
 def failures(results, limit):

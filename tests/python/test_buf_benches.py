@@ -23,6 +23,7 @@ MID_TOP_HOLD = "14.5e-6"
 OUTPUT_NS = 0.69 * 5e3 * 10e-15 * 1e9
 
 run = study_modules.load("hysteresis")
+checks = study_modules.load("buffer_checks")
 
 
 def stand_in(case, name, **values):
@@ -209,8 +210,5 @@ def test_saved_waveform_holds_the_noise_and_the_same_count():
     assert VDD + 0.09 < max(inputs) <= VDD + 0.1
 
     for column, name in ((2, ""), (3, "kit_")):
-        high = [row[column] > VDD / 2 for row in rows]
-        times = [rows[index][0] for index in range(1, len(rows)) if high[index] != high[index - 1]]
-        counted = [sum(time < FALL_START for time in times), sum(time >= FALL_START for time in times)]
-        assert counted == edges(values, name)
+        assert list(checks.count_edges(rows, column, VDD / 2, FALL_START)) == edges(values, name)
     assert edges(values, "")[0] > 1

@@ -24,10 +24,12 @@ endif
 
 LIBERTY_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHARACTERISED := $(BUILD)/lib/characterised
+BLOCK_DIR := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK_DIR)/results/sky130hd/frontend/base
 
-.PHONY: all layout thresholds extract liberty views test unit integration signoff clean
+.PHONY: all layout thresholds extract liberty views block test unit integration signoff clean
 
-all: layout liberty signoff
+all: layout liberty block signoff
 
 $(BUILD)/cmake/Makefile: CMakeLists.txt tests/unit/CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
@@ -47,15 +49,26 @@ liberty: extract
 	$(BUILD)/cmake/fostr-characterise --build $(BUILD) --jobs $(JOBS) $(CELLS)
 	touch $(CHARACTERISED)
 
-# the tests read the characterised views, and build them only when there are none
+# the tests read the characterised views and the routed block, and build them only when there are none
 $(CHARACTERISED):
 	$(MAKE) liberty
+
+$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def &:
+	$(MAKE) block
 
 # committed copies of views rebuilt just now, which signoff compares
 views: liberty
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 	cp $(LIBERTY_CORNERS:%=$(BUILD)/lib/fostr__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+
+# the routed block starts from an empty folder each time, because the flow's
+# rules do not depend on the block's hook scripts (review DR4)
+block: layout
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it names OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	$(MAKE) -C $(BLOCK_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(JOBS)
 
 signoff:
 	signoff run signoff/fostr.toml
@@ -66,7 +79,7 @@ unit: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -LE known_miss
 
-integration: extract thresholds $(CHARACTERISED) $(TEST_SETUP)
+integration: extract thresholds $(CHARACTERISED) $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def $(TEST_SETUP)
 	$(TEST_PYTHON) -m pytest -q tests/python
 
 $(VENV)/ready: tests/requirements.txt

@@ -10,6 +10,13 @@ PORTS = [
     ("rst_n", None, "fostr__schmitt_inv_1", "A"),
 ]
 
+# every Fostr instance of block/frontend.v, which the flow must keep
+INSTANCES = [
+    *[(f"g_line[{bit}].u_line_buf", "fostr__schmitt_buf_1") for bit in range(8)],
+    ("u_rst_inv", "fostr__schmitt_inv_1"),
+    ("u_rst_buf", "fostr__schmitt_buf_1"),
+]
+
 PASS, FAIL, UNJUDGED = 0, 1, 2
 
 TOKEN = re.compile(r"""
@@ -74,6 +81,7 @@ class Netlist:
     header: list = field(default_factory=list)
     declarations: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    instances: dict = field(default_factory=dict)
     aliases: list = field(default_factory=list)
     ties: list = field(default_factory=list)
 
@@ -269,6 +277,7 @@ class Parser:
         if instance in self.instances:
             raise NetlistError(f"instance {identifier(instance)} appears twice", start.line)
         self.instances.add(instance)
+        self.netlist.instances[instance] = master
         self.symbol("(")
         pins = set()
         if not self.at_symbol(")"):
@@ -396,6 +405,20 @@ def judge(netlist):
     return passed, lines
 
 
+def judge_instances(netlist):
+    lines = []
+    passed = True
+    for name, master in INSTANCES:
+        found = netlist.instances.get(name)
+        if found == master:
+            lines.append(f"instance {identifier(name)} pass  {master}")
+            continue
+        passed = False
+        problem = "missing" if found is None else found
+        lines.append(f"instance {identifier(name)} FAIL  {problem}, expected {master}")
+    return passed, lines
+
+
 def read(path):
     try:
         text = Path(path).read_text(encoding="utf-8")
@@ -423,9 +446,10 @@ def main(arguments):
             print(f"check_ports: {path}: {problem}", file=sys.stderr)
         return UNJUDGED
 
-    passed, lines = judge(netlist)
-    print("\n".join(lines))
-    return PASS if passed else FAIL
+    ports_passed, port_lines = judge(netlist)
+    instances_passed, instance_lines = judge_instances(netlist)
+    print("\n".join(port_lines + instance_lines))
+    return PASS if ports_passed and instances_passed else FAIL
 
 
 if __name__ == "__main__":

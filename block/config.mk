@@ -1,6 +1,4 @@
-# OpenROAD-flow-scripts configuration of the block frontend on sky130hd.
-# Run from build/block by `make block` at the project's root.
-
+# run from build/block by make block
 FOSTR_ROOT := $(realpath $(dir $(DESIGN_CONFIG))/..)
 FOSTR_CELLS := fostr__schmitt_inv_1 fostr__schmitt_buf_1
 
@@ -10,27 +8,27 @@ export PLATFORM    = sky130hd
 export VERILOG_FILES = $(FOSTR_ROOT)/block/frontend.v
 export SDC_FILE      = $(FOSTR_ROOT)/block/frontend.sdc
 
-# The Fostr cells: committed LEF and typical Liberty, and the GDS that
-# `make layout` has just drawn.
+# committed LEF and typical Liberty of the Fostr cells, and the GDS that
+# make layout has just drawn
 export ADDITIONAL_LEFS = $(foreach cell,$(FOSTR_CELLS),$(FOSTR_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(FOSTR_ROOT)/lib/fostr__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach cell,$(FOSTR_CELLS),$(FOSTR_ROOT)/build/gds/$(cell).gds)
 
-# Synthesis and repair never pick a Fostr cell; the block places them by hand
-# (first review, DR2).
+# the block instantiates its Fostr cells by hand, and synthesis and repair
+# never pick one (DR2)
 export DONT_USE_CELLS += fostr__*
 
-# set_dont_touch on every Fostr instance and on the nets of the line and
-# rst_n ports, before anything in the floorplan step can remove or buffer them.
+# set_dont_touch on every Fostr instance before the floorplan step, released
+# for global_connect during the power grid step only
 export PRE_FLOORPLAN_TCL = $(FOSTR_ROOT)/block/keep_fostr.tcl
 export PRE_PDN_TCL       = $(FOSTR_ROOT)/block/release_fostr.tcl
 export POST_PDN_TCL      = $(FOSTR_ROOT)/block/keep_fostr.tcl
 
-# Port buffers on outputs only: a kit buffer in front of a line would take the
-# noisy edge before its Schmitt input does (DR2).
+# port buffers on the outputs only, so that each line and rst_n meets its
+# Schmitt input first (DR2)
 export BUFFER_PORTS_ARGS = -outputs
 
-# Taps at the same x in every row, at most 27.6 um apart (DR3).
+# taps at the same x in every row, at most 27.6 um apart (DR3)
 export TAPCELL_TCL = $(FOSTR_ROOT)/block/tapcell.tcl
 
 export CORE_UTILIZATION = 40

@@ -1,11 +1,5 @@
-// The sensor front end in miniature: eight asynchronous, slow-edged lines
-// brought into the clk domain, with level and one-cycle edge outputs.
-//
-// Until the synchroniser cells exist, each line enters through its own
-// fostr__schmitt_buf_1 and then two flip-flops written in RTL. rst_n enters
-// through fostr__schmitt_inv_1 and fostr__schmitt_buf_1, so that every built
-// row cell is placed. The Fostr cells are instantiated by hand; the flow keeps
-// them (set_dont_touch) and never picks them itself (DONT_USE_CELLS).
+// the synchronisers are kit flip-flops written in RTL until the Fostr
+// synchroniser cells exist
 `default_nettype none
 
 module frontend (
@@ -17,8 +11,7 @@ module frontend (
     output wire [7:0] fall
 );
 
-    // Reset: the Schmitt inverter's output is high while rst_n is low, and
-    // the Schmitt buffer passes it on as the active-high asynchronous reset.
+    // reset input, active high after the inverter
     wire rst_inv;
     wire rst_async;
 
@@ -32,8 +25,7 @@ module frontend (
         .X(rst_async)
     );
 
-    // The reset is asserted at once and released on a clock edge, two flops
-    // after rst_n rises, so that no flop below sees its release near an edge.
+    // asserted at once, released two clock edges after rst_n rises
     reg [1:0] rst_sync;
     always @(posedge clk or posedge rst_async) begin
         if (rst_async) begin
@@ -44,8 +36,7 @@ module frontend (
     end
     wire rst_b = rst_sync[1];
 
-    // One Schmitt buffer per line, then a two-flop synchroniser and the
-    // previous level, from which the edge pulses are decoded.
+    // line inputs
     wire [7:0] line_clean;
     reg  [7:0] meta;
     reg  [7:0] sync;
@@ -61,6 +52,7 @@ module frontend (
         end
     endgenerate
 
+    // two-flop synchronisers and the previous level for the edge pulses
     always @(posedge clk or negedge rst_b) begin
         if (!rst_b) begin
             meta <= 8'h00;

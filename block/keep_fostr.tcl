@@ -1,12 +1,9 @@
-# Keep every Fostr cell of the block as it was instantiated (first review, DR2):
-# global placement's remove_buffers would delete the Schmitt buffer, whose
-# Liberty function is a plain buffer, and repair would resize or buffer round
-# the cells. Also keep the nets of the ports that enter through a Schmitt
-# input, so that nothing is put between a port and its cell.
-#
-# Run before the floorplan and again after the power grid, which needs the
-# cells released (release_fostr.tcl). Once supply nets exist, every Fostr
-# supply pin must be on one.
+# global placement's remove_buffers would delete a Schmitt buffer whose input
+# is not a port, because its Liberty function is a plain buffer, and
+# buffer_ports would put a kit buffer in front of each Schmitt input (review
+# DR2). set_dont_touch on every Fostr instance stops both. This runs before the
+# floorplan and again after the power grid, for which release_fostr.tcl lets
+# the cells go, and from then on every Fostr supply pin must be on a net.
 
 set block [ord::get_db_block]
 set kept 0
@@ -28,7 +25,7 @@ foreach inst [$block getInsts] {
   }
   foreach iterm [$inst getITerms] {
     set pin [[$iterm getMTerm] getName]
-    if { [[$iterm getMTerm] getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL" } {
+    if { $pin in {VPWR VGND VPB VNB} && [$iterm getNet] eq "NULL" } {
       utl::error FLW 9003 "keep_fostr: supply pin $pin of [$inst getName] is on no net"
     }
   }
@@ -37,16 +34,3 @@ if { $kept == 0 } {
   utl::error FLW 9001 "keep_fostr: the netlist has no fostr__* instance"
 }
 puts "keep_fostr: set_dont_touch on $kept Fostr instances"
-
-set port_nets 0
-foreach bterm [$block getBTerms] {
-  set name [$bterm getName]
-  if { [regexp {^line\[[0-7]\]$} $name] || $name eq "rst_n" } {
-    [$bterm getNet] setDoNotTouch 1
-    incr port_nets
-  }
-}
-if { $port_nets != 9 } {
-  utl::error FLW 9002 "keep_fostr: found $port_nets of the 9 line and rst_n port nets"
-}
-puts "keep_fostr: set_dont_touch on $port_nets port nets"

@@ -1,11 +1,8 @@
-# Tap cells of the block frontend (first review, DR3).
-#
-# The platform's script staggers taps between rows, which leaves no gap wider
-# than about 13.3 um in a row pair, too narrow for a double-height cell. Here
-# every row gets its taps at the same x: one at the row's start, then one each
-# 27.6 um (60 unithd sites), and one at the row's end when the last would
-# leave more than 13.8 um without a tap. Every point of a row is then within
-# 13.8 um of a tap's centre; the kit's limit is 15 um.
+# the platform's script staggers taps between rows, which leaves no gap wider
+# than about 13.3 um in a row pair, too narrow for a double-height cell (review
+# DR3). Here every row gets its taps at the same x, one at the row's start and
+# one each 27.6 um (60 sites), with one more at the row's end when the last
+# would leave over 13.8 um without a tap. The kit's limit is 15 um.
 
 set tap_master_name $::env(TAP_CELL_NAME)
 set tap_pitch_um 27.6

@@ -1,7 +1,7 @@
 Build and CI
 ============
 
-``make`` builds the layout views, extracts and characterises every cell, and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs the three parts of ``make`` as stages of their own and then ``make test``, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
+``make`` builds the layout views, extracts and characterises every cell, places and routes the block ``frontend``, and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs the four parts of ``make`` as stages of their own and then ``make test``, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
 
 .. list-table::
    :header-rows: 1
@@ -16,10 +16,12 @@ Build and CI
      - ``make extract``, then ``fostr-characterise`` at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
    * - ``make views``
      - ``make liberty``, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
+   * - ``make block``
+     - ``make layout``, then the routed block ``frontend`` with OpenROAD-flow-scripts from ``$FLOW_HOME``, in an emptied ``build/block`` (see ``doc/block.rst``)
    * - ``make signoff``
      - ``signoff run signoff/fostr.toml``
    * - ``make``
-     - ``make layout``, ``make liberty`` and ``make signoff``
+     - ``make layout``, ``make liberty``, ``make block`` and ``make signoff``
    * - ``make test``
      - ``make unit`` (ctest) and ``make integration`` (pytest in ``tests/python``)
    * - ``make thresholds``

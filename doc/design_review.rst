@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and row BK1 while the routed block was built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -22,18 +22,18 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
-     - ``set_dont_touch`` on every ``fostr__*`` instance before floorplanning, ``fostr__*`` in ``DONT_USE_CELLS``, and no port buffers on ``line`` and ``rst_n``.
-     - The routed block is not built yet. ``signoff``'s ``routed`` check and a block test on the final netlist will cover it (``fostr:routed`` and ``library:block:frontend`` are pending).
+     - ``set_dont_touch`` on every ``fostr__*`` instance before floorplanning (``block/keep_fostr.tcl``), ``fostr__*`` in ``DONT_USE_CELLS``, and port buffers on the outputs only (``BUFFER_PORTS_ARGS = -outputs``). With the instances marked, ``buffer_ports`` also refuses the inputs by itself (RSZ-0085).
+     - ``signoff``'s ``routed`` check, which finds both Fostr cells in the routed block as now drawn. ``tests/python/test_block_ports.py``, which requires on the final netlist that each ``line`` and ``rst_n`` port loads only its Fostr cell's A and that all ten Fostr instances of ``block/frontend.v`` are kept, with hand-written cases for a kit buffer in between, a second load and a lost instance. The fault entry ``fostr_instances_not_kept``, which removes the mark: in a run of it the flow deleted all nine Schmitt buffers, and the ``routed`` check must fail (see ``doc/block.rst``).
    * - DR3
      - The platform's staggered taps leave at most about 13.3 um free in a row pair, too little for a 35-site double-height cell (DPL-0036).
      - blocks the block with the three-flop synchroniser
-     - The block's own ``TAPCELL_TCL`` places taps at the same x in both rows of a pair, at most 27.6 um apart.
-     - Not built yet. The routed block with ``fostr__schmitt_sync3r_1`` placed and ``signoff``'s DRC of that block will cover it.
+     - The block's own ``TAPCELL_TCL`` (``block/tapcell.tcl``) places taps at the same x in every row, at most 27.6 um apart.
+     - ``tests/python/test_block_taps.py`` checks the routed block's DEF (same x in both rows of each pair, no gap over 27.6 um, no point over 13.8 um from a tap centre) and hand-written cases just past each limit. The routed block holds no double-height cell yet, so the placement of ``fostr__schmitt_sync3r_1`` and ``signoff``'s DRC of that block are still to come (``library:block:frontend`` is pending).
    * - DR4
      - The pdngen fault patches the flow's hook scripts, which the flow's make rules do not depend on, so the healthy block would stay in place and the fault would not be caught.
      - breaks the faults check
-     - The fault's build starts the block from a clean folder (``make block-clean block``).
-     - Not built yet. ``signoff``'s ``faults`` check with the ``dbl_rows_through_pdn`` entry will cover it.
+     - ``make block`` deletes ``build/block`` before it runs the flow, so every build of the block, a fault's included, starts from an empty folder.
+     - ``signoff``'s ``faults`` check with the ``fostr_instances_not_kept`` entry, whose patch changes only a hook script and whose build is ``make block``. The ``dbl_rows_through_pdn`` entry comes with the double-height cells and is not built yet.
    * - DR5
      - A quasi-static sweep that starts inside the window powers up with Y low and never crosses V+. A different hold moved V- by 1.3 mV. Separate ``.dc`` sweeps were seen to keep their state in one set-up.
      - breaks the hysteresis study
@@ -149,5 +149,10 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - weakens the faults check
      - The patch moves MN3's gate to A in both schematics, so that both cells pass LVS under the fault, and a second entry, ``mn3_gate_to_input_buffer``, requires ``buf_width`` to catch it.
      - ``signoff``'s ``faults`` check, which passes both entries (``inv_width`` 0 V at ff_n40C_1v95, ``buf_width`` at most 0.0045 V at every corner, at commit d1df9a5).
+   * - BK1
+     - ``global_connect`` skips an instance marked do-not-touch (ODB-0383), so the first routed block left every Fostr cell's VPWR, VGND, VPB and VNB on no net. Magic and KLayout found no DRC violation in it, but ``signoff``'s LVS of the block failed on the missing supply nets.
+     - breaks the routed block's LVS
+     - ``block/release_fostr.tcl`` clears the mark for the power grid step, whose ``global_connect`` then connects the cells, and ``block/keep_fostr.tcl`` sets it again after the step and stops the flow if any Fostr supply pin is on no net.
+     - ``signoff``'s ``routed`` check, whose LVS of the block passes (1202 devices match).
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -11,6 +11,7 @@ CHECK = REPOSITORY / "block" / "check_ports.py"
 CASES = REPOSITORY / "tests" / "cases" / "block_ports"
 ROUTED = Path("block") / "results" / "sky130hd" / "frontend" / "base" / "6_final.v"
 PORTS = [f"line[{bit}]" for bit in range(8)] + ["rst_n"]
+INSTANCES = [f"\\g_line[{bit}].u_line_buf" for bit in range(8)] + ["u_rst_inv", "u_rst_buf"]
 
 
 def check(*arguments):
@@ -21,9 +22,21 @@ def check(*arguments):
 def verdicts(run):
     rows = {}
     for line in run.stdout.splitlines():
+        if line.startswith("instance "):
+            continue
         port, verdict, detail = line.split(maxsplit=2)
         rows[port] = (verdict, detail)
     assert list(rows) == PORTS, run.stdout
+    return rows
+
+
+def instance_verdicts(run):
+    rows = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("instance "):
+            _, name, verdict, detail = line.split(maxsplit=3)
+            rows[name] = (verdict, detail)
+    assert list(rows) == INSTANCES, run.stdout
     return rows
 
 
@@ -36,6 +49,7 @@ def test_healthy_netlist_passes():
     for bit in range(8):
         assert rows[f"line[{bit}]"] == ("pass", f"\\g_line[{bit}].u_line_buf  fostr__schmitt_buf_1 A")
     assert rows["rst_n"] == ("pass", "u_rst_inv fostr__schmitt_inv_1 A")
+    assert {verdict for verdict, _ in instance_verdicts(run).values()} == {"pass"}
     assert run.stderr == ""
 
 
@@ -73,6 +87,20 @@ def test_faulty_port_fails(name, port, detail):
     verdict, found = rows.pop(port)
     assert verdict == "FAIL"
     assert found.startswith(detail), found
+    assert {verdict for verdict, _ in rows.values()} == {"pass"}
+
+
+# a Fostr instance that the flow removed or swapped fails, though every port still passes
+@pytest.mark.parametrize("name, detail", [
+    ("rst_buf_removed.v", "missing, expected fostr__schmitt_buf_1"),
+    ("rst_buf_kit_master.v", "sky130_fd_sc_hd__buf_1, expected fostr__schmitt_buf_1"),
+])
+def test_lost_fostr_instance_fails(name, detail):
+    run = check(CASES / name)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert {verdict for verdict, _ in verdicts(run).values()} == {"pass"}
+    rows = instance_verdicts(run)
+    assert rows.pop("u_rst_buf") == ("FAIL", detail)
     assert {verdict for verdict, _ in rows.values()} == {"pass"}
 
 
@@ -122,3 +150,4 @@ def test_routed_frontend_passes():
     run = check(netlist)
     assert run.returncode == 0, run.stdout + run.stderr
     assert {verdict for verdict, _ in verdicts(run).values()} == {"pass"}
+    assert {verdict for verdict, _ in instance_verdicts(run).values()} == {"pass"}

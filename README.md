@@ -12,21 +12,23 @@ Every cell is generated from C++17 source by the project's own geometry core, wh
 | `fostr__schmitt_sync3r_1` | three-flop synchroniser with reset, double height | not built |
 | `fostr__mhdff_1` | metastability-hardened flip-flop | not built |
 
+The block `frontend` in `block/` brings eight lines through the Schmitt buffer into a clock domain, with the reset through the Schmitt inverter and buffer. `make block` places and routes it among `sky130_fd_sc_hd` cells with OpenROAD-flow-scripts, and `signoff` checks its DRC and LVS and that it uses every row cell as now drawn.
+
 What is not built or not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Use
 
-    make        # build every view, then run signoff run signoff/fostr.toml
+    make        # build every view and the routed block, then run signoff run signoff/fostr.toml
     make test   # C++ unit tests (ctest) and integration tests (pytest)
 
 The views are written to `build/`. The committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, so `make views` rebuilds them and copies them there whenever a cell changes.
 
 ## Tools
 
-The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the routed block, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 `.ci/run` installs the system packages that the build uses and runs both commands, then prints `signoff/pending`.
 
 ## Documents
 
-The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the hysteresis benches and the sweep-method study (`doc/hysteresis.rst`), the hand-calculated thresholds (`doc/thresholds.rst`), the characterisation and Liberty (`doc/characterisation.rst`), the geometry core and the layouts (`doc/layout.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).
+The reference manual is in `doc/`: the cells and their sizing (`doc/cells.rst`), the hysteresis benches and the sweep-method study (`doc/hysteresis.rst`), the hand-calculated thresholds (`doc/thresholds.rst`), the characterisation and Liberty (`doc/characterisation.rst`), the geometry core and the layouts (`doc/layout.rst`), the routed block (`doc/block.rst`), the build and its stage times (`doc/build.rst`) and the design review table (`doc/design_review.rst`).

@@ -23,7 +23,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
      - ``set_dont_touch`` on every ``fostr__*`` instance before floorplanning (``block/keep_fostr.tcl``), ``fostr__*`` in ``DONT_USE_CELLS``, and port buffers on the outputs only (``BUFFER_PORTS_ARGS = -outputs``). With the instances marked, ``buffer_ports`` also refuses the inputs by itself (RSZ-0085).
-     - ``signoff``'s ``routed`` check, which finds both Fostr cells in the routed block as now drawn. ``tests/python/test_block_ports.py``, which requires on the final netlist that each ``line`` and ``rst_n`` port loads only its Fostr cell's A and that all ten Fostr instances of ``block/frontend.v`` are kept, with hand-written cases for a kit buffer in between, a second load and a lost instance. The fault entry ``fostr_instances_not_kept``, which removes the mark: in a run of it the flow deleted all nine Schmitt buffers, and the ``routed`` check must fail (see ``doc/block.rst``).
+     - ``signoff``'s ``routed`` check, which finds both Fostr cells in the routed block as now drawn. ``tests/python/test_block_ports.py``, which requires on the final netlist that each ``line`` and ``rst_n`` port loads only its Fostr cell's A and that all ten Fostr instances of ``block/frontend.v`` are kept, with hand-written cases for a kit buffer in between, a second load and a lost instance. The fault entry ``fostr_instances_not_kept``, which removes the mark: in a run of it the flow deleted all nine Schmitt buffers, and ``signoff``'s ``faults`` check passed the entry in the CI run at commit 38cfc58, caught by ``routed:uses/fostr__schmitt_buf_1`` (see ``doc/block.rst``).
    * - DR3
      - The platform's staggered taps leave at most about 13.3 um free in a row pair, too little for a 35-site double-height cell (DPL-0036).
      - blocks the block with the three-flop synchroniser
@@ -153,6 +153,6 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - ``global_connect`` skips an instance marked do-not-touch (ODB-0383), so the first routed block left every Fostr cell's VPWR, VGND, VPB and VNB on no net. Magic and KLayout found no DRC violation in it, but ``signoff``'s LVS of the block failed on the missing supply nets.
      - breaks the routed block's LVS
      - ``block/release_fostr.tcl`` clears the mark for the power grid step, whose ``global_connect`` then connects the cells, and ``block/keep_fostr.tcl`` sets it again after the step and stops the flow if any Fostr supply pin is on no net.
-     - ``signoff``'s ``routed`` check, whose LVS of the block passes (1202 devices match).
+     - ``signoff``'s ``routed`` check, whose LVS of the block passed with 1202 devices matched in the CI run at commit 38cfc58.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

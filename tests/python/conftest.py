@@ -18,6 +18,13 @@ def build_folder():
     return folder if folder.is_absolute() else REPOSITORY / folder
 
 
+def routed_file(name):
+    path = build_folder() / "block" / "results" / "sky130hd" / "frontend" / "base" / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make block writes it, or set FOSTR_BUILD")
+    return path
+
+
 class BuiltCell:
     def __init__(self, name, build, problem=None):
         self._name = name

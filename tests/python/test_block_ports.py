@@ -4,12 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import build_folder
+from conftest import routed_file
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CHECK = REPOSITORY / "block" / "check_ports.py"
 CASES = REPOSITORY / "tests" / "cases" / "block_ports"
-ROUTED = Path("block") / "results" / "sky130hd" / "frontend" / "base" / "6_final.v"
 PORTS = [f"line[{bit}]" for bit in range(8)] + ["rst_n"]
 INSTANCES = [f"\\g_line[{bit}].u_line_buf" for bit in range(8)] + ["u_rst_inv", "u_rst_buf"]
 
@@ -144,10 +143,7 @@ def test_no_netlist_argument_exits_2():
 # the routed block
 
 def test_routed_frontend_passes():
-    netlist = build_folder() / ROUTED
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; make block writes it, or set FOSTR_BUILD")
-    run = check(netlist)
+    run = check(routed_file("6_final.v"))
     assert run.returncode == 0, run.stdout + run.stderr
     assert {verdict for verdict, _ in verdicts(run).values()} == {"pass"}
     assert {verdict for verdict, _ in instance_verdicts(run).values()} == {"pass"}

@@ -4,12 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import build_folder
+from conftest import routed_file
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 SCRIPT = REPOSITORY / "block" / "check_taps.py"
 CASES = REPOSITORY / "tests" / "cases" / "block_taps"
-FINAL_DEF = Path("block") / "results" / "sky130hd" / "frontend" / "base" / "6_final.def"
 
 
 def check(path):
@@ -90,9 +89,6 @@ def test_unreadable_inputs_exit_2(name, message):
 # routed block
 
 def test_frontend_taps_hold():
-    path = build_folder() / FINAL_DEF
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run the block flow or set FOSTR_BUILD")
-    run = check(path)
+    run = check(routed_file("6_final.def"))
     assert run.returncode == 0, run.stdout + run.stderr
     assert lines_of(run, "ROW_16 N (top row without a partner, checked alone): pass")

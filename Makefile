@@ -27,7 +27,7 @@ CHARACTERISED := $(BUILD)/lib/characterised
 BLOCK_DIR := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/sky130hd/frontend/base
 
-.PHONY: all layout thresholds extract liberty views block test unit integration signoff clean
+.PHONY: all layout thresholds extract liberty views block block-clean test unit integration signoff clean
 
 all: layout liberty block signoff
 
@@ -69,6 +69,9 @@ block: layout
 	rm -rf $(BLOCK_DIR)
 	mkdir -p $(BLOCK_DIR)
 	$(MAKE) -C $(BLOCK_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(JOBS)
+
+block-clean:
+	rm -rf $(BLOCK_DIR)
 
 signoff:
 	signoff run signoff/fostr.toml

@@ -18,6 +18,8 @@ Build and CI
      - ``make liberty``, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
    * - ``make block``
      - ``make layout``, then the routed block ``frontend`` with OpenROAD-flow-scripts from ``$FLOW_HOME``, in an emptied ``build/block`` (see ``doc/block.rst``)
+   * - ``make block-clean``
+     - deletes ``build/block``
    * - ``make signoff``
      - ``signoff run signoff/fostr.toml``
    * - ``make``

@@ -88,7 +88,7 @@ Checks
 
 ``signoff run signoff/fostr.toml`` reads ``6_final.odb`` and ``6_final.gds`` under ``[routed]``. Its ``routed`` check requires that the block uses every row cell of the library as it is now drawn, and runs Magic's and KLayout's DRC and an LVS of the whole block. It does not check the block's timing, antennas or density.
 
-Two checks of the project's own read the routed block, and ``make test`` runs both on it with hand-written cases in ``tests/cases``.
+Two checks of the project's own read the routed block, and ``make test`` runs both on it with hand-written cases in ``tests/cases``, together with a simulation of the block.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +104,8 @@ Two checks of the project's own read the routed block, and ``make test`` runs bo
      - Every ``unithd`` row holds taps on its site grid, no two more than 27.6 um apart and none more than 13.8 um from the row's ends, and both rows of each pair (an unflipped row and the flipped row above it) hold taps at the same x. An odd top row is checked alone.
 
 Each exits 0 when the block passes, 1 when it fails and 2 when the file cannot be read or holds a statement that it does not parse, so that an unreadable netlist never passes. The tests fail when ``make block`` has not written the files.
+
+The testbench ``tests/block/frontend_tb.v`` drives the block with a 10 ns clock and compares ``level``, ``rise`` and ``fall`` 1 ns before every rising edge with a reference model in the testbench (414 comparisons in 138 cycles). The reset is held while the lines toggle and is released with every line high, so that a release one edge early or late shows. The lines then change together, carry one-cycle pulses and follow a 16-bit LFSR with a fixed seed, and a reset in mid-run must clear every output before the next edge. ``tests/python/test_block_sim.py`` runs it in Icarus Verilog on the RTL with the Fostr cells' Verilog models, with their specify delays, and on the routed ``6_final.v`` with the kit's functional models at unit delay. Four deliberately wrong copies of the RTL in ``tests/cases/block_sim`` (the level after one flip-flop, ``rise`` and ``fall`` swapped, the reset released after one edge, and a synchronous reset of the line flip-flops) must each fail it.
 
 Results
 -------

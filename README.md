@@ -25,7 +25,7 @@ The views are written to `build/`. The committed LEF, Liberty and Verilog in `le
 
 ## Tools
 
-The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the routed block, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the routed block, Icarus Verilog for its simulation, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 `.ci/run` installs the system packages that the build uses and runs both commands, then prints `signoff/pending`.
 

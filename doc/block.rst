@@ -110,7 +110,7 @@ The testbench ``tests/block/frontend_tb.v`` drives the block with a 10 ns clock 
 Results
 -------
 
-The figures below are from the block that ``.ci/run`` built at commit 38cfc58 in a fresh clone, confined to two cores with ``taskset -c 0,1``. The flow's seed is fixed, and a build of the same sources on eight cores gave the same cells, area and slacks.
+The figures below are from the block that ``.ci/run`` built at commit f0d27c9 in a fresh clone, confined to two cores with ``taskset -c 0,1``. The flow's seed is fixed, and the block built the same way at commit 38cfc58, and one built on eight cores from the same sources, had the same cells, area and slacks.
 
 The die is 50.63 um square, with a core of 17 rows of 104 sites (47.84 by 46.24 um, 2212.1 um2). The cells other than fill take 1280 um2, which is 58% of the core. Synthesis alone gave 945.9 um2, of which the flip-flops take 650.6 um2. Taps, port buffers and the clock tree make up the rest.
 
@@ -180,4 +180,4 @@ The flow times the block at its own corner only, typical at 25 C and 1.8 V with 
 
 The flow's own antenna check found no violation, and detailed routing left no DRC violation. ``signoff``'s ``routed`` check of the same build passed, with no violation in Magic's or KLayout's DRC and 1202 devices matched in LVS.
 
-The block stage of that run took 111 s on the two cores, of which the flow's steps took 70 s by their own logs (synthesis 6 s, floorplan 8 s, placement 10 s, clock tree 9 s, routing 28 s and the final GDS and reports 9 s). The rest is the layout step, which runs ``fostr-layout`` again on the C++ tree already built, and the flow's own make and tool start-ups.
+The block stage of that run took 78 s on the two cores, of which the flow's steps took 50 s by their own logs (synthesis 4 s, floorplan 4 s, placement 6 s, clock tree 5 s, routing 24 s and the final GDS and reports 7 s). The rest is the layout step, which runs ``fostr-layout`` again on the C++ tree already built, and the flow's own make and tool start-ups. The same stage took 107 s on eight cores in a run of the same commit, so more cores do not shorten the flow at this size, and 111 s on two cores at commit 38cfc58 (see ``doc/build.rst`` for how far the machine's speed moves between runs).

@@ -52,7 +52,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first ran at commit 636fdcf on all cores. The second ran at commit 5ef18cf, which changes only a document, confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` (10 sites) and ``fostr__schmitt_buf_1`` (12 sites), both RC-extracted, with five benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, two fault entries and Liberty at three corners, but no routed block. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs of commit f0d27c9 on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first ran on all cores and the second was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` (10 sites) and ``fostr__schmitt_buf_1`` (12 sites), both RC-extracted, with five benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, Liberty at three corners, the routed block ``frontend`` and three fault entries, one of which routes the block again. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
 
 .. list-table::
    :header-rows: 1
@@ -62,31 +62,37 @@ The times below are those that ``.ci/run`` printed for two full runs on 2026-12-
      - 2 cores (s)
      - Budget on 2 cores
    * - install (apt, packages already present)
-     - 7
+     - 5
      - 4
      -
    * - C++ build and layout of every cell
-     - 16
-     - 19
+     - 15
+     - 15
      - 3 min
    * - extraction and characterisation at three corners (``make liberty``)
-     - 74
-     - 182
+     - 86
+     - 159
      - 15 min
-   * - ``signoff run`` whole, two cells, with five benches, the rows over temperature and two faults
-     - 93
-     - 213
+   * - routed block (``make block``)
+     - 107
+     - 78
+     - 7 min
+   * - ``signoff run`` whole, with five benches, the rows over temperature, the routed block and three faults
+     - 237
+     - 369
      - 25 min with the fault runs
-   * - tests (177 ctest, 626 pytest), with the venv
-     - 229
-     - 233
-     - 5 min
+   * - tests (177 ctest, 681 pytest), with the venv
+     - 202
+     - 307
+     - 6 min
    * - total
-     - 419
-     - 651
+     - 652
+     - 932
      - under 60 min
 
-In the two-core run the slowest ``signoff`` checks were ``spec`` (152 s, with the buffer's three benches beside the inverter's two), ``faults`` (60 s), ``arcs`` (47 s) and ``logic`` (42 s). pytest took 165 s of the test stage there and 189 s on 8 cores, because it runs one test at a time. Its slowest test runs the buffer ratio study and a separate deck at tt (50 s). At commit 493fa1c, with the inverter alone, the same two runs took 160 s and 234 s, of which ``make liberty`` took 25 s and 55 s. At commit ad621b8, on the 8-site inverter before the rows over temperature, they took 238 s and 445 s. The routed block has no stage yet.
+The test stage took 307 s on two cores here and 305 s in a two-core run of commit c83df4a, past the plan's 5 minutes. The block's three test files take 6 s of it on two cores. The same stage took 233 s at commit 5ef18cf, before the block, with pytest at 165 s against 250 s here, and the rest of that difference was not traced. The routed block used 78 s and 77 s of its 8 minutes in the same two runs, so one minute of the block's budget has been moved to the tests, which gives the 7 and 6 minutes in the table. With the plan's 2 minutes for the kit reference's ``signoff`` run, which is not built yet, the stages still add up to 58 minutes.
+
+Eight cores did not shorten the block's flow at this size. In the two-core run the slowest ``signoff`` checks were ``faults`` (196 s, of which routing the block again in the fault's copy is the largest part), ``spec`` (172 s), ``arcs`` (49 s) and ``logic`` (34 s). A two-core run of commit 38cfc58, with the same block, took 1256 s, with ``make liberty`` at 268 s, and shows how far the machine's speed can move between runs. Before the block, at commit 636fdcf on 8 cores and 5ef18cf on 2 cores, the runs took 419 s and 651 s. At commit 493fa1c, with the inverter alone, they took 160 s and 234 s.
 
 Characterisation time
 ---------------------

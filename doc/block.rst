@@ -105,7 +105,7 @@ Two checks of the project's own read the routed block, and ``make test`` runs bo
 
 Each exits 0 when the block passes, 1 when it fails and 2 when the file cannot be read or holds a statement that it does not parse, so that an unreadable netlist never passes. The tests fail when ``make block`` has not written the files.
 
-The testbench ``tests/block/frontend_tb.v`` drives the block with a 10 ns clock and compares ``level``, ``rise`` and ``fall`` 1 ns before every rising edge with a reference model in the testbench (414 comparisons in 138 cycles). The reset is held while the lines toggle and is released with every line high, so that a release one edge early or late shows. The lines then change together, carry one-cycle pulses and follow a 16-bit LFSR with a fixed seed, and a reset in mid-run must clear every output before the next edge. ``tests/python/test_block_sim.py`` runs it in Icarus Verilog on the RTL with the Fostr cells' Verilog models, with their specify delays, and on the routed ``6_final.v`` with the kit's functional models at unit delay. Four deliberately wrong copies of the RTL in ``tests/cases/block_sim`` (the level after one flip-flop, ``rise`` and ``fall`` swapped, the reset released after one edge, and a synchronous reset of the line flip-flops) must each fail it.
+The testbench ``tests/block/frontend_tb.v`` drives the block with a 10 ns clock and compares ``level``, ``rise`` and ``fall`` 1 ns before every rising edge with a reference model in the testbench (414 comparisons in 138 cycles). The reset is held while the lines toggle and is released with every line high, so that a release one edge early or late shows. The lines then change together, carry one-cycle pulses and follow a 16-bit LFSR with a fixed seed, and a reset in mid-run must clear every output before the next edge. ``tests/python/test_block_sim.py`` runs it in Icarus Verilog on the RTL with the Fostr cells' Verilog models, with their specify delays, and on the routed ``6_final.v`` with the kit's functional models at unit delay. Four patches in ``tests/cases/block_sim`` each plant a bug in a copy of the RTL (the level after one flip-flop, ``rise`` and ``fall`` swapped, the reset released after one edge, and a synchronous reset of the line flip-flops), and the testbench must report errors on every one.
 
 Results
 -------

@@ -19,10 +19,10 @@ SUMMARY = re.compile(r"^frontend_tb: (\d+) checks, (\d+) errors$", re.MULTILINE)
 CHECKS = 414
 
 WRONG_DESIGNS = {
-    "level_one_flop.v": "level taken after one flop",
-    "rise_fall_swapped.v": "rise and fall swapped",
-    "reset_one_edge.v": "reset synchroniser released after one edge",
-    "reset_synchronous.v": "line flops reset synchronously",
+    "level_one_flop.patch": "level taken after one flop",
+    "rise_fall_swapped.patch": "rise and fall swapped",
+    "reset_one_edge.patch": "reset synchroniser released after one edge",
+    "reset_synchronous.patch": "line flops reset synchronously",
 }
 
 
@@ -36,7 +36,7 @@ class Result(NamedTuple):
 def tool(name):
     path = shutil.which(name)
     if path is None:
-        pytest.fail(f"{name} is not on PATH: the block simulation needs Icarus Verilog")
+        pytest.fail(f"{name} is not on PATH")
     return path
 
 
@@ -87,13 +87,24 @@ def test_routed_netlist_passes(tmp_path):
 
 # wrong designs that the testbench must reject
 
+def wrong_design(folder, name):
+    copy = folder / "block" / "frontend.v"
+    copy.parent.mkdir(parents=True)
+    shutil.copyfile(RTL, copy)
+    applied = subprocess.run([tool("git"), "apply", str(CASES / name)], cwd=folder, capture_output=True, text=True,
+                             timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert copy.read_text() != RTL.read_text()
+    return copy
+
+
 def test_every_wrong_design_is_listed():
-    assert sorted(path.name for path in CASES.glob("*.v")) == sorted(WRONG_DESIGNS)
+    assert sorted(path.name for path in CASES.iterdir()) == sorted(WRONG_DESIGNS)
 
 
-@pytest.mark.parametrize("name", sorted(WRONG_DESIGNS), ids=lambda name: name.removesuffix(".v"))
+@pytest.mark.parametrize("name", sorted(WRONG_DESIGNS), ids=lambda name: name.removesuffix(".patch"))
 def test_wrong_design_is_caught(tmp_path, name):
-    result = simulate(tmp_path, CASES / name)
+    result = simulate(tmp_path, wrong_design(tmp_path, name))
     assert result.checks == CHECKS, result.log
     assert result.errors > 0, f"{WRONG_DESIGNS[name]} passed the testbench:\n{result.log}"
     assert result.status != 0, f"{result.errors} errors, but vvp exited with 0:\n{result.log}"

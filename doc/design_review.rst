@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and row BK1 while the routed block was built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -154,5 +154,10 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - breaks the routed block's LVS
      - ``block/release_fostr.tcl`` clears the mark for the power grid step, whose ``global_connect`` then connects the cells, and ``block/keep_fostr.tcl`` sets it again after the step and stops the flow if any Fostr supply pin is on no net.
      - ``signoff``'s ``routed`` check, whose LVS of the block passed with 1202 devices matched in the CI run at commit 38cfc58.
+   * - BK2
+     - With the block in CI, the test stage took 305 s and 307 s on two cores (commits c83df4a and f0d27c9), past the plan's 5 minutes. The block's three test files take 6 s of it, and pytest took 250 s against 165 s at commit 5ef18cf, a difference that was not traced.
+     - costs CI budget
+     - One minute of the routed block's 8 minutes, of which it used 78 s, is moved to the tests, openly in the stage table of ``doc/build.rst``. The total stays at 58 minutes.
+     - The stage times that ``.ci/run`` prints, tabled in ``doc/build.rst`` for commit f0d27c9.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

@@ -2,6 +2,7 @@ import functools
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,19 @@ CASES = REPOSITORY / "tests" / "cases" / "layout"
 def build_folder():
     folder = Path(os.environ.get("FOSTR_BUILD", "build"))
     return folder if folder.is_absolute() else REPOSITORY / folder
+
+
+# copies source into folder under the path that the patch names, and applies the patch there
+def patched_copy(source, patch, folder, path):
+    copy = folder / path
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, copy)
+    if shutil.which("git") is None:
+        pytest.fail("git is not on PATH, and the case patches are applied with git apply")
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert copy.read_bytes() != Path(source).read_bytes(), f"{patch} changed nothing"
+    return copy
 
 
 def routed_file(name):

@@ -4,13 +4,21 @@ from pathlib import Path
 
 import pytest
 
-from conftest import routed_file
+from conftest import patched_copy, routed_file
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CHECK = REPOSITORY / "block" / "check_ports.py"
 CASES = REPOSITORY / "tests" / "cases" / "block_ports"
 PORTS = [f"line[{bit}]" for bit in range(8)] + ["rst_n"]
 INSTANCES = [f"\\g_line[{bit}].u_line_buf" for bit in range(8)] + ["u_rst_inv", "u_rst_buf"]
+
+
+# each case but the healthy netlist is a patch of it, applied to a copy named as the case
+def case(name, folder):
+    patch = CASES / name.replace(".v", ".patch")
+    if not patch.is_file():
+        return CASES / name
+    return patched_copy(CASES / "healthy.v", patch, folder, name)
 
 
 def check(*arguments):
@@ -52,8 +60,8 @@ def test_healthy_netlist_passes():
     assert run.stderr == ""
 
 
-def test_assign_aliases_are_followed():
-    run = check(CASES / "alias.v")
+def test_assign_aliases_are_followed(tmp_path):
+    run = check(case("alias.v", tmp_path))
     assert run.returncode == 0, run.stdout + run.stderr
     rows = verdicts(run)
     assert rows["line[2]"] == ("pass", "\\g_line[2].u_line_buf  fostr__schmitt_buf_1 A through line_in2")
@@ -61,8 +69,8 @@ def test_assign_aliases_are_followed():
 
 
 # a reader that took the scalar \line[0] for the port bit would count its inverter and tie cell as loads
-def test_escaped_scalar_is_not_the_port_bit():
-    run = check(CASES / "escaped_scalar_extra.v")
+def test_escaped_scalar_is_not_the_port_bit(tmp_path):
+    run = check(case("escaped_scalar_extra.v", tmp_path))
     assert run.returncode == 0, run.stdout + run.stderr
     assert verdicts(run)["line[0]"] == ("pass", "\\g_line[0].u_line_buf  fostr__schmitt_buf_1 A")
 
@@ -79,8 +87,8 @@ def test_escaped_scalar_is_not_the_port_bit():
     ("escaped_scalar_instead.v", "line[0]", "no load"),
     ("shorted_to_output.v", "line[6]", "shorted to port level[1]"),
 ])
-def test_faulty_port_fails(name, port, detail):
-    run = check(CASES / name)
+def test_faulty_port_fails(tmp_path, name, port, detail):
+    run = check(case(name, tmp_path))
     assert run.returncode == 1, run.stdout + run.stderr
     rows = verdicts(run)
     verdict, found = rows.pop(port)
@@ -94,8 +102,8 @@ def test_faulty_port_fails(name, port, detail):
     ("rst_buf_removed.v", "missing, expected fostr__schmitt_buf_1"),
     ("rst_buf_kit_master.v", "sky130_fd_sc_hd__buf_1, expected fostr__schmitt_buf_1"),
 ])
-def test_lost_fostr_instance_fails(name, detail):
-    run = check(CASES / name)
+def test_lost_fostr_instance_fails(tmp_path, name, detail):
+    run = check(case(name, tmp_path))
     assert run.returncode == 1, run.stdout + run.stderr
     assert {verdict for verdict, _ in verdicts(run).values()} == {"pass"}
     rows = instance_verdicts(run)
@@ -116,8 +124,8 @@ def test_lost_fostr_instance_fails(name, detail):
     ("second_module.v", "second_module.v:69: a second module"),
     ("undeclared_net.v", "undeclared_net.v:27: net clknet_0_clk is not declared"),
 ])
-def test_unjudged_netlist_exits_2(name, message):
-    run = check(CASES / name)
+def test_unjudged_netlist_exits_2(tmp_path, name, message):
+    run = check(case(name, tmp_path))
     assert run.returncode == 2, run.stdout + run.stderr
     assert run.stdout == ""
     assert message in run.stderr

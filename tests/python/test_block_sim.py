@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import pytest
 
-from conftest import routed_file
+from conftest import patched_copy, routed_file
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 TESTBENCH = REPOSITORY / "tests" / "block" / "frontend_tb.v"
@@ -87,24 +87,13 @@ def test_routed_netlist_passes(tmp_path):
 
 # wrong designs that the testbench must reject
 
-def wrong_design(folder, name):
-    copy = folder / "block" / "frontend.v"
-    copy.parent.mkdir(parents=True)
-    shutil.copyfile(RTL, copy)
-    applied = subprocess.run([tool("git"), "apply", str(CASES / name)], cwd=folder, capture_output=True, text=True,
-                             timeout=60)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert copy.read_text() != RTL.read_text()
-    return copy
-
-
 def test_every_wrong_design_is_listed():
     assert sorted(path.name for path in CASES.iterdir()) == sorted(WRONG_DESIGNS)
 
 
 @pytest.mark.parametrize("name", sorted(WRONG_DESIGNS), ids=lambda name: name.removesuffix(".patch"))
 def test_wrong_design_is_caught(tmp_path, name):
-    result = simulate(tmp_path, wrong_design(tmp_path, name))
+    result = simulate(tmp_path, patched_copy(RTL, CASES / name, tmp_path, "block/frontend.v"))
     assert result.checks == CHECKS, result.log
     assert result.errors > 0, f"{WRONG_DESIGNS[name]} passed the testbench:\n{result.log}"
     assert result.status != 0, f"{result.errors} errors, but vvp exited with 0:\n{result.log}"

@@ -62,6 +62,19 @@ def spread_points(corners, rows):
     order = {corner["name"]: index for index, corner in enumerate(corners)}
     return sorted(points.values(), key=lambda point: (order[point["corner"]], point["temp"]))
 
+# a bench without its title line and .end, to be run under another header
+def deck_body(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the bench ({error.strerror})") from error
+    if not lines or not lines[0].startswith("*"):
+        raise StudyError(f"{path}: no title line")
+    if lines[-1].strip().lower() != ".end":
+        raise StudyError(f"{path}: the deck does not end with .end")
+    return "\n".join(lines[1:-1])
+
+
 # a whitespace table as wrdata writes it: one header line, then rows of finite numbers
 def read_table(path, header, noun):
     path = Path(path)

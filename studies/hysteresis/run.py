@@ -14,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, crossings, load_corners, models, read_table, run_ngspice  # noqa: E402
+from common import StudyError, crossings, deck_body, load_corners, models, read_table, run_ngspice  # noqa: E402
 
 CELL = "fostr__schmitt_inv_1"
 BENCH = REPOSITORY / "benches" / "schmitt_inv_hysteresis.sp"
@@ -62,15 +62,7 @@ def load_corner(path, name):
 
 
 def bench_body(path=BENCH):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the bench ({error.strerror})") from error
-    if not lines or not lines[0].startswith("*"):
-        raise StudyError(f"{path}: no title line")
-    if lines[-1].strip().lower() != ".end":
-        raise StudyError(f"{path}: the deck does not end with .end")
-    return "\n".join(lines[1:-1])
+    return deck_body(path)
 
 
 # step rules, as a voltage step for .dc and a time step for the triangle

@@ -18,7 +18,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, load_corners, models, read_table,  # noqa: E402
+from common import (StudyError, crossings, deck_body, load_corners, models, read_table,  # noqa: E402
                     run_ngspice, spread_points)
 
 CELL = "fostr__schmitt_inv_1"
@@ -29,6 +29,15 @@ HOLD_US = 2
 LEG_US = 200
 STEP_NS = 20
 SLOPE_TOLERANCE_V = 1e-3
+
+BAND_GROUP = "inv_runt"
+BAND_BENCH = REPOSITORY / "benches" / "schmitt_inv_runt.sp"
+KIT_LOAD = "sky130_fd_sc_hd__inv_1"
+# a band of 1 mV then weighs as the 10 mV of margin that the window rows are sized for
+BAND_WEIGHT = 10
+# the search measures the band where the drawn inverter of commit 96aba26 had its widest bands, at V- in every
+# case; the leaders are confirmed at every point
+BAND_POINTS = ("ss_100C_1v60", "sf_n40C_1v80", "fs_n40C_1v80")
 
 # search space in nm; MN2 and MP2 take the width of MN1 and MP1, whose diffusion they share, and a
 # feedback device is no wider than that diffusion; MP3 past 630 nm meets the Y contact
@@ -50,11 +59,11 @@ LOGARITHMIC = {name for name, _, _ in PARAMETERS if name.endswith(".length")}
 GRID_NM = 5
 SITE_NM = 460
 SEED = 15
-POPULATION = 24
-GENERATIONS = 25
-MAX_SITES = 10
+POPULATION = 20
+GENERATIONS = 15
+MAX_SITES = 14
 CONFIRMED = 3
-REFINE_ROUNDS = 8
+REFINE_ROUNDS = 6
 WIDTH_STEP_NM = 20
 LENGTH_STEP = 0.05
 # differential evolution, current-to-best/1/bin
@@ -67,6 +76,10 @@ class NoWindow(StudyError):
 
 
 class Refused(StudyError):
+    pass
+
+
+class NoBand(StudyError):
     pass
 
 
@@ -93,6 +106,26 @@ def load_limits(path):
             raise StudyError(f"{path}: row {row['name']} has unit {row.get('unit')!r}, expected 'of VDD' or 'V'")
     if not rows:
         raise StudyError(f"{path}: no {GROUP} rows")
+    try:
+        points = spread_points(corners, rows)
+    except StudyError as error:
+        raise StudyError(f"{path}: {error}") from None
+    return points, rows
+
+
+def load_band_limits(path):
+    corners = load_corners(path)
+    data = tomllib.loads(Path(path).read_text())
+    rows = [spec for spec in data.get("spec", []) if spec.get("figure", "").startswith(BAND_GROUP + ".")]
+    for row in rows:
+        if row["figure"] != BAND_GROUP + ".band_mv":
+            raise StudyError(f"{path}: row {row['name']} asks for {row['figure']}, which this study does not measure")
+        if "max" not in row or "min" in row:
+            raise StudyError(f"{path}: row {row['name']} must have a max and no min")
+        if row.get("unit") != "mV":
+            raise StudyError(f"{path}: row {row['name']} has unit {row.get('unit')!r}, expected 'mV'")
+    if not rows:
+        raise StudyError(f"{path}: no {BAND_GROUP} rows")
     try:
         points = spread_points(corners, rows)
     except StudyError as error:
@@ -170,6 +203,27 @@ def margin_volts(row, value, vdd):
 
 def applies(row, result):
     return "rows" not in result or row["name"] in result["rows"]
+
+
+def band_margin(row, band_mv):
+    return (row["max"] - band_mv) * 1e-3 * BAND_WEIGHT
+
+
+def least_band_margin(results, rows):
+    worst = None
+    for result in results:
+        for row in rows:
+            if not applies(row, result):
+                continue
+            for threshold, band in zip(("V+", "V-"), result["bands_mv"]):
+                volts = band_margin(row, band)
+                if worst is None or volts < worst[0]:
+                    worst = (volts, row["name"], f"{result['point']} {threshold}")
+    return worst
+
+
+def lesser(*worsts):
+    return min((worst for worst in worsts if worst is not None), key=lambda worst: worst[0])
 
 
 def least_margin(results, rows):
@@ -259,6 +313,69 @@ def run_corner(corner, cell, leg_us, build):
     point = dict(corner, corner=corner["name"], rows=[])
     [result] = run_points([point], cell, leg_us, build)
     return result
+
+
+# the kit's schematic of the load, cut from the library's netlist
+def kit_load(build):
+    library = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise StudyError(f"{library}: cannot read the kit's netlists ({error.strerror})") from None
+    match = re.search(rf"^\.subckt {KIT_LOAD} .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise StudyError(f"{library}: no subcircuit {KIT_LOAD}")
+    path = Path(build) / f"{KIT_LOAD}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(match.group(0) + "\n")
+    return path
+
+
+BAND_LINE = re.compile(r"^band_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+# the bench prints the band past V+, then past V-, or a line that says why there is none
+def read_bands(log, label):
+    reasons = re.findall(r"^no band: (.*)$", log, re.MULTILINE)
+    if reasons:
+        raise NoBand(f"{label}: {reasons[0]}")
+    try:
+        bands = [float(value) for value in BAND_LINE.findall(log)]
+    except ValueError:
+        raise StudyError(f"{label}: cannot parse a band in the log") from None
+    if len(bands) != 2 or not all(math.isfinite(band) and band >= 0 for band in bands):
+        raise StudyError(f"{label}: expected two bands in the log, found {bands}")
+    return bands
+
+
+def run_band(point, cell, kit, body, build, reuse=False):
+    folder = Path(build) / f"band-{point['name']}"
+    folder.mkdir(parents=True, exist_ok=True)
+    stamp = folder / "finished"
+    deck = (f"* {CELL} runt band at {point['name']}\n.option scale=1e-6\n.lib {models()} {point['process']}\n"
+            f".include {Path(cell).resolve()}\n.include {Path(kit).resolve()}\n.temp {point['temp']}\n"
+            f".param vdd={point['vdd']}\n{body}\n.end\n")
+    try:
+        inputs = deck + Path(cell).read_text()
+    except OSError as error:
+        raise StudyError(f"{cell}: cannot read the netlist ({error.strerror})") from None
+    log = folder / "ngspice.log"
+    if not (reuse and stamp.is_file() and stamp.read_text() == inputs):
+        stamp.unlink(missing_ok=True)
+        run_ngspice(folder, "band.spice", deck, point["name"])
+        stamp.write_text(inputs)
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise StudyError(f"{log}: cannot read the log ({error.strerror})") from None
+    return {"point": point["name"], "corner": point["corner"], "temp": point["temp"], "vdd": point["vdd"],
+            "rows": point["rows"], "bands_mv": read_bands(text, point["name"])}
+
+
+def band_study(cell, points, kit, body, build, jobs, reuse=False):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_band, point, cell, kit, body, build, reuse) for point in points]
+    return [future.result() for future in futures]
 
 
 def by_corner(points):
@@ -446,10 +563,17 @@ def mutant(members, scores, index, rng):
     return drawable(trial)
 
 
-# a measured candidate beats one without a window, which beats one that cannot be drawn within the width
+# a measured candidate beats one without a band, which beats one without a window, which beats one that
+# cannot be drawn within the width
 def rank(score):
-    order = {"refused": 0, "no window": 1, "measured": 2}
+    order = {"refused": 0, "no window": 1, "no band": 2, "measured": 3}
     return order[score["status"]], score.get("margin_v", -math.inf)
+
+
+# a trial needs its band only where its window margin could still beat the score it is compared with,
+# because the band can only lower a candidate's margin
+def floor(score):
+    return score["margin_v"] if score["status"] == "measured" else None
 
 
 def better(trial, incumbent):
@@ -464,7 +588,7 @@ def differential_evolution(evaluate, start, seed, population, generations):
     scores = evaluate(members)
     for _ in range(generations):
         trials = [mutant(members, scores, index, rng) for index in range(population)]
-        trial_scores = evaluate(trials)
+        trial_scores = evaluate(trials, [floor(score) for score in scores])
         for index, (trial, score) in enumerate(zip(trials, trial_scores)):
             if better(score, scores[index]):
                 members[index], scores[index] = trial, score
@@ -486,7 +610,7 @@ def refine(evaluate, start, start_score, rounds):
                     neighbours.append(trial)
         if not neighbours:
             break
-        scores = evaluate(neighbours)
+        scores = evaluate(neighbours, [floor(score)] * len(neighbours))
         best = best_index(scores)
         if rank(scores[best]) > rank(score):
             current, score = neighbours[best], scores[best]
@@ -496,7 +620,8 @@ def refine(evaluate, start, start_score, rounds):
 
 
 class Evaluator:
-    def __init__(self, points, rows, tool, build, jobs, leg_us=LEG_US, max_sites=MAX_SITES):
+    def __init__(self, points, rows, tool, build, jobs, leg_us=LEG_US, max_sites=MAX_SITES, band_points=(),
+                 band_rows=(), band_body=None, kit=None):
         self.points = points
         self.rows = rows
         self.tool = tool
@@ -504,12 +629,16 @@ class Evaluator:
         self.jobs = jobs
         self.leg_us = leg_us
         self.max_sites = max_sites
+        self.band_points = list(band_points)
+        self.band_rows = list(band_rows)
+        self.band_body = band_body
+        self.kit = kit
         self.archive = {}
 
     def folder(self, sizes):
         return self.build / "candidates" / "-".join(str(value) for value in key(sizes))
 
-    def __call__(self, candidates):
+    def __call__(self, candidates, floors=None):
         fresh = []
         for sizes in candidates:
             if key(sizes) in self.archive or any(key(sizes) == key(other) for other in fresh):
@@ -549,23 +678,66 @@ class Evaluator:
                 continue
             worst = least_margin(results[id(entry)], self.rows)
             entry.update(status="measured", margin_v=worst[0], least_row=worst[1], least_point=worst[2],
-                         results=results[id(entry)])
+                         window_margin_v=worst[0], results=results[id(entry)])
+            if self.band_points:
+                entry["band"] = "not measured"
+
+        self.measure_bands(candidates, floors)
         return [self.archive[key(sizes)] for sizes in candidates]
 
+    def measure_bands(self, candidates, floors):
+        if not self.band_points:
+            return
+        wanted = []
+        for number, sizes in enumerate(candidates):
+            entry = self.archive[key(sizes)]
+            if entry["status"] != "measured" or entry["band"] == "measured" or entry in wanted:
+                continue
+            bound = floors[number] if floors else None
+            if bound is None or entry["window_margin_v"] >= bound:
+                wanted.append(entry)
 
-def best_by_width(archive):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = []
+            for entry in wanted:
+                netlist = self.folder(entry["sizes"]) / f"{CELL}.spice"
+                for point in self.band_points:
+                    futures.append((entry, pool.submit(run_band, point, netlist, self.kit, self.band_body,
+                                                       self.folder(entry["sizes"]), reuse=True)))
+            bands = {}
+            for entry, future in futures:
+                try:
+                    bands.setdefault(id(entry), []).append(future.result())
+                except NoBand as error:
+                    entry.setdefault("reasons", []).append(str(error))
+        for entry in wanted:
+            if entry.get("reasons"):
+                entry.update(status="no band", reason="; ".join(entry.pop("reasons")))
+                continue
+            worst = lesser(least_margin(entry["results"], self.rows),
+                           least_band_margin(bands[id(entry)], self.band_rows))
+            entry.update(band="measured", band_results=bands[id(entry)], margin_v=worst[0], least_row=worst[1],
+                         least_point=worst[2])
+
+
+# a candidate whose band was not measured carries its window margin, which only bounds its score from above
+def complete(entry):
+    return entry["status"] == "measured" and entry.get("band", "measured") == "measured"
+
+
+def best_by_width(archive, max_sites=MAX_SITES):
     best = {}
     for entry in archive:
-        if entry["status"] != "measured":
+        if not complete(entry):
             continue
-        for sites in range(entry["sites"], MAX_SITES + 1):
+        for sites in range(entry["sites"], max_sites + 1):
             if sites not in best or entry["margin_v"] > best[sites]["margin_v"]:
                 best[sites] = entry
     return dict(sorted(best.items()))
 
 
 def leaders(archive, count):
-    measured = [entry for entry in archive if entry["status"] == "measured"]
+    measured = [entry for entry in archive if complete(entry)]
     return sorted(measured, key=lambda entry: (-entry["margin_v"], entry["sites"], key(entry["sizes"])))[:count]
 
 
@@ -608,16 +780,17 @@ def extract(sizes, tool, folder):
     return netlist
 
 
-def confirm(entries, points, rows, tool, build, jobs):
+def confirm(entries, points, rows, bands, tool, build, jobs):
     confirmed = []
     for rank_number, entry in enumerate(entries, start=1):
         folder = Path(build) / "confirm" / f"rank{rank_number}"
         netlist = extract(entry["sizes"], tool, folder)
         results = study(netlist, points, [LEG_US], folder, jobs)[LEG_US]
-        worst = least_margin(results, rows)
+        band_results = band_study(netlist, bands.points, bands.kit, bands.body, folder, jobs)
+        worst = lesser(least_margin(results, rows), least_band_margin(band_results, bands.rows))
         confirmed.append({"sizes": entry["sizes"], "sites": entry["sites"], "schematic_margin_v": entry["margin_v"],
                           "margin_v": worst[0], "least_row": worst[1], "least_point": worst[2],
-                          "results": results, "netlist": str(netlist)})
+                          "results": results, "band_results": band_results, "netlist": str(netlist)})
     return confirmed
 
 
@@ -643,16 +816,42 @@ def table(results, rows):
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in [heads] + body)
 
 
+def band_table(results, rows):
+    heads = ["point", "V+ band (mV)", "V- band (mV)", "least band margin (mV)"]
+    body = []
+    for result in results:
+        worst = least_band_margin([result], rows)
+        body.append([result["point"], f"{result['bands_mv'][0]:.3f}", f"{result['bands_mv'][1]:.3f}",
+                     f"{worst[0] / BAND_WEIGHT * 1000:+.3f}"])
+    widths = [max(len(line[column]) for line in [heads] + body) for column in range(len(heads))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in [heads] + body)
+
+
+@dataclass(frozen=True)
+class Bands:
+    points: list
+    rows: list
+    body: str
+    kit: Path
+
+
+def load_bands(args):
+    points, rows = load_band_limits(args.limits)
+    return Bands(points, rows, deck_body(args.band_bench), kit_load(args.build))
+
+
 def sizes_line(sizes):
     return " ".join(f"{name}={value}" for name, value in sizes.items())
 
 
-def check(args, points, rows):
+def check(args, points, rows, bands):
     legs = [args.leg, 2 * args.leg] if args.slope_check else [args.leg]
     if not args.cell.is_file():
         raise StudyError(f"{args.cell}: no such netlist")
     began = time.monotonic()
     results = study(args.cell, points, legs, args.build, args.jobs)
+    band_results = band_study(args.cell, bands.points, bands.kit, bands.body, args.build, args.jobs) \
+        if bands.points else []
     elapsed = time.monotonic() - began
 
     status = 0
@@ -669,6 +868,16 @@ def check(args, points, rows):
         if worst[0] < 0:
             status = 1
 
+    if band_results:
+        worst = least_band_margin(band_results, bands.rows)
+        print()
+        print(f"runt bands from {args.band_bench.name}, at most {max(row['max'] for row in bands.rows):g} mV")
+        print(band_table(band_results, bands.rows))
+        print(f"least band margin {worst[0] / BAND_WEIGHT * 1000:+.3f} mV, {worst[1]} at {worst[2]}")
+        (args.build / "bands.json").write_text(json.dumps(band_results, indent=2) + "\n")
+        if worst[0] < 0:
+            status = 1
+
     if args.slope_check:
         print()
         print(f"threshold shift from {legs[0]:g} us to {legs[1]:g} us legs")
@@ -681,11 +890,15 @@ def check(args, points, rows):
     return status
 
 
-def search(args, points, rows):
+def search(args, points, rows, bands):
     if not args.tool.is_file():
         raise StudyError(f"{args.tool}: no layout generator, run make layout first")
     start = read_sizes(args.start)
-    evaluator = Evaluator(points, rows, args.tool, args.build, args.jobs)
+    band_points = [point for point in bands.points if point["name"] in BAND_POINTS]
+    if len(band_points) != len(BAND_POINTS):
+        raise StudyError(f"the band rows do not hold at every point of {', '.join(BAND_POINTS)}")
+    evaluator = Evaluator(points, rows, args.tool, args.build, args.jobs, band_points=band_points,
+                          band_rows=bands.rows, band_body=bands.body, kit=bands.kit)
     began = time.monotonic()
     members, scores = differential_evolution(evaluator, start, args.seed, args.population, args.generations)
     leader = best_index(scores)
@@ -693,19 +906,22 @@ def search(args, points, rows):
     archive = list(evaluator.archive.values())
     best = leaders(archive, CONFIRMED)
     if not best:
-        raise StudyError("no candidate has a window at every point")
-    confirmed = confirm(best, points, rows, args.tool, args.build, args.jobs)
+        raise StudyError("no candidate has a window and a band at every point")
+    confirmed = confirm(best, points, rows, bands, args.tool, args.build, args.jobs)
     elapsed = time.monotonic() - began
 
     counts = {status: sum(entry["status"] == status for entry in archive)
-              for status in ("measured", "no window", "refused")}
+              for status in ("measured", "no window", "no band", "refused")}
+    banded = sum(complete(entry) for entry in archive)
     print(f"{CELL}: seed {args.seed}, {args.population} members, {args.generations} generations, "
           f"{args.refine} rounds of refinement, "
-          f"{len(archive)} distinct candidates ({counts['measured']} measured, {counts['no window']} without a "
-          f"window, {counts['refused']} refused by the generator or past {MAX_SITES} sites) in {elapsed:.0f} s")
+          f"{len(archive)} distinct candidates ({counts['measured']} measured, {banded} of them with their band, "
+          f"{counts['no window']} without a window, {counts['no band']} without a band, {counts['refused']} "
+          f"refused by the generator or past {MAX_SITES} sites) in {elapsed:.0f} s")
+    print(f"bands at {', '.join(BAND_POINTS)}, weighed {BAND_WEIGHT} times")
     print(f"start  {sizes_line(start)}")
     print()
-    print("best least margin on the schematic by cell width")
+    print("best least margin on the schematic by cell width, among candidates with their band")
     for sites, entry in best_by_width(archive).items():
         print(f"  up to {sites:2d} sites  {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at "
               f"{entry['least_point']}  ({entry['sites']} sites: {sizes_line(entry['sizes'])})")
@@ -718,12 +934,13 @@ def search(args, points, rows):
     print()
     print(f"chosen  {chosen['sites']} sites  {sizes_line(chosen['sizes'])}")
     print(table(chosen["results"], rows))
+    print(band_table(chosen["band_results"], bands.rows))
     print(f"least margin {chosen['margin_v'] * 1000:+.2f} mV, {chosen['least_row']} at {chosen['least_point']}")
     print()
     print(schematic(chosen["sizes"]), end="")
 
     summary = {"seed": args.seed, "population": args.population, "generations": args.generations,
-               "refine": args.refine,
+               "refine": args.refine, "band_points": list(BAND_POINTS), "band_weight": BAND_WEIGHT,
                "leg_us": LEG_US, "start": start, "archive": archive, "confirmed": confirmed, "chosen": chosen}
     (args.build / "search.json").write_text(json.dumps(summary, indent=2) + "\n")
     return 0 if chosen["margin_v"] >= 0 else 1
@@ -741,6 +958,8 @@ def main(argv=None):
     parser.add_argument("--leg", default=float(LEG_US), type=float, help="length of each triangle leg in us")
     parser.add_argument("--slope-check", action="store_true",
                         help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
+    parser.add_argument("--band-bench", default=BAND_BENCH, type=Path, help="runt band bench whose body is run")
+    parser.add_argument("--no-bands", action="store_true", help="with --cell, tabulate the window rows only")
     parser.add_argument("--start", default=HERE / "start.spice", type=Path,
                         help="schematic whose sizes start the search")
     parser.add_argument("--tool", default=REPOSITORY / "build" / "cmake" / "fostr-layout", type=Path)
@@ -759,7 +978,14 @@ def main(argv=None):
                 raise StudyError(f"unknown point {', '.join(sorted(unknown))}")
             points = [point for point in points if point["name"] in args.point]
         args.build.mkdir(parents=True, exist_ok=True)
-        status = check(args, points, rows) if args.cell else search(args, points, rows)
+        if args.cell and args.no_bands:
+            bands = Bands([], [], "", Path())
+        else:
+            bands = load_bands(args)
+            if args.point:
+                bands = Bands([point for point in bands.points if point["name"] in args.point], bands.rows,
+                              bands.body, bands.kit)
+        status = check(args, points, rows, bands) if args.cell else search(args, points, rows, bands)
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

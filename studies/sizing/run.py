@@ -59,11 +59,11 @@ LOGARITHMIC = {name for name, _, _ in PARAMETERS if name.endswith(".length")}
 GRID_NM = 5
 SITE_NM = 460
 SEED = 15
-POPULATION = 20
-GENERATIONS = 15
+POPULATION = 12
+GENERATIONS = 8
 MAX_SITES = 14
 CONFIRMED = 3
-REFINE_ROUNDS = 6
+REFINE_ROUNDS = 4
 WIDTH_STEP_NM = 20
 LENGTH_STEP = 0.05
 # differential evolution, current-to-best/1/bin
@@ -621,7 +621,7 @@ def refine(evaluate, start, start_score, rounds):
 
 class Evaluator:
     def __init__(self, points, rows, tool, build, jobs, leg_us=LEG_US, max_sites=MAX_SITES, band_points=(),
-                 band_rows=(), band_body=None, kit=None):
+                 band_rows=(), band_body=None, kit=None, extracted=False):
         self.points = points
         self.rows = rows
         self.tool = tool
@@ -633,10 +633,19 @@ class Evaluator:
         self.band_rows = list(band_rows)
         self.band_body = band_body
         self.kit = kit
+        self.extracted = extracted
         self.archive = {}
 
     def folder(self, sizes):
         return self.build / "candidates" / "-".join(str(value) for value in key(sizes))
+
+    # the schematic, or the netlist that signoff extract writes from the candidate's own layout
+    def netlist(self, sizes):
+        if self.extracted:
+            return extract(sizes, self.tool, self.folder(sizes) / "extracted")
+        netlist = self.folder(sizes) / f"{CELL}.spice"
+        netlist.write_text(schematic(sizes))
+        return netlist
 
     def __call__(self, candidates, floors=None):
         fresh = []
@@ -659,10 +668,10 @@ class Evaluator:
             self.archive[key(sizes)] = entry
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            netlists = list(pool.map(self.netlist, [entry["sizes"] for entry in measured]))
             futures = []
-            for entry in measured:
-                netlist = self.folder(entry["sizes"]) / f"{CELL}.spice"
-                netlist.write_text(schematic(entry["sizes"]))
+            for entry, netlist in zip(measured, netlists):
+                entry["netlist"] = str(netlist)
                 for group in by_corner(self.points):
                     futures.append((entry, pool.submit(run_points, group, netlist, self.leg_us,
                                                        self.folder(entry["sizes"]), reuse=True)))
@@ -700,9 +709,8 @@ class Evaluator:
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = []
             for entry in wanted:
-                netlist = self.folder(entry["sizes"]) / f"{CELL}.spice"
                 for point in self.band_points:
-                    futures.append((entry, pool.submit(run_band, point, netlist, self.kit, self.band_body,
+                    futures.append((entry, pool.submit(run_band, point, entry["netlist"], self.kit, self.band_body,
                                                        self.folder(entry["sizes"]), reuse=True)))
             bands = {}
             for entry, future in futures:
@@ -788,7 +796,7 @@ def confirm(entries, points, rows, bands, tool, build, jobs):
         results = study(netlist, points, [LEG_US], folder, jobs)[LEG_US]
         band_results = band_study(netlist, bands.points, bands.kit, bands.body, folder, jobs)
         worst = lesser(least_margin(results, rows), least_band_margin(band_results, bands.rows))
-        confirmed.append({"sizes": entry["sizes"], "sites": entry["sites"], "schematic_margin_v": entry["margin_v"],
+        confirmed.append({"sizes": entry["sizes"], "sites": entry["sites"], "search_margin_v": entry["margin_v"],
                           "margin_v": worst[0], "least_row": worst[1], "least_point": worst[2],
                           "results": results, "band_results": band_results, "netlist": str(netlist)})
     return confirmed
@@ -898,7 +906,7 @@ def search(args, points, rows, bands):
     if len(band_points) != len(BAND_POINTS):
         raise StudyError(f"the band rows do not hold at every point of {', '.join(BAND_POINTS)}")
     evaluator = Evaluator(points, rows, args.tool, args.build, args.jobs, band_points=band_points,
-                          band_rows=bands.rows, band_body=bands.body, kit=bands.kit)
+                          band_rows=bands.rows, band_body=bands.body, kit=bands.kit, extracted=args.extracted)
     began = time.monotonic()
     members, scores = differential_evolution(evaluator, start, args.seed, args.population, args.generations)
     leader = best_index(scores)
@@ -918,17 +926,19 @@ def search(args, points, rows, bands):
           f"{len(archive)} distinct candidates ({counts['measured']} measured, {banded} of them with their band, "
           f"{counts['no window']} without a window, {counts['no band']} without a band, {counts['refused']} "
           f"refused by the generator or past {MAX_SITES} sites) in {elapsed:.0f} s")
-    print(f"bands at {', '.join(BAND_POINTS)}, weighed {BAND_WEIGHT} times")
+    print(f"bands at {', '.join(BAND_POINTS)}, weighed {BAND_WEIGHT} times, on the "
+          f"{'RC-extracted netlist' if args.extracted else 'schematic'} of each candidate")
     print(f"start  {sizes_line(start)}")
     print()
-    print("best least margin on the schematic by cell width, among candidates with their band")
+    print(f"best least margin on the {'RC-extracted netlist' if args.extracted else 'schematic'} by cell width, "
+          f"among candidates with their band")
     for sites, entry in best_by_width(archive).items():
         print(f"  up to {sites:2d} sites  {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at "
               f"{entry['least_point']}  ({entry['sites']} sites: {sizes_line(entry['sizes'])})")
     print()
     print("leaders confirmed on the RC-extracted netlist")
     for number, entry in enumerate(confirmed, start=1):
-        print(f"  rank {number}  {entry['sites']} sites  schematic {entry['schematic_margin_v'] * 1000:+7.2f} mV  "
+        print(f"  rank {number}  {entry['sites']} sites  in the search {entry['search_margin_v'] * 1000:+7.2f} mV  "
               f"extracted {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at {entry['least_point']}")
     chosen = max(confirmed, key=lambda entry: (entry["margin_v"], -entry["sites"]))
     print()
@@ -941,6 +951,7 @@ def search(args, points, rows, bands):
 
     summary = {"seed": args.seed, "population": args.population, "generations": args.generations,
                "refine": args.refine, "band_points": list(BAND_POINTS), "band_weight": BAND_WEIGHT,
+               "extracted": args.extracted,
                "leg_us": LEG_US, "start": start, "archive": archive, "confirmed": confirmed, "chosen": chosen}
     (args.build / "search.json").write_text(json.dumps(summary, indent=2) + "\n")
     return 0 if chosen["margin_v"] >= 0 else 1
@@ -960,6 +971,8 @@ def main(argv=None):
                         help=f"also run legs twice as long and require both thresholds within {SLOPE_TOLERANCE_V * 1000:g} mV")
     parser.add_argument("--band-bench", default=BAND_BENCH, type=Path, help="runt band bench whose body is run")
     parser.add_argument("--no-bands", action="store_true", help="with --cell, tabulate the window rows only")
+    parser.add_argument("--extracted", action="store_true",
+                        help="search on the netlist that signoff extract writes from each candidate's layout")
     parser.add_argument("--start", default=HERE / "start.spice", type=Path,
                         help="schematic whose sizes start the search")
     parser.add_argument("--tool", default=REPOSITORY / "build" / "cmake" / "fostr-layout", type=Path)

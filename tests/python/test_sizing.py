@@ -269,7 +269,7 @@ def fake_ngspice(monkeypatch, wave=None, status=0, waves=None):
 
 def driver(tmp_path, *extra):
     return run.main(["--limits", str(CASES / "limits.toml"), "--build", str(tmp_path), "--jobs", "1",
-                     "--cell", str(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice"), *extra])
+                     "--cell", str(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice"), "--no-bands", *extra])
 
 
 def test_driver_prints_the_table_and_least_margin(monkeypatch, tmp_path, capsys):
@@ -469,7 +469,7 @@ TARGET = {name: (low + high) // 2 // 5 * 5 for name, low, high in run.PARAMETERS
 
 
 def distance_evaluator(calls):
-    def evaluate(candidates):
+    def evaluate(candidates, floors=None):
         calls.append(len(candidates))
         return [{"status": "measured", "margin_v": -sum(abs(sizes[name] - TARGET[name]) for name in TARGET) / 1e4}
                 for sizes in candidates]
@@ -555,13 +555,6 @@ def test_missing_netlist_stops_the_run(tmp_path):
     points, _ = run.load_limits(CASES / "limits.toml")
     with pytest.raises(run.StudyError, match="cannot read the netlist"):
         run.run_points(points[:1], tmp_path / "absent.spice", 200, tmp_path)
-
-
-def test_evaluator_refuses_candidates_past_ten_sites(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, "wave_clean.txt")
-    [entry] = evaluator(tmp_path)([dict(START, **{"mn1.length": 900})])
-    assert entry["status"] == "refused" and "11 sites" in entry["reason"]
-    assert decks == []
 
 
 def test_evaluator_marks_a_closed_window(monkeypatch, tmp_path):

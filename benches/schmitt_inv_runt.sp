@@ -4,7 +4,7 @@
 * for 10 ns and returns 0.1 V inside the window; only one of the two is switched on in a run
 .param tri=1 leg=20u hold=1u
 .param start=0 inside=0 past=0
-.param settle=50n edge=50p dwell=10n watch=1u
+.param settle=50n edge=50p dwell=10n watch=1u watch_long=20u
 .param t_past={settle}
 .param t_back={settle+edge+dwell}
 .csparam supply={vdd}
@@ -14,6 +14,7 @@
 .csparam t_past={t_past}
 .csparam t_back={t_back}
 .csparam stop_step={t_back+edge+watch}
+.csparam stop_long={t_back+edge+watch_long}
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -89,14 +90,30 @@ foreach sense 1 -1
           let v_past = $threshold + $sense*$delta
           alterparam past = $&v_past
           reset
-          tran 50p $&stop_step 0 500p
-          let half = supply/2
-          let d = $sense*(v(out) - half)
-          meas tran before find d at=$&t_past
-          meas tran reach max d from=$&t_past to=$&stop_step
-          meas tran final find v(out) at=$&stop_step
-          meas tran final_y find v(y) at=$&stop_step
-          let settled = ((final lt 0.1*supply) or (final gt 0.9*supply)) and ((final_y lt 0.1*supply) or (final_y gt 0.9*supply))
+          set stop = $&stop_step
+          set most_step = 500p
+          set tries = 0
+          repeat 2
+            * near its unstable point the stage can linger for microseconds at slow cold corners, so an
+            * undecided run is repeated with a longer watch
+            if $tries gt 0
+              destroy all
+              set stop = $&stop_long
+              set most_step = 2n
+            end
+            tran 50p $stop 0 $most_step
+            let half = supply/2
+            let d = $sense*(v(out) - half)
+            meas tran before find d at=$&t_past
+            meas tran reach max d from=$&t_past to=$stop
+            meas tran final find v(out) at=$stop
+            meas tran final_inner find v(y) at=$stop
+            let settled = ((final lt 0.1*supply) or (final gt 0.9*supply)) and ((final_inner lt 0.1*supply) or (final_inner gt 0.9*supply))
+            if settled or (before gt 0)
+              break
+            end
+            set tries = 1
+          end
           let outcome = (reach gt 0) + ((reach gt 0) and ($sense*(final - half) gt 0))
           let hit = outcome ge $target
           if before gt 0

@@ -794,11 +794,19 @@ def confirm(entries, points, rows, bands, tool, build, jobs):
         folder = Path(build) / "confirm" / f"rank{rank_number}"
         netlist = extract(entry["sizes"], tool, folder)
         results = study(netlist, points, [LEG_US], folder, jobs)[LEG_US]
-        band_results = band_study(netlist, bands.points, bands.kit, bands.body, folder, jobs)
-        worst = lesser(least_margin(results, rows), least_band_margin(band_results, bands.rows))
-        confirmed.append({"sizes": entry["sizes"], "sites": entry["sites"], "search_margin_v": entry["margin_v"],
-                          "margin_v": worst[0], "least_row": worst[1], "least_point": worst[2],
-                          "results": results, "band_results": band_results, "netlist": str(netlist)})
+        record = {"sizes": entry["sizes"], "sites": entry["sites"], "search_margin_v": entry["margin_v"],
+                  "results": results, "netlist": str(netlist)}
+        try:
+            band_results = band_study(netlist, bands.points, bands.kit, bands.body, folder, jobs)
+        except NoBand as error:
+            worst = least_margin(results, rows)
+            record.update(status="no band", reason=str(error), margin_v=-math.inf, least_row="no band",
+                          least_point=str(error), window_margin_v=worst[0])
+        else:
+            worst = lesser(least_margin(results, rows), least_band_margin(band_results, bands.rows))
+            record.update(status="measured", margin_v=worst[0], least_row=worst[1], least_point=worst[2],
+                          band_results=band_results)
+        confirmed.append(record)
     return confirmed
 
 
@@ -940,7 +948,10 @@ def search(args, points, rows, bands):
     for number, entry in enumerate(confirmed, start=1):
         print(f"  rank {number}  {entry['sites']} sites  in the search {entry['search_margin_v'] * 1000:+7.2f} mV  "
               f"extracted {entry['margin_v'] * 1000:+7.2f} mV  {entry['least_row']} at {entry['least_point']}")
-    chosen = max(confirmed, key=lambda entry: (entry["margin_v"], -entry["sites"]))
+    banded = [entry for entry in confirmed if entry["status"] == "measured"]
+    if not banded:
+        raise StudyError("no leader has a band at every point on its extracted netlist")
+    chosen = max(banded, key=lambda entry: (entry["margin_v"], -entry["sites"]))
     print()
     print(f"chosen  {chosen['sites']} sites  {sizes_line(chosen['sizes'])}")
     print(table(chosen["results"], rows))

@@ -300,3 +300,26 @@ def test_driver_with_a_bench_that_gives_no_band_fails(monkeypatch, tmp_path, cap
     fake_ngspice(monkeypatch, 0.02, {"tt_025C_1v80": "band_log_no_band.txt"})
     assert driver(tmp_path) == 2
     assert "tt_025C_1v80: an overdrive of 0.2 V does not complete" in capsys.readouterr().err
+
+
+# confirmation of the leaders
+
+def confirm(tmp_path, band_logs, monkeypatch):
+    fake_ngspice(monkeypatch, 0.02, band_logs)
+    points, rows = run.load_limits(CASES / "limits_bands.toml")
+    band_points, band_rows = run.load_band_limits(CASES / "limits_bands.toml")
+    bands = run.Bands(band_points, band_rows, "", tmp_path / "load.spice")
+    leader = {"sizes": START, "sites": 8, "margin_v": 0.001}
+    return run.confirm([leader], points, rows, bands, CASES / "tool_draws.sh", tmp_path, 1)
+
+
+def test_a_leader_is_confirmed_with_its_bands_at_every_point(monkeypatch, tmp_path):
+    [record] = confirm(tmp_path, {}, monkeypatch)
+    assert record["status"] == "measured" and len(record["band_results"]) == 6
+    assert record["least_row"] == "inv_runt_band_temp" and record["search_margin_v"] == 0.001
+
+
+def test_a_leader_without_a_band_is_reported(monkeypatch, tmp_path):
+    [record] = confirm(tmp_path, {"tt_100C_1v80": "band_log_no_band.txt"}, monkeypatch)
+    assert record["status"] == "no band" and "tt_100C_1v80" in record["reason"]
+    assert record["margin_v"] == float("-inf") and record["window_margin_v"] == pytest.approx(0.02, abs=1e-3)

@@ -105,8 +105,8 @@ def test_missing_values_fail_the_study_before_any_run(tmp_path, capsys):
 
 # schematic
 
-def test_drawn_sizes_are_read_from_the_schematic():
-    devices = {device.name: device for device in run.read_devices(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice")}
+def test_sizes_are_read_from_a_drawn_schematic():
+    devices = {device.name: device for device in run.read_devices(CASES / "schematic_drawn.spice")}
     assert list(devices) == ["MN1", "MN2", "MN3", "MP1", "MP2", "MP3"]
     assert (devices["MN1"].width, devices["MN1"].length, devices["MN1"].multiplier) == (0.65, 0.4, 2)
     assert (devices["MP1"].width, devices["MP1"].length, devices["MP1"].multiplier) == (0.955, 0.15, 2)
@@ -129,8 +129,7 @@ def test_bad_schematics_are_refused(name, message):
 # deck and printed values
 
 def test_p_device_gate_sits_below_vdd_and_drain_at_ground():
-    [device] = [device for device in run.read_devices(REPOSITORY / "cells" / "fostr__schmitt_inv_1.spice")
-                if device.name == "MP3"]
+    [device] = [device for device in run.read_devices(CASES / "schematic_drawn.spice") if device.name == "MP3"]
     gate, drain, instance = run.device_lines(device, 1.3, 1.8)
     assert gate == "vg_mp3_1300mv g_mp3_1300mv 0 0.5"
     assert drain == "vd_mp3_1300mv d_mp3_1300mv 0 0"

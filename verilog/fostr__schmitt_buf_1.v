@@ -19,7 +19,7 @@ module fostr__schmitt_buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.4333:0.5462:0.7376, 0.4855:0.5738:0.7083);
+        (A => X) = (0.4081:0.4953:0.6304, 0.4386:0.5391:0.6752);
     endspecify
 
 endmodule

@@ -19,7 +19,7 @@ module fostr__schmitt_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.4993:0.5664:0.6677, 0.3486:0.4206:0.5198);
+        (A => Y) = (0.4345:0.5145:0.6157, 0.3647:0.4352:0.5299);
     endspecify
 
 endmodule

@@ -15,12 +15,12 @@ struct Device {
 
 // the schematic in cells/ carries the same numbers; MN1 and MP1 are drawn as two fingers each
 struct SchmittInvSizes {
-    Device mn1{650, 400};
-    Device mn2{650, 200};
-    Device mn3{535, 275};
-    Device mp1{955, 150};
-    Device mp2{955, 235};
-    Device mp3{445, 1545};
+    Device mn1{640, 500};
+    Device mn2{640, 205};
+    Device mn3{420, 195};
+    Device mp1{955, 180};
+    Device mp2{955, 180};
+    Device mp3{420, 915};
 };
 
 SchmittInvSizes schmittInvSizes();
@@ -35,7 +35,7 @@ std::unique_ptr<Cell> makeSchmittInv(const SchmittInvSizes& sizes);
 struct SchmittBufSizes {
     SchmittInvSizes stage;
     Device mn4{520, 150};
-    Device mp4{420, 150};
+    Device mp4{1000, 150};
 };
 
 SchmittBufSizes schmittBufSizes();

@@ -24,9 +24,9 @@ def lef_size(folder):
 
 def test_size_override_reaches_the_layout(tmp_path):
     plain = layout(tmp_path / "plain")
-    longer = layout(tmp_path / "longer", "--size", "mn1.length=600")
+    longer = layout(tmp_path / "longer", "--size", "mn1.length=800")
     assert plain.returncode == 0 and longer.returncode == 0, plain.stderr + longer.stderr
-    assert (lef_size(tmp_path / "plain"), lef_size(tmp_path / "longer")) == ("4.600", "5.060")
+    assert (lef_size(tmp_path / "plain"), lef_size(tmp_path / "longer")) == ("4.140", "5.060")
 
 
 @pytest.mark.parametrize("setting, message", [

@@ -28,7 +28,7 @@ Coord squaredGap(const Rect& a, const Rect& b) {
 TEST(schmitt_inverter_outline_and_site) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK_EQ(cell->name(), std::string("fostr__schmitt_inv_1"));
-    CHECK_EQ(cell->boundary(), Rect{0, 0, 4600, 2720});
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 4140, 2720});
     CHECK_EQ(cell->site(), std::string("unithd"));
 }
 
@@ -66,10 +66,10 @@ TEST(schmitt_inverter_passes_every_writer) {
     auto cell = cells::makeCell("fostr__schmitt_inv_1");
     CHECK(!gds::encodeLibrary(*cell, sky130::layers(), "fostr__schmitt_inv_1").empty());
     std::string mag = magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {});
-    CHECK(mag.find("string FIXED_BBOX 0 0 920 544\n") != std::string::npos);
-    CHECK(mag.find("string MASKHINTS_HVTP 0 250 920 544\n") != std::string::npos);
+    CHECK(mag.find("string FIXED_BBOX 0 0 828 544\n") != std::string::npos);
+    CHECK(mag.find("string MASKHINTS_HVTP 0 250 828 544\n") != std::string::npos);
     std::string lef = lef::renderMacro(*cell, sky130::layers(), {});
-    CHECK(lef.find("  SIZE 4.600 BY 2.720 ;\n") != std::string::npos);
+    CHECK(lef.find("  SIZE 4.140 BY 2.720 ;\n") != std::string::npos);
 }
 
 // the kit's rows carry hvtp over the whole p half, so the p devices are high-threshold ones under it
@@ -78,7 +78,7 @@ TEST(schmitt_inverter_p_devices_under_full_width_hvtp) {
     std::vector<Rect> hvtp;
     for (const Shape& shape : cell->shapes())
         if (shape.layer == "hvtp") hvtp.push_back(shape.polygon.bounds());
-    CHECK_EQ(hvtp, std::vector<Rect>{{0, 1250, 4600, 2720}});
+    CHECK_EQ(hvtp, std::vector<Rect>{{0, 1250, 4140, 2720}});
     CHECK_EQ(cell->maskHints().at("HVTP"), hvtp);
 
     int channels = 0;
@@ -199,7 +199,7 @@ TEST(schmitt_inverter_refuses_sizes_it_cannot_draw) {
 
 TEST(schmitt_buffer_outline_and_ports) {
     auto cell = cells::makeCell("fostr__schmitt_buf_1");
-    CHECK_EQ(cell->boundary(), Rect{0, 0, 5520, 2720});
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 5060, 2720});
     CHECK_EQ(cell->site(), std::string("unithd"));
     std::vector<std::string> names;
     for (const Port& port : cell->sortedPorts()) names.push_back(port.name);
@@ -235,7 +235,7 @@ TEST(schmitt_buffer_output_widths) {
         for (Coord nWidth : {420, 650}) {
             auto cell = cells::makeCell("fostr__schmitt_buf_1", {{"mp4.width", width}, {"mn4.width", nWidth}});
             const std::string where = " at MP4 " + std::to_string(width) + ", MN4 " + std::to_string(nWidth);
-            CHECK_EQ(cell->boundary().width(), Coord{5520});
+            CHECK_EQ(cell->boundary().width(), Coord{5060});
             for (const MagicShape& contact : cell->magicShapes()) {
                 for (const MagicShape& other : cell->magicShapes()) {
                     Coord gap = squaredGap(contact.rect, other.rect);

@@ -465,12 +465,12 @@ def test_buffer_input_stage_is_the_inverter():
     assert device_lines(BUFFER, names) == inverter
 
 
-def separate_delays(width_nm, ramp_ns, folder):
+def separate_delays(width_nm, ramp_ns, folder, inverter=INVERTER):
     hold_ns = 20 if ramp_ns > 1 else 8
     up = 2 + ramp_ns
     down_start = up + hold_ns
     down = down_start + ramp_ns
-    deck = SEPARATE_DECK.format(width=width_nm / 1000, ramp=ramp_ns, models=run.models(), inverter=INVERTER,
+    deck = SEPARATE_DECK.format(width=width_nm / 1000, ramp=ramp_ns, models=run.models(), inverter=inverter,
                                 up=up, down_start=down_start, down=down, stop=down + hold_ns,
                                 step="5p" if ramp_ns > 1 else "1p")
     (folder / "wave.txt").unlink(missing_ok=True)
@@ -486,19 +486,22 @@ def separate_delays(width_nm, ramp_ns, folder):
     return times["x"][0] - times["a"][0], times["x"][1] - times["a"][1]
 
 
+# the drawing of commit 96aba26, whose rise and fall differ at both widths so that a swap shows
 def test_study_delays_agree_with_a_separate_deck():
     corner = next(corner for corner in run.load_points(LIMITS) if corner["process"] == "tt")
     build = REPOSITORY / "build" / "pytest" / "buffer_ratio"
     build.mkdir(parents=True, exist_ok=True)
-    text = BUFFER.read_text()
+    buffer = CASES / "buffer_drawn.spice"
+    text = buffer.read_text()
     netlist = build / "fostr__schmitt_buf_1.spice"
-    netlist.write_text(run.with_width(text, "{" + run.PARAMETER + "}", BUFFER))
-    study = run.run_corner(corner, netlist, run.instance_nodes(text, BUFFER), build / "study", CROSSCHECK_WIDTHS_NM)
+    netlist.write_text(run.with_width(text, "{" + run.PARAMETER + "}", buffer))
+    study = run.run_corner(corner, netlist, run.instance_nodes(text, buffer), build / "study", CROSSCHECK_WIDTHS_NM)
 
+    inverter = CASES / "inverter_drawn.spice"
     for entry in study:
         width = entry["width_nm"]
-        rise_slow, fall_slow = separate_delays(width, 10, build / f"separate_w{width}_10ns")
-        rise_fast, fall_fast = separate_delays(width, 0.1, build / f"separate_w{width}_0p1ns")
+        rise_slow, fall_slow = separate_delays(width, 10, build / f"separate_w{width}_10ns", inverter)
+        rise_fast, fall_fast = separate_delays(width, 0.1, build / f"separate_w{width}_0p1ns", inverter)
         pairs = [(entry["rise_10ns_ns"] * 1e-9, rise_slow, entry["fall_10ns_ns"] * 1e-9, fall_slow),
                  (entry["rise_fast_ps"] * 1e-12, rise_fast, entry["fall_fast_ps"] * 1e-12, fall_fast)]
         for study_rise, separate_rise, study_fall, separate_fall in pairs:

@@ -29,9 +29,13 @@ Build and CI
    * - ``make thresholds``
      - the hand-threshold tool ``fostr-thresholds`` into ``build/cmake``
    * - ``make -C studies/sizing``
-     - the seeded sizing search of the Schmitt inverter over thirteen corner and temperature points, 50 minutes with 6 runs at a time on 8 cores (not part of CI)
+     - the seeded sizing search of the Schmitt inverter on the schematic over thirteen corner and temperature points, with the runt band at three of them, 43 minutes with 7 runs at a time on 8 cores (not part of CI)
+   * - ``make -C studies/sizing extracted``
+     - the compass search on each candidate's RC-extracted netlist from the schematic search's choice, 22 minutes with 7 runs at a time on 8 cores (not part of CI)
    * - ``make -C studies/sizing check slope``
-     - the hysteresis of the extracted inverter at the thirteen points, and again with legs twice as long (not part of CI)
+     - the hysteresis and runt bands of the extracted inverter at the thirteen points, and again with legs twice as long (not part of CI)
+   * - ``make -C studies/regeneration``
+     - the regeneration time constant and runt band of the extracted inverter at the thirteen points, and a noise run's runts against the band (not part of CI; its tests are)
    * - ``make -C studies/kit_switching compare``
      - the switching point of ``sky130_fd_sc_hd__buf_1`` at the thirteen points, and the implied skew of both cells (not part of CI)
    * - ``make -C studies/hysteresis``
@@ -93,6 +97,29 @@ The times below are those that ``.ci/run`` printed for two full runs of commit f
 The test stage took 307 s on two cores here and 305 s in a two-core run of commit c83df4a, past the plan's 5 minutes. The block's three test files take 6 s of it on two cores. The same stage took 233 s at commit 5ef18cf, before the block, with pytest at 165 s against 250 s here, and the rest of that difference was not traced. The routed block used 78 s and 77 s of its 8 minutes in the same two runs, so one minute of the block's budget has been moved to the tests, which gives the 7 and 6 minutes in the table. With the plan's 2 minutes for the kit reference's ``signoff`` run, which is not built yet, the stages still add up to 58 minutes.
 
 Eight cores did not shorten the block's flow at this size. In the two-core run the slowest ``signoff`` checks were ``faults`` (196 s, of which routing the block again in the fault's copy is the largest part), ``spec`` (172 s), ``arcs`` (49 s) and ``logic`` (34 s). A two-core run of commit 38cfc58, with the same block, took 1256 s, with ``make liberty`` at 268 s, and shows how far the machine's speed can move between runs. Before the block, at commit 636fdcf on 8 cores and 5ef18cf on 2 cores, the runs took 419 s and 651 s. At commit 493fa1c, with the inverter alone, they took 160 s and 234 s.
+
+Runt and noise benches
+----------------------
+
+The benches added for the runt-band and noisy-edge rows were timed one at a time with ``taskset -c 6,7 signoff sim signoff/fostr.toml BENCH -j 2`` at commit d51fb64, on two cores of this machine while a pytest run used another. ``inv_runt`` and ``buf_runt`` run at 15 points (the five corners and each at -40 C and 100 C, two of which repeat a corner), and ``inv_noise`` at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall (s)
+     - CPU (s)
+   * - ``inv_noise``
+     - 38
+     - 57
+   * - ``inv_runt``
+     - 205
+     - 390
+   * - ``buf_runt``
+     - 265
+     - 507
+
+Together they add about 8.5 minutes to the ``signoff`` stage on two cores, which stays within its 25 minutes.
 
 Characterisation time
 ---------------------

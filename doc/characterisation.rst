@@ -59,7 +59,7 @@ Measurements
 
 A transient starts from the operating point with the input at its starting rail, holds it for one ramp time and 20 ps, and ends 2 ns plus 0.5 ns per fF of load after the ramp. The largest time step is a twentieth of the ramp or a hundredth of the transient, whichever is smaller. Where an arc has side states (other inputs that let the edge through), each is run and the slowest delay at each grid point is kept, with its transition and energy. Neither Schmitt cell has any.
 
-The Schmitt input's slews run to 50 ns, because the cells exist for slow edges. Both cells share the grid below. The loads run to 45 fF, where the inverter's rise transition at the fastest input slew is 1.19 ns at tt.
+The Schmitt input's slews run to 50 ns, because the cells exist for slow edges. Both cells share the grid below. The loads run to 45 fF, where the inverter's rise transition at the fastest input slew is 0.97 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same
 fostr__schmitt_inv_1
 --------------------
 
-The figures below are from ``make liberty`` at commit 23e075b, and equal those of the Liberty committed there.
+The figures below are those of the Liberty in ``lib/`` at commit d51fb64, which the ``rebuilt`` check of ``signoff run signoff/fostr.toml`` on the same tree found equal to the views in ``build/lib``.
 
 .. list-table::
    :header-rows: 1
@@ -89,38 +89,38 @@ The figures below are from ``make liberty`` at commit 23e075b, and equal those o
      - ss_100C_1v60
      - ff_n40C_1v95
    * - A capacitance, rise / fall (fF)
-     - 9.59 / 9.57
-     - 9.34 / 9.31
-     - 9.78 / 9.77
+     - 10.49 / 10.47
+     - 10.17 / 10.15
+     - 10.76 / 10.74
    * - leakage, !A / A (pW)
-     - 2.11 / 0.57
-     - 23.62 / 21.59
-     - 4.01 / 0.32
+     - 1.45 / 0.84
+     - 18.08 / 12.62
+     - 3.45 / 2.62
    * - cell_rise / cell_fall, 10 ps into 0.5 fF (ns)
-     - 0.1515 / 0.0771
-     - 0.2146 / 0.1235
-     - 0.1156 / 0.0529
+     - 0.1250 / 0.0793
+     - 0.1813 / 0.1253
+     - 0.0880 / 0.0546
    * - cell_rise / cell_fall, 0.7071 ns into 4.743 fF (ns)
-     - 0.5664 / 0.4206
-     - 0.6677 / 0.5198
-     - 0.4993 / 0.3486
+     - 0.5145 / 0.4352
+     - 0.6157 / 0.5299
+     - 0.4345 / 0.3647
    * - cell_rise / cell_fall, 50 ns into 0.5 fF (ns)
-     - 10.46 / 10.55
-     - 10.91 / 12.15
-     - 10.22 / 9.34
+     - 9.15 / 11.12
+     - 9.48 / 12.08
+     - 8.65 / 10.27
    * - largest output transition (ns)
-     - 6.07
-     - 7.65
-     - 4.85
+     - 5.12
+     - 6.66
+     - 3.99
 
 The largest output transition is that of the rising output at a 50 ns slew into 45 fF at every corner.
 
-On slow edges the delay is set by the window rather than by the drive. A 50 ns slew is a ramp of 83.3 ns, during which A takes (V+ - VDD/2) / VDD x 83.3 ns to go from half supply to V+. With the ``inv_hysteresis`` bench's V+ of 1.0496 V at tt (``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 23e075b) this is 6.92 ns, and with V- of 0.7429 V it is 7.27 ns on the falling input. The rest of the table's 10.55 ns and 10.46 ns is the output's own delay as the cell regenerates from just past its threshold, 3.63 ns for the falling output and 3.19 ns for the rising one. At tt and ss the falling output is the later one on slow edges, although it is the faster one at small slews. At ff it is the earlier one on slow edges as well (9.34 ns against 10.22 ns).
+On slow edges the delay is set by the window rather than by the drive. A 50 ns slew is a ramp of 83.3 ns, during which A takes (V+ - VDD/2) / VDD x 83.3 ns to go from half supply to V+. With the ``inv_hysteresis`` bench's V+ of 1.0681 V at tt (``signoff run signoff/fostr.toml`` at commit d51fb64) this is 7.78 ns, and with V- of 0.7507 V it is 6.91 ns on the falling input. The rest of the table's 11.12 ns and 9.15 ns is the output's own delay as the cell regenerates from just past its threshold, 3.34 ns for the falling output and 2.24 ns for the rising one. At all three corners the falling output is the later one on slow edges, although it is the faster one at small slews.
 
 fostr__schmitt_buf_1
 --------------------
 
-The figures below are from ``make liberty`` at commit d1df9a5, and equal those of the Liberty committed there. The arc is positive unate (X = A).
+The figures below are those of the Liberty in ``lib/`` at commit d51fb64, which the ``rebuilt`` check of ``signoff run signoff/fostr.toml`` on the same tree found equal to the views in ``build/lib``. The arc is positive unate (X = A).
 
 .. list-table::
    :header-rows: 1
@@ -130,40 +130,38 @@ The figures below are from ``make liberty`` at commit d1df9a5, and equal those o
      - ss_100C_1v60
      - ff_n40C_1v95
    * - A capacitance, rise / fall (fF)
-     - 9.62 / 9.60
-     - 9.37 / 9.35
-     - 9.81 / 9.80
+     - 10.52 / 10.50
+     - 10.20 / 10.18
+     - 10.79 / 10.77
    * - leakage, !A / A (pW)
-     - 6.17 / 0.68
-     - 26.37 / 24.92
-     - 13.30 / 0.32
+     - 4.16 / 0.96
+     - 21.88 / 15.96
+     - 12.89 / 2.62
    * - cell_rise / cell_fall, 10 ps into 0.5 fF (ns)
-     - 0.1565 / 0.2039
-     - 0.2601 / 0.3083
-     - 0.1062 / 0.1469
+     - 0.1389 / 0.1873
+     - 0.2222 / 0.2863
+     - 0.0956 / 0.1270
    * - cell_rise / cell_fall, 0.7071 ns into 4.743 fF (ns)
-     - 0.5462 / 0.5738
-     - 0.7376 / 0.7083
-     - 0.4333 / 0.4855
+     - 0.4953 / 0.5391
+     - 0.6304 / 0.6752
+     - 0.4081 / 0.4386
    * - cell_rise / cell_fall, 50 ns into 0.5 fF (ns)
-     - 10.88 / 10.67
-     - 12.65 / 11.33
-     - 9.58 / 10.35
+     - 11.55 / 9.60
+     - 12.62 / 10.24
+     - 10.58 / 8.94
    * - largest output transition, rise / fall (ns)
-     - 1.24 / 0.56
-     - 1.92 / 0.81
-     - 0.94 / 0.42
+     - 0.53 / 0.47
+     - 0.72 / 0.70
+     - 0.47 / 0.34
 
-The rise transition is about twice the fall transition, because MP4 (0.42 um) is narrower than MN4 (0.52 um) to trim the skew on slow edges (see ``doc/cells.rst``). On a 50 ns slew the rise and fall delays differ by 0.21 ns at tt and by 1.32 ns at ss.
+MP4 (1.0 um) is about twice as wide as MN4 (0.52 um), and the largest rise transition lies within 12% of the largest fall transition at tt and ss and 38% above it at ff. With the fastest input slew into 45 fF the rise transition is still 1.8 times the fall transition at tt (0.52 ns against 0.29 ns). On a 50 ns slew X rises later than it falls, by 1.94 ns at tt, 2.38 ns at ss and 1.64 ns at ff.
 
 Agreement
 ---------
 
-``signoff run signoff/fostr.toml --only liberty,arcs,logic,rebuilt -v`` at commit 04eeef6, on the views of commit 23e075b, passed every item at the three corners: OpenSTA and Yosys read the files without complaint, pins, area (12.512 um²) and senses agree with the other views, and each ``specify`` delay lies within its tables. Its own ngspice runs agreed with the tables at the grid points and bends it chose within 0.07% for delays, within 0.22% for slews, within 0.42% for pin capacitance, within 0.51% for rise plus fall energy and within 1.6% for leakage at gmin 1e-15. The leakage departs most where it is smallest, at ff with A high (0.320 pW in the Liberty against 0.315 pW).
+``signoff run signoff/fostr.toml`` at commit d51fb64 passed every item of its ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` checks for both cells at the three corners: OpenSTA and Yosys read the files without complaint, pins, area (11.261 um² and 13.763 um²) and senses agree with the other views, and each ``specify`` delay lies within its tables. In the 78 items of ``arcs`` its own ngspice runs agreed with the inverter's tables at the grid points and bends it chose within 0.07% for delays, within 0.35% for slews (largest at a slew of 10 ps into 45 fF at ss, 1412 ps in the table against 1417 ps), within 0.30% for pin capacitance, within 0.47% for rise plus fall energy and within 0.12% for leakage at gmin 1e-15. They agreed with the buffer's tables within 0.08% for delays, within 0.53% for slews (largest at a slew of 41.35 ps into 10.04 fF at ss, 131.3 ps in the table against 132.0 ps), within 0.30% for pin capacitance, within 0.34% for rise plus fall energy and within 0.05% for leakage. These departures are worked out from the figures that ``build/signoff/fostr/report.json`` prints to four significant digits, so each may be off by up to about 0.1 point.
 
-The same command at commit d1df9a5 passed every item of ``fostr__schmitt_buf_1`` as well (area 15.014 um²). Its ngspice runs agreed with the buffer's tables within 0.08% for delays and within 0.6% for slews (largest at a slew of 10 ps, 92.47 ps in the table against 93.02 ps), within 0.5% for pin capacitance, within 0.4% for rise plus fall energy and within 0.4% for leakage at gmin 1e-15.
-
-``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.43980 ns, cell_fall 1.12699 ns, rise_transition 0.62413 ns and fall_transition 0.21277 ns, against 1.43224, 1.12464, 0.63366 and 0.21378 ns in the Liberty, and leakage of 0.56552 pW against 0.56548 pW (run at commit 04eeef6). The test allows 2%, and the largest departure is that of rise_transition, 1.5%.
+``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.26605 ns, cell_fall 1.18319 ns, rise_transition 0.50527 ns and fall_transition 0.19656 ns, against 1.26212, 1.18085, 0.50912 and 0.19705 ns in the Liberty, and leakage of 0.84247 pW against 0.84248 pW (``pytest tests/python/test_characterise_reference.py`` at commit d51fb64). The test allows 2%, and the largest departure is that of rise_transition, 0.76%.
 
 Limits
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT3 were found while the runt benches were built and the stage was re-sized for them.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -18,7 +18,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first schematic sizing gave V+ = 0.657 of VDD at fs and V- = 0.337 of VDD at sf, against the locked 0.65 and 0.35. A buffer output stage like ``buf_1`` gave 6.02% skew at sf on the 10 ns ramp. The skewed corners move the window centre by about 0.028 of VDD.
      - breaks a locked row
      - The inverter is sized against all five corners with a window near 0.41 V at tt centred within a few millivolts of VDD/2. The margin of every ``inv_*`` row at every corner is recorded. The buffer's output stage is chosen at sf and fs on the 10 ns ramp.
-     - The ``inv_*`` rows in ``signoff run`` at five corners on the RC-extracted netlist, with the benches ``inv_hysteresis`` and ``inv_steps``. The sizing of RV4 traded ``inv_centre``, which misses by 5.1 mV at sf and 1.9 mV at fs and is pending, against the rows over temperature. The sizing study ``studies/sizing`` tabulates every row's margin at thirteen points in ``doc/cells.rst``. The buffer's output stage was chosen at sf and fs by ``studies/buffer_ratio`` (see BF1), and the ``buf_*`` rows run at five corners with the benches ``buf_hysteresis``, ``buf_skew`` and ``buf_noise``.
+     - The ``inv_*`` rows in ``signoff run`` at five corners on the RC-extracted netlist, with the benches ``inv_hysteresis`` and ``inv_steps``. The sizing of RV4 traded ``inv_centre``, which misses by 5.1 mV at sf and 1.9 mV at fs and is pending, against the rows over temperature. The sizing study ``studies/sizing`` tabulates every row's margin at thirteen points in ``doc/cells.rst``. The buffer's output stage was chosen at sf and fs by ``studies/buffer_ratio`` (see BF1), and the ``buf_*`` rows run at five corners with the benches ``buf_hysteresis``, ``buf_skew`` and ``buf_noise``. After the re-size of RV5 (commit d51fb64) ``inv_centre`` meets sf and misses at fs by 9.5 mV.
    * - DR2
      - In the stock flow ``remove_buffers`` deletes the Schmitt buffer and ``buffer_ports`` puts a kit buffer in front of every Schmitt input.
      - blocks the routed block
@@ -48,7 +48,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
      - Fingers of at most 0.65 um for the n devices and 1.0 um for the p devices. The generator refuses wider ones. RV1 later made MN1 and MP1 two fingers each.
-     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 12.512 um2 (10 sites, after RV4) against the goal of 7.5072 um2, and the goal stands in ``signoff/pending`` with that area.
+     - ``signoff``'s ``drc`` and ``lvs`` of ``fostr__schmitt_inv_1``, which pass. Its area is 12.512 um2 (10 sites, after RV4) against the goal of 7.5072 um2, and the goal stands in ``signoff/pending`` with that area. After the re-size of RV5 it is 11.2608 um2 (9 sites, commit d51fb64), still pending.
    * - DR8
      - The Verilog ``specify`` values are generated from Liberty but never compared with a rebuilt copy.
      - breaks the rule that committed views equal rebuilt ones
@@ -103,7 +103,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The Schmitt buffer is the inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. With the 10-site inverter of RV4 it will need at least 11 sites (13.7632 um2) against its goal of 7 (8.7584 um2).
      - minor
      - The pending row of the buffer's area goal says so. The buffer is drawn at 12 sites (15.0144 um2), because the output inverter's island and the 0.27 um gap to the stage's island take 0.93 um, and it fits in 12 only with 40 nm of diffusion past the end contacts along x (licon.5a).
-     - The buffer's area goal in ``signoff run``, pending with its area; the layout section of ``doc/layout.rst``.
+     - The buffer's area goal in ``signoff run``, pending with its area; the layout section of ``doc/layout.rst``. After the re-size of RV5 the buffer is 11 sites (13.7632 um2, commit d51fb64).
    * - HY1
      - ``signoff``'s faults check copies ``build/`` with the project. The copied CMake cache still named the original tree, so ``make layout`` in the copy compiled the original, healthy generator, and the MN3 fault was not caught ("no item of spec:inv_width went from pass to fail").
      - breaks the faults check
@@ -118,12 +118,12 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - The re-drawn inverter met every ``inv_*`` row at the five nominal corners with 12.5 mV to spare, but not over the kit's temperature span. ``signoff sim`` of ``inv_hysteresis`` at -40 C and 100 C on the RC-extracted netlist gave V- = 0.3229 of VDD at ss -40 C (limit 0.35) and a centre of -0.0411 of VDD there. A quasi-static transient with 100 us legs gave V- = 0.3215 of VDD at sf -40 C, centres of -0.043 (sf -40 C), +0.0385 (ff 100 C) and +0.0465 of VDD (fs 100 C), and at tt a rise of 41 mV in V+ and 155 mV in V- from -40 C to 125 C. At fs 100 C the implied skew on a 100 ns ramp was 9.3%, against 2.9% for ``sky130_fd_sc_hd__buf_1``.
      - a valid LVCMOS low is not seen at cold; skew above the kit's at fs hot
      - The ``inv_*_temp`` and ``buf_*_temp`` rows in the locked limits repeat the window rows at -40 C and 100 C at every process corner. The inverter was re-sized against all thirteen points by the committed, seeded search of ``studies/sizing`` and re-drawn at 10 sites with a 1.545 um MP3, which halves the drift of V- at tt (0.96 mV/K to 0.55 mV/K). The mechanism of V-'s drift is worked by hand and compared with ngspice in ``doc/thresholds.rst``. The search found no sizing that meets every row up to 10 sites: the drawn one misses ``inv_vminus_temp`` (0.3469 of VDD at ss -40 C), ``inv_width_temp`` (0.2461 V at fs 100 C) and ``inv_centre`` (-0.0329 of VDD at sf 25 C) by at most 5.14 mV, and these rows are pending.
-     - The ``*_temp`` rows in ``signoff run``; the thirteen-point table of ``doc/cells.rst`` (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` at commit dbd2c3f), with the implied skew beside ``buf_1``'s (largest 8.9% against 24.1%, at sf -40 C); the drift section of ``doc/thresholds.rst``.
+     - The ``*_temp`` rows in ``signoff run``; the thirteen-point table of ``doc/cells.rst`` (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` at commit dbd2c3f), with the implied skew beside ``buf_1``'s (largest 8.9% against 24.1%, at sf -40 C); the drift section of ``doc/thresholds.rst``. The re-size of RV5 (commit d51fb64) shortened MP3 to 0.915 um and moved these misses, now up to 10.0 mV, as ``doc/cells.rst`` and ``signoff/pending`` give them.
    * - TR1
      - Over the thirteen points the centre ran from -0.044 of VDD (sf -40 C) to +0.0465 (fs 100 C), a spread of 0.09 against a band of 0.06. No common shift fits, and the plan's levers move V- with ``|VTP|`` whatever the ratio, so a re-size may not reach 0.03 of VDD over temperature.
      - breaks a locked row
      - The centre over temperature is bounded at 0.05 of VDD either way (10% skew, under half of ``buf_1``'s 24.1% at sf -40 C) and the buffer's 100 ns skew over temperature at 10%. V+, V- and width keep the standard's limits over the span. The sizing search ran first on the schematic as a feasibility probe over ten sizes at up to 10 sites. Its best least margin was -36.3 mV at 7 sites, -17.4 mV at 8, -8.8 mV at 9 and -3.9 mV at 10, so no sizing it found meets every row. The rows it shows out of reach stand in ``signoff/pending`` with their figures.
-     - ``python3 studies/sizing/run.py`` at commit e4c54e0 (seed 15, 732 candidates), tabulated in ``doc/cells.rst``; its tests in ``tests/python/test_sizing.py``; the ``*_temp`` rows in ``signoff run``.
+     - ``python3 studies/sizing/run.py`` at commit e4c54e0 (seed 15, 732 candidates), tabulated in ``doc/cells.rst``; its tests in ``tests/python/test_sizing.py``; the ``*_temp`` rows in ``signoff run``. The searches of RV5 and RT2 went to 14 sites and found nothing better wider than 9 sites.
    * - TM1
      - With the re-sized inverter, moving MN3's gate to A closed the window so far that at ff_n40C_1v95 Y crossed VDD/2 more than once on the falling leg. The bench echoed an error, ``signoff`` voided that run, and ``inv_width`` became an error instead of a failure, so the MN3 fault was not caught.
      - breaks the faults check
@@ -137,12 +137,12 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - BF1
      - No width of the buffer's output p device brings the 10 ns skew at sf under 6%. On the schematic it runs from 6.58% (MP4 0.42 um) to 8.61% (1.0 um), because the window's centre at sf (-0.0317 of VDD) gives 6.34% by itself. On the drawn cell ``buf_skew_10ns`` is 7.03% at sf and ``buf_skew_100ns`` 6.32% at fs, where the centre is +0.0310.
      - breaks a locked row
-     - MP4 is drawn at 0.42 um, the width with the least skew at the worse of sf and fs. The rows stay pending with their figures, since the centre is the inverter's miss (TR1). A longer MP4 or a wider MN4 would gain at most about 0.8 points on the schematic and lose half a point to the extraction, so neither was drawn.
+     - MP4 is drawn at 0.42 um, the width with the least skew at the worse of sf and fs. The rows stay pending with their figures, since the centre is the inverter's miss (TR1). A longer MP4 or a wider MN4 would gain at most about 0.8 points on the schematic and lose half a point to the extraction, so neither was drawn. After the re-size of RV5 the window sits high at fs, so fs is the worse corner, and the same study chose MP4 = 1.0 um (6.31% at fs on the schematic). On the drawn cell ``buf_skew_10ns`` is then met at every corner (5.44% at fs) and ``buf_skew_100ns`` misses at fs with 7.48% (commit d51fb64).
      - ``make -C studies/buffer_ratio`` (sweep, at commit 0f63c30) and ``make -C studies/buffer_ratio check`` (the drawn cell's extracted netlist), tabulated in ``doc/cells.rst``; the ``buf_skew_*`` rows in ``signoff run``.
    * - BF2
      - With MP4 at 0.42 um against MN4's 0.52 um the buffer's rise is weak. The largest rise transition in the tt Liberty is 1.24 ns against 0.56 ns falling, and with a fast input the delays into 10 fF are 364 ps and 296 ps at tt, about twice those of ``sky130_fd_sc_hd__buf_1`` (162 ps and 137 ps).
      - minor
-     - None. The buffer's rows are about skew on slow edges, which the narrow MP4 serves, and in the block it is to drive a flip-flop's input. The Liberty carries the real transitions, so timing and slew repair see them.
+     - None. The buffer's rows are about skew on slow edges, which the narrow MP4 serves, and in the block it is to drive a flip-flop's input. The Liberty carries the real transitions, so timing and slew repair see them. Since MP4 became 1.0 um (commit d51fb64) the delays into 10 fF with a fast input are 247 ps rising and 268 ps falling at tt.
      - The Liberty tables and ``signoff``'s ``arcs`` check; the tables in ``doc/characterisation.rst``.
    * - BF3
      - The MN3 fault patches the generator's shared Schmitt stage, so it moves MN3's gate in the buffer's layout as well. With only the inverter's schematic patched, the buffer's faulted layout would no longer match its own schematic, and no window row of the buffer would be required to catch the fault (read from the patch, not run).
@@ -159,5 +159,41 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - costs CI budget
      - One minute of the routed block's 8 minutes, of which it used 78 s, is moved to the tests, openly in the stage table of ``doc/build.rst``. The total stays at 58 minutes.
      - The stage times that ``.ci/run`` prints, tabled in ``doc/build.rst`` for commit f0d27c9.
+
+   * - RV5
+     - ``buf_noisy_edges`` passed with the bench's one seed, but four further seeds at ten points on the RC-extracted buffer of commit 96aba26 gave 3 or 5 edges at X in 4 of 40 runs, all on the falling leg, at ss 100 C, sf 25 C, sf -40 C and ss 125 C. Replayed at reltol 1e-5 with 50 ps steps, the runts stayed: the input stepped 20 mV below V- for one 10 ns noise step, y climbed from 0.08 V to 0.82 V in 8 ns and collapsed when the input returned inside the window. The quasi-static window there was 0.261 V, so no static row saw it.
+     - a noisy line gives spurious edges at slow corners
+     - The runt-band rows ``inv_runt_band``, ``buf_runt_band`` and their ``_temp`` rows, at most 1 mV, measured by the benches ``inv_runt`` and ``buf_runt`` (``doc/hysteresis.rst``). The sizing search weighs the band at ss_100C_1v60, sf_n40C_1v80 and fs_n40C_1v80 beside the window rows, may go to 14 sites, and ran on the schematic and then on each candidate's RC-extracted netlist. The drawn stage is the search's choice (9 sites). On its RC-extracted netlist the V- band is at most 0.34 mV at every point but ss_100C_1v60, where it is 1.82 mV, against 5.22 mV before. The V+ band is 0 everywhere. The window rows pay for it, with a least margin of -10.0 mV against -5.1 mV before.
+     - The ``*_runt_band`` rows in ``signoff run``; the sizing and band tables of ``doc/cells.rst`` (``python3 studies/sizing/run.py`` at commit 92b60bd and ``--extracted`` at commit b8dadbf); the regeneration table of ``doc/cells.rst`` (``studies/regeneration``). The misses stand in ``signoff/pending`` with their figures.
+   * - RN1
+     - Noise benches over 16 seeds at 15 points would cost 16 x 45 s a point, about 90 minutes on 2 cores for one bench and 270 for three, against a 25-minute ``signoff`` stage. The settling bench had no budget row.
+     - breaks the 60-minute CI
+     - The noise rows keep one fixed seed at the nominal corners. Runts are judged by the deterministic runt-band benches of short steps, one ngspice process a point, searched by bisection with a fixed count of 16 runs a boundary. The settling bench comes with the synchroniser and gets its own budget row then.
+     - The stage times of ``doc/build.rst``, with the three new benches timed on two cores. The settling bench is not built yet (``library:compare:settling_tau``).
+   * - RN2
+     - A row of exactly one edge for every seed, with a runt band of w mV, passes 240 falling legs with probability 3e-8 at w = 1 mV and 0.19 at 0.1 mV, so its verdict depends on which seeds are listed and a design can be fitted to the list.
+     - a gate that is a lottery
+     - The band itself is the row, measured by bisection on a fixed step stimulus. The seeded noise rows stay as they were, one seed each, and further seeds are a review score only.
+     - The ``*_runt_band`` rows in ``signoff run``; ``tests/python/test_runt_benches.py``, which reads known bands of 0.95 mV and 1.05 mV on either side of the limit.
+   * - RN3
+     - Counting crossings of VDD/2 at the inverter's Y misses a runt that stalls at 0.80 V, which a kit load switching at 0.711 V (sf) sees, and fails a dip to 0.85 V that no load sees.
+     - lets a glitch through and fails a clean cell
+     - Edges and runts of the inverter are counted at the output of a ``sky130_fd_sc_hd__inv_1`` on Y (``inv_noise``, ``inv_runt``), and at X for the buffer. The synchroniser's benches will count on the net that drives its first flop.
+     - ``inv_noisy_edges`` and the ``*_runt_band`` rows in ``signoff run``; the stand-in cases of ``tests/python/test_runt_benches.py``, in which a runt of Y to 1.0 V counts under a load at 1.2 V and a dip to 0.8 V does not count under a load at 0.6 V, in the runt bench and the noise bench alike.
+   * - RT1
+     - At ss_100C_1v60 and -40 C the stage lingers near its unstable point for microseconds. After a pulse 35.94 mV past V+ the inverter's Y was still at 1.42 V 1 us after the return and fell at 4.35 us, so the runt bench's first watch of 1 us could not decide the run, and the buffer's X stayed at its rail while its stage lingered.
+     - voids a row at one point
+     - A run whose detector or stage output is undecided at 1 us is repeated with 20 us after the return, and an output still between the rails then prints ``no band:``. The buffer's bench also reads its internal net ``y``.
+     - ``inv_runt_band_temp`` and ``buf_runt_band_temp`` at ss_100C_1v60 -40 C in ``signoff run``; ``test_output_that_settles_late_is_waited_for`` and the stand-ins left between the rails in ``tests/python/test_runt_benches.py``.
+   * - RT2
+     - The schematic has no junction capacitance, so the search on it underrates the band. Its choice had a V- band of 0.79 mV at ss_100C_1v60 on the schematic and 1.91 mV on its RC-extracted netlist. Scaling every wire resistance of the previous drawing's RC-extracted netlist to 1% moved its band there by only 0.14 mV (5.11 mV to 4.97 mV), so the difference is capacitance.
+     - would let a re-size miss the band it was searched for
+     - The search can run on the netlist that ``signoff extract`` writes from each candidate's layout (``--extracted``, about 3 s of CPU a candidate more). A compass search on extracted netlists from the schematic search's choice found the drawn sizing.
+     - ``python3 studies/sizing/run.py --extracted --start studies/sizing/start_extracted.spice --population 4 --generations 0 --refine 3`` at commit b8dadbf, in ``doc/cells.rst``; ``tests/python/test_sizing_bands.py``.
+   * - RT3
+     - The band is measured from a level 0.1 V inside the window. On the drawing of commit 96aba26 at ss_100C_1v60 with seeds 1 to 24 the noise gave five runts at the inverter's load. Three followed one noise step whose overdrive lay within the band, but two followed two steps past V- within 30 ns whose overdrives (12.95 mV and 6.63 mV) lay below it.
+     - the band does not predict every runt
+     - None to the rows. The band predicts whether one step past a threshold starts a transition, and whether it ends as a runt depends on how far the next step returns. The study states the two misses.
+     - ``studies/regeneration`` (noise comparison) in ``doc/cells.rst``. On the drawing of commit 96aba26 its check was not met. On the re-sized stage (commit d51fb64) the same seeds gave one runt, from one step 0.84 mV beyond the band, and the check is met.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

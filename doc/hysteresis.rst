@@ -67,6 +67,123 @@ Buffer benches
 
 ``benches/schmitt_buf_noise.sp`` adds uniform noise of ±0.1 V to a ramp of 10 us up and, after 5 us at the top, 10 us down, with 2 us holds at each end. The noise is a ``trrandom`` source of type 1 that takes a new value every 10 ns. It repeats with ``signoff``'s seed, and the saved input runs from -0.099 V to 1.8997 V at tt. The largest time step is 1 ns, and 0.2 ns gave the same counts. The deck counts each output's crossings of VDD/2 between neighbouring time points, separately on the rising and on the falling leg, and prints ``output_edges_per_input_edge`` once for each leg, so that a leg with no edge fails even when the other has two. The counts of ``buf_1`` are printed as ``kit_output_edges_per_input_edge``. The deck also writes the input and both outputs to ``noise_waves.txt`` in its run folder, from which ``studies/buffer_checks`` counts the edges again (``doc/cells.rst``).
 
+Runt benches
+------------
+
+``benches/schmitt_inv_runt.sp`` and ``benches/schmitt_buf_runt.sp`` (``inv_runt`` and ``buf_runt``) find the range of overdrive past a threshold for which a 10 ns input pulse leaves a runt, an output that crosses VDD/2 and returns. The inverter's runt is seen where a load sees it, at the output of a ``sky130_fd_sc_hd__inv_1`` on Y. The buffer's is seen at X, which carries 10 fF.
+
+Each deck first finds V+ and V- with a triangle of 20 us legs and a 10 ns step. This is steeper than the triangle bench, but an error in a threshold moves both ends of its band alike and leaves the band unchanged. The triangle is then switched off, and each threshold is searched by transients with a largest step of 500 ps. The input starts at the near rail (0 V for V+, VDD for V-), reaches a level 0.1 V inside the window at 25 ns and holds it to 50 ns. It then steps past the threshold by the overdrive in 50 ps, stays there for 10 ns and returns to the inside level in 50 ps. Each run ends 1 us after the return. A run whose detector or stage output is then still more than 10% of VDD from both rails is repeated with 20 us after the return and a largest step of 2 ns, because near its unstable point the stage can linger for microseconds at ss_100C_1v60 and -40 C. For the buffer the stage output is the internal net ``y``, read as ``xdut.y``.
+
+The outcome of a run is judged at the detector, the load's output for the inverter and X for the buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Detector after the step
+   * - 0
+     - never crosses VDD/2
+   * - 1 (runt)
+     - crosses VDD/2 and is back on its starting side at the end of the run
+   * - 2
+     - crosses VDD/2 and is still past it at the end of the run
+
+Two bisections over overdrives from −50 mV to 200 mV are made at each threshold. The first finds the least overdrive with outcome 1 or 2 (``crosses_mv``) and the second the least with outcome 2 (``stays_mv``). Each takes 16 runs, the two ends of the range and then 14 halvings, so each boundary is known to 15.3 uV. ``band_mv`` is ``stays_mv`` − ``crosses_mv``, and it is 0 when no overdrive leaves a runt. The three figures are printed for V+ and then for V-, and only when both searches have ended cleanly, so that a row is never judged on one threshold alone.
+
+A search stops at the first of the conditions below. The deck then prints a line that starts with ``no band:`` and no band figure, so that its rows get no value at that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Condition
+   * - ``no band: the triangle finds no window``
+     - Y (X) does not cross VDD/2 on the triangle's rising leg and cross back on its falling leg
+   * - ``no band: at an overdrive of D V the load switched before the step`` (``X switched`` in the buffer)
+     - the detector is already past VDD/2 at 50 ns
+   * - ``no band: at an overdrive of D V Y or the load was left between the rails`` (``y or X was left`` in the buffer)
+     - at the end of the repeated run Y or the load's output (y or X) is more than 10% of VDD from both rails
+   * - ``no band: the least overdrive, -0.05 V, already crosses``
+     - the −50 mV end of the range already has the outcome that the bisection looks for
+   * - ``no band: an overdrive of 0.2 V does not complete the transition``
+     - the 200 mV end does not have it
+
+Inverter noise bench
+--------------------
+
+``benches/schmitt_inv_noise.sp`` (``inv_noise``) applies the buffer's noise bench to the inverter, with the same ramps, holds, ``trrandom`` noise and largest step. Y drives a ``sky130_fd_sc_hd__inv_1``, and the edges are counted at that inverter's output, which follows A. A runt on Y therefore counts when it passes the load's own threshold, whether or not it passes VDD/2. ``output_edges_per_input_edge`` is printed once for each leg. Two ``sky130_fd_sc_hd__inv_1`` in series on the same input give ``kit_output_edges_per_input_edge``, for comparison only, and ``input_min`` and ``input_max`` give the span of the noisy input.
+
+``tests/python/test_runt_benches.py`` runs the three decks on behavioural stand-ins. The runt stand-in makes a runt while A is past V+ or V-, and its latch sets only a chosen distance further, which is its band by construction. Bands of 1.05 mV and 0.95 mV must read on their own side of 1 mV in both runt benches, and bands of 0.3 mV at one threshold and 2 mV at the other must read in threshold order, either way round. A runt of Y to 1.0 V must count under a load whose threshold is 1.2 V, and a dip of Y to 0.8 V must not count under a load at 0.6 V, in the runt bench and in the noise bench. A latch that needs 300 mV past either threshold, and a latched output of 0.5 V (1.3 V for the buffer), must print ``no band:`` and no band. A load whose output takes microseconds to reach its rail must be waited for and give a band. The noise bench must count one edge a leg for a window from 0.6 V to 1.2 V, three or more for a comparator at 0.9 V and none for an output that never switches.
+
+Runt and noise results
+----------------------
+
+The figures are from ``signoff run signoff/fostr.toml`` at commit d51fb64, on the RC-extracted cells with ngspice 45. No overdrive past V+ leaves a runt at any point, in either cell, so both V+ bands are 0 to within 15.3 uV. The bands past V- are given below in mV. The buffer's bands are about half the inverter's, because its output stage has a higher switching point on y than the kit's inverter has on Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Inverter
+     - Buffer
+   * - tt_025C_1v80
+     - 25
+     - 0.305
+     - 0.137
+   * - tt_025C_1v80
+     - −40
+     - 0.290
+     - 0.122
+   * - tt_025C_1v80
+     - 100
+     - 0.244
+     - 0.122
+   * - ss_100C_1v60
+     - 100
+     - 1.923
+     - 0.961
+   * - ss_100C_1v60
+     - −40
+     - 0
+     - 0
+   * - ff_n40C_1v95
+     - −40
+     - 0.046
+     - 0.031
+   * - ff_n40C_1v95
+     - 100
+     - 0.061
+     - 0.031
+   * - sf_025C_1v80
+     - 25
+     - 0.320
+     - 0.168
+   * - sf_025C_1v80
+     - −40
+     - 0.366
+     - 0.153
+   * - sf_025C_1v80
+     - 100
+     - 0.229
+     - 0.122
+   * - fs_025C_1v80
+     - 25
+     - 0.275
+     - 0.122
+   * - fs_025C_1v80
+     - −40
+     - 0.214
+     - 0.076
+   * - fs_025C_1v80
+     - 100
+     - 0.244
+     - 0.122
+
+The inverter misses ``inv_runt_band`` and its ``_temp`` row at ss_100C_1v60 and meets them elsewhere. The buffer meets both of its band rows, with 0.96 mV at ss_100C_1v60 the largest. At ss_100C_1v60 and -40 C the stage lingers after the largest overdrives that do not switch it at once, and the repeated run with 20 us of watch decides every run there.
+
+``inv_noise`` counts one edge a leg at tt, ff, sf and fs, and three on the falling leg at ss_100C_1v60, where the two kit inverters give between 27 and 41. The extra edges are a runt, which the band of 1.92 mV there allows. On the previous drawing (commit 96aba26), whose V- band was 5.22 mV at ss_100C_1v60, the same seed gave one edge a leg, so a single seed says little either way (RN2 in the design review).
+
 Results at the corners
 ----------------------
 

@@ -67,7 +67,7 @@ hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in 
 Schmitt inverter
 ----------------
 
-``fostr__schmitt_inv_1`` is ten sites wide (4.6 um by 2.72 um). Each polarity is one diffusion island with five contact columns and four gates, left to right.
+``fostr__schmitt_inv_1`` is nine sites wide (4.14 um by 2.72 um, 11.2608 um2). Each polarity is one diffusion island with five contact columns and four gates, left to right.
 
 .. list-table::
    :header-rows: 1
@@ -103,21 +103,21 @@ Schmitt inverter
      - VPWR
      - VGND
 
-The two fingers of MN1 and of MP1 share the rail column. The feedback devices MN3 and MP3 share column 4 with the second finger, so their sources reach the stack through diffusion with no contact or wire between them. The feedback devices are narrower than the stack, and the island narrows 0.25 um past the second finger's gate (poly.7) and 75 nm before the feedback gate (poly.4), as the kit's cells do. Column 4 is widened to 0.325 um for this. The n and p gates of one column lie on one poly line, and each part is as long as its own device, centred in the column. The feedback column is as long as MP3 (1.545 um, from x = 2.32 um to 3.865 um) and takes a third of the cell's width. MN3's gate of 0.275 um sits in its middle, so the ``nstack`` diffusion runs on for 0.735 um past the contact of column 4 before it reaches MN3.
+The two fingers of MN1 and of MP1 share the rail column. The feedback devices MN3 and MP3 share column 4 with the second finger, so their sources reach the stack through diffusion with no contact or wire between them. The feedback devices are narrower than the stack, and the island narrows 0.25 um past the second finger's gate (poly.7) and 75 nm before the feedback gate (poly.4), as the kit's cells do. Column 4 is widened to 0.325 um for this. The n and p gates of one column lie on one poly line, and each part is as long as its own device, centred in the column. The feedback column is as long as MP3 (0.915 um, from x = 2.49 um to 3.405 um), about a fifth of the cell's width. MN3's gate of 0.195 um sits in its middle, so the ``nstack`` diffusion runs on for 0.46 um past the contact of column 4 before it reaches MN3.
 
 Columns 2 and 4 of each polarity are joined on met1, ``nstack`` near the bottom and ``pstack`` near the top, with the mcon of each column beside its diffusion contact. The feedback devices connect to the opposite rails. MN3's drain goes up to the VPWR rail on a met1 strap over its own column. MP3's drain goes right on li1 to a strap column past the island and down to the VGND rail on met1.
 
-A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 0.69 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.37 um, so psdm steps up there to keep licon.9 with the Y contact.
+A (li1) is the poly contact over column 2, on a poly bar that joins the first three gates in the band between the islands. Its pad reaches the nearest li1 track (x = 0.69 um) and the track at y = 1.19 um with room for an mcon. Y (li1) is the full-height output column at the left edge and a track across the band to the poly contact of the feedback gates, which sits over column 5. Only the narrow feedback diffusion lies beyond x = 2.54 um, so psdm steps up there to keep licon.9 with the Y contact.
 
 The generator refuses sizes it cannot draw: an n device wider than 0.65 um, a p device wider than 1.0 um, a device narrower than 0.42 um or shorter than 0.15 um, a feedback device wider than the stack, stack devices of unequal width, and any width that would bring a diffusion within 0.34 um (n) or 0.18 um (p) of the well edge or a feedback device too close to the Y contact. ``fostr-layout --size mp3.length=320`` and the like replace a size for a sizing run.
 
 Schmitt buffer
 --------------
 
-``fostr__schmitt_buf_1`` is twelve sites wide (5.52 um by 2.72 um, 15.0144 um2). Its Schmitt stage is drawn by the inverter's code, with the stage's output named ``y``, and sits to the right of the output inverter. The output inverter is a separate island of each polarity with two contact columns, X at the left edge and the rails, and one gate (MN4 and MP4). The two islands are 0.27 um apart (difftap.3), so the stage starts 0.93 um to the right of where it starts in the inverter.
+``fostr__schmitt_buf_1`` is eleven sites wide (5.06 um by 2.72 um, 13.7632 um2). Its Schmitt stage is drawn by the inverter's code, with the stage's output named ``y``, and sits to the right of the output inverter. The output inverter is a separate island of each polarity with two contact columns, X at the left edge and the rails, and one gate (MN4 and MP4). The two islands are 0.27 um apart (difftap.3), so the stage starts 0.95 um to the right of where it starts in the inverter.
 
-The output inverter's islands and the stage's ``y`` end take 40 nm of diffusion past their contacts along x (licon.5a) and keep 60 nm along y (licon.5c), where the inverter keeps 60 nm both ways. This saves 60 nm of width, without which the buffer would need a thirteenth site. Twelve sites leave 10 nm to spare at the right edge.
+The output inverter's islands and the stage's ``y`` end take 40 nm of diffusion past their contacts along x (licon.5a) and keep 60 nm along y (licon.5c), as the inverter's own ends do. With 60 nm along x at these three ends the buffer would be 60 nm wider and need a twelfth site. Eleven sites leave 10 nm to spare at the right edge.
 
 MN4 and MP4 share one poly line. Their gate contact sits over the rail column, in the band just above MN4, where a poly pad runs right from the gate. A li1 strip at that height joins the contact to the stage's output column, so ``y`` needs no met1. X (li1) is the full-height column at the left edge, and A (li1) is the stage's pad, now on the track at x = 1.61 um. psdm steps up over the feedback column as in the inverter.
 
-The generator refuses an MN4 wider than 0.65 um, an MP4 wider than 1.0 um or any size that would bring the ``y`` contact within licon.9 of MP4, besides the stage's own limits. ``fostr-layout --size mp4.width=650`` and the like replace a size for a sizing run.
+The generator refuses an MN4 wider than 0.65 um, an MP4 wider than 1.0 um or any size that would bring the ``y`` contact within licon.9 of MP4, besides the stage's own limits. MP4 is drawn at 1.0 um, the widest that one finger allows, where its island keeps exactly the 0.18 um of difftap.8 inside the n-well. ``fostr-layout --size mp4.width=650`` and the like replace a size for a sizing run.

@@ -309,7 +309,7 @@ Device fits
 
 Every device is simulated alone at its drawn size, with the width, length and ``m`` of ``cells/fostr__schmitt_inv_1.spice`` read from the schematic. Source and body are at the rail (0 V for the n devices, VDD for the p devices), and the drain is at ``|Vds|`` = VDD. The gate is set to ``|Vgs|`` = 1.0 V and 1.3 V at every corner. Both points lie below the lowest VDD (1.6 V at ss), so the drain at VDD keeps each device saturated. The models are the ``.lib`` sections of ``sky130A/libs.tech/combined/sky130.lib.spice`` in ``/opt/pdk`` named by the corner's process, at the corner's temperature. Each corner is one ngspice operating point with one thread, in its own folder under ``build/studies/hand_thresholds/``, and at most three corners run at once.
 
-The two bias points lie near the gate voltages at which the input devices set the thresholds. MN1's ``|Vgs|`` at the switch is V+ itself and MP1's is VDD − V-, which the ngspice values below put at 0.94 to 1.12 V and 0.92 to 1.16 V. MN3 and MP3 work higher. Estimated from the same table without body effect, MN3's ``|Vgs|`` (VDD − V+ + VT(MN2)) is 1.15 to 1.34 V and MP3's (V- + VT(MP2)) is 1.46 to 1.70 V, so MP3 works well above the fitted range.
+The two bias points lie near the gate voltages at which the input devices set the thresholds. MN1's ``|Vgs|`` at the switch is V+ itself and MP1's is VDD − V-, which the ngspice values below put at 0.95 to 1.15 V and 0.92 to 1.14 V. MN3 and MP3 work higher. Estimated from the same table without body effect, MN3's ``|Vgs|`` (VDD − V+ + VT(MN2)) is 1.14 to 1.32 V and MP3's (V- + VT(MP2)) is 1.42 to 1.66 V, so MP3 works well above the fitted range.
 
 The square law makes the square root of the drain current linear in the gate voltage:
 
@@ -337,40 +337,40 @@ The fit sorts the points by gate voltage and refuses a current that is not posit
      - MP2
      - MP3
    * - tt_025C_1v80
-     - 0.541
-     - 0.514
-     - 0.486
-     - 0.747
-     - 0.858
-     - 0.917
-   * - ss_100C_1v60
+     - 0.558
      - 0.512
-     - 0.495
-     - 0.476
-     - 0.697
-     - 0.784
-     - 0.842
+     - 0.528
+     - 0.810
+     - 0.810
+     - 0.918
+   * - ss_100C_1v60
+     - 0.523
+     - 0.491
+     - 0.533
+     - 0.741
+     - 0.741
+     - 0.859
    * - ff_n40C_1v95
-     - 0.559
+     - 0.583
      - 0.515
-     - 0.478
-     - 0.728
-     - 0.912
-     - 0.965
+     - 0.496
+     - 0.856
+     - 0.856
+     - 0.963
    * - sf_025C_1v80
-     - 0.478
-     - 0.412
-     - 0.397
-     - 0.839
-     - 0.907
-     - 0.941
+     - 0.502
+     - 0.411
+     - 0.388
+     - 0.878
+     - 0.878
+     - 0.943
    * - fs_025C_1v80
-     - 0.603
-     - 0.612
-     - 0.574
-     - 0.631
-     - 0.779
-     - 0.879
+     - 0.614
+     - 0.609
+     - 0.660
+     - 0.715
+     - 0.715
+     - 0.877
 
 .. list-table:: Fitted K (uA/V²)
    :header-rows: 1
@@ -383,49 +383,49 @@ The fit sorts the points by gate voltage and refuses a current that is not posit
      - MP2
      - MP3
    * - tt_025C_1v80
-     - 249.7
-     - 192.8
-     - 128.7
-     - 283.5
-     - 99.2
-     - 7.1
+     - 208.2
+     - 186.9
+     - 125.1
+     - 263.8
+     - 131.9
+     - 11.7
    * - ss_100C_1v60
-     - 171.8
-     - 141.3
-     - 92.2
-     - 214.2
-     - 75.3
-     - 5.8
+     - 139.8
+     - 136.5
+     - 89.8
+     - 191.8
+     - 95.9
+     - 10.1
    * - ff_n40C_1v95
-     - 353.8
-     - 252.8
-     - 171.0
-     - 316.1
-     - 131.5
-     - 7.4
+     - 305.8
+     - 245.9
+     - 162.0
+     - 374.8
+     - 187.4
+     - 12.7
    * - sf_025C_1v80
-     - 242.1
-     - 177.1
-     - 121.5
-     - 284.8
-     - 84.0
-     - 5.8
+     - 203.7
+     - 172.1
+     - 111.4
+     - 244.0
+     - 122.0
+     - 9.0
    * - fs_025C_1v80
-     - 258.0
-     - 210.4
-     - 136.8
-     - 265.8
-     - 104.4
-     - 8.2
+     - 213.1
+     - 203.5
+     - 140.8
+     - 262.3
+     - 131.2
+     - 14.0
 
-MP3 is 1.545 um long and only 0.445 um wide, and its K is 5.8 to 8.2 uA/V², against 214 to 316 uA/V² for MP1. bp = K(MP1) / K(MP3) therefore lies between 32 and 49.
+MP3 is 0.915 um long and only 0.42 um wide, and its K is 9.0 to 14.0 uA/V², against 192 to 375 uA/V² for MP1. bp = K(MP1) / K(MP3) therefore lies between 19 and 29. MP1 and MP2 are drawn alike (0.955 um by 0.18 um), so their fitted VT is the same at every corner, and K(MP1) is twice K(MP2) because MP1 has two fingers.
 
 Results
 ~~~~~~~
 
 The ngspice values are those of ``signoff sim signoff/fostr.toml inv_hysteresis``, which extracts the layout with wire resistance (``parasitics = "rc"`` in ``signoff/fostr.toml``) and runs ``benches/schmitt_inv_hysteresis.sp`` (one quasi-static up-then-down triangle with 200 us legs) at all five corners. The study reads V+/VDD and V-/VDD from its ``values.csv`` and scales them by the corner's VDD.
 
-The tables in this section come from ``python3 studies/hand_thresholds/run.py`` at commit 23e075b, after ``make layout extract thresholds liberty`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` at the same commit, with ngspice 45. That run fitted all five corners and then stopped with exit status 2 at ff_n40C_1v95, where the tool refused V- (see below). The ff rows of the fits are taken from its output in ``build/studies/hand_thresholds/ff_n40C_1v95/``: VT of all six devices and K of MN1, MN3, MP1 and MP3 from ``square_law.txt``, and K of MN2 and MP2, which the tool does not take, fitted with the same formula from the currents in ``values.txt``. The other four corners are from a second run at the same commit, ``python3 studies/hand_thresholds/run.py --corner tt_025C_1v80 --corner ss_100C_1v60 --corner sf_025C_1v80 --corner fs_025C_1v80``, which wrote them to ``build/studies/hand_thresholds/table.rst``.
+The tables in this section come from ``make -C studies/hand_thresholds`` (``python3 studies/hand_thresholds/run.py``) at commit d51fb64, after ``make thresholds`` and ``signoff sim signoff/fostr.toml inv_hysteresis`` on the same tree, with ngspice 45. The run fitted all five corners, the tool gave both hand values at each of them, and it exited with status 0 in 21 s. It wrote the tables to ``build/studies/hand_thresholds/table.rst``.
 
 .. list-table:: Hand values against ngspice
    :header-rows: 1
@@ -440,46 +440,46 @@ The tables in this section come from ``python3 studies/hand_thresholds/run.py`` 
      - Difference (mV)
    * - tt_025C_1v80
      - 1.80
-     - 1.0786
-     - 1.0496
-     - +29.0
-     - 0.9173
-     - 0.7429
-     - +174.4
+     - 1.0932
+     - 1.0681
+     - +25.2
+     - 0.8372
+     - 0.7507
+     - +86.4
    * - ss_100C_1v60
      - 1.60
-     - 0.9799
-     - 0.9418
-     - +38.1
-     - 0.7834
-     - 0.6805
-     - +102.9
+     - 0.9831
+     - 0.9510
+     - +32.1
+     - 0.7209
+     - 0.6835
+     - +37.4
    * - ff_n40C_1v95
      - 1.95
-     - none
-     - 1.1230
-     - none
-     - refused
-     - 0.7901
-     - none
+     - 1.1668
+     - 1.1490
+     - +17.8
+     - 0.9408
+     - 0.8092
+     - +131.5
    * - sf_025C_1v80
      - 1.80
-     - 1.0324
-     - 1.0083
-     - +24.1
-     - 0.8459
-     - 0.6732
-     - +172.7
+     - 1.0635
+     - 1.0387
+     - +24.7
+     - 0.7837
+     - 0.6817
+     - +102.0
    * - fs_025C_1v80
      - 1.80
-     - 1.1236
-     - 1.0935
-     - +30.2
-     - 1.0094
-     - 0.8183
-     - +191.1
+     - 1.1230
+     - 1.1006
+     - +22.3
+     - 0.9120
+     - 0.8266
+     - +85.5
 
-At the four corners where the tool gives both values, every hand value lies above the ngspice value, V+ by 24 to 38 mV and V- by 103 to 191 mV. The V- estimate departs most at fs and least at ss. At ff the tool refuses V-. With the fits of that corner, the switching point of the falling threshold puts ``pstack`` (A + VT(MP2)) at 1.978 V, above VDD (1.95 V). The tool then prints neither threshold, so ff has no hand values.
+Every hand value lies above the ngspice value, V+ by 18 to 32 mV and V- by 37 to 132 mV. The V- estimate departs most at ff and least at ss. At ff the switching point of the falling threshold puts ``pstack`` (A + VT(MP2)) at 1.796 V, 0.15 V below VDD (1.95 V). With the previous drawing's 1.545 um MP3 it lay above VDD there, and the tool refused V- at ff.
 
 Threshold cross-check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -496,57 +496,57 @@ The fitted VT is checked against the threshold that the BSIM4 model itself repor
      - VT − vth at 1 V (mV)
      - VT − vth at 1.3 V (mV)
    * - MN1
-     - 0.5408
-     - 0.6280
-     - 0.6294
-     - -87.2
-     - -88.6
+     - 0.5578
+     - 0.6273
+     - 0.6284
+     - -69.5
+     - -70.6
    * - MN2
-     - 0.5139
-     - 0.6786
-     - 0.6810
-     - -164.7
-     - -167.1
+     - 0.5117
+     - 0.6722
+     - 0.6746
+     - -160.4
+     - -162.8
    * - MN3
-     - 0.4861
-     - 0.6144
-     - 0.6167
-     - -128.3
-     - -130.5
+     - 0.5277
+     - 0.7007
+     - 0.7033
+     - -173.0
+     - -175.6
    * - MP1
-     - 0.7470
-     - 0.8320
-     - 0.8342
-     - -85.0
-     - -87.2
+     - 0.8095
+     - 0.8799
+     - 0.8818
+     - -70.4
+     - -72.3
    * - MP2
-     - 0.8579
-     - 0.9401
-     - 0.9413
-     - -82.2
-     - -83.4
+     - 0.8095
+     - 0.8799
+     - 0.8818
+     - -70.4
+     - -72.3
    * - MP3
-     - 0.9171
-     - 0.9897
-     - 0.9899
-     - -72.6
-     - -72.8
+     - 0.9183
+     - 1.0008
+     - 1.0011
+     - -82.5
+     - -82.8
 
-For MN1 at tt the fitted VT of 0.5408 V lies 87 mV below the model's vth of 0.6280 V at 1.0 V and 89 mV below 0.6294 V at 1.3 V, about 14%. A VT off by a factor of 2 (0.270 V or 1.082 V) or with its sign lost (−0.541 V) would lie at least 0.35 V away. The test ``test_fitted_vt_is_near_the_bsim_vth`` in ``tests/python/test_hand_thresholds.py`` runs MN1 and MP1 at tt in one ngspice run and requires the fitted VT within 0.15 V of vth at both bias points. It took 3.4 s on this machine at commit 04eeef6.
+For MN1 at tt the fitted VT of 0.5578 V lies 70 mV below the model's vth of 0.6273 V at 1.0 V and 71 mV below 0.6284 V at 1.3 V, about 11%. A VT off by a factor of 2 (0.279 V or 1.116 V) or with its sign lost (−0.558 V) would lie at least 0.34 V away. The test ``test_fitted_vt_is_near_the_bsim_vth`` in ``tests/python/test_hand_thresholds.py`` runs MN1 and MP1 at tt in one ngspice run and requires the fitted VT within 0.15 V of vth at both bias points. It took 3.4 s on this machine at commit 04eeef6, and it passed again at commit d51fb64.
 
-The two thresholds are not the same quantity. vth is the model's threshold at the device's own ``Vds`` and ``Vbs``, including the lowering by the drain at VDD, and it barely depends on the gate (it moves by at most 3.0 mV between the two bias points at any corner). The fitted VT is where the straight line through two points of ``sqrt(Id)`` reaches zero. Above threshold the real ``sqrt(Id)`` rises less than linearly, because mobility degradation and velocity saturation reduce the current at high gate voltage, so a line through two points well above threshold meets the axis below vth. Over all five corners the fitted VT lies 32 to 114 mV below vth for MN1, MP1, MP2 and MP3, 105 to 156 mV below for MN3 and 134 to 202 mV below for MN2.
+The two thresholds are not the same quantity. vth is the model's threshold at the device's own ``Vds`` and ``Vbs``, including the lowering by the drain at VDD, and it barely depends on the gate (it moves by at most 3.3 mV between the two bias points at any corner). The fitted VT is where the straight line through two points of ``sqrt(Id)`` reaches zero. Above threshold the real ``sqrt(Id)`` rises less than linearly, because mobility degradation and velocity saturation reduce the current at high gate voltage, so a line through two points well above threshold meets the axis below vth. Over all five corners the fitted VT lies 54 to 118 mV below vth for MN1, MP1, MP2 and MP3, 130 to 197 mV below for MN2 and 133 to 223 mV below for MN3.
 
-MP3 is not well above threshold at the lower point. Its vth of 0.874 to 1.075 V lies within 0.13 V of 1.0 V at every corner and above it at sf and ff, where MP3 carries 20 nA and 9 nA at 1.0 V. Its line is drawn through a point in weak inversion, and its K describes the device near threshold rather than at the 1.46 to 1.70 V at which it works at the switch.
+MP3 is not well above threshold at the lower point. Its vth of 0.921 to 1.069 V lies within 0.08 V of 1.0 V at every corner and above it at tt, sf and ff, where MP3 carries 78 nA, 29 nA and 18 nA at 1.0 V. Its line is drawn through a point in weak inversion, and its K describes the device near threshold rather than at the 1.42 to 1.66 V at which it works at the switch.
 
 Departures
 ~~~~~~~~~~
 
 The run gives the size of the differences but does not separate their causes. The departures of the derivation that can produce them are these:
 
-* The square law holds only near the fit. VT and K describe the line through 1.0 V and 1.3 V. MP3 carries 9 to 145 nA at 1.0 V and 0.74 to 1.45 uA at 1.3 V, and at the falling threshold it works far above that range. Its fit is the least reliable of the six, and it enters only V-, which departs from ngspice by 103 to 191 mV against 24 to 38 mV for V+. At ff it puts the hand switching point past the limit on ``pstack``. Of the n devices the fit departs most from vth for MN2, the shortest (L = 0.2 um), whose fitted VT lies 134 to 202 mV below vth. MP1 (L = 0.15 um) and MP2 (L = 0.235 um) are also short, but their fitted VT lies 70 to 114 mV below vth, near the 74 to 103 mV of MN1.
+* The square law holds only near the fit. VT and K describe the line through 1.0 V and 1.3 V. MP3 carries 18 to 213 nA at 1.0 V and 1.14 to 2.51 uA at 1.3 V, and at the falling threshold it works far above that range. Its fit is the least reliable of the six, and it enters only V-, which departs from ngspice by 37 to 132 mV against 18 to 32 mV for V+. Of the n devices the fit departs most from vth for the two shortest, MN3 (L = 0.195 um) and MN2 (L = 0.205 um), whose fitted VT lies 133 to 223 mV and 130 to 197 mV below vth. MP1 and MP2 (L = 0.18 um) are also short, but their fitted VT lies 57 to 95 mV below vth, near the 61 to 80 mV of MN1.
 * Body effect is left out of every fit, because each device is simulated with its source on the rail. In the circuit the sources of MN2 and MN3 sit at ``nstack`` and those of MP2 and MP3 at ``pstack``. A rise common to VT(MN2) and VT(MN3) cancels in V+, because they enter as VT(MN2) − VT(MN3). Only the difference of the two rises moves V+, divided by 1 + sqrt(bn). The same holds for MP2 and MP3 in V-. The run does not measure these rises.
-* MN1 is near the edge of saturation at the switch. The derivation assumes it saturated, which holds only while VT(MN1) ≥ VT(MN2). The fitted VT(MN1) exceeds VT(MN2) by 17 to 66 mV at tt, ss, ff and sf, so MN1 sits inside saturation in the hand model there. At fs VT(MN2) exceeds VT(MN1) by 9.4 mV, against an overdrive of 0.52 V at the hand V+, so the formula overstates the current of MN1 by about 0.03% (see Validity limits). At the other corners a rise of VT(MN2) by body effect of more than those margins takes MN1 into the linear region. A linear MN1 carries less current than the formula assumes, which alone would put the ngspice V+ above the hand value. The table shows it below, so other terms outweigh this one.
-* MP1 is well past the edge at every corner. The fitted VT(MP2) exceeds VT(MP1) by 69 to 184 mV, the most at ff, so with the fitted thresholds, and without body effect, MP1 works in the linear region at the switch. At the four corners with a hand V- its overdrive there is 0.12 to 0.16 V, so the formula overstates its current by about 35% (sf) to 86% (fs). A weaker MP1 lowers ``pstack`` and moves the real V- below the hand value, which is the direction of the table.
+* MN1 is near the edge of saturation at the switch. The derivation assumes it saturated, which holds only while VT(MN1) ≥ VT(MN2). The fitted VT(MN1) exceeds VT(MN2) at every corner, by 4.6 mV at fs and by 32 to 91 mV at the other four, so MN1 sits inside saturation in the hand model. A rise of VT(MN2) by body effect of more than those margins takes MN1 into the linear region. A linear MN1 carries less current than the formula assumes, which alone would put the ngspice V+ above the hand value. The table shows it below, so other terms outweigh this one.
+* MP1 sits exactly at the edge of saturation in the hand model. Its fitted VT equals that of MP2 at every corner, because the two devices are drawn alike, so the assumption holds with no margin. A rise of VT(MP2) by body effect, whose source sits at ``pstack`` below VPWR, takes MP1 into the linear region, where it carries less current than the formula assumes. A weaker MP1 lowers ``pstack`` and moves the real V- below the hand value, which is the direction of the table.
 * The hand values mark the onset of the switch, while the bench reads the input at which Y crosses VDD/2 (see Rising threshold). The run does not measure the gap between the two.
 
 Drift with temperature
@@ -563,7 +563,7 @@ Each drift of a hand value is split into one term for each fitted parameter. Wit
 
 Both are bilinear in w and the thresholds, so the change over a span is exactly the sum of the partial derivatives at the mean of its two ends times the change of each parameter. The terms of V- are −w ΔVT(MP1), −(1 − w) ΔVT(MP2), (1 − w) ΔVT(MP3) and X Δw, with w and X at their means. Because w depends on ln sqrt(bp) = (ln K(MP1) − ln K(MP3)) / 2 alone, X Δw is shared between K(MP1) and K(MP3) in proportion to the change of each half logarithm. V+ is split in the same way with the signs of its own form. The study computes the thresholds with these formulas as well and fails when one differs from the tool's by more than 1 uV. The gain drifts in the tables below are changes of ln K, in %/K.
 
-The tables in this section come from ``make -C studies/hand_thresholds drift`` at commit 23e075b, after ``make layout extract thresholds liberty`` at the same commit, with ngspice 45. The run took 9 s on this machine. The study writes them to ``build/studies/hand_thresholds/drift/table.rst``.
+The tables in this section come from ``make -C studies/hand_thresholds drift`` at commit d51fb64, after ``make thresholds`` on the same tree, with ngspice 45. The run took 46 s on this machine while other simulations shared it. The study writes them to ``build/studies/hand_thresholds/drift/table.rst``.
 
 .. list-table:: Fitted VT and K over temperature
    :header-rows: 1
@@ -576,47 +576,47 @@ The tables in this section come from ``make -C studies/hand_thresholds drift`` a
      - K at 25 C (uA/V²)
      - K at 100 C (uA/V²)
    * - MN1
-     - 0.5974
-     - 0.5408
-     - 0.4763
-     - 333.6
-     - 249.7
-     - 187.5
+     - 0.6153
+     - 0.5578
+     - 0.4932
+     - 284.4
+     - 208.2
+     - 153.5
    * - MN2
-     - 0.5732
-     - 0.5139
-     - 0.4449
-     - 244.7
-     - 192.8
-     - 151.4
+     - 0.5707
+     - 0.5117
+     - 0.4434
+     - 237.1
+     - 186.9
+     - 146.9
    * - MN3
-     - 0.5427
-     - 0.4861
-     - 0.4206
-     - 165.2
-     - 128.7
-     - 100.0
+     - 0.5849
+     - 0.5277
+     - 0.4589
+     - 159.2
+     - 125.1
+     - 97.5
    * - MP1
-     - 0.8825
-     - 0.7470
-     - 0.5814
-     - 352.5
-     - 283.5
-     - 220.8
+     - 0.9141
+     - 0.8095
+     - 0.6753
+     - 314.5
+     - 263.8
+     - 211.2
    * - MP2
-     - 0.9425
-     - 0.8579
-     - 0.7311
-     - 98.5
-     - 99.2
-     - 84.1
+     - 0.9141
+     - 0.8095
+     - 0.6753
+     - 157.3
+     - 131.9
+     - 105.6
    * - MP3
-     - 0.9696
-     - 0.9171
-     - 0.8242
-     - 5.7
-     - 7.1
-     - 6.7
+     - 0.9684
+     - 0.9183
+     - 0.8307
+     - 9.1
+     - 11.7
+     - 11.6
 
 .. list-table:: Thresholds over temperature
    :header-rows: 1
@@ -627,20 +627,20 @@ The tables in this section come from ``make -C studies/hand_thresholds drift`` a
      - Hand V- (V)
      - ngspice V- (V)
    * - -40
-     - 1.1067
-     - 1.0520
-     - 0.8173
-     - 0.7012
+     - 1.1162
+     - 1.0637
+     - 0.7649
+     - 0.6961
    * - 25
-     - 1.0786
-     - 1.0495
-     - 0.9173
-     - 0.7431
+     - 1.0932
+     - 1.0680
+     - 0.8372
+     - 0.7507
    * - 100
-     - 1.0452
-     - 1.0540
-     - 1.0513
-     - 0.7782
+     - 1.0659
+     - 1.0788
+     - 0.9404
+     - 0.7967
 
 .. list-table:: Threshold drift
    :header-rows: 1
@@ -651,15 +651,15 @@ The tables in this section come from ``make -C studies/hand_thresholds drift`` a
      - Hand dV-/dT (mV/K)
      - ngspice dV-/dT (mV/K)
    * - -40 to 25 C
-     - -0.433
-     - -0.039
-     - +1.538
-     - +0.645
+     - -0.353
+     - +0.066
+     - +1.112
+     - +0.839
    * - 25 to 100 C
-     - -0.446
-     - +0.061
-     - +1.787
-     - +0.467
+     - -0.364
+     - +0.144
+     - +1.376
+     - +0.614
 
 .. list-table:: Terms of dV-/dT
    :header-rows: 1
@@ -670,40 +670,40 @@ The tables in this section come from ``make -C studies/hand_thresholds drift`` a
      - Term, -40 to 25 C (mV/K)
      - Term, 25 to 100 C (mV/K)
    * - VT(MP1)
-     - -2.085 mV/K
-     - -2.208 mV/K
-     - +1.825
-     - +1.893
+     - -1.609 mV/K
+     - -1.789 mV/K
+     - +1.352
+     - +1.464
    * - VT(MP2)
-     - -1.301 mV/K
-     - -1.691 mV/K
-     - +0.162
-     - +0.241
+     - -1.609 mV/K
+     - -1.789 mV/K
+     - +0.257
+     - +0.326
    * - VT(MP3)
-     - -0.808 mV/K
-     - -1.239 mV/K
-     - -0.101
-     - -0.177
+     - -0.771 mV/K
+     - -1.168 mV/K
+     - -0.123
+     - -0.213
    * - K(MP1)
-     - -0.335 %/K
-     - -0.334 %/K
-     - -0.172
-     - -0.216
+     - -0.270 %/K
+     - -0.297 %/K
+     - -0.155
+     - -0.204
    * - K(MP3)
-     - +0.345 %/K
-     - -0.070 %/K
-     - -0.176
-     - +0.045
+     - +0.382 %/K
+     - -0.005 %/K
+     - -0.219
+     - +0.004
    * - Sum of terms
      -
      -
-     - +1.538
-     - +1.787
+     - +1.112
+     - +1.376
    * - Hand dV-/dT
      -
      -
-     - +1.538
-     - +1.787
+     - +1.112
+     - +1.376
 
 .. list-table:: Terms of dV+/dT
    :header-rows: 1
@@ -714,46 +714,46 @@ The tables in this section come from ``make -C studies/hand_thresholds drift`` a
      - Term, -40 to 25 C (mV/K)
      - Term, 25 to 100 C (mV/K)
    * - VT(MN1)
-     - -0.871 mV/K
-     - -0.860 mV/K
-     - -0.509
-     - -0.499
+     - -0.884 mV/K
+     - -0.862 mV/K
+     - -0.502
+     - -0.483
    * - VT(MN2)
-     - -0.913 mV/K
-     - -0.919 mV/K
-     - -0.379
-     - -0.386
+     - -0.906 mV/K
+     - -0.911 mV/K
+     - -0.392
+     - -0.401
    * - VT(MN3)
-     - -0.869 mV/K
-     - -0.874 mV/K
-     - +0.361
-     - +0.367
+     - -0.880 mV/K
+     - -0.918 mV/K
+     - +0.380
+     - +0.404
    * - K(MN1)
-     - -0.446 %/K
-     - -0.382 %/K
-     - +0.682
-     - +0.614
+     - -0.480 %/K
+     - -0.406 %/K
+     - +0.706
+     - +0.630
    * - K(MN3)
-     - -0.384 %/K
-     - -0.337 %/K
-     - -0.587
-     - -0.541
+     - -0.371 %/K
+     - -0.332 %/K
+     - -0.545
+     - -0.515
    * - Sum of terms
      -
      -
-     - -0.433
-     - -0.446
+     - -0.353
+     - -0.364
    * - Hand dV+/dT
      -
      -
-     - -0.433
-     - -0.446
+     - -0.353
+     - -0.364
 
-In the hand model the drift of V- is driven by the falling threshold of MP1. VT(MP1) falls by 2.09 mV/K from −40 to 25 C and by 2.21 mV/K from 25 to 100 C, and enters V- with a weight w of 0.88 and 0.86, which raises V- by 1.83 and 1.89 mV/K. Because bp is large, w is near 0.87 and the hand V- follows most of the change of VT(MP1). The terms of MP2 and MP3 nearly cancel and add only 0.06 mV/K over each span. The gains work against the rise. K(MP1) falls by 0.34 %/K over both spans, while K(MP3) rises by 0.35 %/K from −40 to 25 C and falls by 0.07 %/K from 25 to 100 C, so bp falls and the two gain terms together lower V- by 0.35 and 0.17 mV/K. The hand drift of V- has the sign of ngspice's but is 2.4 and 3.8 times as large (1.54 against 0.65 mV/K and 1.79 against 0.47 mV/K).
+In the hand model the drift of V- is driven by the falling threshold of MP1. VT(MP1) falls by 1.61 mV/K from −40 to 25 C and by 1.79 mV/K from 25 to 100 C, and enters V- with a weight w of 0.84 and 0.82, which raises V- by 1.35 and 1.46 mV/K. Because bp is large, w is near 0.83 and the hand V- follows most of the change of VT(MP1). VT(MP2) falls exactly as VT(MP1) does, because the two devices are drawn alike, and the terms of MP2 and MP3 together add 0.13 and 0.11 mV/K. The gains work against the rise. K(MP1) falls by 0.27 %/K and 0.30 %/K, while K(MP3) rises by 0.38 %/K from −40 to 25 C and is almost flat from 25 to 100 C (−0.005 %/K), so bp falls and the two gain terms together lower V- by 0.37 and 0.20 mV/K. The hand drift of V- has the sign of ngspice's but is 1.3 and 2.2 times as large (1.11 against 0.84 mV/K and 1.38 against 0.61 mV/K).
 
-The fits of MP3 that set w are the least reliable of the six. At −40 C its vth of 1.097 V lies above the lower bias point, its K rises from 5.7 uA/V² at −40 C to 7.1 uA/V² at 25 C while K(MP1) falls, and its fitted VT drift departs from the model's vth drift by 37% (table below). The split above is that of the hand model and does not show how ngspice's smaller drift divides among the devices.
+The fits of MP3 that set w are the least reliable of the six. At −40 C its vth of 1.101 V lies above the lower bias point, its K rises from 9.1 uA/V² at −40 C to 11.7 uA/V² at 25 C while K(MP1) falls, and its fitted VT drift departs from the model's vth drift by 36% (table below). The split above is that of the hand model and does not show how ngspice's smaller drift divides among the devices.
 
-The hand model does not give the drift of V+. In ngspice V+ is almost constant, falling by 0.04 mV/K from −40 to 25 C and rising by 0.06 mV/K from 25 to 100 C, while the hand V+ falls by 0.43 and 0.45 mV/K. Its drift is the sum of five terms of 0.36 to 0.68 mV/K in magnitude that nearly cancel. The falling thresholds of MN1 and MN2 lower V+ and the falling threshold of MN3 raises it, while K(MN1) falls faster than K(MN3), so bn falls and V+ rises. A small error in any one term can therefore decide the sign. Of the n devices the fitted VT drift of MN2 departs most from the model's vth drift, by 11%.
+The hand model does not give the drift of V+. In ngspice V+ rises slowly, by 0.07 mV/K from −40 to 25 C and by 0.14 mV/K from 25 to 100 C, while the hand V+ falls by 0.35 and 0.36 mV/K. Its drift is the sum of five terms of 0.38 to 0.71 mV/K in magnitude that nearly cancel. The falling thresholds of MN1 and MN2 lower V+ and the falling threshold of MN3 raises it, while K(MN1) falls faster than K(MN3), so bn falls and V+ rises. A small error in any one term can therefore decide the sign. Of the n devices the fitted VT drift of MN3 departs most from the model's vth drift, by 15%.
 
 .. list-table:: Fitted VT drift against the BSIM vth drift, -40 to 100 C
    :header-rows: 1
@@ -763,28 +763,28 @@ The hand model does not give the drift of V+. In ngspice V+ is almost constant, 
      - BSIM d vth/dT at 1 V (mV/K)
      - BSIM d vth/dT at 1.3 V (mV/K)
    * - MN1
-     - -0.865
-     - -0.895
-     - -0.898
-   * - MN2
-     - -0.916
-     - -0.825
-     - -0.829
-   * - MN3
      - -0.872
-     - -0.885
-     - -0.889
+     - -0.911
+     - -0.914
+   * - MN2
+     - -0.909
+     - -0.829
+     - -0.833
+   * - MN3
+     - -0.900
+     - -0.783
+     - -0.787
    * - MP1
-     - -2.151
-     - -2.068
-     - -2.061
+     - -1.706
+     - -1.782
+     - -1.777
    * - MP2
-     - -1.510
-     - -1.731
-     - -1.726
+     - -1.706
+     - -1.782
+     - -1.777
    * - MP3
-     - -1.039
-     - -1.654
-     - -1.653
+     - -0.984
+     - -1.540
+     - -1.538
 
-The fitted VT drift of MP1 is checked by a second route. The test ``test_fitted_vt_drift_of_mp1_follows_the_bsim_vth`` in ``tests/python/test_hand_drift.py`` fits MP1 alone at −40 C and 100 C as the study does and, in a separate ngspice run that sets both temperatures with ``option temp`` in the control block, reads vth of MP1 at ``|Vgs|`` = 1.0 V and ``|Vds|`` = VDD. It requires vth to fall, the two routes to give the same vth within 0.1 mV at each temperature, and the fitted slope to lie within 20% of the vth slope. A slope off by a factor of 2 lies 50% or 100% away and one with a swapped sign 200% away. In the run above the fitted slope is −2.151 mV/K against −2.068 mV/K for vth, 4.0% apart. The test took 3.4 s on this machine at commit 04eeef6.
+The fitted VT drift of MP1 is checked by a second route. The test ``test_fitted_vt_drift_of_mp1_follows_the_bsim_vth`` in ``tests/python/test_hand_drift.py`` fits MP1 alone at −40 C and 100 C as the study does and, in a separate ngspice run that sets both temperatures with ``option temp`` in the control block, reads vth of MP1 at ``|Vgs|`` = 1.0 V and ``|Vds|`` = VDD. It requires vth to fall, the two routes to give the same vth within 0.1 mV at each temperature, and the fitted slope to lie within 20% of the vth slope. A slope off by a factor of 2 lies 50% or 100% away and one with a swapped sign 200% away. In the run above the fitted slope is −1.706 mV/K against −1.782 mV/K for vth, 4.3% apart. The test took 3.4 s on this machine at commit 04eeef6, and it passed again at commit d51fb64.

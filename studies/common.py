@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -61,6 +62,22 @@ def spread_points(corners, rows):
                 points[key]["rows"].append(row["name"])
     order = {corner["name"]: index for index, corner in enumerate(corners)}
     return sorted(points.values(), key=lambda point: (order[point["corner"]], point["temp"]))
+
+# one kit cell's schematic, cut from the library's netlist
+def kit_cell(name, folder):
+    library = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise StudyError(f"{library}: cannot read the kit's netlists ({error.strerror})") from None
+    match = re.search(rf"^\.subckt {name} .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise StudyError(f"{library}: no subcircuit {name}")
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(match.group(0) + "\n")
+    return path
+
 
 # a bench without its title line and .end, to be run under another header
 def deck_body(path):

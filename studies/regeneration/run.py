@@ -15,7 +15,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, load_corners, models, read_table,  # noqa: E402
+from common import (StudyError, crossings, deck_body, kit_cell, load_corners, models, read_table,  # noqa: E402
                     run_ngspice, spread_points)
 
 CELL = "fostr__schmitt_inv_1"
@@ -89,20 +89,8 @@ def point_named(points, name):
     raise StudyError(f"no point {name} among the {GROUP} points")
 
 
-# the kit's schematic of the load, cut from the library's netlist
 def kit_load(folder):
-    library = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise StudyError(f"{library}: cannot read the kit's netlists ({error.strerror})") from None
-    match = re.search(rf"^\.subckt {KIT_LOAD} .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise StudyError(f"{library}: no subcircuit {KIT_LOAD}")
-    path = Path(folder) / f"{KIT_LOAD}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(match.group(0) + "\n")
-    return path
+    return kit_cell(KIT_LOAD, folder)
 
 
 def header(point, cell, kit):

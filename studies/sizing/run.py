@@ -18,7 +18,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, load_corners, models, read_table,  # noqa: E402
+from common import (StudyError, crossings, deck_body, kit_cell, load_corners, models, read_table,  # noqa: E402
                     run_ngspice, spread_points)
 
 CELL = "fostr__schmitt_inv_1"
@@ -315,20 +315,8 @@ def run_corner(corner, cell, leg_us, build):
     return result
 
 
-# the kit's schematic of the load, cut from the library's netlist
 def kit_load(build):
-    library = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise StudyError(f"{library}: cannot read the kit's netlists ({error.strerror})") from None
-    match = re.search(rf"^\.subckt {KIT_LOAD} .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise StudyError(f"{library}: no subcircuit {KIT_LOAD}")
-    path = Path(build) / f"{KIT_LOAD}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(match.group(0) + "\n")
-    return path
+    return kit_cell(KIT_LOAD, build)
 
 
 BAND_LINE = re.compile(r"^band_mv\s*=\s*(\S+)\s*$", re.MULTILINE)

@@ -5,7 +5,7 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY / "studies"))
-from common import StudyError, point_name, spread_points  # noqa: E402
+from common import StudyError, kit_cell, point_name, spread_points  # noqa: E402
 
 CORNERS = [
     {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100},
@@ -44,3 +44,13 @@ def test_each_corner_at_its_own_and_the_named_temperatures():
 def test_rows_the_studies_cannot_spread_are_refused(at, message):
     with pytest.raises(StudyError, match=message):
         spread_points(CORNERS, [{"name": "width_temp", "at": at}])
+
+
+def test_kit_cell_is_cut_from_the_library(tmp_path):
+    text = kit_cell("sky130_fd_sc_hd__inv_1", tmp_path).read_text()
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_1 ") and text.count(".subckt") == 1
+
+
+def test_kit_cell_that_the_library_lacks_fails(tmp_path):
+    with pytest.raises(StudyError, match="no subcircuit sky130_fd_sc_hd__nokit_1"):
+        kit_cell("sky130_fd_sc_hd__nokit_1", tmp_path)

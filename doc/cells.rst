@@ -116,7 +116,7 @@ A candidate's score is the lesser of two margins. The first is the least margin,
    * - confirmation
      - the three best candidates drawn, extracted by ``signoff extract`` with ``parasitics = "rc"``, and run again at the thirteen points, with the band at every point
 
-The first run, ``python3 studies/sizing/run.py --jobs 7`` at commit 92b60bd, searched on the schematic as a feasibility probe. It started from the sizing drawn at commit 96aba26 (``studies/sizing/start.spice``) and took 2555 s with ngspice 45 on this machine (8 cores). It measured 176 distinct candidates, 74 of them with their band. Seven were refused by the generator or for their width, and two gave no band because the stage had not settled at the end of a run.
+The first run, ``python3 studies/sizing/run.py --jobs 7`` at commit 92b60bd, searched on the schematic as a feasibility probe. It started from the sizing drawn at commit 96aba26 (``studies/sizing/start.spice``) and took 2555 s with ngspice 45 on this machine (8 cores). It measured 176 distinct candidates, 74 of them with their band. Seven were refused by the generator or for their width. Two gave no band at sf_n40C_1v80, one because the least overdrive of the bench's range already crossed and one because the load switched before the step, which the bench reports as ``no band:`` lines.
 
 .. list-table::
    :header-rows: 1

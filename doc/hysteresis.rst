@@ -187,7 +187,7 @@ The inverter misses ``inv_runt_band`` and its ``_temp`` row at ss_100C_1v60 and 
 Results at the corners
 ----------------------
 
-The table is from ``signoff run signoff/fostr.toml --only spec -v`` at commit 04eeef6, which holds the cell as re-drawn at commit 23e075b, with ngspice 45. Both confirmations are 1 at every corner. ``inv_centre`` is not met at two corners. Its limit is 0.03 of VDD either way, and the centre lies at −0.0329 of VDD at sf and at +0.0311 at fs, 5.2 mV and 1.9 mV past the limit. The other rows at the nominal temperatures are met. Their least margins are those of ``inv_width`` at ss (11.2 mV) and fs (25.1 mV), with the fractions of VDD multiplied by the corner's VDD.
+The table is from ``signoff run signoff/fostr.toml`` at commit d51fb64, with ngspice 45. ``inv_centre`` is not met at fs, where the centre lies at +0.0353 of VDD against 0.03 either way, 9.5 mV past the limit. At ff_n40C_1v95 the step 10 mV short of V+ switches Y, so ``inv_vplus_steps`` is 0 there (RT4 in the design review). The other rows at the nominal temperatures are met, with the least margin that of ``inv_width`` at ss (17.5 mV).
 
 .. list-table::
    :header-rows: 1
@@ -201,49 +201,49 @@ The table is from ``signoff run signoff/fostr.toml --only spec -v`` at commit 04
      - ``centre_frac``
      - Steps confirmed
    * - tt_025C_1v80
-     - 1.0496
-     - 0.5831
-     - 0.7429
-     - 0.4127
-     - 0.3067
-     - -0.0021
+     - 1.0681
+     - 0.5934
+     - 0.7507
+     - 0.4171
+     - 0.3173
+     - +0.0052
      - both
    * - ss_100C_1v60
-     - 0.9418
-     - 0.5886
-     - 0.6805
-     - 0.4253
-     - 0.2612
-     - +0.0070
+     - 0.9510
+     - 0.5944
+     - 0.6835
+     - 0.4272
+     - 0.2675
+     - +0.0108
      - both
    * - ff_n40C_1v95
-     - 1.1230
-     - 0.5759
-     - 0.7901
-     - 0.4052
-     - 0.3328
-     - -0.0095
-     - both
+     - 1.1490
+     - 0.5892
+     - 0.8092
+     - 0.4150
+     - 0.3397
+     - +0.0021
+     - V- only
    * - sf_025C_1v80
-     - 1.0083
-     - 0.5602
-     - 0.6732
-     - 0.3740
-     - 0.3351
-     - -0.0329
+     - 1.0387
+     - 0.5771
+     - 0.6817
+     - 0.3787
+     - 0.3571
+     - −0.0221
      - both
    * - fs_025C_1v80
-     - 1.0935
-     - 0.6075
-     - 0.8183
-     - 0.4546
-     - 0.2751
-     - +0.0311
+     - 1.1006
+     - 0.6115
+     - 0.8266
+     - 0.4592
+     - 0.2741
+     - +0.0353
      - both
 
-The same run misses two of the rows at −40 C and 100 C. ``inv_vminus_temp`` lies at 0.3469 of VDD at ss and 0.3476 at sf, both at −40 C, against at least 0.35 (5.0 mV and 4.3 mV short), and ``inv_width_temp`` lies at 0.2461 V at fs and 100 C, against at least 0.25 V (3.9 mV short).
+The same run misses three of the rows at −40 C and 100 C. ``inv_vminus_temp`` lies at 0.3439 of VDD at ss and 0.3471 at sf, both at −40 C, against at least 0.35 (9.8 mV and 5.2 mV short), ``inv_width_temp`` lies at 0.2400 V at fs and 100 C, against at least 0.25 V (10.0 mV short), and ``inv_centre_temp`` lies at +0.0502 of VDD at fs and 100 C, against 0.05 either way (0.3 mV past).
 
-The sizing study (see Sizing in Cells) uses its own deck of the same triangle with ``reltol=1e-4``. On the extracted netlist of this cell its thresholds agree with the bench's within 0.22 mV at all thirteen points of the study (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice`` at commit 04eeef6).
+The sizing study (see Sizing in Cells) uses its own deck of the same triangle with ``reltol=1e-4``, and on the extracted netlist of this cell its thresholds give the same misses within 0.2 mV (``python3 studies/sizing/run.py --cell build/extracted/fostr__schmitt_inv_1.spice --slope-check`` at commit d51fb64).
 
 Planted fault
 -------------
@@ -298,7 +298,7 @@ Planted fault
 
 Both columns come from ``signoff sim signoff/fostr.toml inv_hysteresis`` at commit 08a6109, on the sizing of that time, the faulty one on a copy with the patch applied. The faulty cell also misses ``inv_centre`` (−0.105 of VDD at sf), and its DRC, LVS and abutment checks pass.
 
-On the cell as re-drawn at commit 23e075b the fault leaves almost no window. In ``signoff``'s faults check at commit dbd2c3f the faulty widths were 0.08 mV at tt, sf and fs and 1.10 mV at ss, and at ff_n40C_1v95 Y crossed VDD/2 more than once on the falling leg, which the bench reads as a width of 0. ``inv_width`` fails at every corner.
+On the stage as re-sized at commit d51fb64 the fault leaves a window of 16 mV to 23 mV. In ``signoff``'s faults check of a clean clone of commit ef5bd6a the faulty ``inv_width`` ran from 0.0164 V (ff_n40C_1v95) to 0.0216 V and ``buf_width`` from 0.0201 V to 0.0227 V at the five corners, and both rows fail at every corner. On the drawing of commit 23e075b, in the faults check at commit dbd2c3f, the faulty widths were 0.08 mV to 1.10 mV.
 
 Sweep-method study
 ------------------
@@ -319,7 +319,7 @@ Every deck starts with ``.lib sky130.lib.spice tt``, ``.temp 25``, ``.param vdd=
 
 Two step rules are applied to both methods, a fixed 1 mV of input and a fixed count of 200 points a leg, as a schematic tool sets by default. For the triangle they set the largest time step to the time the input takes to move by that much (111 ns for 1 mV). The triangle also runs with the bench's own 20 ns.
 
-The tables below are from ``make -C studies/hysteresis`` at commit 6625ee5. A second run at commit 57b41c6, after the studies were moved onto shared code, gave the same values and notes in every row. "none" means that the output did not cross VDD/2 in that direction, which is expected where the falling leg ends above V-.
+The tables below are from ``make -C studies/hysteresis`` at commit 6625ee5, on the drawing of that time. The study was not run again on the stage as re-sized at commit d51fb64. A second run at commit 57b41c6, after the studies were moved onto shared code, gave the same values and notes in every row. "none" means that the output did not cross VDD/2 in that direction, which is expected where the falling leg ends above V-.
 
 .. table:: V+ (V) on the extracted netlist
 

@@ -91,7 +91,7 @@ def test_bench_overdrive_counts_from_the_fold():
 # held-step logs
 
 def test_clean_log_gives_folds_and_every_passage():
-    results = run.read_steps(CASES / "steps_clean.log", "tt_025C_1v80", VDD)
+    results = run.read_steps(CASES / "steps_clean.txt", "tt_025C_1v80", VDD)
     assert results[1]["fold_v"] == pytest.approx(0.9 + 0.248123)
     assert results[-1]["fold_v"] == pytest.approx(0.9 - 0.056741)
     for sense, tau in ((1, 6e-9), (-1, 12e-9)):
@@ -101,18 +101,18 @@ def test_clean_log_gives_folds_and_every_passage():
 
 # a retried run leaves a failed measure in the log, which is not an error
 def test_failed_measure_before_a_retry_is_read():
-    results = run.read_steps(CASES / "steps_failed_measure.log", "tt_025C_1v80", VDD)
+    results = run.read_steps(CASES / "steps_failed_measure.txt", "tt_025C_1v80", VDD)
     assert len(results[1]["passages"]) == len(run.DELTAS_V)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("steps_absent.log", r"^tt_025C_1v80: cannot read .*steps_absent.log"),
-    ("steps_garbled.log", r"^tt_025C_1v80: .*steps_garbled.log:123: cannot parse 'passage -1 0.016"),
-    ("steps_never.log", r"^tt_025C_1v80 V-: Y never crosses VDD/2 within 5 us of the step to 2 mV"),
-    ("steps_before.log", r"^tt_025C_1v80 V\+: Y crossed VDD/2 before the step to 64 mV"),
-    ("steps_stuck.log", r"^tt_025C_1v80 V-: Y stays on its branch with the input at the rail"),
-    ("steps_timestep.log", r"^tt_025C_1v80: ngspice reported 'doAnalyses: TRAN:  Timestep too small"),
-    ("steps_cut.log", r"^tt_025C_1v80 V-: the bisection .* is incomplete"),
+    ("steps_absent.txt", r"^tt_025C_1v80: cannot read .*steps_absent.txt"),
+    ("steps_garbled.txt", r"^tt_025C_1v80: .*steps_garbled.txt:123: cannot parse 'passage -1 0.016"),
+    ("steps_never.txt", r"^tt_025C_1v80 V-: Y never crosses VDD/2 within 5 us of the step to 2 mV"),
+    ("steps_before.txt", r"^tt_025C_1v80 V\+: Y crossed VDD/2 before the step to 64 mV"),
+    ("steps_stuck.txt", r"^tt_025C_1v80 V-: Y stays on its branch with the input at the rail"),
+    ("steps_timestep.txt", r"^tt_025C_1v80: ngspice reported 'doAnalyses: TRAN:  Timestep too small"),
+    ("steps_cut.txt", r"^tt_025C_1v80 V-: the bisection .* is incomplete"),
 ])
 def test_bad_logs_fail_with_the_point_named(name, message):
     with pytest.raises(run.StudyError, match=message):
@@ -120,7 +120,7 @@ def test_bad_logs_fail_with_the_point_named(name, message):
 
 
 def test_passage_missing_from_the_log_fails(tmp_path):
-    text = (CASES / "steps_clean.log").read_text()
+    text = (CASES / "steps_clean.txt").read_text()
     cut = tmp_path / "steps.log"
     cut.write_text(re.sub(r"^passage 1 0\.022627417 .*\n", "", text, flags=re.MULTILINE))
     with pytest.raises(run.StudyError, match=r"tt_025C_1v80 V\+: .* holds 20 passages, not one for each of the 21"):
@@ -130,17 +130,17 @@ def test_passage_missing_from_the_log_fails(tmp_path):
 # band logs
 
 def test_band_log_gives_both_bands_and_the_bench_thresholds():
-    bands = run.read_band(CASES / "band_clean.log", "ss_100C_1v60")
+    bands = run.read_band(CASES / "band_clean.txt", "ss_100C_1v60")
     assert bands[1] == {"crosses_mv": 30.963, "stays_mv": 30.963, "band_mv": 0.0, "threshold_v": 0.946984}
     assert bands[-1] == {"crosses_mv": 18.5577, "stays_mv": 23.6694, "band_mv": 5.1117, "threshold_v": 0.67756}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("band_absent.log", r"^ss_100C_1v60: cannot read"),
-    ("band_no_band.log", r"^ss_100C_1v60: the bench found no band: the triangle finds no window"),
-    ("band_garbled.log", r"^ss_100C_1v60: .*band_garbled.log:18: cannot parse 'stays_mv"),
-    ("band_no_thresholds.log", r"^ss_100C_1v60: .* does not give the bench's thresholds"),
-    ("band_one_sense.log", r"^ss_100C_1v60: .* holds 1 values of crosses_mv, expected 2"),
+    ("band_absent.txt", r"^ss_100C_1v60: cannot read"),
+    ("band_no_band.txt", r"^ss_100C_1v60: the bench found no band: the triangle finds no window"),
+    ("band_garbled.txt", r"^ss_100C_1v60: .*band_garbled.txt:18: cannot parse 'stays_mv"),
+    ("band_no_thresholds.txt", r"^ss_100C_1v60: .* does not give the bench's thresholds"),
+    ("band_one_sense.txt", r"^ss_100C_1v60: .* holds 1 values of crosses_mv, expected 2"),
 ])
 def test_bad_band_logs_fail(name, message):
     with pytest.raises(run.StudyError, match=message):

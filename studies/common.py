@@ -63,6 +63,22 @@ def spread_points(corners, rows):
     order = {corner["name"]: index for index, corner in enumerate(corners)}
     return sorted(points.values(), key=lambda point: (order[point["corner"]], point["temp"]))
 
+# the points of the rows whose figures belong to one bench
+def group_points(path, group):
+    corners = load_corners(path)
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from error
+    rows = [spec for spec in data.get("spec", []) if spec.get("figure", "").startswith(group + ".")]
+    if not rows:
+        raise StudyError(f"{path}: no {group} rows")
+    try:
+        return spread_points(corners, rows)
+    except StudyError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
 # one kit cell's schematic, cut from the library's netlist
 def kit_cell(name, folder):
     library = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"

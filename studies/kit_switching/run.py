@@ -6,13 +6,12 @@ import math
 import string
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, crossings, load_corners, models, read_table, run_ngspice, spread_points  # noqa: E402
+from common import StudyError, crossings, group_points, models, read_table, run_ngspice  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__buf_1"
 GROUP = "inv_hysteresis"
@@ -25,15 +24,7 @@ JOBS = 3
 # points
 
 def load_points(path):
-    corners = load_corners(path)
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from error
-    rows = [spec for spec in data.get("spec", []) if spec.get("figure", "").startswith(GROUP + ".")]
-    if not rows:
-        raise StudyError(f"{path}: no {GROUP} rows")
-    return spread_points(corners, rows)
+    return group_points(path, GROUP)
 
 
 def kit_netlist():

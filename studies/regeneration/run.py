@@ -9,14 +9,13 @@ import re
 import string
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, kit_cell, load_corners, models, read_table,  # noqa: E402
-                    run_ngspice, spread_points)
+from common import (StudyError, crossings, deck_body, group_points, kit_cell, models, read_table,  # noqa: E402
+                    run_ngspice)
 
 CELL = "fostr__schmitt_inv_1"
 KIT_LOAD = "sky130_fd_sc_hd__inv_1"
@@ -68,18 +67,7 @@ def fill(template, **values):
 
 
 def load_points(path):
-    corners = load_corners(path)
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from error
-    rows = [spec for spec in data.get("spec", []) if spec.get("figure", "").startswith(GROUP + ".")]
-    if not rows:
-        raise StudyError(f"{path}: no {GROUP} rows")
-    try:
-        return spread_points(corners, rows)
-    except StudyError as error:
-        raise StudyError(f"{path}: {error}") from None
+    return group_points(path, GROUP)
 
 
 def point_named(points, name):

@@ -5,7 +5,7 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY / "studies"))
-from common import StudyError, kit_cell, point_name, spread_points  # noqa: E402
+from common import StudyError, group_points, kit_cell, point_name, spread_points  # noqa: E402
 
 CORNERS = [
     {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100},
@@ -54,3 +54,15 @@ def test_kit_cell_is_cut_from_the_library(tmp_path):
 def test_kit_cell_that_the_library_lacks_fails(tmp_path):
     with pytest.raises(StudyError, match="no subcircuit sky130_fd_sc_hd__nokit_1"):
         kit_cell("sky130_fd_sc_hd__nokit_1", tmp_path)
+
+
+def test_group_points_take_only_that_bench_s_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n\n'
+                      '[[spec]]\nname = "inv_runt_band"\nfigure = "inv_runt.band_mv"\nmax = 1.0\n'
+                      'at = {temp = [-40]}\n\n'
+                      '[[spec]]\nname = "inv_width"\nfigure = "inv_hysteresis.width_v"\nmin = 0.25\n')
+    points = group_points(limits, "inv_runt")
+    assert [(point["name"], point["rows"]) for point in points] == [("tt_n40C_1v80", ["inv_runt_band"])]
+    with pytest.raises(StudyError, match="no buf_runt rows"):
+        group_points(limits, "buf_runt")

@@ -56,7 +56,7 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs of commit f0d27c9 on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first ran on all cores and the second was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The library then held ``fostr__schmitt_inv_1`` (10 sites) and ``fostr__schmitt_buf_1`` (12 sites), both RC-extracted, with five benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, Liberty at three corners, the routed block ``frontend`` and three fault entries, one of which routes the block again. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it.
+The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first, of commit fd33308, ran on all cores. The second, of commit 4f7e409, was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The two commits differ in documents, the names of test inputs and the sharing of two study functions, but not in anything the stages build or run. The library then held ``fostr__schmitt_inv_1`` (9 sites) and ``fostr__schmitt_buf_1`` (11 sites), both RC-extracted, with eight benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, Liberty at three corners, the routed block ``frontend`` and three fault entries, one of which routes the block again. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it. Both ended with ``SIGNOFF OPEN`` and every test passing.
 
 .. list-table::
    :header-rows: 1
@@ -66,37 +66,37 @@ The times below are those that ``.ci/run`` printed for two full runs of commit f
      - 2 cores (s)
      - Budget on 2 cores
    * - install (apt, packages already present)
+     - 6
      - 5
-     - 4
      -
    * - C++ build and layout of every cell
-     - 15
-     - 15
+     - 16
+     - 20
      - 3 min
    * - extraction and characterisation at three corners (``make liberty``)
-     - 86
-     - 159
+     - 81
+     - 212
      - 15 min
    * - routed block (``make block``)
-     - 107
-     - 78
+     - 98
+     - 100
      - 7 min
-   * - ``signoff run`` whole, with five benches, the rows over temperature, the routed block and three faults
-     - 237
-     - 369
-     - 25 min with the fault runs
-   * - tests (177 ctest, 681 pytest), with the venv
-     - 202
-     - 307
-     - 6 min
+   * - ``signoff run`` whole, with eight benches, the rows over temperature, the routed block and three faults
+     - 370
+     - 904
+     - 23 min with the fault runs
+   * - tests (177 ctest, 791 or 792 pytest), with the venv
+     - 378
+     - 427
+     - 8 min
    * - total
-     - 652
-     - 932
+     - 949
+     - 1668
      - under 60 min
 
-The test stage took 307 s on two cores here and 305 s in a two-core run of commit c83df4a, past the plan's 5 minutes. The block's three test files take 6 s of it on two cores. The same stage took 233 s at commit 5ef18cf, before the block, with pytest at 165 s against 250 s here, and the rest of that difference was not traced. The routed block used 78 s and 77 s of its 8 minutes in the same two runs, so one minute of the block's budget has been moved to the tests, which gives the 7 and 6 minutes in the table. With the plan's 2 minutes for the kit reference's ``signoff`` run, which is not built yet, the stages still add up to 58 minutes.
+The runt benches and the inverter's noise bench (below) took the ``signoff`` stage on two cores from 369 s, in a run of commit f0d27c9, to 904 s. The test stage took 427 s on two cores, past its 6 minutes, because the runt benches' stand-in tests and the new study tests took pytest from 250 s to 350 s (RT5 in the design review). Two minutes of the ``signoff`` stage's 25 have therefore been moved to the tests, which gives the 23 and 8 minutes in the table. With the plan's 2 minutes for the kit reference's ``signoff`` run, which is not built yet, the stages still add up to 58 minutes.
 
-Eight cores did not shorten the block's flow at this size. In the two-core run the slowest ``signoff`` checks were ``faults`` (196 s, of which routing the block again in the fault's copy is the largest part), ``spec`` (172 s), ``arcs`` (49 s) and ``logic`` (34 s). A two-core run of commit 38cfc58, with the same block, took 1256 s, with ``make liberty`` at 268 s, and shows how far the machine's speed can move between runs. Before the block, at commit 636fdcf on 8 cores and 5ef18cf on 2 cores, the runs took 419 s and 651 s. At commit 493fa1c, with the inverter alone, they took 160 s and 234 s.
+In the two-core run the slowest ``signoff`` checks were ``spec`` (695 s), ``faults`` (207 s, of which routing the block again in the fault's copy is the largest part), ``arcs`` (63 s) and ``logic`` (47 s). An earlier two-core run, of commit f0d27c9 before the runt benches, took 932 s in all with ``signoff`` at 369 s and the tests at 307 s. A two-core run of commit 38cfc58 took 1256 s, with ``make liberty`` at 268 s, and shows how far the machine's speed can move between runs. Eight cores did not shorten the block's flow at this size.
 
 Runt and noise benches
 ----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT4 were found while the runt benches were built and the stage was re-sized for them.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -201,5 +201,11 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - a fast input edge switches the stage short of V+ at one corner
      - None yet. The row stands in ``signoff/pending`` with its figure, and the sizing search does not yet weigh the stepped transients. The mechanism was not traced.
      - ``inv_vplus_steps`` in ``signoff run`` at commit d51fb64; the bench's deck at ff_n40C_1v95 from that run, run again in ngspice 45 with the edge changed from 1 ns to 10 ns, 100 ns and 1 us.
+
+   * - RT5
+     - With the runt benches and their stand-in tests, a two-core CI run of commit 4f7e409 took 427 s in the test stage, past its 6 minutes, and 904 s in the ``signoff`` stage, within its 25.
+     - costs CI budget
+     - Two minutes of the ``signoff`` stage are moved to the tests, openly in the stage table of ``doc/build.rst``. The total stays at 58 minutes.
+     - The stage times that ``.ci/run`` prints, tabled in ``doc/build.rst`` for commits fd33308 (8 cores) and 4f7e409 (2 cores).
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

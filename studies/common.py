@@ -132,6 +132,15 @@ def read_table(path, header, noun):
     return rows
 
 
+# a table of samples in time, which ngspice may end with the last breakpoint written twice
+def read_waveform(path, header):
+    rows = read_table(path, header, "waveform")
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
+        if after[0] < before[0]:
+            raise StudyError(f"{path}:{number}: time goes back from {before[0]:.8g} s to {after[0]:.8g} s")
+    return rows
+
+
 # rows where the last column crosses the level, interpolated in every column, with +1 rising and -1 falling
 def crossings(rows, level):
     found = []

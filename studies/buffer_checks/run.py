@@ -11,7 +11,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, load_corners, read_table  # noqa: E402
+from common import StudyError, load_corners, read_waveform  # noqa: E402
 
 CELL = "fostr__schmitt_buf_1"
 KIT = "sky130_fd_sc_hd__buf_1"
@@ -158,11 +158,7 @@ def whole_count(value, name, path):
 # edge count
 
 def read_waves(path):
-    rows = read_table(path, WAVES_HEADER, "waveform")
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] < before[0]:
-            raise StudyError(f"{path}:{number}: time goes back from {before[0]:.8g} s to {after[0]:.8g} s")
-    return rows
+    return read_waveform(path, WAVES_HEADER)
 
 
 # as the bench counts them: a sample is high above the level, and an edge belongs to the leg of its later sample

@@ -14,7 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, group_points, kit_cell, models, read_table,  # noqa: E402
+from common import (StudyError, crossings, deck_body, group_points, kit_cell, models, read_waveform,  # noqa: E402
                     run_ngspice)
 
 CELL = "fostr__schmitt_inv_1"
@@ -306,11 +306,7 @@ def run_noise(point, cell, kit, seeds, build, index):
 
 
 def read_waves(path):
-    rows = read_table(path, WAVES_HEADER, "waveform")
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] < before[0]:
-            raise StudyError(f"{path}:{number}: time goes back")
-    return rows
+    return read_waveform(path, WAVES_HEADER)
 
 
 # the middle of the top of the ramp divides the rising leg from the falling one

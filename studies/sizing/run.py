@@ -18,7 +18,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, kit_cell, load_corners, models, read_table,  # noqa: E402
+from common import (StudyError, crossings, deck_body, kit_cell, load_corners, models, read_waveform,  # noqa: E402
                     run_ngspice, spread_points)
 
 CELL = "fostr__schmitt_inv_1"
@@ -135,13 +135,8 @@ def load_band_limits(path):
 
 # waveform
 
-# ngspice may write the point at the last breakpoint twice, so a repeated time is taken as it is
 def read_wave(path):
-    samples = read_table(path, ["time", "v(a)", "v(y)"], "waveform")
-    for number, (before, after) in enumerate(zip(samples, samples[1:]), start=3):
-        if after[0] < before[0]:
-            raise StudyError(f"{path}:{number}: time goes back")
-    return samples
+    return read_waveform(path, ["time", "v(a)", "v(y)"])
 
 
 def find_crossings(samples, level):

@@ -5,7 +5,7 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY / "studies"))
-from common import StudyError, group_points, kit_cell, point_name, spread_points  # noqa: E402
+from common import StudyError, group_points, kit_cell, point_name, read_waveform, spread_points  # noqa: E402
 
 CORNERS = [
     {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100},
@@ -66,3 +66,17 @@ def test_group_points_take_only_that_bench_s_rows(tmp_path):
     assert [(point["name"], point["rows"]) for point in points] == [("tt_n40C_1v80", ["inv_runt_band"])]
     with pytest.raises(StudyError, match="no buf_runt rows"):
         group_points(limits, "buf_runt")
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["0 0", "1e-9 0.1", "1e-9 0.2", "2e-9 0.3"], None),
+    (["0 0", "2e-9 0.1", "1e-9 0.2"], r"w.txt:4: time goes back from 2e-09 s to 1e-09 s"),
+])
+def test_waveform_time_may_repeat_but_never_go_back(tmp_path, lines, message):
+    path = tmp_path / "w.txt"
+    path.write_text("\n".join(["time v(a)"] + lines) + "\n")
+    if message is None:
+        assert len(read_waveform(path, ["time", "v(a)"])) == len(lines)
+    else:
+        with pytest.raises(StudyError, match=message):
+            read_waveform(path, ["time", "v(a)"])

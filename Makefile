@@ -24,12 +24,16 @@ endif
 
 LIBERTY_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHARACTERISED := $(BUILD)/lib/characterised
+KIT_REFERENCE := $(BUILD)/kit_reference
+KIT_FLOP := sky130_fd_sc_hd__dfrtp_1
+KIT_LIBERTY := $(KIT_REFERENCE)/lib/kit_reference__tt_025C_1v80.lib
 BLOCK_DIR := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/sky130hd/frontend/base
 
-.PHONY: all layout thresholds extract liberty views block block-clean test unit integration signoff clean
+.PHONY: all layout thresholds extract liberty kit-reference views block block-clean test unit integration signoff \
+	signoff-library signoff-kit clean
 
-all: layout liberty block signoff
+all: layout liberty kit-reference block signoff
 
 $(BUILD)/cmake/Makefile: CMakeLists.txt tests/unit/CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
@@ -49,12 +53,22 @@ liberty: extract
 	$(BUILD)/cmake/fostr-characterise --build $(BUILD) --jobs $(JOBS) $(CELLS)
 	touch $(CHARACTERISED)
 
+# the kit's flop, characterised from its own layout at tt into build/ only, to check the characteriser
+kit-reference: $(BUILD)/cmake/Makefile
+	$(MAKE) -C $(BUILD)/cmake -j$(JOBS) fostr-characterise
+	signoff extract signoff/kit_reference.toml $(KIT_FLOP) --to $(KIT_REFERENCE)/extracted --out $(KIT_REFERENCE)/extract
+	$(BUILD)/cmake/fostr-characterise --build $(KIT_REFERENCE) --extracted $(KIT_REFERENCE)/extracted \
+		--corner tt_025C_1v80 --library kit_reference --no-verilog --jobs $(JOBS) $(KIT_FLOP)
+
 # the tests read the characterised views and the routed block, and build them only when there are none
 $(CHARACTERISED):
 	$(MAKE) liberty
 
 $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def &:
 	$(MAKE) block
+
+$(KIT_LIBERTY):
+	$(MAKE) kit-reference
 
 # committed copies of views rebuilt just now, which signoff compares
 views: liberty
@@ -73,8 +87,13 @@ block: layout
 block-clean:
 	rm -rf $(BLOCK_DIR)
 
-signoff:
+signoff: signoff-library signoff-kit
+
+signoff-library:
 	signoff run signoff/fostr.toml
+
+signoff-kit:
+	signoff run signoff/kit_reference.toml
 
 test: unit integration
 
@@ -82,7 +101,8 @@ unit: $(BUILD)/cmake/Makefile
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS)
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -LE known_miss
 
-integration: extract thresholds $(CHARACTERISED) $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def $(TEST_SETUP)
+integration: extract thresholds $(CHARACTERISED) $(KIT_LIBERTY) $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def \
+		$(TEST_SETUP)
 	$(TEST_PYTHON) -m pytest -q tests/python
 
 $(VENV)/ready: tests/requirements.txt

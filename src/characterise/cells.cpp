@@ -33,9 +33,13 @@ const CellSpec& cellSpec(const std::string& name) {
     static const std::vector<double> loads = geometricGrid(0.0005, 0.045, 7);
     static const std::map<std::string, CellSpec> cells = {
         {"fostr__schmitt_inv_1",
-         {"fostr__schmitt_inv_1", {"A"}, {{"Y", "(!A)", {{"A", "negative_unate", {}}}}}, schmittSlews, loads}},
+         {"fostr__schmitt_inv_1", {"A"}, {{"Y", "(!A)", {{"A", "negative_unate", {}}}}}, schmittSlews, loads, std::nullopt, 0}},
         {"fostr__schmitt_buf_1",
-         {"fostr__schmitt_buf_1", {"A"}, {{"X", "(A)", {{"A", "positive_unate", {}}}}}, schmittSlews, loads}},
+         {"fostr__schmitt_buf_1", {"A"}, {{"X", "(A)", {{"A", "positive_unate", {}}}}}, schmittSlews, loads, std::nullopt, 0}},
+        // the kit's flop, characterised beside the library to check the characteriser; 9.2 by 2.72 um in its LEF
+        {"sky130_fd_sc_hd__dfrtp_1",
+         {"sky130_fd_sc_hd__dfrtp_1", {"CLK", "D", "RESET_B"}, {{"Q", "IQ", {}}}, {}, {},
+          FlopSpec{"sky130_fd_sc_hd__dfrtp_1", "CLK", "D", "RESET_B", "Q", 15e3}, 25.024}},
     };
     auto found = cells.find(name);
     if (found == cells.end()) throw std::invalid_argument("no characterisation set-up for cell " + name);

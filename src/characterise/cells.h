@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,12 +24,25 @@ struct OutputSpec {
     std::vector<ArcSpec> arcs;
 };
 
+// the pins of an edge-triggered cell with one output
+struct FlopSpec {
+    std::string name;
+    std::string clock = "CLK";
+    std::string data = "D";
+    std::string clear;  // active low, empty when there is none
+    std::string output = "Q";
+    // a generous output resistance, which sets how long a transient waits for the output to settle
+    double driveOhms = 20e3;
+};
+
 struct CellSpec {
     std::string name;
     std::vector<std::string> inputs;
     std::vector<OutputSpec> outputs;
     std::vector<double> slews;  // ns, 20% to 80%
     std::vector<double> loads;  // pF
+    std::optional<FlopSpec> flop;  // an edge-triggered cell, whose grids are the kit's of each corner
+    double area = 0;               // um2 of a kit cell, whose layout the geometry core does not draw
 };
 
 const std::vector<Corner>& libertyCorners();

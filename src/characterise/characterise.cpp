@@ -3,11 +3,13 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <memory>
 #include <sstream>
 
 #include "cells/library.h"
 #include "characterise/cells.h"
 #include "characterise/decks.h"
+#include "characterise/flop.h"
 #include "characterise/measurements.h"
 #include "characterise/tables.h"
 
@@ -25,8 +27,9 @@ std::string readText(const fs::path& path) {
     return text.str();
 }
 
-double drawnArea(const std::string& cell) {
-    const Rect& box = cells::makeCell(cell)->boundary();
+double drawnArea(const CellSpec& spec) {
+    if (spec.area > 0) return spec.area;
+    const Rect& box = cells::makeCell(spec.name)->boundary();
     return double(box.width()) * double(box.height()) / 1e6;
 }
 
@@ -37,6 +40,7 @@ struct EdgeJob {
 
 struct CellJobs {
     const CellSpec* spec = nullptr;
+    FlopTables* flop = nullptr;
     std::vector<EdgeJob> edges;
     std::size_t leakage = 0;
     std::vector<InputState> states;
@@ -56,20 +60,31 @@ const EdgeJob& findEdge(const CellJobs& jobs, const std::string& input, bool inp
 
 Outcome characterise(const std::vector<std::string>& cellNames, const Setting& setting) {
     std::vector<Job> jobs;
+    std::vector<Task> tasks;
     std::vector<std::vector<CellJobs>> plan(setting.corners.size());
+    std::vector<std::unique_ptr<FlopTables>> flops;
     fs::path root = fs::absolute(setting.build);
+    fs::path extracted = setting.extracted.empty() ? root / "extracted" : fs::absolute(setting.extracted);
 
     // decks
     for (std::size_t c = 0; c < setting.corners.size(); ++c) {
         const Corner& corner = setting.corners[c];
         for (const std::string& name : cellNames) {
             const CellSpec& spec = cellSpec(name);
-            fs::path netlist = root / "extracted" / (name + ".spice");
+            fs::path netlist = extracted / (name + ".spice");
             DeckSetting deck{setting.modelLibrary, netlist.string(), subcircuitPorts(readText(netlist), name)};
             fs::path folder = root / "characterise" / corner.name / name;
 
             CellJobs cellJobs;
             cellJobs.spec = &spec;
+            if (spec.flop) {
+                flops.push_back(std::make_unique<FlopTables>());
+                cellJobs.flop = flops.back().get();
+                for (Task& task : flopTasks(*spec.flop, corner, deck, folder.string(), setting.ngspice, *cellJobs.flop))
+                    tasks.push_back(task);
+                plan[c].push_back(cellJobs);
+                continue;
+            }
             for (const OutputSpec& output : spec.outputs) {
                 for (const ArcSpec& arcSpec : output.arcs) {
                     for (bool rises : {true, false}) {
@@ -100,6 +115,11 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
     for (const JobRun& run : outcome.runs)
         if (run.status != 0) failed += "\n  " + run.name + " exited with " + std::to_string(run.status) + ", see " + run.log;
     if (!failed.empty()) throw CharacterisationError("ngspice failed:" + failed);
+    try {
+        for (const JobRun& run : runTasks(tasks, setting.workers)) outcome.runs.push_back(run);
+    } catch (const std::exception& error) {
+        throw CharacterisationError(error.what());
+    }
 
     // merge in the order of corners and cells as given, whatever order the jobs finished in
     std::vector<Measurements> measured(jobs.size());
@@ -114,9 +134,14 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
         library.corner = corner;
         for (const CellJobs& cellJobs : plan[c]) {
             const CellSpec& spec = *cellJobs.spec;
+            if (cellJobs.flop) {
+                library.cells.push_back(
+                    flopView(*spec.flop, flopGrid(corner.process), *cellJobs.flop, drawnArea(spec)));
+                continue;
+            }
             CellView view;
             view.name = spec.name;
-            view.area = drawnArea(spec.name);
+            view.area = drawnArea(spec);
 
             auto runOf = [&](const EdgeJob& edge) {
                 return EdgeRun{&measurementsOf(edge.job), outcome.runs[edge.job].log, corner.vdd, edge.arc.inputRises,

@@ -10,7 +10,8 @@
 namespace fostr::characterise {
 
 struct Setting {
-    std::string build = "build";  // extracted netlists are read from build/extracted, jobs run in build/characterise
+    std::string build = "build";  // jobs run in build/characterise
+    std::string extracted;        // folder of the extracted netlists, build/extracted when empty
     std::string modelLibrary;     // sky130.lib.spice of the combined models
     std::vector<Corner> corners;
     int workers = 1;

@@ -5,11 +5,14 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <atomic>
 #include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <mutex>
 #include <stdexcept>
+#include <thread>
 
 namespace fostr::characterise {
 
@@ -81,6 +84,38 @@ std::vector<JobRun> runJobs(const std::vector<Job>& jobs, int workers, const std
         run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
         running.erase(found);
     }
+    return runs;
+}
+
+std::vector<JobRun> runTasks(const std::vector<Task>& tasks, int workers) {
+    using Clock = std::chrono::steady_clock;
+    if (workers < 1) throw std::invalid_argument("the pool needs at least one worker");
+
+    std::vector<JobRun> runs(tasks.size());
+    std::vector<std::string> failures(tasks.size());
+    std::atomic<std::size_t> next{0};
+    auto worker = [&]() {
+        for (std::size_t index = next++; index < tasks.size(); index = next++) {
+            Clock::time_point begin = Clock::now();
+            runs[index].name = tasks[index].name;
+            try {
+                tasks[index].run();
+                runs[index].status = 0;
+            } catch (const std::exception& error) {
+                failures[index] = error.what();
+                runs[index].status = 1;
+            }
+            runs[index].seconds = std::chrono::duration<double>(Clock::now() - begin).count();
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int i = 0; i < std::min<int>(workers, int(tasks.size())); ++i) threads.emplace_back(worker);
+    for (std::thread& thread : threads) thread.join();
+
+    std::string failed;
+    for (std::size_t i = 0; i < tasks.size(); ++i)
+        if (runs[i].status != 0) failed += "\n  " + tasks[i].name + ": " + failures[i];
+    if (!failed.empty()) throw std::runtime_error("tasks failed:" + failed);
     return runs;
 }
 

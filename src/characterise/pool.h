@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,16 @@ struct JobRun {
 
 // processors this process may run on, as nproc counts them
 int availableProcessors();
+
+struct Task {
+    std::string name;
+    std::function<void()> run;
+};
+
+// runs every task on at most `workers` threads, longest first as given; every task runs even when another has
+// failed, and the failures are then thrown together, each under its task's name. The runs' times come back in
+// the order of `tasks`.
+std::vector<JobRun> runTasks(const std::vector<Task>& tasks, int workers);
 
 // runs every job, at most `workers` at a time, each in its own folder with its own .spiceinit;
 // results come back in the order of `jobs`

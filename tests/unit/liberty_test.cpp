@@ -39,6 +39,26 @@ Table grid(std::size_t rows, std::size_t columns, double base) {
     return table;
 }
 
+// one index of slews, values base + i / 100
+Table slewTable(std::size_t entries, double base) {
+    Table table;
+    table.values.emplace_back();
+    for (std::size_t i = 0; i < entries; ++i) {
+        table.index1.push_back(0.01 * (i + 1));
+        table.values[0].push_back(base + i / 100.0);
+    }
+    return table;
+}
+
+InputPin input(const std::string& name, double riseCapacitance, double fallCapacitance) {
+    InputPin pin;
+    pin.name = name;
+    pin.riseCapacitance = riseCapacitance;
+    pin.fallCapacitance = fallCapacitance;
+    pin.maxTransition = 1.5;
+    return pin;
+}
+
 CellView probeInverter() {
     const std::vector<double> slews{0.01, 1.5};
     const std::vector<double> loads{0.0005, 0.0035653, 0.181284};
@@ -60,7 +80,7 @@ CellView probeInverter() {
     cell.name = "fostr__probe_inv";
     cell.area = 3.7536;
     cell.leakage = {{"A", 0.0104575}, {"!A", 0.0001958}};
-    cell.inputs = {{"A", 0.00239, 0.002214, 1.5}};
+    cell.inputs = {input("A", 0.00239, 0.002214)};
     cell.outputs = {{"Y", "(!A)", 0.181284, 1.49835, {timing}, {power}}};
     return cell;
 }
@@ -88,7 +108,7 @@ CellView probeAnd() {
     cell.name = "fostr__probe_and2";
     cell.area = 6.256;
     cell.leakage = {{"!A&!B", 0.002}, {"!A&B", 0.003}, {"A&!B", 0.004}, {"A&B", 0.011}};
-    cell.inputs = {{"A", 0.0015, 0.0016, 1.5}, {"B", 0.0017, 0.0015, 1.5}};
+    cell.inputs = {input("A", 0.0015, 0.0016), input("B", 0.0017, 0.0015)};
     cell.outputs = {{"X", "(A&B)", 0.3, 1.5, {timing}, {power}}};
     return cell;
 }
@@ -113,6 +133,117 @@ CellView squareInverter(std::size_t size) {
     cell.outputs[0].power[0].risePower = grid(size, size, 5);
     cell.outputs[0].power[0].fallPower = grid(size, size, -6);
     return cell;
+}
+
+// a reset flop in the kit's dfrtp layout, with its constraint and pulse tables at the kit's sizes
+CellView probeFlop() {
+    InputPin clock = input("CLK", 0.001871, 0.001706);
+    clock.clock = true;
+    clock.power = {{"", slewTable(7, 0.0162), slewTable(7, 0.0248)}};
+    clock.pulseWidths = {{"Q", slewTable(3, 0.1544), slewTable(3, 0.2104)}};
+
+    ConstraintArc setup{"CLK", "setup_rising", grid(3, 3, 0.0569), grid(3, 3, 0.107)};
+    ConstraintArc hold{"CLK", "hold_rising", grid(3, 3, -2.0322), grid(3, 3, -2.0395)};
+    InputPin data = input("D", 0.002006, 0.001949);
+    data.power = {{"", slewTable(7, -0.0608), slewTable(7, 0.0061)}};
+    data.constraints = {setup, hold};
+
+    ConstraintArc recovery{"CLK", "recovery_rising", grid(3, 3, -2.2287), {}};
+    ConstraintArc removal{"CLK", "removal_rising", grid(3, 3, 0.3011), {}};
+    InputPin reset = input("RESET_B", 0.003632, 0.003561);
+    reset.power = {{"", slewTable(7, -0.0054), slewTable(7, 0.0048)}};
+    reset.constraints = {recovery, removal};
+    reset.pulseWidths = {{"Q", {}, slewTable(3, 0.1808)}};
+
+    TimingArc clocked;
+    clocked.relatedPin = "CLK";
+    clocked.sense = "non_unate";
+    clocked.type = "rising_edge";
+    clocked.cellRise = grid(2, 2, 0.2807);
+    clocked.cellFall = grid(2, 2, 0.3205);
+    clocked.riseTransition = grid(2, 2, 0.0279);
+    clocked.fallTransition = grid(2, 2, 0.0276);
+
+    TimingArc clear;
+    clear.relatedPin = "RESET_B";
+    clear.sense = "positive_unate";
+    clear.type = "clear";
+    clear.cellFall = grid(2, 2, 0.1586);
+    clear.fallTransition = grid(2, 2, 0.0303);
+
+    PowerArc clockedPower{"CLK", "", grid(2, 2, 0.0181), grid(2, 2, 0.0171)};
+    PowerArc clearPower{"RESET_B", "", {}, grid(2, 2, 0.0157)};
+
+    CellView cell;
+    cell.name = "fostr__probe_dfrtp";
+    cell.area = 25.024;
+    cell.flop = Flop{"CLK", "D", "!RESET_B"};
+    cell.leakage = {{"RESET_B&CLK&D&!Q", 0.0154627}, {"!RESET_B&!CLK&!D&!Q", 0.0137594}};
+    cell.inputs = {clock, data, reset};
+    cell.outputs = {{"Q", "IQ", 0.174876, 1.501018, {clocked, clear}, {clockedPower, clearPower}}};
+    return cell;
+}
+
+// the flop with every new table at sizes other than the kit's
+CellView oddFlop() {
+    CellView cell = probeFlop();
+    cell.name = "fostr__probe_dfrtp_odd";
+    for (InputPin& pin : cell.inputs) {
+        for (InputPower& power : pin.power) {
+            power.risePower = slewTable(3, 0.01);
+            power.fallPower = slewTable(3, 0.02);
+        }
+        for (ConstraintArc& arc : pin.constraints) {
+            if (present(arc.riseConstraint)) arc.riseConstraint = grid(2, 3, 0.1);
+            if (present(arc.fallConstraint)) arc.fallConstraint = grid(2, 3, 0.2);
+        }
+        for (PulseWidth& pulse : pin.pulseWidths) {
+            if (present(pulse.riseConstraint)) pulse.riseConstraint = slewTable(2, 0.3);
+            if (present(pulse.fallConstraint)) pulse.fallConstraint = slewTable(2, 0.4);
+        }
+    }
+    return cell;
+}
+
+InputPin& pinNamed(CellView& cell, const std::string& name) {
+    for (InputPin& pin : cell.inputs)
+        if (pin.name == name) return pin;
+    throw std::logic_error("no input pin " + name);
+}
+
+// the lines of the first group opened by head, up to its closing brace
+std::vector<std::string> group(const std::string& text, const std::string& head) {
+    const std::vector<std::string> lines = check::splitLines(text);
+    std::vector<std::string> found;
+    for (const std::string& line : lines) {
+        if (found.empty() && line != head) continue;
+        found.push_back(line);
+        if (line == head.substr(0, head.find_first_not_of(' ')) + "}") break;
+    }
+    return found;
+}
+
+// the library's opening lines, up to the first cell
+std::vector<std::string> header(const std::string& text) {
+    std::vector<std::string> lines;
+    for (const std::string& line : check::splitLines(text)) {
+        if (line.rfind("    cell (", 0) == 0) break;
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+std::vector<std::string> templateHeads(const std::string& text) {
+    std::vector<std::string> heads;
+    for (const std::string& line : header(text))
+        if (line.find("_template (") != std::string::npos) heads.push_back(line);
+    return heads;
+}
+
+bool mentions(const std::vector<std::string>& lines, const std::string& word) {
+    for (const std::string& line : lines)
+        if (line.find(word) != std::string::npos) return true;
+    return false;
 }
 
 }  // namespace
@@ -344,6 +475,228 @@ TEST(negative_capacitance_refused) {
     cell.inputs[1].riseCapacitance = 0;
     cell.outputs[0].timing[0].cellRise.index2[0] = 0;
     CHECK(hasLine(renderLiberty(library({cell})), "            rise_capacitance : 0.0000000000;"));
+}
+
+// the flop's groups and attribute order follow the kit's sky130_fd_sc_hd__dfrtp_1, without its sim_opt lines
+TEST(small_flop_library_matches_expected) {
+    const std::string text = renderLiberty(library({probeInverter(), probeFlop()}));
+    const std::string expected =
+        check::readFile(FOSTR_SOURCE_DIR "/tests/cases/characterise/small_flop_library.lib");
+    CHECK_LINES(text, expected);
+    CHECK(text.find("sim_opt") == std::string::npos);
+    CHECK(text.find("scalar") == std::string::npos);
+}
+
+TEST(flop_templates_declared_once) {
+    const std::string text = renderLiberty(library({probeFlop(), oddFlop(), probeInverter()}));
+    CHECK_EQ(templateHeads(text), std::vector<std::string>{
+                                      "    power_lut_template (\"power_inputs_1_3\") {",
+                                      "    power_lut_template (\"power_inputs_1\") {",
+                                      "    power_lut_template (\"power_outputs_1_2_2\") {",
+                                      "    power_lut_template (\"power_outputs_1_2_3\") {",
+                                      "    lu_table_template (\"constraint_2_0_1\") {",
+                                      "    lu_table_template (\"constraint_3_0_1\") {",
+                                      "    lu_table_template (\"del_1_2_2\") {",
+                                      "    lu_table_template (\"del_1_2_3\") {",
+                                      "    lu_table_template (\"vio_2_3_1\") {",
+                                      "    lu_table_template (\"vio_3_3_1\") {",
+                                  });
+    CHECK_EQ(countLines(text, "                fall_constraint (\"vio_3_3_1\") {"), 2);
+    CHECK_EQ(countLines(text, "                fall_constraint (\"vio_2_3_1\") {"), 2);
+
+    // the order of the cells does not move a template
+    const std::string swapped = renderLiberty(library({probeInverter(), oddFlop(), probeFlop()}));
+    CHECK_EQ(header(swapped), header(text));
+}
+
+TEST(one_index_table_without_index_2) {
+    const std::string text = renderLiberty(library({probeFlop()}));
+    CHECK_EQ(group(text, "    lu_table_template (\"constraint_3_0_1\") {"),
+             std::vector<std::string>{
+                 "    lu_table_template (\"constraint_3_0_1\") {",
+                 "        variable_1 : \"related_pin_transition\";",
+                 "        index_1(\"1, 2, 3\");",
+                 "    }",
+             });
+    CHECK_EQ(group(text, "    power_lut_template (\"power_inputs_1\") {"),
+             std::vector<std::string>{
+                 "    power_lut_template (\"power_inputs_1\") {",
+                 "        variable_1 : \"input_transition_time\";",
+                 "        index_1(\"1, 2, 3, 4, 5, 6, 7\");",
+                 "    }",
+             });
+    CHECK_EQ(group(text, "                rise_constraint (\"constraint_3_0_1\") {"),
+             std::vector<std::string>{
+                 "                rise_constraint (\"constraint_3_0_1\") {",
+                 "                    index_1(\"0.0100000000, 0.0200000000, 0.0300000000\");",
+                 "                    values(\"0.1544000000, 0.1644000000, 0.1744000000\");",
+                 "                }",
+             });
+
+    const std::string odd = renderLiberty(library({oddFlop()}));
+    CHECK_EQ(group(odd, "                fall_power (\"power_inputs_1_3\") {"),
+             std::vector<std::string>{
+                 "                fall_power (\"power_inputs_1_3\") {",
+                 "                    index_1(\"0.0100000000, 0.0200000000, 0.0300000000\");",
+                 "                    values(\"0.0200000000, 0.0300000000, 0.0400000000\");",
+                 "                }",
+             });
+}
+
+TEST(clear_arc_writes_fall_tables_only) {
+    CellView cell = probeFlop();
+    OutputPin& q = cell.outputs[0];
+    q.timing.erase(q.timing.begin());
+    q.power.erase(q.power.begin());
+    const std::vector<std::string> pin = group(renderLiberty(library({cell})), "        pin (\"Q\") {");
+    CHECK(mentions(pin, "cell_fall (\"del_1_2_2\")"));
+    CHECK(mentions(pin, "fall_transition (\"del_1_2_2\")"));
+    CHECK(mentions(pin, "fall_power (\"power_outputs_1_2_2\")"));
+    CHECK(mentions(pin, "timing_type : \"clear\";"));
+    CHECK(mentions(pin, "timing_sense : \"positive_unate\";"));
+    CHECK(!mentions(pin, "cell_rise"));
+    CHECK(!mentions(pin, "rise_transition"));
+    CHECK(!mentions(pin, "rise_power"));
+}
+
+TEST(flop_without_clear_has_no_clear_line) {
+    CellView cell = probeFlop();
+    cell.flop->clear.clear();
+    CHECK_EQ(group(renderLiberty(library({cell})), "        ff (\"IQ\",\"IQ_N\") {"),
+             std::vector<std::string>{
+                 "        ff (\"IQ\",\"IQ_N\") {",
+                 "            clocked_on : \"CLK\";",
+                 "            next_state : \"D\";",
+                 "        }",
+             });
+}
+
+TEST(negative_constraint_values_written) {
+    const std::string text = renderLiberty(library({probeFlop()}));
+    CHECK(hasLine(text, "                    values(\"-2.0395000000, -1.9395000000, -1.8395000000\", \\"));
+    CHECK(hasLine(text, "                        \"-0.0322000000, 0.0678000000, 0.1678000000\");"));
+    CHECK(hasLine(text, "                    values(\"-0.0608000000, -0.0508000000, -0.0408000000, -0.0308000000, "
+                        "-0.0208000000, -0.0108000000, -0.0008000000\");"));
+}
+
+TEST(constraint_without_tables_refused) {
+    CellView cell = probeFlop();
+    pinNamed(cell, "D").constraints[0].riseConstraint = {};
+    CHECK(hasLine(renderLiberty(library({cell})), "                timing_type : \"setup_rising\";"));
+    pinNamed(cell, "D").constraints[0].fallConstraint = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin D",
+                 "timing setup_rising from CLK", "neither rise_constraint nor fall_constraint");
+
+    cell = probeFlop();
+    pinNamed(cell, "CLK").pulseWidths[0].fallConstraint = {};
+    CHECK(hasLine(renderLiberty(library({cell})), "                related_output_pin : \"Q\";"));
+    pinNamed(cell, "CLK").pulseWidths[0].riseConstraint = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin CLK",
+                 "min_pulse_width", "neither rise_constraint nor fall_constraint");
+}
+
+TEST(one_index_table_with_two_rows_refused) {
+    CellView cell = probeFlop();
+    Table& pulse = pinNamed(cell, "CLK").pulseWidths[0].riseConstraint;
+    pulse.values.push_back(pulse.values[0]);
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin CLK",
+                 "min_pulse_width, rise_constraint", "2 rows of values for a table of one index");
+
+    cell = probeFlop();
+    pinNamed(cell, "D").power[0].fallPower.values.clear();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin D",
+                 "internal_power, fall_power", "0 rows of values for a table of one index");
+
+    cell = probeFlop();
+    pinNamed(cell, "RESET_B").power[0].risePower.values[0].pop_back();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin RESET_B",
+                 "rise_power", "row 0 holds 6 values for 7 entries of index_1");
+
+    cell = probeFlop();
+    pinNamed(cell, "RESET_B").pulseWidths[0].fallConstraint.index2 = {0.001};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin RESET_B",
+                 "fall_constraint", "index_2 is given for a table of one index");
+
+    // the public check, which the Verilog writer relies on, still wants two indices
+    CHECK_THROWS(std::invalid_argument, checkTable(slewTable(3, 0.1), "probe"), "probe", "index_2 is empty");
+}
+
+TEST(constraint_value_not_finite_refused) {
+    CellView cell = probeFlop();
+    pinNamed(cell, "D").constraints[1].fallConstraint.values[2][0] = kNotANumber;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin D",
+                 "timing hold_rising from CLK, fall_constraint", "row 2", "not a finite number");
+
+    cell = probeFlop();
+    pinNamed(cell, "RESET_B").pulseWidths[0].fallConstraint.values[0][1] = -kInfinity;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin RESET_B",
+                 "min_pulse_width, fall_constraint", "not a finite number");
+
+    cell = probeFlop();
+    pinNamed(cell, "CLK").power[0].risePower.index1[6] = kInfinity;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin CLK",
+                 "rise_power, index_1", "not a finite number");
+}
+
+TEST(flop_clock_not_an_input_refused) {
+    CellView cell = probeFlop();
+    cell.flop->clockedOn = "Q";
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp",
+                 "clocked_on \"Q\" names no input pin");
+
+    cell.flop->clockedOn.clear();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp",
+                 "clocked_on \"\" names no input pin");
+
+    cell = probeFlop();
+    cell.flop->nextState.clear();
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp",
+                 "next_state is empty");
+}
+
+TEST(clock_pin_not_flagged_refused) {
+    CellView cell = probeFlop();
+    pinNamed(cell, "CLK").clock = false;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin CLK",
+                 "not flagged as a clock");
+
+    // a clock that no ff names is written as flagged
+    cell = probeInverter();
+    cell.inputs[0].clock = true;
+    CHECK(hasLine(renderLiberty(library({cell})), "            clock : \"true\";"));
+}
+
+TEST(absent_table_refused_where_required) {
+    CellView cell = probeFlop();
+    cell.outputs[0].timing[0].cellRise = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin Q",
+                 "timing from CLK, cell_rise", "index_1 is empty");
+
+    cell = probeFlop();
+    cell.outputs[0].timing[1].fallTransition = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin Q",
+                 "timing from RESET_B, fall_transition", "index_1 is empty");
+
+    cell = probeFlop();
+    cell.outputs[0].power[0].risePower = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin Q",
+                 "internal_power from CLK, rise_power", "index_1 is empty");
+
+    cell = probeFlop();
+    cell.outputs[0].power[1].fallPower = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin Q",
+                 "internal_power from RESET_B, fall_power", "index_1 is empty");
+
+    cell = probeFlop();
+    pinNamed(cell, "D").power[0].risePower = {};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin D",
+                 "internal_power, rise_power", "index_1 is empty");
+
+    // an absent table holds nothing else
+    cell = probeFlop();
+    cell.outputs[0].timing[1].cellRise.values = {{0.1}};
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_dfrtp", "pin Q",
+                 "timing from RESET_B, cell_rise", "index_1 is empty, yet the table holds index_2 or values");
 }
 
 TEST(write_text_round_trip) {

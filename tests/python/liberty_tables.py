@@ -217,13 +217,26 @@ def index(library, table, name):
     return values
 
 
-def timing_table(library, cell, pin, related_pin, name):
+# an arc without timing_type is combinational, as Liberty defines
+def arc_type(arc):
+    found = [value for key, value in arc.attributes if key == "timing_type"]
+    if len(found) > 1:
+        raise LibertyError(f"{arc} sets timing_type {len(found)} times")
+    return found[0] if found else "combinational"
+
+
+def timing_table(library, cell, pin, related_pin, name, timing_type=None):
     output = only(cell_group(library, cell).children("pin", pin), f'pin "{pin}" of cell "{cell}"')
     arcs = [arc for arc in output.children("timing") if related_pin in arc.attribute("related_pin").split()]
     if not arcs:
         raise LibertyError(f"{output} has no timing arc from {related_pin}")
+    if timing_type is not None:
+        arcs = [arc for arc in arcs if arc_type(arc) == timing_type]
+        if not arcs:
+            raise LibertyError(f"{output} has no {timing_type} arc from {related_pin}")
+    kind = "" if timing_type is None else f"{timing_type} "
     table = only([table for arc in arcs for table in arc.children(name)],
-                 f"{name} table in the arcs from {related_pin} to {output}")
+                 f"{name} table in the {kind}arcs from {related_pin} to {output}")
 
     index_1 = index(library, table, "index_1")
     index_2 = index(library, table, "index_2")

@@ -46,6 +46,46 @@ def test_leakage_is_chosen_by_state(good):
     assert leakage_power(good, "reader_nand2", "A&B") == 0.5
 
 
+# constraint arcs share their related pin, so they are told apart by timing_type
+@pytest.fixture(scope="module")
+def constraints():
+    return read_liberty(CASES / "reader_constraints.lib")
+
+
+@pytest.mark.parametrize("timing_type, name, row, column, value", [
+    ("setup_rising", "rise_constraint", 1, 1, 2.22),
+    ("setup_rising", "fall_constraint", 1, 2, 1.23),
+    ("hold_rising", "rise_constraint", 1, 1, -4.22),
+    ("hold_rising", "fall_constraint", 2, 0, -3.31),
+])
+def test_constraint_is_chosen_by_timing_type(constraints, timing_type, name, row, column, value):
+    table = timing_table(constraints, "reader_dfrtp", "D", "CLK", name, timing_type=timing_type)
+    assert table.index_1 == (0.01, 0.5, 1.5)
+    assert table.values[row][column] == value
+
+
+def test_constraints_without_timing_type_are_ambiguous(constraints):
+    with pytest.raises(LibertyError, match="2 groups match rise_constraint table in the arcs from CLK"):
+        timing_table(constraints, "reader_dfrtp", "D", "CLK", "rise_constraint")
+
+
+def test_missing_timing_type_is_named(constraints):
+    with pytest.raises(LibertyError, match=r'pin \("D"\) .* has no recovery_rising arc from CLK'):
+        timing_table(constraints, "reader_dfrtp", "D", "CLK", "rise_constraint", timing_type="recovery_rising")
+
+
+def test_timing_type_given_twice_is_refused(constraints):
+    with pytest.raises(LibertyError, match="sets timing_type 2 times"):
+        timing_table(constraints, "reader_dfrtp", "Q", "CLK", "cell_rise", timing_type="rising_edge")
+
+
+def test_arc_without_timing_type_is_combinational(good):
+    table = timing_table(good, "reader_inv", "Y", "A", "cell_rise", timing_type="combinational")
+    assert table.values[1][2] == 1.23
+    with pytest.raises(LibertyError, match="has no setup_rising arc from A"):
+        timing_table(good, "reader_inv", "Y", "A", "cell_rise", timing_type="setup_rising")
+
+
 # missing entries
 
 @pytest.mark.parametrize("cell, pin, related_pin, table, message", [

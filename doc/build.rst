@@ -1,7 +1,7 @@
 Build and CI
 ============
 
-``make`` builds the layout views, extracts and characterises every cell, places and routes the block ``frontend``, and then runs ``signoff run signoff/fostr.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs the four parts of ``make`` as stages of their own and then ``make test``, prints ``signoff/pending`` and fails when ``signoff`` says FAIL or a test fails. It prints the wall time of every stage.
+``make`` builds the layout views, extracts and characterises every cell, characterises the kit's ``sky130_fd_sc_hd__dfrtp_1`` as a check of the characteriser, places and routes the block ``frontend``, and then runs ``signoff run signoff/fostr.toml`` and ``signoff run signoff/kit_reference.toml``. ``make test`` builds and runs the C++ unit tests with ctest and the Python integration tests with pytest. When ``python3`` lacks the packages of ``tests/requirements.txt`` (gdstk, pytest and klayout), ``make test`` first makes a venv in ``build/venv`` and installs them there, so it also works where the system Python refuses installs of its own (PEP 668). ``.ci/run`` installs the system packages with apt, runs the parts of ``make`` as stages of their own and then ``make test``, prints ``signoff/pending`` and fails when either ``signoff`` run ends in anything but PASS or OPEN, or a test fails. It prints the wall time of every stage.
 
 .. list-table::
    :header-rows: 1
@@ -14,6 +14,8 @@ Build and CI
      - ``signoff extract`` for every cell, with wire resistance, into ``build/extracted``
    * - ``make liberty``
      - ``make extract``, then ``fostr-characterise`` at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
+   * - ``make kit-reference``
+     - ``signoff extract`` of the kit's ``sky130_fd_sc_hd__dfrtp_1`` with capacitance only, then ``fostr-characterise`` at tt into ``build/kit_reference`` (see ``doc/characterisation.rst``)
    * - ``make views``
      - ``make liberty``, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
    * - ``make block``
@@ -21,9 +23,9 @@ Build and CI
    * - ``make block-clean``
      - deletes ``build/block``
    * - ``make signoff``
-     - ``signoff run signoff/fostr.toml``
+     - ``make signoff-library`` (``signoff run signoff/fostr.toml``) and then ``make signoff-kit`` (``signoff run signoff/kit_reference.toml``)
    * - ``make``
-     - ``make layout``, ``make liberty``, ``make block`` and ``make signoff``
+     - ``make layout``, ``make liberty``, ``make kit-reference``, ``make block`` and ``make signoff``
    * - ``make test``
      - ``make unit`` (ctest) and ``make integration`` (pytest in ``tests/python``)
    * - ``make thresholds``
@@ -50,6 +52,8 @@ Build and CI
      - the same figures on the buffer's RC-extracted netlist (not part of CI; needs ``make extract``)
    * - ``make -C studies/buffer_checks``
      - ``signoff sim`` of the buffer's noise bench at tt and of its hysteresis and skew benches at sf, the noisy-edge counts against the saved waveform and the 100 ns skew against the hand formula, into ``build/studies/buffer_checks/report.txt`` (not part of CI; under a minute, needs ``make layout``)
+   * - ``make -C studies/constraint_sweep``
+     - the setup and hold of ``sky130_fd_sc_hd__dfrtp_1`` at tt from fixed offset sweeps, the second simulation of ``doc/characterisation.rst`` (not part of CI; its test is, and needs ``make kit-reference``)
    * - ``make -C studies/characterisation_budget``
      - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv``)
 

@@ -163,7 +163,167 @@ Agreement
 
 ``tests/python/test_characterise_reference.py`` runs two decks written apart from the characteriser on the tt library. One drives A up and then down in one transient, writes the waveform and finds the crossings in Python. The other is an operating-point deck for the state A = 1. At 2.924 ns into 4.743 fF it gave cell_rise 1.26605 ns, cell_fall 1.18319 ns, rise_transition 0.50527 ns and fall_transition 0.19656 ns, against 1.26212, 1.18085, 0.50912 and 0.19705 ns in the Liberty, and leakage of 0.84247 pW against 0.84248 pW (``pytest tests/python/test_characterise_reference.py`` at commit d51fb64). The test allows 2%, and the largest departure is that of rise_transition, 0.76%.
 
+Flip-flops
+----------
+
+The characteriser writes the arcs of an edge-triggered flip-flop with an active-low clear, laid out as the kit's ``sky130_fd_sc_hd__dfrtp_1``. Until the library has a flip-flop of its own, it characterises that kit cell from the kit's layout, which ``signoff extract signoff/kit_reference.toml`` extracts with capacitance only into ``build/kit_reference/extracted``, and ``signoff run signoff/kit_reference.toml`` judges the result (see Kit reference below). The flip-flop's set-up in ``src/characterise/cells.cpp`` names its clock, data, clear and output pins, and its grids are the kit's own at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Related pin
+     - Tables
+     - Index
+   * - ``ff ("IQ","IQ_N")``
+     -
+     - ``clocked_on : "CLK"``, ``next_state : "D"``, ``clear : "!RESET_B"``
+     -
+   * - Q ``rising_edge``, ``non_unate``
+     - CLK
+     - cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
+     - 7 by 7, clock slew and load
+   * - Q ``clear``, ``positive_unate``
+     - RESET_B
+     - cell_fall, fall_transition, fall_power
+     - 7 by 7, clear slew and load
+   * - D ``setup_rising``, ``hold_rising``
+     - CLK
+     - rise_constraint and fall_constraint (D's edge)
+     - 3 by 3, clock slew and D slew
+   * - RESET_B ``recovery_rising``, ``removal_rising``
+     - CLK
+     - rise_constraint
+     - 3 by 3, clock slew and RESET_B slew
+   * - CLK ``min_pulse_width``
+     - CLK
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+     - 3, the pulse's slew
+   * - RESET_B ``min_pulse_width``
+     - RESET_B
+     - fall_constraint (low pulse)
+     - 3, the pulse's slew
+   * - CLK, D and RESET_B ``internal_power``
+     -
+     - rise_power, fall_power with the output unchanged, D's once for each clock level (``when``)
+     - 7, the pin's slew
+
+The delay grids are those of the kit's ``dfrtp_1``: slews from 0.01 ns to 1.5 ns at tt and ff and to 5 ns at ss, and loads from 0.5 fF to 174.9 fF at tt, 375.4 fF at ss and 230.7 fF at ff. The constraint and pulse tables take 0.01, 0.5 and 1.5 ns at tt and ff and 0.01, 2.5 and 5 ns at ss, as the kit's ``vio_3_3_1`` tables do. Constraints and pulse widths are measured with the smallest load on Q. Leakage is given for the twelve states of RESET_B, CLK, D and Q that can occur.
+
+Sessions
+~~~~~~~~
+
+A flip-flop's arcs need decisions between transients, so its jobs do not loop inside ``.control``. Each is a task that keeps ngspice open in pipe mode (``ngspice -p``) on a deck that holds the models, the netlist, the supplies, one pwl source for each input and the load. For every transient the task replaces the sources' points with ``alter @vPIN[pwl]`` and the load with ``alter``, runs ``tran``, writes the waveform with ``wrdata`` and measures it in C++. No ``reset`` is needed, so the models are read once a task (about 9 s). The seven tasks of a corner are ``setup``, ``hold``, ``clock_pulses``, ``clear_constraints``, ``clear``, ``clock`` and ``leakage``, and they run after the combinational jobs on as many workers, each in its own folder with the transcript of its session. An ngspice error line, an aborted analysis, an ngspice that exits, a waveform file that is missing, garbled or shorter than the transient, and any measurement that cannot be made fail the run, naming the task and the grid point.
+
+Each transient starts from an operating point. Inputs that need not move start at their levels: a latch's stack nodes keep the charge of an earlier edge for microseconds, and on the kit's flip-flop a data edge 1.1 ns before the clock shortened the removal time at a 10 ps clock and a 0.5 ns RESET_B slew from 422 ps to 381 ps, which ``signoff``'s ``arcs`` check then failed (SQ1 in the design review). When Q must start at 1, RESET_B is released at 0.2 ns, a clock pulse with D high loads it, and the clock and data then move to the levels needed, clock first, so that a rising clock stores Q's own level again. The measured edges come at 1 ns, or after a load at 4.5 ns or once Q has had the settling time of its load (below), whichever is later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Clock to Q
+     - both output edges in one transient: Q rises on a first clock edge and falls on a second one after D has fallen. Delay and transition as for combinational cells, taken at Q's last crossings, and Q must end within 2% of VDD of its rail. The window after each edge is 1 ns plus 6 load times 15 kohm.
+   * - Clear to Q
+     - Q loaded with 1, RESET_B falls. The clock is held low in one run and high in the other, and the later delay at each point is kept, with its transition and energy. D is held high, because at a middle point at tt both levels of D gave the same delay to 0.1 ps.
+   * - Energy of an input
+     - the pin rises and falls with Q unchanged, for the clock at D = Q = 0 and 1 (their mean), for D with the clock low and high (two groups), and for RESET_B with Q at 0
+   * - Pin capacitance
+     - the charge delivered by the pin's source over each edge at the fastest slew, over VDD
+   * - Leakage
+     - power of every source at the end of a 1 ms transient into the state, with ``gmin=1e-15``, ``abstol=1e-16`` and ``reltol=1e-6``, so that the inner nodes of stacks settle on their own leakage
+
+Constraint search
+~~~~~~~~~~~~~~~~~
+
+A constraint is the least offset at which clock-to-Q is pushed out by no more than 10% of its value far from the boundary and Q ends at the value the flip-flop must store. The kit's Liberty gives the same definition (``violation_delay_degrade_pct : 10``), and the characteriser writes it too. Offsets are taken between 50% points, as the library's thresholds say.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Start
+     - Transient
+     - Passes when
+   * - setup, D rising (falling)
+     - Q at 0 (1), D at Q
+     - D moves the offset before CLK rises
+     - Q ends at D's new level, pushed out by at most 10%
+   * - hold, D rising (falling)
+     - Q at 1 (0), D at 0 (1)
+     - CLK rises, D moves the offset after it
+     - Q ends at D's old level, pushed out by at most 10%
+   * - recovery
+     - RESET_B low, D high
+     - RESET_B rises the offset before CLK rises
+     - Q ends at 1, pushed out by at most 10%
+   * - removal
+     - RESET_B low, D high
+     - CLK rises, RESET_B rises the offset after it
+     - Q never crosses VDD/2 and ends at 0
+   * - clock high (low) pulse
+     - Q at 0 and at 1, D at its inverse, CLK low (high)
+     - a pulse of the width, 50% to 50%
+     - Q ends at D, pushed out by at most 10% from the pulse's rising edge
+   * - RESET_B low pulse
+     - Q at 1, D high, CLK low and high
+     - a pulse of the width
+     - Q ends at 0, its fall pushed out by at most 10%
+
+A pulse whose width is less than its ramp is a triangle that stops short of the far rail. A pulse-width table takes the greater width of its two starting states. The reference delay is that of a run with the data edge far from the clock (2 ns beyond both ramps, or the output's settling time beyond them for hold), one for each kind and clock slew.
+
+Each search is a bisection that stops when its bracket is 1 ps wide and may run at most 24 transients. The first point of a table starts from a fixed bracket (setup -0.5 to 1 ns, hold -1 to 0.5 ns, recovery -1 to 1 ns, removal -0.5 to 1.5 ns, pulses 0.01 to 1 ns). Every other point starts from its neighbour's value, 50 ps either way: the point before it in its row, or the row above for a row's first point. Both ends of every starting bracket are run first. An end on the wrong side becomes the other end, and the bracket moves out by twice its width, within the same count, so a neighbour that differs by hundreds of picoseconds or in sign is still found. A boundary that is not bracketed within 24 transients fails the run with the task and grid point named, and gives no number.
+
+Q is watched to the end of every transient, never stopped at its first crossing. The transient runs on past the pushed-out limit by twice the reference's delay and transition and 0.2 ns, and a removal or RESET_B pulse, whose failure shows only when a latch left hovering resolves, is watched ten times that and 1 ns. Q must then be within 10% of VDD of a rail and must not have crossed VDD/2 in the last tenth of the window. A transient that misses this is run once more with a window five times as long, and if Q has still not settled the flip-flop is left metastable, and the run fails with the task, grid point and offset named.
+
+Kit reference
+~~~~~~~~~~~~~
+
+``make kit-reference`` extracts ``sky130_fd_sc_hd__dfrtp_1`` and characterises it at tt into ``build/kit_reference/lib/kit_reference__tt_025C_1v80.lib``, which is never committed. ``signoff run signoff/kit_reference.toml`` (kind ``models``) then reads it with OpenSTA and Yosys, checks its logic, simulates its tables again in its ``arcs`` check, including that the flip-flop stores at each setup, hold, recovery, removal and pulse width of one grid point and is disturbed 30% short of it, and compares its delays and slews with the kit's tables in its ``reference`` check, which allows a median error of 10%. The constraints' median error against the kit is bounded by a goal at 20%, with its reason beside it in the configuration. ``make`` and ``.ci/run`` run this configuration after the library's, and CI fails when it fails.
+
+The figures below are from ``make kit-reference`` and ``signoff run signoff/kit_reference.toml`` at commit fbc8e84, which ended SIGNOFF PASS. The median error of the delays and slews against the kit's tables was 4.48% over 294 entries, and that of the constraints 13.5%. In ``arcs`` the delays agreed with ``signoff``'s ngspice runs within 0.6% and the slews within 2.8% (the fall transition of the clear arc, against the slower of its two side states), at grid points and between them. The table below sets the characteriser's constraints beside the kit's at the middle grid point (0.5 ns for every pin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint at tt, middle point
+     - Kit's Liberty (ns)
+     - Characteriser (ns)
+   * - setup, D rising
+     - 0.0850
+     - 0.1061
+   * - setup, D falling
+     - 0.2034
+     - 0.2255
+   * - hold, D rising
+     - -0.0627
+     - -0.0744
+   * - hold, D falling
+     - -0.1262
+     - -0.1250
+   * - recovery
+     - -0.2605
+     - -0.2254
+   * - removal
+     - 0.5684
+     - 0.5451
+   * - CLK high pulse
+     - 0.8333
+     - 0.3099
+   * - CLK low pulse
+     - 0.8333
+     - 0.5100
+   * - RESET_B low pulse
+     - 0.8333
+     - 0.6113
+
+The kit's pulse widths at 0.5 ns and 1.5 ns are the input's ramp (slew / 0.6), not a measured width, which accounts for most of the constraints' median error. At the middle point the characteriser's setups lie 21 ps and 22 ps above the kit's, and its holds 11.7 ps below and 1.2 ps above. The second simulation below agrees with the characteriser within 0.4 ps there, so the gap is put down to the kit's other simulator and netlist, not to a fault. The kit's own table is not always safe on this netlist either: ``signoff``'s ``arcs`` check, run once on the kit's tt Liberty of this cell through a temporary configuration that is not committed, found that the flip-flop still fails at 190 ps against the kit's RESET_B pulse width of 0.181 ns at the first grid point with the clock high, where the characteriser's 0.302 ns passes.
+
+``tests/python/test_constraint_sweep.py`` checks one setup and one hold value at tt against a deck written apart from the characteriser (``studies/constraint_sweep``). It sweeps the data edge over fixed offsets in 5 ps steps, prints clock-to-Q for each, and finds the 10% push-out by interpolation in Python. At the middle point it gave a setup of 0.1057 ns and a hold of -0.0745 ns for D rising, against 0.1061 ns and -0.0744 ns in the Liberty. The test allows 10 ps, which separates the two data edges (0.106 against 0.226 ns for setup, -0.074 against -0.125 ns for hold).
+
+At 1.6 V the ss devices are slower cold than hot: the kit's ``dfrtp_1`` setup at ss is 1.077 ns at 100 C and 1.503 ns at -40 C. So ``ss_100C_1v60`` is not the slowest point of the span, and the slow Liberty corner is not the worst case for the synchronisers until ``ss_n40C_1v60`` is characterised too.
+
 Limits
 ------
 
-The characteriser covers combinational cells. Setup, hold, recovery, removal and pulse-width bisection, which the synchronisers and the hardened flip-flop need, are not written yet. Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``.
+Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``. The flip-flop arcs are written for a cell whose data reaches Q on one clock edge. The synchronisers, whose Q follows two or three edges and whose setup and hold are taken at the first flop's own output (DR6), need that extension, and the Verilog writer does not yet write timing checks (``$setuphold``, ``$recrem``, ``$width``) for flip-flops.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and row TR1 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, and rows SQ1 and SQ2 while the flip-flop arcs were built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -43,7 +43,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - A constraint bisection that watches Q of a three-flop synchroniser needs three clock periods a run, about 17 to 23 minutes on 2 cores, while the stage budgets already add up to 56 of 60 minutes.
      - breaks the 60-minute CI
      - Bisect on the first flop's own output over one clock edge, and time a synchroniser job on 2 cores before the cell enters CI.
-     - The characteriser has no constraint bisection yet. Its job times for the inverter and the budget study ``studies/characterisation_budget``, which times one-edge transients of three kit flops at ss, are in ``doc/build.rst`` (see CH1). The constraint bench and the timing of a synchroniser job on 2 cores come with the first synchroniser.
+     - The characteriser's constraint bisection watches the output of a flip-flop whose data reaches it on one clock edge, and is timed on the kit's ``dfrtp_1`` at three corners on 2 cores in ``doc/build.rst`` (see CH1 and TR4). Watching the first flop's own output of a chained cell, the constraint bench and the timing of a synchroniser job come with the first synchroniser.
    * - DR7
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
@@ -124,6 +124,26 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - breaks a locked row
      - The centre over temperature is bounded at 0.05 of VDD either way (10% skew, under half of ``buf_1``'s 24.1% at sf -40 C) and the buffer's 100 ns skew over temperature at 10%. V+, V- and width keep the standard's limits over the span. The sizing search ran first on the schematic as a feasibility probe over ten sizes at up to 10 sites. Its best least margin was -36.3 mV at 7 sites, -17.4 mV at 8, -8.8 mV at 9 and -3.9 mV at 10, so no sizing it found meets every row. The rows it shows out of reach stand in ``signoff/pending`` with their figures.
      - ``python3 studies/sizing/run.py`` at commit e4c54e0 (seed 15, 732 candidates), tabulated in ``doc/cells.rst``; its tests in ``tests/python/test_sizing.py``; the ``*_temp`` rows in ``signoff run``. The searches of RV5 and RT2 went to 14 sites and found nothing better wider than 9 sites.
+   * - TR2
+     - The kit comparison was named but nothing ran it, and its constraint error was only recorded: a clamped search gives setup errors of 36% and 51% against the kit at tt and nothing fails.
+     - would let a broken characteriser pass
+     - ``signoff/kit_reference.toml`` (kind ``models``, corner ``tt_025C_1v80``) holds the characteriser's Liberty of ``sky130_fd_sc_hd__dfrtp_1`` from the kit's layout, written to ``build/`` only. ``make`` and ``.ci/run`` run it whole after the library's run, and CI fails on its FAIL. Its first passing run measured the constraints' median error against the kit at 13.5%, and a goal bounds it at 20%, with the reason beside it.
+     - ``signoff run signoff/kit_reference.toml`` in CI. At commit fbc8e84 it passed with every ``arcs`` item, a delay and slew median of 4.48% against the kit and the constraints at 13.5% (``doc/characterisation.rst``).
+   * - TR3
+     - A search warm-started from its neighbour misses: the kit's setup at ss runs 0.128, 0.758, 1.077 ns along one row, so a bracket of 100 ps either way around 0.128 ns never holds and the count runs out at a value 70% short, with no error.
+     - would let a broken cell pass
+     - Both ends of every starting bracket are run first. An end on the wrong side becomes the other end and the bracket moves out by twice its width, within the count of 24 transients. A search that finds no bracket, and a transient that ends with Q unsettled, fail the run naming the task and grid point, and give no number.
+     - The unit tests of ``tests/unit/flop_test.cpp``: ``search_widens_upwards_from_a_missed_bracket`` and ``search_widens_downwards_to_a_sign_change`` from a bracket about 0.128 ns, ``warm_start_follows_the_kit_ss_setup_row`` on a behavioural flip-flop whose setup follows that row, ``flop_whose_boundary_runs_away_cannot_be_bracketed``, ``search_that_never_passes_fails`` and ``flop_left_metastable_fails_naming_the_point``. The kit reference's ``arcs`` check.
+   * - TR4
+     - The budget table already summed to 56 of 60 minutes; the projection for five cells is 40.9 against 15, the new temperature rows add about 30 bench runs, and the kit reference had no row.
+     - breaks the CI budget
+     - @TR4FIX@
+     - @TR4COVER@
+   * - TR5
+     - At 1.6 V the kit's flip-flop is slower cold than hot (setup at ss 1.077 ns at 100 C, 1.503 ns at -40 C), so tau and MTBF at "the slow corner" ss_100C_1v60 are not the worst point.
+     - would let a weak synchroniser pass
+     - The settling and MTBF rows are locked with ``at = {temp = [-40, 100]}``. ``doc/characterisation.rst`` says that the slow Liberty corner is not the slowest point of the span until ``ss_n40C_1v60`` is characterised too.
+     - Not built yet: the settling rows come with the first synchroniser and its ``sync2_settling`` bench, and stand in ``signoff/pending`` until then.
    * - TM1
      - With the re-sized inverter, moving MN3's gate to A closed the window so far that at ff_n40C_1v95 Y crossed VDD/2 more than once on the falling leg. The bench echoed an error, ``signoff`` voided that run, and ``inv_width`` became an error instead of a failure, so the MN3 fault was not caught.
      - breaks the faults check
@@ -207,5 +227,15 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - costs CI budget
      - Two minutes of the ``signoff`` stage are moved to the tests, openly in the stage table of ``doc/build.rst``. The total stays at 58 minutes.
      - The stage times that ``.ci/run`` prints, tabled in ``doc/build.rst`` for commits fd33308 (8 cores) and 4f7e409 (2 cores).
+   * - SQ1
+     - The first Liberty of the kit's flip-flop gave a removal time of 381.4 ps at a 10 ps clock and a 0.5 ns RESET_B slew, and ``signoff``'s ``arcs`` check found the flip-flop still failing at 400.5 ps. The characteriser's prelude had raised D 1.1 ns before the clock, and the charge left on the master's stack nodes (between devices that are off while RESET_B is low) moved the race between the master's reset and RESET_B's release.
+     - would let a cell fail at its own removal time
+     - Inputs that need not move start at their levels from the operating point. The same point then gave 421.7 ps, and a hand-written deck from a settled start put the boundary between 400.5 ps and 430 ps.
+     - The kit reference's ``arcs`` check, which passes with the removal of the new prelude, 421.7 ps at that point (commit fbc8e84).
+   * - SQ2
+     - With the clock high, a RESET_B pulse of 301.0 ps at a 10 ps slew, 1 ps short of the boundary that was found later (302.0 ps), left the master hovering, and Q stood at 0.91 V at the end of the transient, which failed the run. A bisection of a boundary where the stored value changes runs such probes by design.
+     - stops the characterisation
+     - A transient whose Q has not settled is run once more five times as long, and removal and RESET_B pulses, whose failure shows only once a latch resolves, are watched ten times the reference delay and transition and 1 ns. A transient that is still unsettled fails the run.
+     - ``flop_left_metastable_fails_naming_the_point`` in ``tests/unit/flop_test.cpp``; the kit reference's characterisation in CI.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).

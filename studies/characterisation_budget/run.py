@@ -2,7 +2,6 @@
 import argparse
 import csv
 import math
-import string
 import sys
 import time
 from pathlib import Path
@@ -12,57 +11,44 @@ REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
 from common import StudyError, models, run_ngspice  # noqa: E402
 
-TRANSIENTS = 20
-PERIOD = 5e-9
-CORNER = {"process": "ss", "vdd": 1.6, "temperature": 100}
-
-# windows of one transient: the first flop over one clock edge, or Q after three
-WINDOWS = {"none": None, "one_edge": PERIOD, "three_periods": 3.5 * PERIOD}
-
-# transients a corner, by the plan's methods: 7x7 delay tables for each output edge, 3x3 constraint tables
-# bisected in 10 steps for both data edges, 10 steps for each pulse width
-DELAY_POINTS = 49
-CONSTRAINT_POINTS = 9
-STEPS = 10
-CELLS = {
-    "fostr__schmitt_inv_1": {"kind": "measured"},
-    "fostr__schmitt_buf_1": {"kind": "as_inverter"},
-    "fostr__schmitt_sync2_1": {"kind": "flop", "clock_to_q": 2 * DELAY_POINTS,
-                               "constraints": 2 * 2 * CONSTRAINT_POINTS * STEPS, "pulses": 2 * STEPS, "jobs": 9},
-    "fostr__schmitt_sync3r_1": {"kind": "flop", "clock_to_q": 3 * DELAY_POINTS,
-                                "constraints": (2 * 2 + 2) * CONSTRAINT_POINTS * STEPS, "pulses": 3 * STEPS,
-                                "jobs": 13},
-    "fostr__mhdff_1": {"kind": "flop", "clock_to_q": 2 * DELAY_POINTS,
-                       "constraints": 2 * 2 * CONSTRAINT_POINTS * STEPS, "pulses": 2 * STEPS, "jobs": 9},
-}
-CORNERS = 3
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+TASKS = ("setup", "hold", "clock_pulses", "clear_constraints", "clear", "clock", "leakage")
+WITHOUT_CLEAR = tuple(task for task in TASKS if not task.startswith("clear"))
+INVERTER_JOBS = 3
 CORES = 2
 
+# the time that extraction and characterisation have on 2 cores
+STAGE_MINUTES = 15
 
-def kit_netlist():
-    path = models().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise StudyError(f"{path}: the kit's cell netlists are missing")
-    return path
+# transistors of the kit's flop, counted in its extracted netlist
+FLOP_TRANSISTORS = 28
+# estimated counts of the synchronisers' parts
+SCHMITT_BUFFER_TRANSISTORS = 8
+INVERTER_TRANSISTORS = 2
+PLAIN_FLOP_TRANSISTORS = 22
+RESET_FLOP_TRANSISTORS = 26
+CLOCK_BUFFER_TRANSISTORS = 4
+SYNC2_TRANSISTORS = (SCHMITT_BUFFER_TRANSISTORS + INVERTER_TRANSISTORS + 2 * PLAIN_FLOP_TRANSISTORS
+                     + CLOCK_BUFFER_TRANSISTORS)
+SYNC3R_TRANSISTORS = (SCHMITT_BUFFER_TRANSISTORS + INVERTER_TRANSISTORS + 3 * RESET_FLOP_TRANSISTORS
+                      + CLOCK_BUFFER_TRANSISTORS)
+# an assumed count for the hardened flop
+MHDFF_TRANSISTORS = 32
+# Q of a synchroniser follows one clock edge a stage, so its clock-to-Q transients run that many times as long
+SYNC2_CLOCK_EDGES = 2
+SYNC3R_CLOCK_EDGES = 3
 
-
-def deck(window, transients):
-    loop = []
-    if window is not None:
-        for step in range(transients):
-            # a new data offset each time, as a bisection would set it
-            loop += [f"alterparam offset={300e-12 - step * 10e-12:.6g}", "reset",
-                     f"tran {window / 100:.6g} {window:.6g} 0 {window / 100:.6g}", "destroy all"]
-    template = string.Template((HERE / "chain.spice.in").read_text())
-    return template.substitute(models=models(), kit_netlist=kit_netlist(), process=CORNER["process"],
-                               abstol=f"{CORNER['vdd'] * 1e-9:.6g}", temperature=CORNER["temperature"],
-                               vdd=CORNER["vdd"], period=f"{PERIOD:.6g}", loop="\n".join(loop))
-
-
-def timed_run(folder, name, window):
-    begin = time.monotonic()
-    run_ngspice(folder / name, "chain.spice", deck(window, TRANSIENTS), name)
-    return time.monotonic() - begin
+CELLS = {
+    "fostr__schmitt_inv_1": {"basis": "measured"},
+    "fostr__schmitt_buf_1": {"basis": "as the inverter"},
+    "fostr__schmitt_sync2_1": {"tasks": WITHOUT_CLEAR, "transistors": SYNC2_TRANSISTORS,
+                               "clock_edges": SYNC2_CLOCK_EDGES},
+    "fostr__schmitt_sync3r_1": {"tasks": TASKS, "transistors": SYNC3R_TRANSISTORS,
+                                "clock_edges": SYNC3R_CLOCK_EDGES},
+    "fostr__mhdff_1": {"tasks": WITHOUT_CLEAR, "transistors": MHDFF_TRANSISTORS, "clock_edges": 1},
+}
+COMBINATIONAL = "inverter and buffer jobs"
 
 
 def read_times(path):
@@ -75,51 +61,182 @@ def read_times(path):
     if not all(math.isfinite(seconds) and seconds >= 0 for seconds in times.values()):
         raise StudyError(f"{path}: a job time is negative or not finite")
     inverter = [seconds for job, seconds in times.items() if "/fostr__schmitt_inv_1/" in job]
-    if len(inverter) != 3 * CORNERS:
-        raise StudyError(f"{path}: expected {3 * CORNERS} jobs of fostr__schmitt_inv_1, found {len(inverter)}")
+    expected = INVERTER_JOBS * len(CORNERS)
+    if len(inverter) != expected:
+        raise StudyError(f"{path}: expected {expected} jobs of fostr__schmitt_inv_1, found {len(inverter)}")
     return sum(inverter)
 
 
-def project(load, one_edge, three_periods, inverter):
+def read_flop_times(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the flop's job times ({error.strerror}), "
+                         f"run `make time` in studies/characterisation_budget") from None
+    if not lines or lines[0] != "job\tseconds":
+        raise StudyError(f"{path}:1: expected the header 'job<tab>seconds'")
+
+    times = {corner: {} for corner in CORNERS}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split("\t")
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            seconds = float(fields[1])
+        except ValueError:
+            raise StudyError(f"{path}:{number}: cannot parse {line!r}") from None
+        parts = fields[0].split("/")
+        if len(parts) != 3 or parts[0] not in times or parts[1] != FLOP or parts[2] not in TASKS:
+            raise StudyError(f"{path}:{number}: unknown job {fields[0]!r}")
+        corner, _, task = parts
+        if task in times[corner]:
+            raise StudyError(f"{path}:{number}: {fields[0]} is repeated")
+        if not math.isfinite(seconds) or seconds < 0:
+            raise StudyError(f"{path}:{number}: {fields[0]} takes {fields[1]} s, negative or not finite")
+        times[corner][task] = seconds
+
+    missing = [f"{corner}/{FLOP}/{task}" for corner in CORNERS for task in TASKS if task not in times[corner]]
+    if missing:
+        raise StudyError(f"{path}: no row for {', '.join(missing)}")
+    return times
+
+
+# the models and the flop's netlist, to be read with no analysis
+def header_deck(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise StudyError(f"{netlist}: cannot read the flop's netlist ({error.strerror}), "
+                         f"run `make kit-reference` at the top level") from None
+    ports = None
+    for line in text.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", FLOP]:
+            ports = fields[2:]
+    if not ports:
+        raise StudyError(f"{netlist}: no .subckt {FLOP} line with ports")
+    return "\n".join([f"* {FLOP} deck header at tt, nothing run",
+                      f".lib \"{models()}\" tt",
+                      f".include \"{Path(netlist).resolve()}\"",
+                      ".option scale=1e-6",
+                      ".temp 25",
+                      f"xdut {' '.join(ports)} {FLOP}",
+                      ".control", "quit", ".endc", ".end", ""])
+
+
+def measure_load(netlist, folder):
+    deck = header_deck(netlist)
+    begin = time.monotonic()
+    run_ngspice(Path(folder) / "load", "header.spice", deck, "model load")
+    return time.monotonic() - begin
+
+
+# only the transient part scales with the cell, the model load does not
+def scaled_task(seconds, load, scale, job):
+    transient = seconds - load
+    if transient < 0:
+        raise StudyError(f"{job} takes {seconds:.1f} s, less than the model load of {load:.1f} s")
+    return load + scale * transient
+
+
+def basis(plan):
+    if "basis" in plan:
+        return plan["basis"]
+    words = [f"{FLOP} x {plan['transistors']}/{FLOP_TRANSISTORS}"]
+    if plan["tasks"] != TASKS:
+        words.append("no clear tasks")
+    if plan["clock_edges"] != 1:
+        words.append(f"clock x{plan['clock_edges']}")
+    return ", ".join(words)
+
+
+# rows of cell, basis, tasks a corner and seconds at three corners by task kind
+def project(flop, inverter, load):
     rows = []
     for cell, plan in CELLS.items():
-        if plan["kind"] in ("measured", "as_inverter"):
-            rows.append((cell, 3, 2 * DELAY_POINTS, inverter))
+        if "basis" in plan:
+            rows.append((cell, basis(plan), INVERTER_JOBS, {COMBINATIONAL: inverter}))
             continue
-        transients = plan["clock_to_q"] + plan["constraints"] + plan["pulses"]
-        per_corner = (plan["clock_to_q"] * three_periods + (plan["constraints"] + plan["pulses"]) * one_edge
-                      + plan["jobs"] * load)
-        rows.append((cell, plan["jobs"], transients, CORNERS * per_corner))
+
+        kinds = {}
+        for task in plan["tasks"]:
+            scale = plan["transistors"] / FLOP_TRANSISTORS
+            if task == "clock":
+                scale *= plan["clock_edges"]
+            kinds[task] = sum(scaled_task(flop[corner][task], load, scale, f"{corner}/{FLOP}/{task}")
+                              for corner in CORNERS)
+        rows.append((cell, basis(plan), len(plan["tasks"]), kinds))
     return rows
+
+
+def dominant(kinds):
+    if not kinds:
+        raise StudyError("no task kinds to rank")
+    ranked = sorted(kinds.items(), key=lambda item: item[1], reverse=True)
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        raise StudyError(f"{ranked[0][0]} and {ranked[1][0]} tie at {ranked[0][1]:.1f} s")
+    return ranked[0]
+
+
+def minutes_on_cores(seconds):
+    return seconds / CORES / 60
+
+
+def within_budget(seconds):
+    return minutes_on_cores(seconds) <= STAGE_MINUTES
+
+
+def report(flop, inverter, load, flop_path, inverter_path):
+    lines = [f"model load: {load:.1f} s, one ngspice session on the {FLOP} deck header at tt with nothing run",
+             "only the transient part of a task, its time less the model load, is scaled", "",
+             f"{FLOP} on {CORES} cores, seconds a task ({flop_path})",
+             "task\t" + "\t".join(CORNERS)]
+    lines += [f"{task}\t" + "\t".join(f"{flop[corner][task]:.1f}" for corner in CORNERS) for task in TASKS]
+    lines += ["all tasks\t" + "\t".join(f"{sum(flop[corner].values()):.1f}" for corner in CORNERS), "",
+              f"fostr__schmitt_inv_1: {inverter:.1f} s at three corners ({inverter_path})", "",
+              f"synchroniser parts in transistors: Schmitt buffer {SCHMITT_BUFFER_TRANSISTORS}, "
+              f"inverter {INVERTER_TRANSISTORS}, flop {PLAIN_FLOP_TRANSISTORS} or {RESET_FLOP_TRANSISTORS} "
+              f"with reset, clock buffer {CLOCK_BUFFER_TRANSISTORS}",
+              f"fostr__mhdff_1: {MHDFF_TRANSISTORS} transistors assumed",
+              f"clock task: x{SYNC2_CLOCK_EDGES} and x{SYNC3R_CLOCK_EDGES} in the synchronisers, "
+              "whose Q follows that many clock edges", "",
+              "cell\tbasis\ttasks a corner\tseconds, three corners"]
+
+    rows = project(flop, inverter, load)
+    kinds = {}
+    for cell, cell_basis, tasks, cell_kinds in rows:
+        lines.append(f"{cell}\t{cell_basis}\t{tasks}\t{sum(cell_kinds.values()):.0f}")
+        for kind, seconds in cell_kinds.items():
+            kinds[kind] = kinds.get(kind, 0) + seconds
+
+    total = sum(kinds.values())
+    minutes = minutes_on_cores(total)
+    verdict = "within" if within_budget(total) else "over"
+    kind, kind_seconds = dominant(kinds)
+    lines += ["", f"all five cells on {CORES} cores, packed without gaps: {minutes:.1f} min, "
+                  f"{verdict} the {STAGE_MINUTES} min stage budget",
+              f"largest task kind: {kind}, {kind_seconds:.0f} s of {total:.0f} s ({kind_seconds / total:.0%})"]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--times", default=REPOSITORY / "build" / "characterise" / "times.tsv")
+    parser.add_argument("--flop-times", default=REPOSITORY / "build" / "studies" / "characterisation_budget" / "dfrtp"
+                        / "characterise" / "times.tsv")
+    parser.add_argument("--netlist", default=REPOSITORY / "build" / "kit_reference" / "extracted" / f"{FLOP}.spice")
     parser.add_argument("--out", default=REPOSITORY / "build" / "studies" / "characterisation_budget")
     arguments = parser.parse_args()
     folder = Path(arguments.out)
 
     inverter = read_times(arguments.times)
-    seconds = {name: timed_run(folder, name, window) for name, window in WINDOWS.items()}
-    load = seconds["none"]
-    one_edge = (seconds["one_edge"] - load) / TRANSIENTS
-    three_periods = (seconds["three_periods"] - load) / TRANSIENTS
-    rows = project(load, one_edge, three_periods, inverter)
+    flop = read_flop_times(arguments.flop_times)
+    load = measure_load(arguments.netlist, folder)
+    text = report(flop, inverter, load, arguments.flop_times, arguments.times)
 
-    lines = [f"model load and parse, no transient: {load:.2f} s",
-             f"one clock edge of three flops at ss: {one_edge:.3f} s a transient",
-             f"three and a half periods of three flops at ss: {three_periods:.3f} s a transient",
-             f"fostr__schmitt_inv_1, measured: {inverter:.1f} s of ngspice at three corners", "",
-             "cell\tjobs a corner\ttransients a corner\tseconds, three corners"]
-    lines += [f"{cell}\t{jobs}\t{transients}\t{cell_seconds:.0f}" for cell, jobs, transients, cell_seconds in rows]
-    total = sum(row[3] for row in rows)
-    lines.append(f"all five cells on {CORES} cores: {total / CORES / 60:.1f} min")
-
-    report = "\n".join(lines) + "\n"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "budget.txt").write_text(report)
-    print(report, end="")
+    (folder / "budget.txt").write_text(text)
+    print(text, end="")
 
 
 if __name__ == "__main__":

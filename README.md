@@ -2,7 +2,7 @@
 
 Fostr is a SKY130 standard-cell library for a sensor front end that brings eight asynchronous, slow-edged and noisy lines into a 1.8 V clock domain. Its cells condition each line with a CMOS Schmitt input and synchronise it, with equal rise and fall delay on slow edges. They sit in `sky130_fd_sc_hd` rows, abut the kit's cells and are placed and routed with them.
 
-Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice.
+Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice. It also writes the clock, clear, setup, hold, recovery, removal and pulse-width arcs of flip-flops, which are checked on the kit's own `sky130_fd_sc_hd__dfrtp_1` until the library has a flip-flop of its own.
 
 | Cell | Function | State |
 |---|---|---|
@@ -18,7 +18,7 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
 
 ## Use
 
-    make        # build every view and the routed block, then run signoff run signoff/fostr.toml
+    make        # build every view, the kit reference and the routed block, then run signoff on both configurations
     make test   # C++ unit tests (ctest) and integration tests (pytest)
 
 The views are written to `build/`. The committed LEF, Liberty and Verilog in `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, so `make views` rebuilds them and copies them there whenever a cell changes.
@@ -27,7 +27,7 @@ The views are written to `build/`. The committed LEF, Liberty and Verilog in `le
 
 The build needs CMake and a C++17 compiler, Python 3.11 or later with its `venv` module, Magic, KLayout, Netgen and ngspice, the `sky130A` PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the routed block, Icarus Verilog for its simulation, and the `signoff` command. `make test` installs the packages of `tests/requirements.txt` into a venv under `build/` when Python lacks them. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-`.ci/run` installs the system packages that the build uses and runs both commands, then prints `signoff/pending`.
+`make` runs `signoff run signoff/fostr.toml` on the library and then `signoff run signoff/kit_reference.toml`, which judges the characteriser's Liberty of `sky130_fd_sc_hd__dfrtp_1`, made from the kit's layout into `build/kit_reference` only, against fresh ngspice runs and the kit's own tables. `.ci/run` installs the system packages that the build uses and runs both commands, then prints `signoff/pending`. It fails when either `signoff` run ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## Documents
 

@@ -172,38 +172,88 @@ Characterisation time
 
 Reading the models and the extracted netlist takes about 9 s of each job, which is why a job covers a whole edge. The buffer adds nine jobs of the same kind. In the CI run at commit 636fdcf its edge jobs took 25.2 s to 31.4 s and its leakage jobs 8.2 s to 11.0 s with 8 workers, against 20.9 s to 27.3 s and 8.5 s to 10.1 s for the inverter's. The projection below takes the buffer to cost as much as the inverter, and its edge jobs took 16% more in sum (173 s against 149 s).
 
-No flip-flop cell exists yet, so the time of the other cells is projected by ``studies/characterisation_budget``. It times, in one ngspice process at ss with the characteriser's options, transients of three ``sky130_fd_sc_hd__dfrtp_1`` in a chain from the kit's schematic netlist. A transient of one clock edge stands for a constraint or pulse-width bisection step, which watches the first flop only (DR6), and one of three and a half clock periods of 5 ns stands for a clock-to-Q point of the last flop. The buffer is taken to cost as much as the inverter. Both synchronisers and the hardened flip-flop are taken to cost as much as three flops, with 7 by 7 clock-to-Q tables for each output edge (and one from the reset to Q in the three-flop synchroniser), 3 by 3 setup and hold tables (and recovery and removal for the reset) for both data edges bisected in 10 steps, and 10 steps for each pulse width. The run of ``python3 studies/characterisation_budget/run.py`` at commit 4ee8765 gave the following.
+Flip-flop tasks
+~~~~~~~~~~~~~~~
+
+The characteriser's flip-flop arcs were timed on the kit's ``sky130_fd_sc_hd__dfrtp_1``, from the netlist of ``make kit-reference``, at the three corners on two cores: ``make -C studies/characterisation_budget time``, which runs ``fostr-characterise --jobs 2`` under ``taskset -c 0,1``, at commit fbc8e84. It took 621 s of wall time and 1237 s of ngspice in its 21 tasks. A CI run in a clone on the other six cores ran beside it. The seconds of each task are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Task
+     - tt_025C_1v80 (s)
+     - ss_100C_1v60 (s)
+     - ff_n40C_1v95 (s)
+   * - ``setup``
+     - 62.8
+     - 83.2
+     - 79.3
+   * - ``hold``
+     - 65.9
+     - 81.6
+     - 77.8
+   * - ``clock_pulses``
+     - 61.6
+     - 66.6
+     - 60.6
+   * - ``clear_constraints``
+     - 83.6
+     - 100.0
+     - 80.9
+   * - ``clear``
+     - 52.6
+     - 55.1
+     - 57.4
+   * - ``clock``
+     - 40.7
+     - 44.8
+     - 45.7
+   * - ``leakage``
+     - 10.4
+     - 12.4
+     - 13.7
+   * - all tasks
+     - 377.6
+     - 443.7
+     - 415.4
+
+About 9 s of each task is the reading of the models and the netlist. The searches of constraints and pulse widths (the first four tasks) take 72% of the flip-flop's time at tt. At tt the kit reference's seven tasks ran 1025 transients. The ``setup`` task ran 200 of them, 6 references and 194 for its 18 searches, about 11 a search.
+
+Projection for five cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/characterisation_budget`` projects the five cells from these tasks and from the inverter's jobs. It measures the model load (9.2 s) and scales only the rest of each task, by the ratio of a cell's transistors to the flip-flop's 28, and multiplies the ``clock`` task by the clock edges that Q follows. The synchronisers' counts are estimates from their parts (a Schmitt buffer of 8, an inverter of 2, a flip-flop of 22, or 26 with reset, and a clock buffer of 4), and the hardened flip-flop's 32 is assumed. Cells without a clear run no ``clear`` or ``clear_constraints`` task. The inverter's jobs are those of ``make liberty`` with six workers at commit fbc8e84 (233 s at three corners), and the buffer is taken to cost as much. The run of ``python3 studies/characterisation_budget/run.py`` at commit 529bb0c gave the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Jobs a corner
-     - Transients a corner
+     - Basis
+     - Tasks a corner
      - ngspice time, three corners (s)
    * - ``fostr__schmitt_inv_1``
+     - measured
      - 3
-     - 98
-     - 173 (measured)
+     - 233
    * - ``fostr__schmitt_buf_1``
+     - as the inverter
      - 3
-     - 98
-     - 173
+     - 233
    * - ``fostr__schmitt_sync2_1``
-     - 9
-     - 478
-     - 1308
+     - ``dfrtp_1`` x 58/28, no clear tasks, ``clock`` x 2
+     - 5
+     - 1739
    * - ``fostr__schmitt_sync3r_1``
-     - 13
-     - 717
-     - 1949
+     - ``dfrtp_1`` x 92/28, ``clock`` x 3
+     - 7
+     - 4304
    * - ``fostr__mhdff_1``
-     - 9
-     - 478
-     - 1308
+     - ``dfrtp_1`` x 32/28, no clear tasks
+     - 5
+     - 903
    * - all five cells on 2 cores
      -
      -
-     - 40.9 min
+     - 61.8 min
 
-A transient of one clock edge took 0.554 s and one of three and a half periods 1.462 s, and the models and the kit's netlist took 9.15 s to read. An earlier run at commit 929baf2 gave 39.5 min. The projection is more than twice the 15 minutes that extraction and characterisation have on 2 cores, and it leaves out the RC-extracted netlists, which hold more nodes than the kit's schematic. Design review row CH1 records it.
+The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and across the cells the constraint and pulse-width searches take most of the time, although the largest single task kind is ``clock`` (22%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.

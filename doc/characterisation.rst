@@ -319,6 +319,8 @@ The figures below are from ``make kit-reference`` and ``signoff run signoff/kit_
 
 The kit's pulse widths at 0.5 ns and 1.5 ns are the input's ramp (slew / 0.6), not a measured width, which accounts for most of the constraints' median error. At the middle point the characteriser's setups lie 21 ps and 22 ps above the kit's, and its holds 11.7 ps below and 1.2 ps above. The second simulation below agrees with the characteriser within 0.4 ps there, so the gap is put down to the kit's other simulator and netlist, not to a fault. The kit's own table is not always safe on this netlist either: ``signoff``'s ``arcs`` check, run once on the kit's tt Liberty of this cell through a temporary configuration that is not committed, found that the flip-flop still fails at 190 ps against the kit's RESET_B pulse width of 0.181 ns at the first grid point with the clock high, where the characteriser's 0.302 ns passes.
 
+The Liberty of the same cell at ss_100C_1v60 and ff_n40C_1v95 from the two-core timing run (``make -C studies/characterisation_budget time`` at commit fbc8e84) was judged once by a temporary configuration of kind ``models`` at those corners, which is not committed. Its ``arcs`` check passed all 64 items, constraints and pulse widths included, and its ``logic`` and ``liberty`` checks passed. Its ``reference`` check failed: the median error of delays and slews against the kit's tables was 14.0% at ss and 10.02% at ff, against 4.48% at tt, and that of the constraints 25.1% and 14.6%. So the kit reference stays at tt, as planned, and the two other corners are noted here as a finding about the kit's tables rather than checked in CI.
+
 ``tests/python/test_constraint_sweep.py`` checks one setup and one hold value at tt against a deck written apart from the characteriser (``studies/constraint_sweep``). It sweeps the data edge over fixed offsets in 5 ps steps, prints clock-to-Q for each, and finds the 10% push-out by interpolation in Python. At the middle point it gave a setup of 0.1057 ns and a hold of -0.0745 ns for D rising, against 0.1061 ns and -0.0744 ns in the Liberty. The test allows 10 ps, which separates the two data edges (0.106 against 0.226 ns for setup, -0.074 against -0.125 ns for hold).
 
 At 1.6 V the ss devices are slower cold than hot: the kit's ``dfrtp_1`` setup at ss is 1.077 ns at 100 C and 1.503 ns at -40 C. So ``ss_100C_1v60`` is not the slowest point of the span, and the slow Liberty corner is not the worst case for the synchronisers until ``ss_n40C_1v60`` is characterised too.

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import string
 import subprocess
 import tomllib
 from pathlib import Path
@@ -174,3 +175,21 @@ def run_ngspice(folder, deck, text, label, spiceinit=SPICEINIT):
     if status != 0:
         raise StudyError(f"{label}: ngspice exited with {status}, see {log}")
     return log.read_text()
+
+
+# an ngspice line that voids a run, unless it is a measure that a search expects to fail
+ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small")
+FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
+
+
+# decks use %name, because ngspice's own syntax is full of $ and braces
+class Deck(string.Template):
+    delimiter = "%"
+
+
+def fill_deck(path, **values):
+    try:
+        return Deck(Path(path).read_text()).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise StudyError(f"{Path(path).name}: cannot fill in {error}") from None
+

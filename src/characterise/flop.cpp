@@ -421,64 +421,44 @@ double FlopBench::removal(double clockSlewNs, double clearSlewNs, std::optional<
     return search(point, {-0.5, 1.5}, neighbour, make, far);
 }
 
-double FlopBench::clockHigh(double slewNs, int startLevel, std::optional<double> neighbour) {
-    std::string point = "clock high pulse, slew " + number(slewNs) + " ns, output from " + std::to_string(startLevel);
+// A pulse on a pin from the state given. The output answers the pulse's first edge, or with answersEnd its
+// last one, which is where a clock low pulse stores.
+double FlopBench::pulseWidth(const std::string& point, const std::string& pin, double slewNs, const PulseStart& state,
+                             std::optional<double> neighbour) {
     double slew = slewNs * 1e-9;
     double ramp = rampOf(slew);
 
     auto make = [=](double width) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(startLevel, 0, 1 - startLevel, false, grid_.loads.front(), ready);
-        probe.edge = ready + 0.05e-9 + ramp / 2;
-        probe.stimulus.inputs.at(flop_.clock).pulse(probe.edge, width, slew);
-        probe.last = probe.edge + std::max(width, 0.0) + ramp / 2;
-        probe.expected = 1 - startLevel;
+        probe.stimulus = prelude(state.output, state.clockLevel, state.dataLevel, false, grid_.loads.front(), ready);
+        double begin = ready + 0.05e-9 + ramp / 2;
+        probe.stimulus.inputs.at(pin).pulse(begin, width, slew);
+        probe.edge = state.answersEnd ? begin + width : begin;
+        probe.last = begin + std::max(width, 0.0) + ramp / 2;
+        probe.expected = state.expected;
+        probe.late = state.late;
         return probe;
     };
     Reference far = reference(point, make, ramp + 2e-9, point);
     return search(point, {0.01, 1.0}, neighbour, make, far);
 }
 
-// the rising edge that ends the pulse stores the data, so the output answers it
+double FlopBench::clockHigh(double slewNs, int startLevel, std::optional<double> neighbour) {
+    std::string point = "clock high pulse, slew " + number(slewNs) + " ns, output from " + std::to_string(startLevel);
+    return pulseWidth(point, flop_.clock, slewNs, {startLevel, 0, 1 - startLevel, 1 - startLevel, false, false},
+                      neighbour);
+}
+
 double FlopBench::clockLow(double slewNs, int startLevel, std::optional<double> neighbour) {
     std::string point = "clock low pulse, slew " + number(slewNs) + " ns, output from " + std::to_string(startLevel);
-    double slew = slewNs * 1e-9;
-    double ramp = rampOf(slew);
-
-    auto make = [=](double width) {
-        Probe probe;
-        double ready = 0;
-        probe.stimulus = prelude(startLevel, 1, 1 - startLevel, false, grid_.loads.front(), ready);
-        double fall = ready + 0.05e-9 + ramp / 2;
-        probe.stimulus.inputs.at(flop_.clock).pulse(fall, width, slew);
-        probe.edge = fall + width;
-        probe.last = fall + std::max(width, 0.0) + ramp / 2;
-        probe.expected = 1 - startLevel;
-        return probe;
-    };
-    Reference far = reference(point, make, ramp + 2e-9, point);
-    return search(point, {0.01, 1.0}, neighbour, make, far);
+    return pulseWidth(point, flop_.clock, slewNs, {startLevel, 1, 1 - startLevel, 1 - startLevel, true, false},
+                      neighbour);
 }
 
 double FlopBench::clearLow(double slewNs, int clockLevel, std::optional<double> neighbour) {
     std::string point = "clear low pulse, slew " + number(slewNs) + " ns, clock " + std::to_string(clockLevel);
-    double slew = slewNs * 1e-9;
-    double ramp = rampOf(slew);
-
-    auto make = [=](double width) {
-        Probe probe;
-        double ready = 0;
-        probe.stimulus = prelude(1, clockLevel, 1, false, grid_.loads.front(), ready);
-        probe.edge = ready + 0.05e-9 + ramp / 2;
-        probe.stimulus.inputs.at(flop_.clear).pulse(probe.edge, width, slew);
-        probe.last = probe.edge + std::max(width, 0.0) + ramp / 2;
-        probe.expected = 0;
-        probe.late = true;
-        return probe;
-    };
-    Reference far = reference(point, make, ramp + 2e-9, point);
-    return search(point, {0.01, 1.0}, neighbour, make, far);
+    return pulseWidth(point, flop_.clear, slewNs, {1, clockLevel, 1, 0, false, true}, neighbour);
 }
 
 // input edges

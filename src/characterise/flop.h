@@ -129,6 +129,13 @@ public:
     };
 
 private:
+    struct PulseStart {
+        int output, clockLevel, dataLevel;
+        int expected;     // the output's level at the end
+        bool answersEnd;  // the output answers the pulse's last edge
+        bool late;
+    };
+
     struct Reference {
         double delay;       // s
         double transition;  // s
@@ -141,6 +148,8 @@ private:
     Reference reference(const std::string& key, const std::function<Probe(double)>& make, double far,
                         const std::string& point);
     bool passes(const Probe& probe, const Reference& reference, const std::string& point);
+    double pulseWidth(const std::string& point, const std::string& pin, double slewNs, const PulseStart& state,
+                      std::optional<double> neighbour);
     double search(const std::string& point, Bracket cold, std::optional<double> neighbour,
                   const std::function<Probe(double)>& make, const Reference& reference);
     EdgePoint outputEdge(const Waveform& wave, double edge, double from, double to, bool rises, double loadPf,

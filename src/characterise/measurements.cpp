@@ -9,8 +9,6 @@
 
 namespace fostr::characterise {
 
-namespace {
-
 bool parseNumber(const std::string& text, double& value) {
     if (text.empty()) return false;
     char* end = nullptr;
@@ -18,8 +16,6 @@ bool parseNumber(const std::string& text, double& value) {
     value = std::strtod(text.c_str(), &end);
     return errno == 0 && end == text.c_str() + text.size() && std::isfinite(value);
 }
-
-}  // namespace
 
 Measurements parseMeasurements(const std::string& text, const std::string& source) {
     Measurements measurements;

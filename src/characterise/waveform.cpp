@@ -1,23 +1,15 @@
 #include "characterise/waveform.h"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
+
+#include "characterise/measurements.h"
 
 namespace fostr::characterise {
 
 namespace {
-
-bool parseNumber(const std::string& text, double& value) {
-    if (text.empty()) return false;
-    char* end = nullptr;
-    errno = 0;
-    value = std::strtod(text.c_str(), &end);
-    return errno == 0 && end == text.c_str() + text.size() && std::isfinite(value);
-}
 
 double interpolate(double t0, double v0, double t1, double v1, double when) {
     if (t1 == t0) return v1;

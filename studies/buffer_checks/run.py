@@ -11,7 +11,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import StudyError, load_corners, read_waveform  # noqa: E402
+from common import ERROR_LINE, FAILED_MEASURE, StudyError, load_corners, read_waveform  # noqa: E402
 
 CELL = "fostr__schmitt_buf_1"
 KIT = "sky130_fd_sc_hd__buf_1"
@@ -32,8 +32,6 @@ SKEW_FIGURES = ("rise_ns_100ns", "fall_ns_100ns", "stage_rise_ps", "stage_fall_p
 # leaves room for that and still rejects a halved or doubled skew (off by 50% or more) and a swapped sign (200%).
 TOLERANCE = 0.3
 
-ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small")
-FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 

@@ -3,8 +3,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import re
-import string
 import sys
 import time
 from pathlib import Path
@@ -13,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(REPOSITORY / "tests" / "python"))
-from common import StudyError, models, run_ngspice  # noqa: E402
+from common import ERROR_LINE, FAILED_MEASURE, StudyError, fill_deck, models, run_ngspice  # noqa: E402
 from liberty_tables import LibertyError, read_liberty, timing_table  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -59,19 +57,10 @@ SWEEPS = {
              "data_before": f"0 {VDD:g} 3e-09 {VDD:g} {3e-9 + FAST_S:g} 0"},
 }
 
-ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small")
-FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
-
-
-class Deck(string.Template):
-    delimiter = "%"
 
 
 def fill(template, **values):
-    try:
-        return Deck((HERE / template).read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise StudyError(f"{template}: cannot fill in {error}") from None
+    return fill_deck(HERE / template, **values)
 
 
 def sweep_offsets(kind):

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import string
 import sys
 import time
 from pathlib import Path
@@ -14,8 +13,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
-from common import (StudyError, crossings, deck_body, group_points, kit_cell, models, read_waveform,  # noqa: E402
-                    run_ngspice)
+from common import (ERROR_LINE, FAILED_MEASURE, StudyError, crossings, deck_body, fill_deck,  # noqa: E402
+                    group_points, kit_cell, models, read_waveform, run_ngspice)
 
 CELL = "fostr__schmitt_inv_1"
 KIT_LOAD = "sky130_fd_sc_hd__inv_1"
@@ -50,20 +49,11 @@ NODE_FREQUENCY_HZ = 1e6
 # the one-node estimate leaves out the internal nodes; 30% still rejects a halved or doubled tau
 SECOND_TOLERANCE = 0.3
 
-ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small")
-FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s|meas\S*\s.*failed!$)")
 FIGURE_LINE = re.compile(r"^\s*(crosses_mv|stays_mv|band_mv)\s*=\s*(.*?)\s*$")
 
 
-class Deck(string.Template):
-    delimiter = "%"
-
-
 def fill(template, **values):
-    try:
-        return Deck((HERE / template).read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise StudyError(f"{template}: cannot fill in {error}") from None
+    return fill_deck(HERE / template, **values)
 
 
 def load_points(path):

@@ -60,47 +60,59 @@ Build and CI
 Stage times
 -----------
 
-The times below are those that ``.ci/run`` printed for two full runs on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). The first, of commit fd33308, ran on all cores. The second, of commit 4f7e409, was confined to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The two commits differ in documents, the names of test inputs and the sharing of two study functions, but not in anything the stages build or run. The library then held ``fostr__schmitt_inv_1`` (9 sites) and ``fostr__schmitt_buf_1`` (11 sites), both RC-extracted, with eight benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, Liberty at three corners, the routed block ``frontend`` and three fault entries, one of which routes the block again. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it. Both ended with ``SIGNOFF OPEN`` and every test passing.
+The times below are those that ``.ci/run`` printed for two full runs of commit 529bb0c on 2026-12-20, each in a fresh clone of ``main`` with an empty ``HOME``, on this machine (8 cores). One was confined to six cores with ``taskset -c 2-7``, and the other to two cores with ``taskset -c 0,1``, which is the smallest machine CI may get. The six-core run overlapped the timing of the flip-flop tasks below on the other two cores, and it overlapped the first 6 minutes of the two-core run, during which and after which other characterisation and test runs also used the six other cores. The library held ``fostr__schmitt_inv_1`` (9 sites) and ``fostr__schmitt_buf_1`` (11 sites), both RC-extracted, with eight benches at five corners and, for the rows over temperature, at -40 C and 100 C at each, Liberty at three corners, the kit reference at tt, the routed block ``frontend`` and three fault entries, one of which routes the block again. Both runs started without the test packages, so the test stage includes making the venv and installing gdstk, pytest and klayout into it. Both ended with ``SIGNOFF OPEN`` for the library and ``SIGNOFF PASS`` for the kit reference, with 217 ctest and 866 pytest tests passing.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8 cores (s)
+     - 6 cores (s)
      - 2 cores (s)
      - Budget on 2 cores
    * - install (apt, packages already present)
-     - 6
+     - 5
      - 5
      -
    * - C++ build and layout of every cell
      - 16
-     - 20
+     - 21
      - 3 min
    * - extraction and characterisation at three corners (``make liberty``)
+     - 107
+     - 253
+     - 15 min, both together
+   * - the kit reference's extraction and characterisation at tt (``make kit-reference``)
      - 81
-     - 212
-     - 15 min
+     - 204
+     -
    * - routed block (``make block``)
-     - 98
-     - 100
+     - 109
+     - 104
      - 7 min
-   * - ``signoff run`` whole, with eight benches, the rows over temperature, the routed block and three faults
-     - 370
-     - 904
+   * - ``signoff run signoff/fostr.toml`` whole, with eight benches, the rows over temperature, the routed block and three faults
+     - 433
+     - 959
      - 23 min with the fault runs
-   * - tests (177 ctest, 791 or 792 pytest), with the venv
-     - 378
-     - 427
+   * - of which the bench runs at -40 C and 100 C for the ``*_temp`` rows (50 runs, ngspice seconds)
+     - 
+     - 786
+     - within the 23 above
+   * - ``signoff run signoff/kit_reference.toml``
+     - 12
+     - 13
+     - 2 min
+   * - tests (217 ctest, 866 pytest), with the venv
+     - 415
+     - 434
      - 8 min
    * - total
-     - 949
-     - 1668
-     - under 60 min
+     - 1178
+     - 1993
+     - 58 min, under 60
 
-The runt benches and the inverter's noise bench (below) took the ``signoff`` stage on two cores from 369 s, in a run of commit f0d27c9, to 904 s. The test stage took 427 s on two cores, past its 6 minutes, because the runt benches' stand-in tests and the new study tests took pytest from 250 s to 350 s (RT5 in the design review). Two minutes of the ``signoff`` stage's 25 have therefore been moved to the tests, which gives the 23 and 8 minutes in the table. With the plan's 2 minutes for the kit reference's ``signoff`` run, which is not built yet, the stages still add up to 58 minutes.
+The kit reference is new in this table. Its characterisation shares the 15 minutes of the characterisation stage, as the plan has it, and together with ``make liberty`` it took 457 s of them on two cores. Its ``signoff`` run has the plan's 2 minutes. The bench runs of the ``*_temp`` rows were timed from the run folders of the two-core run's ``spec`` check (the first and last file of each): 786 s of ngspice for their 50 runs against 613 s for the 40 runs at the five corners, so with two runs at a time they take about 6.6 minutes of the ``signoff`` stage. No minutes were moved: every stage is within its budget on two cores, and the budgets still add up to 58 minutes. The projected characterisation of the five cells (below) would not fit in its 15 minutes (CH1).
 
-In the two-core run the slowest ``signoff`` checks were ``spec`` (695 s), ``faults`` (207 s, of which routing the block again in the fault's copy is the largest part), ``arcs`` (63 s) and ``logic`` (47 s). An earlier two-core run, of commit f0d27c9 before the runt benches, took 932 s in all with ``signoff`` at 369 s and the tests at 307 s. A two-core run of commit 38cfc58 took 1256 s, with ``make liberty`` at 268 s, and shows how far the machine's speed can move between runs. Eight cores did not shorten the block's flow at this size.
+In the two-core run the slowest ``signoff`` checks were ``spec`` (717 s), ``faults`` (238 s, of which routing the block again in the fault's copy is the largest part), ``arcs`` (78 s) and ``logic`` (56 s). Earlier two-core runs, of commit 4f7e409 before the kit reference (1668 s in all, ``signoff`` at 904 s and the tests at 427 s) and of commit 38cfc58 (1256 s, with ``make liberty`` at 268 s against 212 s at 4f7e409 and 253 s here), show how far the machine's speed can move between runs. More cores did not shorten the block's flow at this size.
 
 Runt and noise benches
 ----------------------

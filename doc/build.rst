@@ -55,7 +55,7 @@ Build and CI
    * - ``make -C studies/constraint_sweep``
      - the setup and hold of ``sky130_fd_sc_hd__dfrtp_1`` at tt from fixed offset sweeps, the second simulation of ``doc/characterisation.rst`` (not part of CI; its test is, and needs ``make kit-reference``)
    * - ``make -C studies/characterisation_budget``
-     - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv``)
+     - the projected characterisation time below (not part of CI; needs ``build/characterise/times.tsv`` and the flip-flop's task times, which ``make -C studies/characterisation_budget time`` makes on two cores in about 10 minutes)
 
 Stage times
 -----------
@@ -268,4 +268,4 @@ Projection for five cells
      -
      - 61.8 min
 
-The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and across the cells the constraint and pulse-width searches take most of the time, although the largest single task kind is ``clock`` (22%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.
+The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches of the three flip-flop cells take 63%, although the largest single task kind is ``clock`` (22%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.

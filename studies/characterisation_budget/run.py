@@ -15,6 +15,7 @@ FLOP = "sky130_fd_sc_hd__dfrtp_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TASKS = ("setup", "hold", "clock_pulses", "clear_constraints", "clear", "clock", "leakage")
 WITHOUT_CLEAR = tuple(task for task in TASKS if not task.startswith("clear"))
+SEARCHES = ("setup", "hold", "clock_pulses", "clear_constraints")
 INVERTER_JOBS = 3
 CORES = 2
 
@@ -178,6 +179,13 @@ def dominant(kinds):
     return ranked[0]
 
 
+def search_share(kinds):
+    total = sum(kinds.values())
+    if not total > 0:
+        raise StudyError("no time to share")
+    return sum(seconds for kind, seconds in kinds.items() if kind in SEARCHES) / total
+
+
 def minutes_on_cores(seconds):
     return seconds / CORES / 60
 
@@ -215,7 +223,8 @@ def report(flop, inverter, load, flop_path, inverter_path):
     kind, kind_seconds = dominant(kinds)
     lines += ["", f"all five cells on {CORES} cores, packed without gaps: {minutes:.1f} min, "
                   f"{verdict} the {STAGE_MINUTES} min stage budget",
-              f"largest task kind: {kind}, {kind_seconds:.0f} s of {total:.0f} s ({kind_seconds / total:.0%})"]
+              f"largest task kind: {kind}, {kind_seconds:.0f} s of {total:.0f} s ({kind_seconds / total:.0%})",
+              f"constraint and pulse-width searches ({', '.join(SEARCHES)}): {search_share(kinds):.0%}"]
     return "\n".join(lines) + "\n"
 
 

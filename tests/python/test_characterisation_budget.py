@@ -140,3 +140,15 @@ def test_header_deck_instantiates_the_flop():
 def test_bad_netlist_fails(name, message):
     with pytest.raises(budget.StudyError, match=message):
         budget.header_deck(CASES / name)
+
+
+def test_search_share_counts_only_the_searches():
+    kinds = {"setup": 30, "hold": 20, "clock_pulses": 10, "clear_constraints": 15, "clock": 25, "leakage": 0,
+             budget.COMBINATIONAL: 100}
+    assert budget.search_share(kinds) == pytest.approx(75 / 200)
+
+
+def test_search_share_of_nothing_fails():
+    with pytest.raises(budget.StudyError, match="no time to share"):
+        budget.search_share({"setup": 0, "clock": 0})
+

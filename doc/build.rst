@@ -234,7 +234,7 @@ About 9 s of each task is the reading of the models and the netlist. The searche
 Projection for five cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``studies/characterisation_budget`` projects the five cells from these tasks and from the inverter's jobs. It measures the model load (9.2 s) and scales only the rest of each task, by the ratio of a cell's transistors to the flip-flop's 28, and multiplies the ``clock`` task by the clock edges that Q follows. The synchronisers' counts are estimates from their parts (a Schmitt buffer of 8, an inverter of 2, a flip-flop of 22, or 26 with reset, and a clock buffer of 4), and the hardened flip-flop's 32 is assumed. Cells without a clear run no ``clear`` or ``clear_constraints`` task. The inverter's jobs are those of ``make liberty`` with six workers at commit fbc8e84 (233 s at three corners), and the buffer is taken to cost as much. The run of ``python3 studies/characterisation_budget/run.py`` at commit 529bb0c gave the following.
+``studies/characterisation_budget`` projects the five cells from these tasks and from the inverter's jobs. It measures the model load and scales only the rest of each task, by the ratio of a cell's transistors to the flip-flop's 28, and multiplies the ``clock`` task by the clock edges that Q follows. The synchronisers' counts are estimates from their parts (a Schmitt buffer of 8, an inverter of 2, a flip-flop of 22, or 26 with reset, and a clock buffer of 4), and the hardened flip-flop's 32 is assumed. Cells without a clear run no ``clear`` or ``clear_constraints`` task. The inverter's jobs are those of ``make liberty`` with six workers at commit fbc8e84 (233 s at three corners), and the buffer is taken to cost as much. The run of ``taskset -c 0,1 python3 studies/characterisation_budget/run.py`` at commit fe61b6b, on an otherwise quiet machine, measured a model load of 7.3 s and gave the following. A run at commit 529bb0c, while other runs loaded the machine, measured 9.2 s and gave 61.8 min, so the figure moves by a few percent with the machine's load.
 
 .. list-table::
    :header-rows: 1
@@ -254,18 +254,18 @@ Projection for five cells
    * - ``fostr__schmitt_sync2_1``
      - ``dfrtp_1`` x 58/28, no clear tasks, ``clock`` x 2
      - 5
-     - 1739
+     - 1781
    * - ``fostr__schmitt_sync3r_1``
      - ``dfrtp_1`` x 92/28, ``clock`` x 3
      - 7
-     - 4304
+     - 4431
    * - ``fostr__mhdff_1``
      - ``dfrtp_1`` x 32/28, no clear tasks
      - 5
-     - 903
+     - 907
    * - all five cells on 2 cores
      -
      -
-     - 61.8 min
+     - 63.2 min
 
-The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches of the three flip-flop cells take 63%, although the largest single task kind is ``clock`` (22%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.
+The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches take 63%, although the largest single task kind is ``clock`` (23%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.

@@ -112,8 +112,8 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - CH1
      - Projected from transients of three kit flops at ss with the characteriser's options, the five cells take 40.9 min to characterise at three corners on 2 cores, against the 15 minutes that extraction and characterisation have. The synchronisers and the hardened flip-flop take 38 of those minutes, although their bisections watch the first flop over one clock edge (DR6).
      - breaks the 60-minute CI when the flip-flop cells enter
-     - Flip-flops are searched with the kit's table sizes instead of swept, and each task keeps one ngspice session open, so the models are read once a task. Timed on the kit's ``dfrtp_1`` at three corners on 2 cores (1237 s of ngspice), the re-projection for the five cells is 61.8 min, four times the budget. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches 72% of the flip-flop's own time at tt. No fix yet: the overrun stands, and a synchroniser job is timed on 2 cores before the cell enters CI, as DR6 requires.
-     - ``make -C studies/characterisation_budget time`` at commit fbc8e84 and ``python3 studies/characterisation_budget/run.py`` at commit 529bb0c, in ``doc/build.rst``. The pending row ``library:views:liberty`` names the overrun.
+     - Flip-flops are searched with the kit's table sizes instead of swept, and each task keeps one ngspice session open, so the models are read once a task. Timed on the kit's ``dfrtp_1`` at three corners on 2 cores (1237 s of ngspice), the re-projection for the five cells is 63.2 min, four times the budget. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches 72% of the flip-flop's own time at tt. No fix yet: the overrun stands, and a synchroniser job is timed on 2 cores before the cell enters CI, as DR6 requires.
+     - ``make -C studies/characterisation_budget time`` at commit fbc8e84 and ``python3 studies/characterisation_budget/run.py`` at commit fe61b6b, in ``doc/build.rst``. The pending row ``library:views:liberty`` names the overrun.
    * - RV4
      - The re-drawn inverter met every ``inv_*`` row at the five nominal corners with 12.5 mV to spare, but not over the kit's temperature span. ``signoff sim`` of ``inv_hysteresis`` at -40 C and 100 C on the RC-extracted netlist gave V- = 0.3229 of VDD at ss -40 C (limit 0.35) and a centre of -0.0411 of VDD there. A quasi-static transient with 100 us legs gave V- = 0.3215 of VDD at sf -40 C, centres of -0.043 (sf -40 C), +0.0385 (ff 100 C) and +0.0465 of VDD (fs 100 C), and at tt a rise of 41 mV in V+ and 155 mV in V- from -40 C to 125 C. At fs 100 C the implied skew on a 100 ns ramp was 9.3%, against 2.9% for ``sky130_fd_sc_hd__buf_1``.
      - a valid LVCMOS low is not seen at cold; skew above the kit's at fs hot
@@ -137,7 +137,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
    * - TR4
      - The budget table already summed to 56 of 60 minutes; the projection for five cells is 40.9 against 15, the new temperature rows add about 30 bench runs, and the kit reference had no row.
      - breaks the CI budget
-     - The stage table of ``doc/build.rst`` has rows for the kit reference's characterisation and ``signoff`` run and for the ``*_temp`` rows' extra bench runs, measured in a two-core CI run, and minutes are moved between stages there openly. The characterisation stage is re-projected from the flip-flop's measured tasks (61.8 min for five cells, see CH1), and again from a timed three-flop constraint job at ss before that cell enters CI.
+     - The stage table of ``doc/build.rst`` has rows for the kit reference's characterisation and ``signoff`` run and for the ``*_temp`` rows' extra bench runs, measured in a two-core CI run, and minutes are moved between stages there openly. The characterisation stage is re-projected from the flip-flop's measured tasks (63.2 min for five cells, see CH1), and again from a timed three-flop constraint job at ss before that cell enters CI.
      - The stage times that ``.ci/run`` printed at commit 529bb0c on 2 cores, tabled in ``doc/build.rst``; the projection of ``studies/characterisation_budget`` and its tests in ``tests/python/test_characterisation_budget.py``.
    * - TR5
      - At 1.6 V the kit's flip-flop is slower cold than hot (setup at ss 1.077 ns at 100 C, 1.503 ns at -40 C), so tau and MTBF at "the slow corner" ss_100C_1v60 are not the worst point.

@@ -272,9 +272,9 @@ FlopBench::Reference FlopBench::reference(const std::string& key, const std::fun
     if (std::abs(wave.at(output, probe.stimulus.stop) - rail) > 0.02 * vdd_)
         throw MeasurementError(where(point) + ": at the reference offset the output does not end at " +
                                (probe.expected ? "1" : "0"));
-    std::optional<double> half = wave.lastCrossing(output, vdd_ / 2, probe.edge - 1e-9);
-    std::optional<double> low = wave.lastCrossing(output, 0.2 * vdd_, probe.edge - 1e-9);
-    std::optional<double> high = wave.lastCrossing(output, 0.8 * vdd_, probe.edge - 1e-9);
+    std::optional<double> half = wave.lastCrossing(output, vdd_ / 2, probe.ready);
+    std::optional<double> low = wave.lastCrossing(output, 0.2 * vdd_, probe.ready);
+    std::optional<double> high = wave.lastCrossing(output, 0.8 * vdd_, probe.ready);
     if (!half || !low || !high) throw MeasurementError(where(point) + ": at the reference offset the output never switches");
     Reference result{*half - probe.edge, std::abs(*high - *low)};
     if (!(result.delay > 0)) throw MeasurementError(where(point) + ": the reference delay is not positive");
@@ -296,7 +296,7 @@ bool FlopBench::passes(const Probe& given, const Reference& reference, const std
 
         double end = wave.at(output, probe.stimulus.stop);
         double span = probe.stimulus.stop - probe.edge;
-        std::optional<double> last = wave.lastCrossing(output, vdd_ / 2, probe.edge - span);
+        std::optional<double> last = wave.lastCrossing(output, vdd_ / 2, probe.ready);
         bool moving = last && *last > probe.stimulus.stop - 0.1 * span;
         if (std::min(end, vdd_ - end) > 0.1 * vdd_ || moving) {
             if (attempt == 0) continue;
@@ -336,6 +336,7 @@ double FlopBench::setup(bool dataRises, double clockSlewNs, double dataSlewNs, s
         Probe probe;
         double ready = 0;
         probe.stimulus = prelude(from, 0, from, false, grid_.loads.front(), ready);
+        probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, offset + dataRamp / 2);
         probe.stimulus.inputs.at(flop_.data).to(probe.edge - offset, dataSlew, from ? 0 : vdd_);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
@@ -359,6 +360,7 @@ double FlopBench::hold(bool dataRises, double clockSlewNs, double dataSlewNs, st
         Probe probe;
         double ready = 0;
         probe.stimulus = prelude(1 - stored, 0, stored, false, grid_.loads.front(), ready);
+        probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, dataRamp / 2 - offset);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
         probe.stimulus.inputs.at(flop_.data).to(probe.edge + offset, dataSlew, stored ? 0 : vdd_);
@@ -380,6 +382,7 @@ double FlopBench::recovery(double clockSlewNs, double clearSlewNs, std::optional
         Probe probe;
         double ready = 0;
         probe.stimulus = prelude(0, 0, 1, true, grid_.loads.front(), ready);
+        probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, offset + clearRamp / 2);
         probe.stimulus.inputs.at(flop_.clear).to(probe.edge - offset, clearSlew, vdd_);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
@@ -401,6 +404,7 @@ double FlopBench::removal(double clockSlewNs, double clearSlewNs, std::optional<
         Probe probe;
         double ready = 0;
         probe.stimulus = prelude(0, 0, 1, true, grid_.loads.front(), ready);
+        probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, clearRamp / 2 - offset);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
         probe.stimulus.inputs.at(flop_.clear).to(probe.edge + offset, clearSlew, vdd_);
@@ -432,6 +436,7 @@ double FlopBench::pulseWidth(const std::string& point, const std::string& pin, d
         Probe probe;
         double ready = 0;
         probe.stimulus = prelude(state.output, state.clockLevel, state.dataLevel, false, grid_.loads.front(), ready);
+        probe.ready = ready;
         double begin = ready + 0.05e-9 + ramp / 2;
         probe.stimulus.inputs.at(pin).pulse(begin, width, slew);
         probe.edge = state.answersEnd ? begin + width : begin;

@@ -120,6 +120,7 @@ public:
     // a transient of a constraint or pulse search at one offset
     struct Probe {
         Stimulus stimulus;  // its stop is set from the window
+        double ready = 0;   // s, the end of the prelude, from which the output is watched
         double edge = 0;    // s, the edge the output answers
         double last = 0;    // s, the end of the last ramp
         int expected = 0;   // the output's level at the end

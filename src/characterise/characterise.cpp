@@ -130,7 +130,7 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
     for (std::size_t c = 0; c < setting.corners.size(); ++c) {
         const Corner& corner = setting.corners[c];
         LibraryView library;
-        library.name = "fostr__" + corner.name;
+        library.name = setting.library + "__" + corner.name;
         library.corner = corner;
         for (const CellJobs& cellJobs : plan[c]) {
             const CellSpec& spec = *cellJobs.spec;

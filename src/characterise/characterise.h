@@ -14,6 +14,7 @@ struct Setting {
     std::string extracted;        // folder of the extracted netlists, build/extracted when empty
     std::string modelLibrary;     // sky130.lib.spice of the combined models
     std::vector<Corner> corners;
+    std::string library = "fostr";  // each library is named LIBRARY__CORNER
     int workers = 1;
     std::string ngspice = "ngspice";
 };

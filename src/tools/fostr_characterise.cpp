@@ -51,7 +51,6 @@ int main(int argc, char** argv) {
     fs::path source = ".";
     std::vector<std::string> cells;
     std::vector<std::string> corners;
-    std::string prefix = "fostr";
     bool verilog = true;
     setting.workers = availableProcessors();
     for (int i = 1; i < argc; ++i) {
@@ -64,7 +63,7 @@ int main(int argc, char** argv) {
             if (argument == "--build") setting.build = argv[i];
             if (argument == "--extracted") setting.extracted = argv[i];
             if (argument == "--corner") corners.push_back(argv[i]);
-            if (argument == "--library") prefix = argv[i];
+            if (argument == "--library") setting.library = argv[i];
             if (argument == "--source") source = argv[i];
             if (argument == "--jobs") {
                 char* end = nullptr;
@@ -101,7 +100,6 @@ int main(int argc, char** argv) {
         fs::create_directories(build / "lib");
         fs::create_directories(build / "verilog");
         for (LibraryView& library : outcome.libraries) {
-            library.name = prefix + "__" + library.corner.name;
             library.generator = "fostr-characterise (src/characterise) from the extracted netlists of signoff extract";
             writeText((build / "lib" / (library.name + ".lib")).string(), renderLiberty(library));
         }

@@ -1,6 +1,8 @@
 #include "cells/primitives.h"
 
+#include <algorithm>
 #include <stdexcept>
+#include <string>
 
 #include "tech/sky130/tech.h"
 
@@ -13,6 +15,7 @@ void drawIsland(Cell& cell, Polarity polarity, const Rect& island, const std::ve
     const std::string diffusion = polarity == Polarity::N ? "ndiff" : "pdiff";
     std::string channel = polarity == Polarity::N ? "nmos" : "pmos";
     if (threshold == Threshold::High) channel += "hvt";
+    if (threshold == Threshold::Low) channel += "lvt";
     cell.addShape("diff", island);
     cell.addMagic(diffusion, island);
     for (const Gate& gate : gates) {
@@ -75,6 +78,43 @@ std::vector<Rect> contactColumn(Coord centreX, Coord low, Coord high) {
         cuts.push_back({centreX - size / 2, bottom, centreX + size / 2, bottom + size});
     }
     return cuts;
+}
+
+Coord roundUp(Coord value) { return (value + kManufacturingGrid - 1) / kManufacturingGrid * kManufacturingGrid; }
+Coord roundDown(Coord value) { return value / kManufacturingGrid * kManufacturingGrid; }
+
+Rect liOver(const std::vector<Rect>& cuts) {
+    return {cuts.front().left, cuts.front().bottom - kLiEncloseLicon.value, cuts.back().right,
+            cuts.back().top + kLiEncloseLicon.value};
+}
+
+Rect cutAt(Coord x, Coord bottom) { return {x - kHalfCut, bottom, x + kHalfCut, bottom + kLiconSize.value}; }
+
+void requireSize(const Device& device, const char* name, Coord widest) {
+    const std::string label = name;
+    if (device.width < 420 || device.length < 150)
+        throw std::invalid_argument(label + " is smaller than the kit's device models allow");
+    if (device.width > widest) throw std::invalid_argument(label + " is wider than one finger of the row allows");
+    if (!onGrid(device.width) || !onGrid(device.length))
+        throw std::invalid_argument(label + " is off the 5 nm grid");
+}
+
+GateColumn gateColumn(Coord left, Coord lengthN, Coord lengthP) {
+    GateColumn column;
+    column.left = left;
+    column.span = std::max(lengthN, lengthP);
+    const Coord offsetN = roundDown((column.span - lengthN) / 2);
+    const Coord offsetP = roundDown((column.span - lengthP) / 2);
+    column.n = {left + offsetN, left + offsetN + lengthN};
+    column.p = {left + offsetP, left + offsetP + lengthP};
+    return column;
+}
+
+void copyInto(Cell& target, const Cell& piece, const Transform& transform) {
+    for (const Shape& shape : piece.shapes()) target.addShape(shape.layer, transform.apply(shape.polygon), shape.net);
+    for (const MagicShape& shape : piece.magicShapes()) target.addMagic(shape.type, transform.apply(shape.rect));
+    for (const auto& [layer, rects] : piece.maskHints())
+        for (const Rect& rect : rects) target.addMaskHint(layer, transform.apply(rect));
 }
 
 }  // namespace fostr::cells

@@ -3,15 +3,10 @@
 #include <memory>
 #include <string>
 
+#include "cells/primitives.h"
 #include "geometry/cell.h"
 
 namespace fostr::cells {
-
-// drawn size of one finger in nm
-struct Device {
-    Coord width = 0;
-    Coord length = 0;
-};
 
 // the schematic in cells/ carries the same numbers; MN1 and MP1 are drawn as two fingers each
 struct SchmittInvSizes {

@@ -95,6 +95,14 @@ void structure(std::vector<std::uint8_t>& out, const Cell& cell, const LayerTabl
         int labelLayer = info.labelLayer >= 0 ? info.labelLayer : info.gdsLayer;
         for (const Rect& r : port.shapes) boundary(out, pinLayer, info.pinDatatype, Polygon{r.points()});
         text(out, labelLayer, info.labelDatatype, port.label, port.name);
+        for (const Point& extra : port.moreLabels) text(out, labelLayer, info.labelDatatype, extra, port.name);
+    }
+
+    for (const NetLabel& label : cell.netLabels()) {
+        const LayerInfo& info = layers.at(label.layer);
+        if (info.labelDatatype < 0) throw std::invalid_argument("layer " + label.layer + " carries no labels");
+        int labelLayer = info.labelLayer >= 0 ? info.labelLayer : info.gdsLayer;
+        text(out, labelLayer, info.labelDatatype, label.at, label.net);
     }
 
     for (const Instance& instance : cell.instances()) {

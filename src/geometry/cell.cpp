@@ -49,9 +49,25 @@ void Cell::addPort(const Port& port) {
         labelInside = labelInside || r.contains(port.label);
     }
     if (!labelInside) throw std::invalid_argument(name_ + ": label of port " + port.name + " is off its shapes");
+    for (const Point& extra : port.moreLabels) {
+        bool inside = false;
+        for (const Rect& r : port.shapes) inside = inside || r.contains(extra);
+        if (!inside) throw std::invalid_argument(name_ + ": a label of port " + port.name + " is off its shapes");
+    }
     for (const Port& other : ports_)
         if (other.name == port.name) throw std::invalid_argument(name_ + ": port " + port.name + " added twice");
     ports_.push_back(port);
+}
+
+void Cell::addNetLabel(const NetLabel& label) {
+    if (label.net.empty()) throw std::invalid_argument(name_ + ": net label without a name");
+    if (!onGrid(label.at)) throw std::invalid_argument(name_ + ": net label " + label.net + " is off the 5 nm grid");
+    bool onShape = false;
+    for (const Shape& shape : shapes_)
+        onShape = onShape || (shape.layer == label.layer && shape.net == label.net &&
+                              shape.polygon.isRectangle() && shape.polygon.bounds().contains(label.at));
+    if (!onShape) throw std::invalid_argument(name_ + ": net label " + label.net + " is off its net's " + label.layer);
+    netLabels_.push_back(label);
 }
 
 void Cell::addInstance(const Cell& cell, const std::string& name, const Transform& transform) {

@@ -34,6 +34,15 @@ struct Port {
     std::string layer;
     std::vector<Rect> shapes;
     Point label;
+    // a port in separate pieces, such as the outer rails of a double-height cell, labels each piece
+    std::vector<Point> moreLabels;
+};
+
+// a text on drawn metal that names an inner net, for probes
+struct NetLabel {
+    std::string layer;
+    Point at;
+    std::string net;
 };
 
 class Cell;
@@ -63,12 +72,14 @@ public:
     // a mask layer that Magic has no drawing type for, such as hvtp, written as MASKHINTS_<LAYER>
     void addMaskHint(const std::string& layer, const Rect& rect);
     void addPort(const Port& port);
+    void addNetLabel(const NetLabel& label);
     void addInstance(const Cell& cell, const std::string& name, const Transform& transform);
 
     const std::vector<Shape>& shapes() const { return shapes_; }
     const std::vector<MagicShape>& magicShapes() const { return magic_; }
     const std::map<std::string, std::vector<Rect>>& maskHints() const { return maskHints_; }
     const std::vector<Port>& ports() const { return ports_; }
+    const std::vector<NetLabel>& netLabels() const { return netLabels_; }
     const std::vector<Instance>& instances() const { return instances_; }
 
     // every shape of the cell and its instances, in this cell's coordinates
@@ -86,6 +97,7 @@ private:
     std::vector<MagicShape> magic_;
     std::map<std::string, std::vector<Rect>> maskHints_;
     std::vector<Port> ports_;
+    std::vector<NetLabel> netLabels_;
     std::vector<Instance> instances_;
 };
 

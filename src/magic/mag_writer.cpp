@@ -212,17 +212,28 @@ std::string renderMag(const Cell& cell, const TypeTable& types, const LayerTable
         text << "box " << magRect(instance.cell->boundary()) << "\n";
     }
 
-    if (!cell.ports().empty()) text << "<< labels >>\n";
+    if (!cell.ports().empty() || !cell.netLabels().empty()) text << "<< labels >>\n";
     for (const Port& port : cell.sortedPorts()) {
         const LayerInfo& info = layers.at(port.layer);
         if (info.magicType.empty()) throw std::invalid_argument("layer " + port.layer + " has no Magic type for labels");
-        const Rect* under = nullptr;
-        for (const Rect& r : port.shapes)
-            if (r.contains(port.label)) under = &r;
-        text << "flabel " << info.magicType << " s " << magRect(*under) << " 0 FreeSans 200 0 0 0 " << port.name << "\n";
-        text << "port " << port.index << " nsew " << useWord(port.use) << ' ' << directionWord(port.direction);
-        if (port.use == PinUse::Power || port.use == PinUse::Ground) text << " abutment";
-        text << "\n";
+        std::vector<Point> places = {port.label};
+        places.insert(places.end(), port.moreLabels.begin(), port.moreLabels.end());
+        for (const Point& place : places) {
+            const Rect* under = nullptr;
+            for (const Rect& r : port.shapes)
+                if (r.contains(place)) under = &r;
+            text << "flabel " << info.magicType << " s " << magRect(*under) << " 0 FreeSans 200 0 0 0 " << port.name
+                 << "\n";
+            text << "port " << port.index << " nsew " << useWord(port.use) << ' ' << directionWord(port.direction);
+            if (port.use == PinUse::Power || port.use == PinUse::Ground) text << " abutment";
+            text << "\n";
+        }
+    }
+    for (const NetLabel& label : cell.netLabels()) {
+        const LayerInfo& info = layers.at(label.layer);
+        if (info.magicType.empty()) throw std::invalid_argument("layer " + label.layer + " has no Magic type for labels");
+        text << "flabel " << info.magicType << " s " << magCoord(label.at.x) << ' ' << magCoord(label.at.y) << ' '
+             << magCoord(label.at.x) << ' ' << magCoord(label.at.y) << " 0 FreeSans 200 0 0 0 " << label.net << "\n";
     }
 
     text << "<< properties >>\n";

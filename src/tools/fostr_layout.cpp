@@ -56,6 +56,10 @@ int main(int argc, char** argv) {
 
     try {
         for (const char* folder : {"gds", "mag", "lef"}) std::filesystem::create_directories(out / folder);
+        // the double-height site: two unithd rows whose outer rails are VGND
+        const fostr::lef::Site doubleSite{"fostr_dbl", "CORE", "Y", fostr::sky130::kSiteWidth,
+                                          2 * fostr::sky130::kRowHeight};
+        fostr::lef::writeText((out / "lef" / "fostr_sites.lef").string(), fostr::lef::renderLibrary({}, {doubleSite}));
         for (const std::string& name : names) {
             auto cell = fostr::cells::makeCell(name, sizes);
             fostr::gds::writeLibrary((out / "gds" / (name + ".gds")).string(), *cell, fostr::sky130::layers(), name);

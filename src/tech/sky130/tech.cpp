@@ -18,6 +18,7 @@ const LayerTable& layers() {
         t.add({"psdm", 94, 20, ""});
         t.add({"npc", 95, 20, ""});
         t.add({"hvtp", 78, 44, ""});
+        t.add({"lvtn", 125, 44, ""});
         t.add({"areaid_sc", 81, 4, ""});
         t.add({"boundary", 235, 4, ""});
         return t;
@@ -36,6 +37,7 @@ const magic::TypeTable& magicTypes() {
         t.add("nmos", {"active"}, 2);
         t.add("pmos", {"active"}, 2);
         t.add("pmoshvt", {"active"}, 2);
+        t.add("nmoslvt", {"active"}, 2);
         t.add("ndiffc", {"active", "locali"}, 3);
         t.add("pdiffc", {"active", "locali"}, 3);
         t.add("polycont", {"active", "locali"}, 3);

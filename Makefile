@@ -1,4 +1,4 @@
-CELLS := fostr__schmitt_inv_1 fostr__schmitt_buf_1
+CELLS := fostr__schmitt_inv_1 fostr__schmitt_buf_1 fostr__schmitt_sync2_1
 BUILD := build
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
@@ -72,7 +72,7 @@ $(KIT_LIBERTY):
 
 # committed copies of views rebuilt just now, which signoff compares
 views: liberty
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fostr_sites.lef lef/
 	cp $(LIBERTY_CORNERS:%=$(BUILD)/lib/fostr__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 

@@ -24,7 +24,7 @@ Shapes are drawn through device-level primitives in ``src/cells/primitives.cpp``
      - ``build/lef/CELL.lef``
      - RECT and POLYGON only, pins from the ports, every other li1 and met1 shape as OBS
 
-``build/cmake/fostr-layout --out build`` writes all three views of every cell. ``fostr-layout --rules`` prints the rule table of ``src/tech/sky130``, which a test compares with the kit's Magic and KLayout decks.
+``build/cmake/fostr-layout --out build`` writes all three views of every cell, and ``build/lef/fostr_sites.lef`` with the double-height site. ``fostr-layout --rules`` prints the rule table of ``src/tech/sky130``, which a test compares with the kit's Magic and KLayout decks.
 
 Ports
 -----
@@ -62,7 +62,7 @@ Row template
 
 Single-height cells are 2.72 um tall on site ``unithd`` and a whole number of 0.46 um sites wide. VGND runs along the bottom edge and VPWR along the top, each as a 0.17 um li1 rail and a 0.48 um met1 rail with an mcon on every 0.46 um track. The n-well starts at y = 1.305 um and runs 0.19 um past the top and the sides, as in the kit's cells. nsdm covers the cell up to y = 1.015 um and psdm from y = 1.355 um, each to the cell's side edges.
 
-hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in every cell of ``sky130_fd_sc_hd``, and the p devices under it are ``pfet_01v8_hvt``. Magic has no drawing type for hvtp, so the ``.mag`` view carries the rectangle as a ``MASKHINTS_HVTP`` property, which Magic writes to GDS whole. A cell without hvtp breaks the kit's rows. In ``signoff``'s abutment array, the hvtp of a kit cell and that of a tap in the flipped row above met at a single point where two copies of a cell without hvtp met diagonally (hvtp.1 and hvtp.2). Strips of hvtp along the cell's sides do not cure this. The inner edges of such strips lie on the 0.46 um site grid, offset by the strip width, so some placement always brings two of them in adjacent rows closer than the 0.38 um that hvtp.2 asks. Double-height cells will draw hvtp across their whole width from y = 1.25 um to 4.19 um, as the kit's double-height cells do.
+hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in every cell of ``sky130_fd_sc_hd``, and the p devices under it are ``pfet_01v8_hvt``. Magic has no drawing type for hvtp, so the ``.mag`` view carries the rectangle as a ``MASKHINTS_HVTP`` property, which Magic writes to GDS whole. A cell without hvtp breaks the kit's rows. In ``signoff``'s abutment array, the hvtp of a kit cell and that of a tap in the flipped row above met at a single point where two copies of a cell without hvtp met diagonally (hvtp.1 and hvtp.2). Strips of hvtp along the cell's sides do not cure this. The inner edges of such strips lie on the 0.46 um site grid, offset by the strip width, so some placement always brings two of them in adjacent rows closer than the 0.38 um that hvtp.2 asks. Double-height cells draw hvtp across their whole width from y = 1.25 um to 4.19 um, as the kit's double-height cells do.
 
 Schmitt inverter
 ----------------
@@ -121,3 +121,69 @@ The output inverter's islands and the stage's ``y`` end take 40 nm of diffusion 
 MN4 and MP4 share one poly line. Their gate contact sits over the rail column, in the band just above MN4, where a poly pad runs right from the gate. A li1 strip at that height joins the contact to the stage's output column, so ``y`` needs no met1. X (li1) is the full-height column at the left edge, and A (li1) is the stage's pad, now on the track at x = 1.61 um. psdm steps up over the feedback column as in the inverter.
 
 The generator refuses an MN4 wider than 0.65 um, an MP4 wider than 1.0 um or any size that would bring the ``y`` contact within licon.9 of MP4, besides the stage's own limits. MP4 is drawn at 1.0 um, the widest that one finger allows, where its island keeps exactly the 0.18 um of difftap.8 inside the n-well. ``fostr-layout --size mp4.width=650`` and the like replace a size for a sizing run.
+
+Double-height template
+----------------------
+
+Double-height cells are 5.44 um tall on the project's site ``fostr_dbl`` (0.46 um by 5.44 um, CLASS CORE, SYMMETRY Y), which ``lef/fostr_sites.lef`` defines. The cell fills a pair of ``unithd`` rows whose lower row is unflipped. VGND runs along both outer edges and VPWR along the middle at y = 2.72 um, each as a li1 rail and a 0.48 um met1 rail. The lower row is drawn as a single-height cell and the upper row is drawn upright and turned about the middle rail, so each row keeps the single-height template on its own side of VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Extent in y (um)
+     - Notes
+   * - n-well
+     - 1.305 to 4.135
+     - one region across the middle, 0.19 um past both sides
+   * - hvtp
+     - 1.25 to 4.19
+     - the whole width, every p device is ``pfet_01v8_hvt``
+   * - psdm
+     - 1.355 to 4.085
+     - stepped as in the buffer over the Schmitt stage, and 0.11 um clear of the flops' poly contacts
+   * - nsdm
+     - to 1.015, and from 4.425
+     - both n regions, 0.19 um past the outer edges
+   * - lvtn
+     - 4.605 to 5.44
+     - the whole width of the upper n region, whose n devices are all ``nfet_01v8_lvt``
+
+lvtn keeps 0.415 um from hvtp (lvtn.9 asks 0.38 um) and encloses every gate under it by 0.18 um (lvtn.4b), which leaves exactly 0.42 um for the n devices of the upper row, the narrowest that the ``nfet_01v8_lvt`` model covers. The band runs to the cell's side and outer edges, so two such cells abut with their bands merged, and a kit cell, which has no lvtn, keeps its own devices more than 0.36 um from it. The ``.mag`` view carries lvtn as a ``MASKHINTS_LVTN`` property, as it carries hvtp.
+
+The two VGND rails are pieces of one port, and each carries its own label. Nets cross the middle on li1, and the li1 of the VPWR rail gives way there, while the met1 rail runs on unbroken. ``signoff`` places the kit's tap cell twice beside a double-height cell (``tap`` in ``signoff/fostr.toml``).
+
+Flop strips
+-----------
+
+The flops and the clock buffer are drawn by one strip generator (``src/cells/flop.cpp``). A strip is a list of columns, each a rail contact, a signal contact or a gate, on a fixed pitch: 0.34 um between a contact and a gate, 0.48 um between two gates in series and 0.52 um between the last contact of one island and the first of the next. Every n device is 0.42 um wide and every p device 0.64 um, and all gates are 0.15 um long. At 0.34 um every column can carry its own li1, so each gate pad and each signal column rises or falls on li1 along its own column to a met1 track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - y of its mcon (um)
+     - Carries
+   * - clkn
+     - 0.60
+     - over the n devices
+   * - low
+     - 0.97
+     - m and s
+   * - high
+     - 1.34
+     - d, mb, sb and the flop's output
+   * - clkp
+     - 1.71
+     - below the p devices
+
+A clocked inverter has a split gate, whose n half takes one clock and whose p half the other. Where the n half takes clkn it falls to the clkn track and the p half rises to the clkp track. Where the n half takes clkp (the master's feedback and the slave's input), the two would have to cross on one column, so the n half's poly runs sideways onto the series node beside it and its pad rises to the clkp track from there. Such a node is 0.34 um from its own gate and 0.44 um from the data gate beside it, whose pad must then sit above the high track.
+
+A flop is a master and a slave of clocked inverters with an output inverter: 22 devices on three islands of each polarity, 8.57 um long. The master takes d through a clocked inverter while CLK is low and closes its loop through a clocked inverter while CLK is high. The slave takes the master's mb while CLK is high and closes its loop while CLK is low. The output inverter is driven from the slave's storage node s, so nothing outside loads the slave's loop.
+
+Two-flop synchroniser
+---------------------
+
+``fostr__schmitt_sync2_1`` is 34 sites wide (15.64 um by 5.44 um, 85.082 um2), against the area goal of 22 columns (55.0528 um2). The lower row holds the buffer's drawing (output inverter and Schmitt stage) from the left edge, with its output named ``x``, and the second flop turned about y, so that its input is at the right and its output column Q at the left, next to the stage. The upper row holds the first flop, whose input is at the left, and the clock buffer (CLK to clkn, clkn to clkp with two fingers) at its right. The upper row's n devices are all low-threshold, the lower row's flop is drawn with ``nfet_01v8``.
+
+``x`` rises from the output inverter's column at the left edge on li1 across the middle to the first flop's high track. Right of both rows, three li1 columns carry clkn, clkp and the first flop's output q1 from the upper row's tracks to the lower row's. A (li1) is the stage's pad, CLK (li1) is the clock buffer's input pad, which runs up its gate column to the track at y = 3.23 um, clear of the clock tracks, and Q (li1) is the second flop's full-height output column. The nets ``x`` and ``q1`` carry li1 labels in the top cell, for benches.

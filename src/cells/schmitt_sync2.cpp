@@ -170,9 +170,10 @@ std::unique_ptr<Cell> makeSchmittSync2(const SchmittSync2Sizes& sizes) {
     cell->addPort({"A", 1, PinDirection::Input, PinUse::Signal, "li1", {body.stage.aPin}, aLabel});
     cell->addPort({"CLK", 2, PinDirection::Input, PinUse::Signal, "li1", {clockPin}, {clockGate, clockPinY}});
     cell->addPort({"VGND", 3, PinDirection::Inout, PinUse::Ground, "met1", {groundLow, groundHigh, body.stage.groundStrap},
-                   {kTrackOffsetX, 0}, {{kTrackOffsetX, kHeight}}});
-    cell->addPort({"VNB", 4, PinDirection::Inout, PinUse::PWellBias, "pwell", {pwellLow, pwellHigh}, {kTrackOffsetX, 0},
-                   {{kTrackOffsetX, kHeight}}});
+                   {kTrackOffsetX, 0}});
+    cell->addPortLabel("VGND", {kTrackOffsetX, kHeight});
+    cell->addPort({"VNB", 4, PinDirection::Inout, PinUse::PWellBias, "pwell", {pwellLow, pwellHigh}, {kTrackOffsetX, 0}});
+    cell->addPortLabel("VNB", {kTrackOffsetX, kHeight});
     cell->addPort({"VPB", 5, PinDirection::Inout, PinUse::NWellBias, "nwell", {nwell}, {kTrackOffsetX, kRowHeight}});
     cell->addPort({"VPWR", 6, PinDirection::Inout, PinUse::Power, "met1", {power, body.stage.powerStrap},
                    {kTrackOffsetX, kRowHeight}});

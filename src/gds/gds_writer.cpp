@@ -94,8 +94,7 @@ void structure(std::vector<std::uint8_t>& out, const Cell& cell, const LayerTabl
         int pinLayer = info.pinLayer >= 0 ? info.pinLayer : info.gdsLayer;
         int labelLayer = info.labelLayer >= 0 ? info.labelLayer : info.gdsLayer;
         for (const Rect& r : port.shapes) boundary(out, pinLayer, info.pinDatatype, Polygon{r.points()});
-        text(out, labelLayer, info.labelDatatype, port.label, port.name);
-        for (const Point& extra : port.moreLabels) text(out, labelLayer, info.labelDatatype, extra, port.name);
+        for (const Point& place : cell.portLabels(port)) text(out, labelLayer, info.labelDatatype, place, port.name);
     }
 
     for (const NetLabel& label : cell.netLabels()) {

@@ -49,14 +49,26 @@ void Cell::addPort(const Port& port) {
         labelInside = labelInside || r.contains(port.label);
     }
     if (!labelInside) throw std::invalid_argument(name_ + ": label of port " + port.name + " is off its shapes");
-    for (const Point& extra : port.moreLabels) {
-        bool inside = false;
-        for (const Rect& r : port.shapes) inside = inside || r.contains(extra);
-        if (!inside) throw std::invalid_argument(name_ + ": a label of port " + port.name + " is off its shapes");
-    }
+
     for (const Port& other : ports_)
         if (other.name == port.name) throw std::invalid_argument(name_ + ": port " + port.name + " added twice");
     ports_.push_back(port);
+}
+
+void Cell::addPortLabel(const std::string& port, Point at) {
+    const Port* found = findPort(port);
+    if (found == nullptr) throw std::invalid_argument(name_ + ": no port " + port + " to label");
+    bool inside = false;
+    for (const Rect& r : found->shapes) inside = inside || r.contains(at);
+    if (!inside) throw std::invalid_argument(name_ + ": a label of port " + port + " is off its shapes");
+    moreLabels_[port].push_back(at);
+}
+
+std::vector<Point> Cell::portLabels(const Port& port) const {
+    std::vector<Point> places = {port.label};
+    auto found = moreLabels_.find(port.name);
+    if (found != moreLabels_.end()) places.insert(places.end(), found->second.begin(), found->second.end());
+    return places;
 }
 
 void Cell::addNetLabel(const NetLabel& label) {

@@ -34,8 +34,6 @@ struct Port {
     std::string layer;
     std::vector<Rect> shapes;
     Point label;
-    // a port in separate pieces, such as the outer rails of a double-height cell, labels each piece
-    std::vector<Point> moreLabels;
 };
 
 // a text on drawn metal that names an inner net, for probes
@@ -73,6 +71,8 @@ public:
     void addMaskHint(const std::string& layer, const Rect& rect);
     void addPort(const Port& port);
     void addNetLabel(const NetLabel& label);
+    // a port in separate pieces, such as the outer rails of a double-height cell, labels each piece
+    void addPortLabel(const std::string& port, Point at);
     void addInstance(const Cell& cell, const std::string& name, const Transform& transform);
 
     const std::vector<Shape>& shapes() const { return shapes_; }
@@ -80,6 +80,8 @@ public:
     const std::map<std::string, std::vector<Rect>>& maskHints() const { return maskHints_; }
     const std::vector<Port>& ports() const { return ports_; }
     const std::vector<NetLabel>& netLabels() const { return netLabels_; }
+    // the port's own label first, then any further ones
+    std::vector<Point> portLabels(const Port& port) const;
     const std::vector<Instance>& instances() const { return instances_; }
 
     // every shape of the cell and its instances, in this cell's coordinates
@@ -98,6 +100,7 @@ private:
     std::map<std::string, std::vector<Rect>> maskHints_;
     std::vector<Port> ports_;
     std::vector<NetLabel> netLabels_;
+    std::map<std::string, std::vector<Point>> moreLabels_;
     std::vector<Instance> instances_;
 };
 

@@ -216,9 +216,7 @@ std::string renderMag(const Cell& cell, const TypeTable& types, const LayerTable
     for (const Port& port : cell.sortedPorts()) {
         const LayerInfo& info = layers.at(port.layer);
         if (info.magicType.empty()) throw std::invalid_argument("layer " + port.layer + " has no Magic type for labels");
-        std::vector<Point> places = {port.label};
-        places.insert(places.end(), port.moreLabels.begin(), port.moreLabels.end());
-        for (const Point& place : places) {
+        for (const Point& place : cell.portLabels(port)) {
             const Rect* under = nullptr;
             for (const Rect& r : port.shapes)
                 if (r.contains(place)) under = &r;

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "cells/flop.h"
 #include "cells/library.h"
 #include "cells/schmitt_inv.h"
 #include "check.h"
@@ -280,3 +281,110 @@ TEST(unknown_cell_refused) {
 }
 
 TEST_MAIN()
+
+TEST(synchroniser_outline_site_and_ports) {
+    auto cell = cells::makeCell("fostr__schmitt_sync2_1");
+    CHECK_EQ(cell->boundary(), Rect{0, 0, 15640, 5440});
+    CHECK_EQ(cell->site(), std::string("fostr_dbl"));
+    std::vector<std::string> names;
+    for (const Port& port : cell->sortedPorts()) names.push_back(port.name);
+    CHECK_EQ(names, std::vector<std::string>{"A", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"});
+    const Port* ground = cell->findPort("VGND");
+    CHECK(ground != nullptr);
+    CHECK_EQ(cell->portLabels(*ground), (std::vector<Point>{{230, 0}, {230, 5440}}));
+}
+
+TEST(synchroniser_lvtn_keeps_clear_of_hvtp_and_covers_the_upper_n_devices) {
+    auto cell = cells::makeCell("fostr__schmitt_sync2_1");
+    std::vector<Rect> lvtn, hvtp;
+    for (const Shape& shape : cell->shapes()) {
+        if (shape.layer == "lvtn") lvtn.push_back(shape.polygon.bounds());
+        if (shape.layer == "hvtp") hvtp.push_back(shape.polygon.bounds());
+    }
+    CHECK_EQ(lvtn.size(), std::size_t{1});
+    CHECK_EQ(hvtp.size(), std::size_t{1});
+    CHECK_EQ(hvtp[0], (Rect{0, 1250, 15640, 4190}));
+    CHECK(lvtn[0].bottom - hvtp[0].top >= 380);
+    int low = 0, standard = 0;
+    for (const MagicShape& shape : cell->magicShapes()) {
+        if (shape.type == "nmoslvt") {
+            ++low;
+            CHECK(shape.rect.bottom - lvtn[0].bottom >= 180);
+            CHECK(lvtn[0].top - shape.rect.top >= 180);
+        }
+        if (shape.type == "nmos") {
+            ++standard;
+            CHECK(shape.rect.top < 2720);
+        }
+    }
+    CHECK_EQ(low, 14);
+    CHECK(standard > 0);
+}
+
+TEST(synchroniser_labels_its_inner_nets) {
+    auto cell = cells::makeCell("fostr__schmitt_sync2_1");
+    std::vector<std::string> nets;
+    for (const NetLabel& label : cell->netLabels()) nets.push_back(label.net);
+    CHECK_EQ(nets, (std::vector<std::string>{"x", "q1"}));
+    std::string mag = magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {});
+    CHECK(mag.find(" 0 FreeSans 200 0 0 0 q1\n") != std::string::npos);
+    CHECK(mag.find("string MASKHINTS_LVTN 0 921 3128 1088\n") != std::string::npos);
+}
+
+TEST(net_label_off_its_net_refused) {
+    Cell cell("labels");
+    cell.addShape("li1", Rect{0, 0, 170, 500}, "x");
+    CHECK_THROWS(std::invalid_argument, cell.addNetLabel({"li1", {85, 600}, "x"}), "off its net");
+    CHECK_THROWS(std::invalid_argument, cell.addNetLabel({"li1", {85, 100}, "q1"}), "off its net");
+    CHECK_THROWS(std::invalid_argument, cell.addNetLabel({"met1", {85, 100}, "x"}), "off its net");
+    cell.addNetLabel({"li1", {85, 100}, "x"});
+    CHECK_EQ(cell.netLabels().size(), std::size_t{1});
+}
+
+TEST(strip_refuses_what_it_cannot_draw) {
+    using Kind = cells::StripColumn::Kind;
+    const cells::StripSizes sizes;
+    const cells::StripColumn rail{Kind::Rail, "", "", cells::Track::None, 0};
+    const cells::StripColumn gate{Kind::Gate, "a", "", cells::Track::Low, 0};
+    const cells::StripColumn out{Kind::Signal, "y", "", cells::Track::High, 0};
+    Cell cell("strip");
+    CHECK_THROWS(std::invalid_argument, cells::drawStrip(cell, 0, {gate, out}, sizes), "starts and ends on a contact");
+    CHECK_THROWS(std::invalid_argument, cells::drawStrip(cell, 0, {rail, out}, sizes), "without a break");
+    cells::StripSizes wide = sizes;
+    wide.pWidth = 645;
+    CHECK_THROWS(std::invalid_argument, cells::drawStrip(cell, 0, {rail, gate, out}, wide), "no room for the pads");
+    cells::StripSizes narrow = sizes;
+    narrow.nWidth = 415;
+    CHECK_THROWS(std::invalid_argument, cells::drawStrip(cell, 0, {rail, gate, out}, narrow), "0.42 um");
+    const cells::StripColumn sameTrack{Kind::Gate, "b", "", cells::Track::High, 0};
+    CHECK_THROWS(std::invalid_argument, cells::drawStrip(cell, 0, {rail, sameTrack, out}, sizes), "share a track");
+}
+
+TEST(strip_places_an_inverter_on_its_pitch) {
+    using Kind = cells::StripColumn::Kind;
+    Cell cell("strip");
+    const cells::StripLayout layout =
+        cells::drawStrip(cell, 1000,
+                         {{Kind::Rail, "", "", cells::Track::None, 0},
+                          {Kind::Gate, "a", "", cells::Track::Low, 0},
+                          {Kind::Signal, "y", "", cells::Track::High, 0}},
+                         {});
+    CHECK_EQ(layout.left, Coord{875});
+    CHECK_EQ(layout.right, Coord{1805});
+    CHECK_EQ(layout.netX.at("a"), Coord{1340});
+    CHECK_EQ(layout.netX.at("y"), Coord{1680});
+    CHECK_EQ(layout.columns.at("y"), (Rect{1595, 255, 1765, 2465}));
+}
+
+TEST(synchroniser_gds_carries_both_vgnd_labels_and_the_net_labels) {
+    auto cell = cells::makeCell("fostr__schmitt_sync2_1");
+    const std::vector<std::uint8_t> bytes = gds::encodeLibrary(*cell, sky130::layers(), cell->name());
+    const std::string text(bytes.begin(), bytes.end());
+    auto count = [&](const std::string& word) {
+        int found = 0;
+        for (auto at = text.find(word); at != std::string::npos; at = text.find(word, at + 1)) ++found;
+        return found;
+    };
+    CHECK_EQ(count(std::string("VGND")), 2);
+    CHECK_EQ(count(std::string("q1")), 1);
+}

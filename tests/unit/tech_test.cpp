@@ -28,7 +28,7 @@ TEST(drawing_layers_match_kit_numbers) {
         {"nwell", 64, 20}, {"pwell", 64, 44}, {"diff", 65, 20},      {"tap", 65, 44},
         {"poly", 66, 20},  {"licon1", 66, 44}, {"li1", 67, 20},      {"mcon", 67, 44},
         {"met1", 68, 20},  {"nsdm", 93, 44},  {"psdm", 94, 20},      {"npc", 95, 20},
-        {"hvtp", 78, 44},  {"areaid_sc", 81, 4}, {"boundary", 235, 4}};
+        {"hvtp", 78, 44},  {"lvtn", 125, 44},  {"areaid_sc", 81, 4}, {"boundary", 235, 4}};
     for (const KitLayer& expected : kit) {
         const LayerInfo& info = sky130::layers().at(expected.name);
         CHECK_EQ(numbers(info.name, info.gdsLayer, info.gdsDatatype),

@@ -182,6 +182,8 @@ std::unique_ptr<Cell> makeSchmittSync2(const SchmittSync2Sizes& sizes) {
     // inner nets that benches probe
     const Rect xStrip = body.outputColumn;
     cell->addNetLabel({"li1", {xColumn, roundDown(xStrip.centre().y)}, "x"});
+    const Rect yStrip = body.stage.outputColumn;
+    cell->addNetLabel({"li1", {roundDown(yStrip.centre().x), roundDown(yStrip.centre().y)}, "y"});
     const Rect q1Strip = upper(first.columns.at("q1"));
     cell->addNetLabel({"li1", {first.netX.at("q1"), roundDown(q1Strip.centre().y)}, "q1"});
     return cell;

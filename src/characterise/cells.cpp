@@ -39,7 +39,10 @@ const CellSpec& cellSpec(const std::string& name) {
         // the kit's flop, characterised beside the library to check the characteriser; 9.2 by 2.72 um in its LEF
         {"sky130_fd_sc_hd__dfrtp_1",
          {"sky130_fd_sc_hd__dfrtp_1", {"CLK", "D", "RESET_B"}, {{"Q", "IQ", {}}}, {}, {},
-          FlopSpec{"sky130_fd_sc_hd__dfrtp_1", "CLK", "D", "RESET_B", "Q", 15e3}, 25.024}},
+          FlopSpec{"sky130_fd_sc_hd__dfrtp_1", "CLK", "D", "RESET_B", "Q", 15e3, 1, ""}, 25.024}},
+        {"fostr__schmitt_sync2_1",
+         {"fostr__schmitt_sync2_1", {"A", "CLK"}, {{"Q", "IQ2", {}}}, {}, {},
+          FlopSpec{"fostr__schmitt_sync2_1", "CLK", "A", "", "Q", 20e3, 2, "q1"}, 0}},
     };
     auto found = cells.find(name);
     if (found == cells.end()) throw std::invalid_argument("no characterisation set-up for cell " + name);

@@ -33,6 +33,10 @@ struct FlopSpec {
     std::string output = "Q";
     // a generous output resistance, which sets how long a transient waits for the output to settle
     double driveOhms = 20e3;
+    // flops in a chain on one clock, each storing the one before; the output is the last one's
+    int stages = 1;
+    // net of the first flop's output inside the cell, which constraints and pulse widths of a chain watch
+    std::string watched;
 };
 
 struct CellSpec {

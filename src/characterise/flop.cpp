@@ -25,6 +25,10 @@ const double kSetClock = 3.0e-9;
 const double kSetData = 3.5e-9;
 const double kReady = 4.5e-9;
 const double kReadyUnloaded = 1.0e-9;
+// a chain's loading pulses, and its data set ahead of each pulse but the first
+const double kStagePeriod = 3.0e-9;
+const double kStageData = 1.25e-9;
+const std::string kInstance = "xdut";
 
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
@@ -56,11 +60,18 @@ FlopGrid flopGrid(const std::string& process) {
     throw std::invalid_argument("no flop grid for process " + process);
 }
 
+std::string watchedSignal(const FlopSpec& flop) {
+    if (flop.stages < 2) return voltage(flop.output);
+    if (flop.watched.empty()) throw std::invalid_argument(flop.name + ": a chain of flops needs a watched net");
+    return "v(" + kInstance + "." + lower(flop.watched) + ")";
+}
+
 // session
 
 Waveform SessionSimulator::simulate(const Stimulus& stimulus) {
     std::vector<std::string> commands;
     std::string signals = voltage(flop_.output);
+    if (flop_.stages > 1) signals += " " + watchedSignal(flop_);
     std::string currents;
     for (const auto& [pin, wave] : stimulus.inputs) {
         commands.push_back("alter @v" + lower(pin) + "[pwl] = " + wave.vector());
@@ -77,7 +88,14 @@ Waveform SessionSimulator::simulate(const Stimulus& stimulus) {
     std::string file = "probe" + std::to_string(++runs_ % 2) + ".txt";
     commands.push_back("wrdata " + file + " " + signals + " supply" + currents);
     commands.push_back("destroy all");
-    session_.run(commands);
+    try {
+        session_.run(commands);
+    } catch (const SessionError& error) {
+        const std::string missing = "no such vector " + kInstance + "." + lower(flop_.watched);
+        if (flop_.stages < 2 || std::string(error.what()).find(missing) == std::string::npos) throw;
+        throw SessionError(std::string(error.what()) + "; " + flop_.name + " has no net " + flop_.watched +
+                           " to watch for its first flop");
+    }
 
     Waveform wave = readWaveform((std::filesystem::path(session_.folder()) / file).string());
     if (wave.end() < stimulus.stop * (1 - 1e-6))
@@ -102,7 +120,7 @@ std::string flopDeck(const FlopSpec& flop, const Corner& corner, const DeckSetti
 
     std::vector<std::string> inputs = {flop.clock, flop.data};
     if (!flop.clear.empty()) inputs.push_back(flop.clear);
-    std::string instance = "xdut";
+    std::string instance = kInstance;
     for (const std::string& port : setting.ports) {
         instance += " " + lower(port);
         if (port == "VPWR" || port == "VPB")
@@ -129,29 +147,61 @@ std::string flopDeck(const FlopSpec& flop, const Corner& corner, const DeckSetti
 
 FlopBench::FlopBench(const FlopSpec& flop, const FlopGrid& grid, double vdd, FlopSimulator& simulator, std::string job,
                      SearchSetting search)
-    : flop_(flop), grid_(grid), vdd_(vdd), simulator_(simulator), job_(std::move(job)), search_(search) {}
+    : flop_(flop), grid_(grid), vdd_(vdd), simulator_(simulator), job_(std::move(job)), search_(search) {
+    if (flop_.stages < 1) throw std::invalid_argument(flop_.name + ": a flop needs at least one stage");
+    watched_ = watchedSignal(flop_);
+}
 
 std::string FlopBench::where(const std::string& point) const { return job_ + ", " + point; }
 
 double FlopBench::settleTime(double loadPf) const { return 1e-9 + 6 * loadPf * 1e-12 * flop_.driveOhms; }
 
+std::vector<int> FlopBench::levels(int first, bool alternate) const {
+    std::vector<int> stages;
+    for (int i = 0; i < flop_.stages; ++i) stages.push_back(alternate ? (first + i) % 2 : first);
+    return stages;
+}
+
+std::string FlopBench::nameOf(const std::string& signal) const {
+    return signal == voltage(flop_.output) ? "the output" : "net " + flop_.watched;
+}
+
 // The output is loaded by a fast clock pulse, or held low by clear. Inputs that need not move start at their
 // levels, because a latch's stack nodes keep the charge of an earlier edge for microseconds and shift a race
 // such as removal by tens of ps. When the output is loaded, the clock and data then move to the levels asked
 // for, clock first, so that a rising clock stores the output's own level again.
-Stimulus FlopBench::prelude(int output, int clockLevel, int dataLevel, bool clearHeld, double loadPf,
-                            double& ready) const {
-    if (clearHeld && output != 0) throw std::invalid_argument(flop_.name + ": clear holds the output low");
+Stimulus FlopBench::prelude(const std::vector<int>& stages, int clockLevel, int dataLevel, bool clearHeld,
+                            double loadPf, double& ready) const {
+    if (int(stages.size()) != flop_.stages)
+        throw std::invalid_argument(flop_.name + ": " + std::to_string(stages.size()) + " levels for " +
+                                    std::to_string(flop_.stages) + " flops");
+    bool stored = std::any_of(stages.begin(), stages.end(), [](int level) { return level != 0; });
+    if (clearHeld && stored) throw std::invalid_argument(flop_.name + ": clear holds the output low");
     if (flop_.clear.empty() && clearHeld) throw std::invalid_argument(flop_.name + " has no clear");
-    bool loads = output || flop_.clear.empty();
+    bool loads = stored || flop_.clear.empty() || (chained() && !clearHeld);
+    const int output = stages.back();
+    const double shift = kStagePeriod * (flop_.stages - 1);
 
     Stimulus stimulus;
     Wave clock(loads ? 0 : clockLevel * vdd_, vdd_);
     Wave data((loads ? output : dataLevel) * vdd_, vdd_);
-    if (loads) {
+    if (loads && !chained()) {
         clock.pulse(kLoadRise, kLoadFall - kLoadRise, kFastSlew);
         if (clockLevel) clock.to(kSetClock, kFastSlew, vdd_);
         if (dataLevel != output) data.to(kSetData, kFastSlew, dataLevel ? vdd_ : 0);
+    }
+    // the last flop's level goes in first; a clock left high ends on the last pulse's rise, because rising
+    // again would move every flop on by one
+    if (loads && chained()) {
+        for (int pulse = 0; pulse < flop_.stages; ++pulse) {
+            double rise = kLoadRise + pulse * kStagePeriod;
+            if (pulse > 0) data.to(rise - kStageData, kFastSlew, stages[flop_.stages - 1 - pulse] * vdd_);
+            if (pulse + 1 == flop_.stages && clockLevel)
+                clock.to(rise, kFastSlew, vdd_);
+            else
+                clock.pulse(rise, kLoadFall - kLoadRise, kFastSlew);
+        }
+        data.to(kSetData + shift, kFastSlew, dataLevel * vdd_);
     }
     if (!flop_.clear.empty()) {
         Wave clear(0, vdd_);
@@ -162,7 +212,7 @@ Stimulus FlopBench::prelude(int output, int clockLevel, int dataLevel, bool clea
     stimulus.inputs.emplace(flop_.data, data);
     stimulus.load = loadPf * 1e-12;
     stimulus.maxStep = kMaxStep;
-    ready = loads ? std::max(kReady, kLoadRise + settleTime(loadPf)) : kReadyUnloaded;
+    ready = loads ? std::max(kReady, kLoadRise + settleTime(loadPf)) + shift : kReadyUnloaded;
     return stimulus;
 }
 
@@ -174,11 +224,24 @@ Waveform FlopBench::run(Stimulus stimulus, const std::string& point) {
     }
 }
 
-void FlopBench::checkReady(const Waveform& wave, double ready, int output, const std::string& point) const {
-    double level = wave.at(voltage(flop_.output), ready);
-    if (std::abs(level - (output ? vdd_ : 0)) > 0.1 * vdd_)
-        throw MeasurementError(where(point) + ": the prelude left the output at " + number(level) + " V, not " +
-                               (output ? "high" : "low"));
+void FlopBench::checkReady(const Waveform& wave, double ready, const std::vector<int>& stages,
+                           const std::string& point) const {
+    std::vector<std::pair<std::string, int>> watched = {{voltage(flop_.output), stages.back()}};
+    if (chained()) watched.push_back({watched_, stages.front()});
+    for (const auto& [signal, expected] : watched) {
+        double level = wave.at(signal, ready);
+        if (std::abs(level - (expected ? vdd_ : 0)) > 0.1 * vdd_)
+            throw MeasurementError(where(point) + ": the prelude left " + nameOf(signal) + " at " + number(level) +
+                                   " V, not " + (expected ? "high" : "low"));
+    }
+}
+
+void FlopBench::checkQuiet(const Waveform& wave, double from, const std::string& point) const {
+    std::vector<std::string> watched = {voltage(flop_.output)};
+    if (chained()) watched.push_back(watched_);
+    for (const std::string& signal : watched)
+        if (wave.lastCrossing(signal, vdd_ / 2, from))
+            throw MeasurementError(where(point) + ": " + nameOf(signal) + " moves");
 }
 
 EdgePoint FlopBench::outputEdge(const Waveform& wave, double edge, double from, double to, bool rises,
@@ -221,18 +284,22 @@ std::pair<EdgePoint, EdgePoint> FlopBench::clockToOutput(double slewNs, double l
     double ramp = rampOf(slew);
     double settle = settleTime(loadPf);
 
+    // a chain starts with a 1 in the flop before the last and 0 behind it, so that the output rises on the first
+    // edge and falls on the second
+    std::vector<int> stages = levels(0);
+    if (chained()) stages[flop_.stages - 2] = 1;
     double ready = 0;
-    Stimulus stimulus = prelude(0, 0, 1, false, loadPf, ready);
+    Stimulus stimulus = prelude(stages, 0, chained() ? 0 : 1, false, loadPf, ready);
     double rise = ready + ramp / 2;
     double fall = rise + ramp + settle;
     double dataFall = fall + ramp / 2 + 0.2e-9;
     double second = fall + ramp + 1.5e-9;
     stimulus.inputs.at(flop_.clock).to(rise, slew, vdd_).to(fall, slew, 0).to(second, slew, vdd_);
-    stimulus.inputs.at(flop_.data).to(dataFall, kFastSlew, 0);
+    if (!chained()) stimulus.inputs.at(flop_.data).to(dataFall, kFastSlew, 0);
     stimulus.stop = second + ramp / 2 + settle;
 
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, 0, point);
+    checkReady(wave, ready, stages, point);
     EdgePoint up = outputEdge(wave, rise, rise - ramp / 2, fall - ramp / 2, true, loadPf, point + ", rising");
     EdgePoint down =
         outputEdge(wave, second, second - ramp / 2, stimulus.stop, false, loadPf, point + ", falling");
@@ -246,13 +313,13 @@ EdgePoint FlopBench::clearToOutput(double slewNs, double loadPf, int clockLevel,
     double ramp = rampOf(slew);
 
     double ready = 0;
-    Stimulus stimulus = prelude(1, clockLevel, dataLevel, false, loadPf, ready);
+    Stimulus stimulus = prelude(levels(1), clockLevel, dataLevel, false, loadPf, ready);
     double edge = ready + ramp / 2;
     stimulus.inputs.at(flop_.clear).to(edge, slew, 0);
     stimulus.stop = edge + ramp / 2 + settleTime(loadPf);
 
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, 1, point);
+    checkReady(wave, ready, levels(1), point);
     return outputEdge(wave, edge, edge - ramp / 2, stimulus.stop, false, loadPf, point);
 }
 
@@ -267,49 +334,89 @@ FlopBench::Reference FlopBench::reference(const std::string& key, const std::fun
     double loadPf = probe.stimulus.load * 1e12;
     probe.stimulus.stop = std::max(probe.edge, probe.last) + settleTime(loadPf);
     Waveform wave = run(probe.stimulus, point + ", reference");
-    const std::string output = voltage(flop_.output);
-    double rail = probe.expected ? vdd_ : 0;
-    if (std::abs(wave.at(output, probe.stimulus.stop) - rail) > 0.02 * vdd_)
-        throw MeasurementError(where(point) + ": at the reference offset the output does not end at " +
-                               (probe.expected ? "1" : "0"));
-    std::optional<double> half = wave.lastCrossing(output, vdd_ / 2, probe.ready);
-    std::optional<double> low = wave.lastCrossing(output, 0.2 * vdd_, probe.ready);
-    std::optional<double> high = wave.lastCrossing(output, 0.8 * vdd_, probe.ready);
-    if (!half || !low || !high) throw MeasurementError(where(point) + ": at the reference offset the output never switches");
-    Reference result{*half - probe.edge, std::abs(*high - *low)};
-    if (!(result.delay > 0)) throw MeasurementError(where(point) + ": the reference delay is not positive");
+    if (chained()) checkReady(wave, probe.ready, probe.stages, point + ", reference");
+    Reference result{response(wave, watched_, probe, probe.expected, point), std::nullopt};
+    if (probe.outputExpected)
+        result.output = response(wave, voltage(flop_.output), probe, *probe.outputExpected, point);
     references_[key] = result;
+    return result;
+}
+
+FlopBench::Response FlopBench::response(const Waveform& wave, const std::string& signal, const Probe& probe,
+                                        int expected, const std::string& point) const {
+    double rail = expected ? vdd_ : 0;
+    if (std::abs(wave.at(signal, probe.stimulus.stop) - rail) > 0.02 * vdd_)
+        throw MeasurementError(where(point) + ": at the reference offset " + nameOf(signal) + " does not end at " +
+                               (expected ? "1" : "0"));
+    std::optional<double> half = wave.lastCrossing(signal, vdd_ / 2, probe.ready);
+    std::optional<double> low = wave.lastCrossing(signal, 0.2 * vdd_, probe.ready);
+    std::optional<double> high = wave.lastCrossing(signal, 0.8 * vdd_, probe.ready);
+    if (!half || !low || !high)
+        throw MeasurementError(where(point) + ": at the reference offset " + nameOf(signal) + " never switches");
+    Response result{*half - probe.edge, std::abs(*high - *low)};
+    if (!(result.delay > 0)) throw MeasurementError(where(point) + ": the reference delay is not positive");
     return result;
 }
 
 // The transient runs on past the pushed-out limit by the reference's delay and transition again. An output still
 // moving near the end is given one run five times as long, because a probe close to the boundary can leave the
-// flop hovering; if it is still moving then, the flop is left metastable and the run fails.
+// flop hovering; if it is still moving then, the flop is left metastable and the run fails. A chain's output,
+// where it is judged too, must pass by the same rule against its own reference.
 bool FlopBench::passes(const Probe& given, const Reference& reference, const std::string& point) {
-    const std::string output = voltage(flop_.output);
-    double window = given.late ? 10 * (reference.delay + reference.transition) + 1e-9
-                               : 2 * (reference.delay + reference.transition) + 0.2e-9;
+    struct Judged {
+        std::string signal;
+        int expected;
+        bool switches;
+        Response reference;
+    };
+    std::vector<Judged> judged = {{watched_, given.expected, given.switches, reference.watched}};
+    if (given.outputExpected) {
+        if (!reference.output) throw std::logic_error(where(point) + ": no reference for the output");
+        judged.push_back({voltage(flop_.output), *given.outputExpected, true, *reference.output});
+    }
+    double slowest = 0;
+    for (const Judged& net : judged) slowest = std::max(slowest, net.reference.delay + net.reference.transition);
+    double window = given.late ? 10 * slowest + 1e-9 : 2 * slowest + 0.2e-9;
+
     for (int attempt = 0;; ++attempt) {
         Probe probe = given;
         probe.stimulus.stop = std::max(probe.edge, probe.last) + window * (attempt ? 5 : 1);
         Waveform wave = run(probe.stimulus, point);
+        if (chained()) checkReady(wave, probe.ready, probe.stages, point);
 
-        double end = wave.at(output, probe.stimulus.stop);
         double span = probe.stimulus.stop - probe.edge;
-        std::optional<double> last = wave.lastCrossing(output, vdd_ / 2, probe.ready);
-        bool moving = last && *last > probe.stimulus.stop - 0.1 * span;
-        if (std::min(end, vdd_ - end) > 0.1 * vdd_ || moving) {
-            if (attempt == 0) continue;
-            throw MeasurementError(where(point) + ": the output has not settled at the end of the transient (" +
-                                   number(end) + " V at " + picoseconds(probe.stimulus.stop - probe.edge) +
-                                   " after the edge)");
+        std::vector<std::optional<double>> lasts;
+        bool settled = true;
+        for (const Judged& net : judged) {
+            double end = wave.at(net.signal, probe.stimulus.stop);
+            std::optional<double> last = wave.lastCrossing(net.signal, vdd_ / 2, probe.ready);
+            bool moving = last && *last > probe.stimulus.stop - 0.1 * span;
+            if (std::min(end, vdd_ - end) > 0.1 * vdd_ || moving) {
+                if (attempt == 0) {
+                    settled = false;
+                    break;
+                }
+                throw MeasurementError(where(point) + ": " + nameOf(net.signal) +
+                                       " has not settled at the end of the transient (" + number(end) + " V at " +
+                                       picoseconds(probe.stimulus.stop - probe.edge) + " after the edge)");
+            }
+            lasts.push_back(last);
         }
+        if (!settled) continue;
 
-        int level = end > vdd_ / 2;
-        if (level != probe.expected) return false;
-        if (!probe.switches) return !last;
-        if (!last) return false;
-        return *last - probe.edge <= kPushOut * reference.delay;
+        for (std::size_t i = 0; i < judged.size(); ++i) {
+            const Judged& net = judged[i];
+            const std::optional<double>& last = lasts[i];
+            int level = wave.at(net.signal, probe.stimulus.stop) > vdd_ / 2;
+            if (level != net.expected) return false;
+            if (!net.switches) {
+                if (last) return false;
+                continue;
+            }
+            if (!last) return false;
+            if (*last - probe.edge > kPushOut * net.reference.delay) return false;
+        }
+        return true;
     }
 }
 
@@ -335,7 +442,8 @@ double FlopBench::setup(bool dataRises, double clockSlewNs, double dataSlewNs, s
     auto make = [=](double offset) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(from, 0, from, false, grid_.loads.front(), ready);
+        probe.stages = levels(from);
+        probe.stimulus = prelude(probe.stages, 0, from, false, grid_.loads.front(), ready);
         probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, offset + dataRamp / 2);
         probe.stimulus.inputs.at(flop_.data).to(probe.edge - offset, dataSlew, from ? 0 : vdd_);
@@ -359,7 +467,8 @@ double FlopBench::hold(bool dataRises, double clockSlewNs, double dataSlewNs, st
     auto make = [=](double offset) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(1 - stored, 0, stored, false, grid_.loads.front(), ready);
+        probe.stages = levels(1 - stored);
+        probe.stimulus = prelude(probe.stages, 0, stored, false, grid_.loads.front(), ready);
         probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, dataRamp / 2 - offset);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
@@ -381,7 +490,8 @@ double FlopBench::recovery(double clockSlewNs, double clearSlewNs, std::optional
     auto make = [=](double offset) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(0, 0, 1, true, grid_.loads.front(), ready);
+        probe.stages = levels(0);
+        probe.stimulus = prelude(probe.stages, 0, 1, true, grid_.loads.front(), ready);
         probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, offset + clearRamp / 2);
         probe.stimulus.inputs.at(flop_.clear).to(probe.edge - offset, clearSlew, vdd_);
@@ -403,7 +513,8 @@ double FlopBench::removal(double clockSlewNs, double clearSlewNs, std::optional<
     auto make = [=](double offset) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(0, 0, 1, true, grid_.loads.front(), ready);
+        probe.stages = levels(0);
+        probe.stimulus = prelude(probe.stages, 0, 1, true, grid_.loads.front(), ready);
         probe.ready = ready;
         probe.edge = ready + 0.05e-9 + std::max(clockRamp / 2, clearRamp / 2 - offset);
         probe.stimulus.inputs.at(flop_.clock).to(probe.edge, clockSlew, vdd_);
@@ -426,7 +537,8 @@ double FlopBench::removal(double clockSlewNs, double clearSlewNs, std::optional<
 }
 
 // A pulse on a pin from the state given. The output answers the pulse's first edge, or with answersEnd its
-// last one, which is where a clock low pulse stores.
+// last one, which is where a clock low pulse stores. A chain's clock pulses start from flops at alternate levels
+// and judge the first flop and the output together, so that the width is that of the slower flop.
 double FlopBench::pulseWidth(const std::string& point, const std::string& pin, double slewNs, const PulseStart& state,
                              std::optional<double> neighbour) {
     double slew = slewNs * 1e-9;
@@ -435,7 +547,8 @@ double FlopBench::pulseWidth(const std::string& point, const std::string& pin, d
     auto make = [=](double width) {
         Probe probe;
         double ready = 0;
-        probe.stimulus = prelude(state.output, state.clockLevel, state.dataLevel, false, grid_.loads.front(), ready);
+        probe.stages = levels(state.output, state.bothSwitch);
+        probe.stimulus = prelude(probe.stages, state.clockLevel, state.dataLevel, false, grid_.loads.front(), ready);
         probe.ready = ready;
         double begin = ready + 0.05e-9 + ramp / 2;
         probe.stimulus.inputs.at(pin).pulse(begin, width, slew);
@@ -443,6 +556,7 @@ double FlopBench::pulseWidth(const std::string& point, const std::string& pin, d
         probe.last = begin + std::max(width, 0.0) + ramp / 2;
         probe.expected = state.expected;
         probe.late = state.late;
+        if (state.bothSwitch) probe.outputExpected = probe.stages[flop_.stages - 2];
         return probe;
     };
     Reference far = reference(point, make, ramp + 2e-9, point);
@@ -450,20 +564,22 @@ double FlopBench::pulseWidth(const std::string& point, const std::string& pin, d
 }
 
 double FlopBench::clockHigh(double slewNs, int startLevel, std::optional<double> neighbour) {
-    std::string point = "clock high pulse, slew " + number(slewNs) + " ns, output from " + std::to_string(startLevel);
-    return pulseWidth(point, flop_.clock, slewNs, {startLevel, 0, 1 - startLevel, 1 - startLevel, false, false},
-                      neighbour);
+    std::string point = "clock high pulse, slew " + number(slewNs) + " ns, " +
+                        (chained() ? "first flop" : "output") + " from " + std::to_string(startLevel);
+    return pulseWidth(point, flop_.clock, slewNs,
+                      {startLevel, 0, 1 - startLevel, 1 - startLevel, false, false, chained()}, neighbour);
 }
 
 double FlopBench::clockLow(double slewNs, int startLevel, std::optional<double> neighbour) {
-    std::string point = "clock low pulse, slew " + number(slewNs) + " ns, output from " + std::to_string(startLevel);
-    return pulseWidth(point, flop_.clock, slewNs, {startLevel, 1, 1 - startLevel, 1 - startLevel, true, false},
-                      neighbour);
+    std::string point = "clock low pulse, slew " + number(slewNs) + " ns, " +
+                        (chained() ? "first flop" : "output") + " from " + std::to_string(startLevel);
+    return pulseWidth(point, flop_.clock, slewNs,
+                      {startLevel, 1, 1 - startLevel, 1 - startLevel, true, false, chained()}, neighbour);
 }
 
 double FlopBench::clearLow(double slewNs, int clockLevel, std::optional<double> neighbour) {
     std::string point = "clear low pulse, slew " + number(slewNs) + " ns, clock " + std::to_string(clockLevel);
-    return pulseWidth(point, flop_.clear, slewNs, {1, clockLevel, 1, 0, false, true}, neighbour);
+    return pulseWidth(point, flop_.clear, slewNs, {1, clockLevel, 1, 0, false, true, false}, neighbour);
 }
 
 // input edges
@@ -474,16 +590,15 @@ FlopBench::InputEdges FlopBench::clockEdges(double slewNs, int level) {
     double ramp = rampOf(slew);
 
     double ready = 0;
-    Stimulus stimulus = prelude(level, 0, level, false, grid_.loads.front(), ready);
+    Stimulus stimulus = prelude(levels(level), 0, level, false, grid_.loads.front(), ready);
     double rise = ready + ramp / 2;
     double fall = rise + ramp + 1.5e-9;
     stimulus.inputs.at(flop_.clock).to(rise, slew, vdd_).to(fall, slew, 0);
     stimulus.stop = fall + ramp / 2 + 1.5e-9;
 
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, level, point);
-    if (wave.lastCrossing(voltage(flop_.output), vdd_ / 2, ready))
-        throw MeasurementError(where(point) + ": the output moves");
+    checkReady(wave, ready, levels(level), point);
+    checkQuiet(wave, ready, point);
     double middle = fall - ramp / 2;
     return {energy(wave, rise - ramp / 2, rise, middle), energy(wave, middle, fall, stimulus.stop),
             -charge(wave, flop_.clock, rise - ramp / 2, middle) / vdd_ * 1e12,
@@ -496,16 +611,15 @@ FlopBench::InputEdges FlopBench::dataEdges(double slewNs, int clockLevel) {
     double ramp = rampOf(slew);
 
     double ready = 0;
-    Stimulus stimulus = prelude(0, clockLevel, 0, false, grid_.loads.front(), ready);
+    Stimulus stimulus = prelude(levels(0), clockLevel, 0, false, grid_.loads.front(), ready);
     double rise = ready + ramp / 2;
     double fall = rise + ramp + 1.5e-9;
     stimulus.inputs.at(flop_.data).to(rise, slew, vdd_).to(fall, slew, 0);
     stimulus.stop = fall + ramp / 2 + 1.5e-9;
 
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, 0, point);
-    if (wave.lastCrossing(voltage(flop_.output), vdd_ / 2, ready))
-        throw MeasurementError(where(point) + ": the output moves");
+    checkReady(wave, ready, levels(0), point);
+    checkQuiet(wave, ready, point);
     double middle = fall - ramp / 2;
     return {energy(wave, rise - ramp / 2, rise, middle), energy(wave, middle, fall, stimulus.stop),
             -charge(wave, flop_.data, rise - ramp / 2, middle) / vdd_ * 1e12,
@@ -518,16 +632,15 @@ FlopBench::InputEdges FlopBench::clearEdges(double slewNs) {
     double ramp = rampOf(slew);
 
     double ready = 0;
-    Stimulus stimulus = prelude(0, 0, 0, false, grid_.loads.front(), ready);
+    Stimulus stimulus = prelude(levels(0), 0, 0, false, grid_.loads.front(), ready);
     double fall = ready + ramp / 2;
     double rise = fall + ramp + 1.5e-9;
     stimulus.inputs.at(flop_.clear).to(fall, slew, 0).to(rise, slew, vdd_);
     stimulus.stop = rise + ramp / 2 + 1.5e-9;
 
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, 0, point);
-    if (wave.lastCrossing(voltage(flop_.output), vdd_ / 2, ready))
-        throw MeasurementError(where(point) + ": the output moves");
+    checkReady(wave, ready, levels(0), point);
+    checkQuiet(wave, ready, point);
     double middle = rise - ramp / 2;
     return {energy(wave, middle, rise, stimulus.stop), energy(wave, fall - ramp / 2, fall, middle),
             -charge(wave, flop_.clear, middle, stimulus.stop) / vdd_ * 1e12,
@@ -535,8 +648,10 @@ FlopBench::InputEdges FlopBench::clearEdges(double slewNs) {
 }
 
 // A long quiet tail lets the inner nodes of stacks settle on their own leakage, which takes microseconds.
-double FlopBench::leakage(const std::map<std::string, int>& inputs, int output) {
+double FlopBench::leakage(const std::map<std::string, int>& inputs, const std::vector<int>& stages) {
+    const int output = stages.empty() ? 0 : stages.back();
     std::string point = "leakage, output " + std::to_string(output);
+    if (chained()) point += ", first flop " + std::to_string(stages.front());
     for (const auto& [pin, level] : inputs) point += ", " + pin + " " + std::to_string(level);
     auto levelOf = [&](const std::string& pin) {
         auto found = inputs.find(pin);
@@ -546,13 +661,16 @@ double FlopBench::leakage(const std::map<std::string, int>& inputs, int output) 
     bool cleared = !flop_.clear.empty() && levelOf(flop_.clear) == 0;
 
     double ready = 0;
-    Stimulus stimulus = prelude(output, levelOf(flop_.clock), levelOf(flop_.data), cleared, grid_.loads.front(), ready);
+    Stimulus stimulus = prelude(stages, levelOf(flop_.clock), levelOf(flop_.data), cleared, grid_.loads.front(), ready);
     stimulus.maxStep = 0;
     stimulus.stop = 1e-3;
     Waveform wave = run(stimulus, point);
-    checkReady(wave, ready, output, point);
-    if (std::abs(wave.at(voltage(flop_.output), stimulus.stop) - (output ? vdd_ : 0)) > 0.1 * vdd_)
-        throw MeasurementError(where(point) + ": the output does not hold its level");
+    checkReady(wave, ready, stages, point);
+    std::vector<std::pair<std::string, int>> held = {{voltage(flop_.output), output}};
+    if (chained()) held.push_back({watched_, stages.front()});
+    for (const auto& [signal, level] : held)
+        if (std::abs(wave.at(signal, stimulus.stop) - (level ? vdd_ : 0)) > 0.1 * vdd_)
+            throw MeasurementError(where(point) + ": " + nameOf(signal) + " does not hold its level");
 
     double power = -vdd_ * wave.at("supply", stimulus.stop);
     for (const auto& [pin, level] : inputs) {
@@ -568,7 +686,7 @@ CellView flopView(const FlopSpec& flop, const FlopGrid& grid, const FlopTables& 
     CellView view;
     view.name = flop.name;
     view.area = area;
-    view.flop = Flop{flop.clock, flop.data, flop.clear.empty() ? "" : "!" + flop.clear};
+    view.flop = Flop{flop.clock, flop.data, flop.clear.empty() ? "" : "!" + flop.clear, flop.stages};
     view.leakage = tables.leakage;
 
     auto capacitanceOf = [&](const std::string& pin) {
@@ -615,7 +733,7 @@ CellView flopView(const FlopSpec& flop, const FlopGrid& grid, const FlopTables& 
     delays.loads = grid.loads;
     OutputPin output;
     output.name = flop.output;
-    output.function = "IQ";
+    output.function = flop.stages > 1 ? "IQ" + std::to_string(flop.stages) : "IQ";
     output.maxCapacitance = grid.loads.back();
     output.maxTransition = grid.slews.back();
 
@@ -649,6 +767,39 @@ CellView flopView(const FlopSpec& flop, const FlopGrid& grid, const FlopTables& 
 }
 
 // tasks
+
+// Liberty's when can name pins only, so a chain's state is the mean over the levels of its inner flops
+std::vector<LeakageState> leakageStates(
+    const FlopSpec& flop,
+    const std::function<double(const std::map<std::string, int>&, const std::vector<int>&)>& measure) {
+    std::vector<std::string> pins = {flop.clock, flop.data};
+    if (!flop.clear.empty()) pins.push_back(flop.clear);
+    const unsigned inner = flop.stages - 1;
+    std::vector<LeakageState> states;
+    for (unsigned code = 0; code < (1u << (pins.size() + 1)); ++code) {
+        std::map<std::string, int> levels;
+        for (std::size_t i = 0; i < pins.size(); ++i) levels[pins[i]] = (code >> i) & 1;
+        int output = (code >> pins.size()) & 1;
+        bool cleared = !flop.clear.empty() && levels[flop.clear] == 0;
+        if (cleared && output == 1) continue;
+        std::string when;
+        for (const std::string& pin : pins) when += (levels[pin] ? "" : "!") + pin + "&";
+        when += (output ? "" : "!") + flop.output;
+
+        double sum = 0;
+        unsigned count = 0;
+        for (unsigned stored = 0; stored < (1u << inner); ++stored) {
+            if (cleared && stored) continue;
+            std::vector<int> stages;
+            for (unsigned i = 0; i < inner; ++i) stages.push_back((stored >> i) & 1);
+            stages.push_back(output);
+            sum += measure(levels, stages);
+            ++count;
+        }
+        states.push_back({when, sum / count});
+    }
+    return states;
+}
 
 Table constraintTable(const std::vector<double>& slews,
                       const std::function<double(double, double, std::optional<double>)>& solve) {
@@ -802,18 +953,9 @@ std::vector<Task> flopTasks(const FlopSpec& flop, const Corner& corner, const De
         if (!flop.clear.empty()) tables.inputPower[flop.clear] = {{"", oneIndex(clearRise), oneIndex(clearFall)}};
     }));
     tasks.push_back(on("leakage", true, [&tables, &flop](FlopBench& bench) {
-        std::vector<std::string> pins = {flop.clock, flop.data};
-        if (!flop.clear.empty()) pins.push_back(flop.clear);
-        for (unsigned code = 0; code < (1u << (pins.size() + 1)); ++code) {
-            std::map<std::string, int> levels;
-            for (std::size_t i = 0; i < pins.size(); ++i) levels[pins[i]] = (code >> i) & 1;
-            int output = (code >> pins.size()) & 1;
-            if (!flop.clear.empty() && levels[flop.clear] == 0 && output == 1) continue;
-            std::string when;
-            for (const std::string& pin : pins) when += (levels[pin] ? "" : "!") + pin + "&";
-            when += (output ? "" : "!") + flop.output;
-            tables.leakage.push_back({when, bench.leakage(levels, output)});
-        }
+        tables.leakage = leakageStates(flop, [&](const std::map<std::string, int>& inputs, const std::vector<int>& stages) {
+            return bench.leakage(inputs, stages);
+        });
     }));
     return tasks;
 }

@@ -36,7 +36,8 @@ struct Stimulus {
 };
 
 // runs a transient and returns time, v(pin) of every input and of the output with pins in lower case, the
-// current drawn from the supplies as "supply" and each input source's current as i(pin)
+// current drawn from the supplies as "supply", each input source's current as i(pin) and, for a chain, the
+// watched net under the name that watchedSignal gives
 class FlopSimulator {
 public:
     virtual ~FlopSimulator() = default;
@@ -53,6 +54,10 @@ private:
     const FlopSpec& flop_;
     int runs_ = 0;
 };
+
+// the column of the net that constraints and pulse widths watch: the output, or a chain's first flop inside
+// the cell, v(xdut.q1)
+std::string watchedSignal(const FlopSpec& flop);
 
 // the deck a session starts from: models, netlist, supplies, placeholder sources and the load
 std::string flopDeck(const FlopSpec& flop, const Corner& corner, const DeckSetting& setting, bool leakage);
@@ -77,6 +82,12 @@ Table constraintTable(const std::vector<double>& slews,
 // a one-index table of the greater width of two starting states, each search started from the same state's
 // width at the slew before
 Table pulseTable(const std::vector<double>& slews, const std::function<double(double, int, std::optional<double>)>& solve);
+
+// every state of the pins and the output that can occur, each measured with the levels of the inputs and of the
+// flops, the first flop first
+std::vector<LeakageState> leakageStates(
+    const FlopSpec& flop,
+    const std::function<double(const std::map<std::string, int>&, const std::vector<int>&)>& measure);
 
 // the tasks that fill the tables of one flop at one corner, each on its own ngspice session in a folder under
 // `folder`; the tables must outlive the tasks
@@ -112,8 +123,14 @@ public:
     InputEdges dataEdges(double slewNs, int clockLevel);
     InputEdges clearEdges(double slewNs);
 
-    // nW, of the state given by the levels of the inputs and of the output
-    double leakage(const std::map<std::string, int>& inputs, int output);
+    // nW, of the state given by the levels of the inputs and of the flops, the first flop first
+    double leakage(const std::map<std::string, int>& inputs, const std::vector<int>& stages);
+
+    // The sources that leave each flop at its level, first flop first, with the clock and data then at theirs.
+    // A chain is loaded by one clock pulse a flop, its data set before each pulse to the level that the pulse
+    // moves into the first flop. ready is when the stages may be watched.
+    Stimulus prelude(const std::vector<int>& stages, int clockLevel, int dataLevel, bool clearHeld, double loadPf,
+                     double& ready) const;
 
     const std::vector<int>& searchProbes() const { return probes_; }
 
@@ -123,29 +140,45 @@ public:
         double ready = 0;   // s, the end of the prelude, from which the output is watched
         double edge = 0;    // s, the edge the output answers
         double last = 0;    // s, the end of the last ramp
-        int expected = 0;   // the output's level at the end
+        int expected = 0;   // the watched net's level at the end
         bool switches = true;
         // a failure that shows only once a latch left hovering resolves, so the transient watches far longer
         bool late = false;
+        // a chain's output as well, which must then end at this level, pushed out by at most 10% of its own delay
+        std::optional<int> outputExpected;
+        std::vector<int> stages;  // the prelude's levels, which a chain's probe checks at ready
     };
 
 private:
     struct PulseStart {
-        int output, clockLevel, dataLevel;
-        int expected;     // the output's level at the end
+        int output, clockLevel, dataLevel;  // output: the watched net's
+        int expected;     // the watched net's level at the end
         bool answersEnd;  // the output answers the pulse's last edge
         bool late;
+        bool bothSwitch;  // a chain's flops start at alternate levels, and the output is judged as well
     };
 
-    struct Reference {
+    struct Response {
         double delay;       // s
         double transition;  // s
     };
 
-    Stimulus prelude(int output, int clockLevel, int dataLevel, bool clearHeld, double loadPf, double& ready) const;
+    struct Reference {
+        Response watched;
+        std::optional<Response> output;
+    };
+
+    bool chained() const { return flop_.stages > 1; }
+    // every flop at one level, or alternating so that each of them switches on the next clock edge
+    std::vector<int> levels(int first, bool alternate = false) const;
+    std::string nameOf(const std::string& signal) const;
     double settleTime(double loadPf) const;
     Waveform run(Stimulus stimulus, const std::string& point);
-    void checkReady(const Waveform& wave, double ready, int output, const std::string& point) const;
+    void checkReady(const Waveform& wave, double ready, const std::vector<int>& stages,
+                    const std::string& point) const;
+    void checkQuiet(const Waveform& wave, double from, const std::string& point) const;
+    Response response(const Waveform& wave, const std::string& signal, const Probe& probe, int expected,
+                      const std::string& point) const;
     Reference reference(const std::string& key, const std::function<Probe(double)>& make, double far,
                         const std::string& point);
     bool passes(const Probe& probe, const Reference& reference, const std::string& point);
@@ -160,6 +193,7 @@ private:
     std::string where(const std::string& point) const;
 
     const FlopSpec& flop_;
+    std::string watched_;
     FlopGrid grid_;
     double vdd_;
     FlopSimulator& simulator_;

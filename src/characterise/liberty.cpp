@@ -173,6 +173,9 @@ void checkConstraint(const Table& rise, const Table& fall, const std::string& wh
 void checkFlop(const CellView& cell, const Flop& flop) {
     const std::string where = "cell " + cell.name;
     if (flop.nextState.empty()) throw std::invalid_argument(where + ", ff: next_state is empty");
+    if (flop.stages < 1)
+        throw std::invalid_argument(where + ", ff: " + std::to_string(flop.stages) +
+                                    " stages, where one or more are needed");
     for (const InputPin& pin : cell.inputs) {
         if (pin.name != flop.clockedOn) continue;
         if (!pin.clock)
@@ -414,11 +417,19 @@ void writeCell(Writer& out, const CellView& cell) {
     }
     out.attribute(2, "area", libertyNumber(cell.area));
     out.attribute(2, "cell_leakage_power", libertyNumber(leakageSum / cell.leakage.size()));
-    if (cell.flop) {
+    if (cell.flop && cell.flop->stages == 1) {
         out.open(2, "ff (\"IQ\",\"IQ_N\")");
         if (!cell.flop->clear.empty()) out.quoted(3, "clear", cell.flop->clear);
         out.quoted(3, "clocked_on", cell.flop->clockedOn);
         out.quoted(3, "next_state", cell.flop->nextState);
+        out.close(2);
+    }
+    for (int stage = 1; cell.flop && cell.flop->stages > 1 && stage <= cell.flop->stages; ++stage) {
+        const std::string state = "IQ" + std::to_string(stage);
+        out.open(2, "ff (\"" + state + "\",\"" + state + "N\")");
+        if (!cell.flop->clear.empty()) out.quoted(3, "clear", cell.flop->clear);
+        out.quoted(3, "clocked_on", cell.flop->clockedOn);
+        out.quoted(3, "next_state", stage == 1 ? cell.flop->nextState : "IQ" + std::to_string(stage - 1));
         out.close(2);
     }
     writePgPins(out);
@@ -457,6 +468,8 @@ std::string libertyNumber(double value) {
 bool present(const Table& table) { return !table.index1.empty(); }
 
 void checkTable(const Table& table, const std::string& where) { checkShape(table, where, Kind::delay); }
+
+void checkOneIndexTable(const Table& table, const std::string& where) { checkShape(table, where, Kind::pulseWidth); }
 
 std::string renderLiberty(const LibraryView& library) {
     std::set<std::pair<Kind, Size>> templates;

@@ -69,11 +69,13 @@ struct InputPin {
     std::vector<PulseWidth> pulseWidths;  // none or one
 };
 
-// the ff group of an edge-triggered cell, as ("IQ","IQ_N")
+// the ff group of an edge-triggered cell, as ("IQ","IQ_N"); a chain of stages is one group a stage, ("IQ1","IQ1N")
+// storing nextState and each later one storing the stage before it
 struct Flop {
     std::string clockedOn;
     std::string nextState;
     std::string clear;  // empty when the cell has no clear
+    int stages = 1;
 };
 
 struct OutputPin {
@@ -114,5 +116,6 @@ std::string libertyNumber(double value);
 
 // throws std::invalid_argument starting with where when the table cannot be written
 void checkTable(const Table& table, const std::string& where);
+void checkOneIndexTable(const Table& table, const std::string& where);
 
 }  // namespace fostr::characterise

@@ -184,7 +184,126 @@ struct StandInFlop : FlopSimulator {
     }
 };
 
-FlopSpec standInSpec() { return {"standin_dfrtp", "CLK", "D", "RESET_B", "Q", 15e3}; }
+FlopSpec standInSpec() { return {"standin_dfrtp", "CLK", "D", "RESET_B", "Q", 15e3, 1, ""}; }
+
+// A behavioural chain of two flops on one clock, without clear. The first takes A by the stand-in's setup and
+// hold. Each flop has its own least high and low clock pulse, at which its clock-to-output is pushed out by
+// exactly 10%; three time constants short of it the flop keeps its old value.
+struct StandInChain : FlopSimulator {
+    double clockToQ[2] = {0.25e-9, 0.35e-9};
+    double transition = 0.03e-9;
+    double tau = 0.02e-9;
+    double setup = 0.45e-9;
+    double hold = -0.3e-9;
+    double highWidth[2] = {0.15e-9, 0.15e-9};
+    double lowWidth[2] = {0.2e-9, 0.2e-9};
+    std::vector<double> supply = {0, 0};  // A, drawn with the first flop and the output at 1
+    int runs = 0;
+
+    double pushOut(double margin) const { return 0.1 * std::exp(-margin / tau); }
+    bool violated(double margin) const { return margin < -3 * tau; }
+
+    Waveform simulate(const Stimulus& stimulus) override {
+        ++runs;
+        const Wave& clock = stimulus.inputs.at("CLK");
+        const Wave& data = stimulus.inputs.at("A");
+        std::vector<Edge> clockEdges = edgesOf(clock), dataEdges = edgesOf(data);
+
+        std::vector<std::pair<double, int>> changes[2];
+        int q[2] = {0, 0};
+        double lastFall = -1;
+        for (std::size_t c = 0; c < clockEdges.size(); ++c) {
+            const Edge& edge = clockEdges[c];
+            if (!edge.rising) {
+                lastFall = edge.time;
+                continue;
+            }
+            double setupMargin = 1e-6, holdMargin = 1e-6;
+            int captured = levelAt(data, edge.time) > kVdd / 2;
+            const Edge* nearest = nullptr;
+            for (const Edge& change : dataEdges)
+                if (!nearest || std::abs(change.time - edge.time) < std::abs(nearest->time - edge.time)) nearest = &change;
+            if (nearest && std::abs(nearest->time - edge.time) < 1e-6) {
+                double offset = edge.time - nearest->time;
+                if (offset >= (setup - hold) / 2) {
+                    captured = nearest->rising;
+                    setupMargin = offset - setup;
+                } else {
+                    captured = !nearest->rising;
+                    holdMargin = -offset - hold;
+                }
+            }
+
+            int next[2] = {captured, q[0]};
+            for (int k : {0, 1}) {
+                double lowMargin = lastFall < 0 ? 1e-6 : edge.time - lastFall - lowWidth[k];
+                double highMargin = 1e-6;
+                if (c + 1 < clockEdges.size() && !clockEdges[c + 1].rising)
+                    highMargin = clockEdges[c + 1].time - edge.time - highWidth[k];
+                if (violated(lowMargin) || violated(highMargin)) next[k] = q[k];
+                double delay = clockToQ[k] * (1 + pushOut(lowMargin) + pushOut(highMargin) +
+                                              (k == 0 ? pushOut(setupMargin) + pushOut(holdMargin) : 0));
+                if (next[k] != q[k]) changes[k].push_back({edge.time + delay, next[k]});
+            }
+            q[0] = next[0];
+            q[1] = next[1];
+        }
+
+        std::set<double> times = {0.0, stimulus.stop};
+        for (const auto& [name, wave] : stimulus.inputs)
+            for (const auto& point : wave.points())
+                if (point.first < stimulus.stop) times.insert(point.first);
+        double ramp = transition / 0.6;
+        std::vector<Wave> outputs;
+        for (int k : {0, 1}) {
+            Wave output(0, kVdd);
+            int level = 0;
+            std::sort(changes[k].begin(), changes[k].end());
+            for (const auto& [at, to] : changes[k]) {
+                if (to == level) continue;
+                output.to(at, transition, to ? kVdd : 0);
+                level = to;
+                for (double t : {at - ramp / 2, at, at + ramp / 2}) times.insert(t);
+            }
+            outputs.push_back(output);
+        }
+        for (double t = 0; t < stimulus.stop; t += 0.05e-9) times.insert(t);
+
+        std::vector<std::string> names = {"time", "v(q)", "v(xdut.q1)", "supply"};
+        std::vector<std::vector<double>> columns(4);
+        for (const auto& entry : stimulus.inputs) {
+            std::string pin = entry.first;
+            std::transform(pin.begin(), pin.end(), pin.begin(), ::tolower);
+            names.push_back("v(" + pin + ")");
+            names.push_back("i_" + pin);
+            columns.emplace_back();
+            columns.emplace_back();
+        }
+        for (double t : times) {
+            if (t > stimulus.stop) continue;
+            double first = levelAt(outputs[0], t), last = levelAt(outputs[1], t);
+            columns[0].push_back(t);
+            columns[1].push_back(last);
+            columns[2].push_back(first);
+            columns[3].push_back(-(supply[0] * first + supply[1] * last) / kVdd);
+            std::size_t k = 4;
+            for (const auto& entry : stimulus.inputs) {
+                columns[k++].push_back(levelAt(entry.second, t));
+                columns[k++].push_back(0);
+            }
+        }
+        return Waveform(names, columns, "stand-in chain");
+    }
+};
+
+FlopSpec chainSpec() { return {"standin_sync2", "CLK", "A", "", "Q", 20e3, 2, "q1"}; }
+
+// rising edges of a source before a time
+int risesBefore(const Wave& wave, double time) {
+    int count = 0;
+    for (const Edge& edge : edgesOf(wave)) count += edge.rising && edge.time < time;
+    return count;
+}
 
 FlopGrid standInGrid() { return {{0.01, 0.5}, {0.0005, 0.01}, {0.01, 0.5, 1.5}}; }
 
@@ -421,6 +540,160 @@ TEST(constraint_table_starts_each_point_from_its_neighbour) {
     CHECK(!starts[0]);
     CHECK(near(*starts[1], 0.11, 1e-12) && near(*starts[2], 0.11, 1e-12) && near(*starts[3], 5.01, 1e-12));
     CHECK(near(table.values[1][1], 5.5, 1e-12));
+}
+
+// chains
+
+TEST(chain_prelude_sets_the_first_flop_and_the_output) {
+    StandInChain chain;
+    FlopSpec spec = chainSpec();
+    FlopBench bench(spec, standInGrid(), kVdd, chain, "stand-in");
+    for (int clockLevel : {0, 1})
+        for (std::vector<int> stages : {std::vector<int>{1, 0}, std::vector<int>{0, 1}, std::vector<int>{1, 1}}) {
+            double ready = 0;
+            Stimulus stimulus = bench.prelude(stages, clockLevel, 1 - stages.front(), false, 0.0005, ready);
+            const Wave& clock = stimulus.inputs.at("CLK");
+            const Wave& data = stimulus.inputs.at("A");
+            CHECK_EQ(risesBefore(clock, ready), 2);
+            CHECK(near(levelAt(clock, ready), clockLevel * kVdd, 1e-9));
+            CHECK(near(levelAt(data, ready), (1 - stages.front()) * kVdd, 1e-9));
+            CHECK_EQ(stimulus.inputs.count("RESET_B"), 0u);
+
+            stimulus.stop = ready;
+            Waveform wave = chain.simulate(stimulus);
+            CHECK(near(wave.at("v(xdut.q1)", ready), stages.front() * kVdd, 1e-9));
+            CHECK(near(wave.at("v(q)", ready), stages.back() * kVdd, 1e-9));
+        }
+}
+
+TEST(chain_prelude_with_garbled_levels_refused) {
+    StandInChain chain;
+    FlopSpec spec = chainSpec();
+    FlopBench bench(spec, standInGrid(), kVdd, chain, "stand-in");
+    double ready = 0;
+    CHECK_THROWS(std::invalid_argument, bench.prelude({1}, 0, 0, false, 0.0005, ready), "standin_sync2",
+                 "1 levels for 2 flops");
+    CHECK_THROWS(std::invalid_argument, bench.prelude({0, 0}, 0, 0, true, 0.0005, ready), "standin_sync2",
+                 "has no clear");
+
+    spec.watched.clear();
+    CHECK_THROWS(std::invalid_argument, FlopBench(spec, standInGrid(), kVdd, chain, "stand-in"), "standin_sync2",
+                 "needs a watched net");
+    spec = chainSpec();
+    spec.stages = 0;
+    CHECK_THROWS(std::invalid_argument, FlopBench(spec, standInGrid(), kVdd, chain, "stand-in"), "at least one stage");
+}
+
+TEST(chain_setup_and_hold_are_the_first_flops) {
+    StandInChain chain;
+    FlopSpec spec = chainSpec();
+    FlopBench bench(spec, standInGrid(), kVdd, chain, "stand-in");
+    for (bool rises : {true, false}) {
+        double setup = bench.setup(rises, 0.01, 0.5, std::nullopt);
+        CHECK(setup >= 0.450 && setup <= 0.451);
+        double hold = bench.hold(rises, 0.01, 0.5, std::nullopt);
+        CHECK(hold >= -0.300 && hold <= -0.299);
+    }
+}
+
+TEST(chain_clock_to_output_is_the_last_flops) {
+    StandInChain chain;
+    FlopSpec spec = chainSpec();
+    FlopBench bench(spec, standInGrid(), kVdd, chain, "stand-in");
+    auto [rise, fall] = bench.clockToOutput(0.01, 0.0005);
+    CHECK(near(rise.delay, 0.35, 1e-6) && near(fall.delay, 0.35, 1e-6));
+    CHECK(near(rise.transition, 0.03, 1e-6) && near(fall.transition, 0.03, 1e-6));
+}
+
+TEST(chain_pulse_widths_are_the_slower_flops_in_either_order) {
+    for (int slower : {0, 1}) {
+        StandInChain chain;
+        chain.highWidth[slower] = 0.25e-9;
+        chain.lowWidth[slower] = 0.3e-9;
+        FlopSpec spec = chainSpec();
+        FlopBench bench(spec, standInGrid(), kVdd, chain, "stand-in");
+        for (int start : {0, 1}) {
+            double high = bench.clockHigh(0.01, start, std::nullopt);
+            CHECK(high >= 0.250 && high <= 0.251);
+            double low = bench.clockLow(0.01, start, std::nullopt);
+            CHECK(low >= 0.300 && low <= 0.301);
+        }
+    }
+}
+
+TEST(chain_leakage_is_the_mean_over_the_first_flop) {
+    std::vector<std::vector<int>> asked;
+    std::vector<LeakageState> states =
+        leakageStates(chainSpec(), [&](const std::map<std::string, int>& inputs, const std::vector<int>& stages) {
+            asked.push_back(stages);
+            return 1.0 + inputs.at("CLK") + 10.0 * inputs.at("A") + 100.0 * stages[0] + 1000.0 * stages[1];
+        });
+    CHECK_EQ(asked.size(), 16u);
+    CHECK_EQ(states.size(), 8u);
+    CHECK_EQ(states[0].when, std::string("!CLK&!A&!Q"));
+    CHECK(near(states[0].power, 51, 1e-12));
+    CHECK_EQ(states[7].when, std::string("CLK&A&Q"));
+    CHECK(near(states[7].power, 1062, 1e-12));
+
+    // one flop keeps its own states, the output's level alone
+    std::vector<LeakageState> single = leakageStates(standInSpec(), [](const std::map<std::string, int>&,
+                                                                       const std::vector<int>& stages) {
+        return double(stages.size());
+    });
+    CHECK_EQ(single.size(), 12u);
+    for (const LeakageState& state : single) CHECK(near(state.power, 1, 1e-12));
+}
+
+TEST(chain_view_has_a_group_a_stage_and_the_last_as_output) {
+    FlopSpec spec = chainSpec();
+    FlopGrid grid = standInGrid();
+    FlopTables tables;
+    EdgeGrid edges(grid.slews.size(), std::vector<EdgePoint>(grid.loads.size(), EdgePoint{0.3, 0.03, 0.01}));
+    tables.clockRise = tables.clockFall = edges;
+    Table constraint = constraintTable(grid.constraintSlews, [](double, double, std::optional<double>) { return 0.4; });
+    tables.setupRise = tables.setupFall = constraint;
+    tables.holdRise = tables.holdFall = constraint;
+    Table pulse = pulseTable(grid.constraintSlews, [](double, int, std::optional<double>) { return 0.2; });
+    tables.clockHigh = tables.clockLow = pulse;
+    Table power{grid.slews, {}, {std::vector<double>(grid.slews.size(), 0.001)}};
+    tables.inputPower["CLK"] = {{"", power, power}};
+    tables.inputPower["A"] = {{"!CLK", power, power}, {"CLK", power, power}};
+    tables.capacitance["CLK"] = {0.002, 0.002};
+    tables.capacitance["A"] = {0.01, 0.01};
+    tables.leakage = {{"!CLK&!A&!Q", 0.01}};
+
+    CellView view = flopView(spec, grid, tables, 55.0528);
+    CHECK(view.flop && view.flop->stages == 2 && view.flop->nextState == "A" && view.flop->clear.empty());
+    CHECK_EQ(view.outputs.size(), 1u);
+    CHECK_EQ(view.outputs[0].function, std::string("IQ2"));
+    CHECK_EQ(view.outputs[0].timing.size(), 1u);
+    CHECK_EQ(view.inputs.size(), 2u);
+    CHECK_EQ(view.inputs[0].name, std::string("A"));
+    CHECK_EQ(view.inputs[0].constraints.size(), 2u);
+    CHECK(view.inputs[1].clock && view.inputs[1].pulseWidths.size() == 1);
+
+    LibraryView library;
+    library.name = "standin__tt_025C_1v80";
+    library.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    library.cells = {view};
+    CHECK(renderLiberty(library).find("ff (\"IQ2\",\"IQ2N\")") != std::string::npos);
+}
+
+TEST(chain_without_its_watched_net_fails_the_task) {
+    fs::path folder = scratch("no_watched_net");
+    FlopSpec spec = chainSpec();
+    DeckSetting setting{kCases + "/no_models.lib", kCases + "/sync_without_q1.spice",
+                        {"A", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"}};
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    FlopTables tables;
+    std::vector<Task> tasks = flopTasks(spec, corner, setting, folder.string(), "ngspice", tables);
+    std::vector<Task> setup;
+    for (const Task& task : tasks)
+        if (task.name == "tt_025C_1v80/standin_sync2/setup") setup.push_back(task);
+    CHECK_EQ(setup.size(), 1u);
+    CHECK_THROWS(std::runtime_error, runTasks(setup, 1), "tt_025C_1v80/standin_sync2/setup",
+                 "setup, data rising, clock slew 0.01 ns", "no such vector xdut.q1",
+                 "standin_sync2 has no net q1 to watch");
 }
 
 // sessions

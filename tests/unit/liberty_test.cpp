@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -209,6 +210,20 @@ InputPin& pinNamed(CellView& cell, const std::string& name) {
     for (InputPin& pin : cell.inputs)
         if (pin.name == name) return pin;
     throw std::logic_error("no input pin " + name);
+}
+
+// the flop as a two-stage synchroniser: no clear, A for D, and Q from the second stage
+CellView probeSync() {
+    CellView cell = probeFlop();
+    cell.name = "fostr__probe_sync2";
+    cell.flop = Flop{"CLK", "A", "", 2};
+    cell.inputs.pop_back();
+    pinNamed(cell, "D").name = "A";
+    cell.outputs[0].function = "IQ2";
+    cell.outputs[0].timing.pop_back();
+    cell.outputs[0].power.pop_back();
+    cell.leakage = {{"!CLK&!A&!Q", 0.0154627}, {"CLK&A&Q", 0.0137594}};
+    return cell;
 }
 
 // the lines of the first group opened by head, up to its closing brace
@@ -569,6 +584,54 @@ TEST(flop_without_clear_has_no_clear_line) {
                  "            next_state : \"D\";",
                  "        }",
              });
+}
+
+TEST(chained_flop_writes_a_group_a_stage) {
+    const std::string text = renderLiberty(library({probeSync()}));
+    const std::vector<std::string> cell = group(text, "    cell (\"fostr__probe_sync2\") {");
+    auto first = std::find(cell.begin(), cell.end(), "        cell_leakage_power : 0.0146110500;");
+    auto last = std::find(cell.begin(), cell.end(), "        pg_pin (\"VGND\") {");
+    CHECK(first != cell.end() && last != cell.end());
+    if (first == cell.end() || last == cell.end()) return;
+    CHECK_EQ(std::vector<std::string>(first + 1, last), std::vector<std::string>{
+                                                            "        ff (\"IQ1\",\"IQ1N\") {",
+                                                            "            clocked_on : \"CLK\";",
+                                                            "            next_state : \"A\";",
+                                                            "        }",
+                                                            "        ff (\"IQ2\",\"IQ2N\") {",
+                                                            "            clocked_on : \"CLK\";",
+                                                            "            next_state : \"IQ1\";",
+                                                            "        }",
+                                                        });
+    CHECK(hasLine(text, "            function : \"IQ2\";"));
+    CHECK(!mentions(cell, "IQ_N"));
+    CHECK(mentions(group(text, "        pin (\"A\") {"), "timing_type : \"setup_rising\";"));
+    CHECK(mentions(group(text, "        pin (\"A\") {"), "timing_type : \"hold_rising\";"));
+    CHECK(mentions(group(text, "        pin (\"CLK\") {"), "timing_type : \"min_pulse_width\";"));
+    CHECK(mentions(group(text, "        pin (\"Q\") {"), "timing_type : \"rising_edge\";"));
+
+    // a third stage with a clear, which every stage takes
+    CellView reset = probeSync();
+    reset.flop = Flop{"CLK", "A", "!RESET_B", 3};
+    reset.inputs.push_back(probeFlop().inputs.back());
+    const std::vector<std::string> third = group(renderLiberty(library({reset})), "        ff (\"IQ3\",\"IQ3N\") {");
+    CHECK_EQ(third, std::vector<std::string>{
+                        "        ff (\"IQ3\",\"IQ3N\") {",
+                        "            clear : \"!RESET_B\";",
+                        "            clocked_on : \"CLK\";",
+                        "            next_state : \"IQ2\";",
+                        "        }",
+                    });
+    CHECK(mentions(group(renderLiberty(library({reset})), "        ff (\"IQ1\",\"IQ1N\") {"), "clear : \"!RESET_B\";"));
+}
+
+TEST(flop_without_a_stage_refused) {
+    CellView cell = probeSync();
+    cell.flop->stages = 0;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "fostr__probe_sync2", "ff",
+                 "0 stages, where one or more are needed");
+    cell.flop->stages = -1;
+    CHECK_THROWS(std::invalid_argument, renderLiberty(library({cell})), "-1 stages");
 }
 
 TEST(negative_constraint_values_written) {

@@ -27,9 +27,23 @@ std::string readText(const fs::path& path) {
     return text.str();
 }
 
-double drawnArea(const CellSpec& spec) {
+// a given area is taken only for a cell that has none of its own, so that it cannot hide a drawn one
+double drawnArea(const CellSpec& spec, const Setting& setting) {
+    auto given = setting.areas.find(spec.name);
+    std::unique_ptr<Cell> cell;
+    if (spec.area <= 0) {
+        try {
+            cell = cells::makeCell(spec.name);
+        } catch (const std::invalid_argument& error) {
+            if (given != setting.areas.end()) return given->second;
+            throw CharacterisationError(std::string(error.what()) + ", so the area of " + spec.name +
+                                        " is unknown; a run on its schematic must give it with --area");
+        }
+    }
+    if (given != setting.areas.end())
+        throw CharacterisationError(spec.name + " has an area of its own, so --area cannot give it one");
     if (spec.area > 0) return spec.area;
-    const Rect& box = cells::makeCell(spec.name)->boundary();
+    const Rect& box = cell->boundary();
     return double(box.width()) * double(box.height()) / 1e6;
 }
 
@@ -62,6 +76,7 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
     std::vector<Job> jobs;
     std::vector<Task> tasks;
     std::vector<std::vector<CellJobs>> plan(setting.corners.size());
+    std::map<std::string, double> areas;
     std::vector<std::unique_ptr<FlopTables>> flops;
     fs::path root = fs::absolute(setting.build);
     fs::path extracted = setting.extracted.empty() ? root / "extracted" : fs::absolute(setting.extracted);
@@ -71,6 +86,7 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
         const Corner& corner = setting.corners[c];
         for (const std::string& name : cellNames) {
             const CellSpec& spec = cellSpec(name);
+            if (!areas.count(name)) areas[name] = drawnArea(spec, setting);
             fs::path netlist = extracted / (name + ".spice");
             DeckSetting deck{setting.modelLibrary, netlist.string(), subcircuitPorts(readText(netlist), name)};
             fs::path folder = root / "characterise" / corner.name / name;
@@ -136,12 +152,12 @@ Outcome characterise(const std::vector<std::string>& cellNames, const Setting& s
             const CellSpec& spec = *cellJobs.spec;
             if (cellJobs.flop) {
                 library.cells.push_back(
-                    flopView(*spec.flop, flopGrid(corner.process), *cellJobs.flop, drawnArea(spec)));
+                    flopView(*spec.flop, flopGrid(corner.process), *cellJobs.flop, areas.at(spec.name)));
                 continue;
             }
             CellView view;
             view.name = spec.name;
-            view.area = drawnArea(spec);
+            view.area = areas.at(spec.name);
 
             auto runOf = [&](const EdgeJob& edge) {
                 return EdgeRun{&measurementsOf(edge.job), outcome.runs[edge.job].log, corner.vdd, edge.arc.inputRises,

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -17,6 +18,8 @@ struct Setting {
     std::string library = "fostr";  // each library is named LIBRARY__CORNER
     int workers = 1;
     std::string ngspice = "ngspice";
+    // um2 by cell, for a run on the schematic of a cell whose layout has no generator yet
+    std::map<std::string, double> areas;
 };
 
 struct Outcome {

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -19,7 +20,7 @@ using namespace fostr::characterise;
 
 int usage() {
     std::cerr << "usage: fostr-characterise [--build DIR] [--extracted DIR] [--source DIR] [--jobs N] [--corner NAME]...\n"
-                 "                          [--library PREFIX] [--no-verilog] CELL ...\n";
+                 "                          [--library PREFIX] [--area CELL=UM2]... [--no-verilog] CELL ...\n";
     return 2;
 }
 
@@ -58,13 +59,23 @@ int main(int argc, char** argv) {
         if (argument == "--no-verilog") {
             verilog = false;
         } else if (argument == "--build" || argument == "--source" || argument == "--jobs" || argument == "--extracted" ||
-                   argument == "--corner" || argument == "--library") {
+                   argument == "--corner" || argument == "--library" || argument == "--area") {
             if (++i >= argc) return usage();
             if (argument == "--build") setting.build = argv[i];
             if (argument == "--extracted") setting.extracted = argv[i];
             if (argument == "--corner") corners.push_back(argv[i]);
             if (argument == "--library") setting.library = argv[i];
             if (argument == "--source") source = argv[i];
+            if (argument == "--area") {
+                std::string given = argv[i];
+                std::size_t equals = given.find('=');
+                if (equals == std::string::npos || equals == 0) return usage();
+                char* end = nullptr;
+                double area = std::strtod(given.c_str() + equals + 1, &end);
+                if (end == given.c_str() + equals + 1 || *end != '\0' || !std::isfinite(area) || !(area > 0))
+                    return usage();
+                setting.areas[given.substr(0, equals)] = area;
+            }
             if (argument == "--jobs") {
                 char* end = nullptr;
                 long count = std::strtol(argv[i], &end, 10);

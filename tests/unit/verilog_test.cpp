@@ -70,6 +70,58 @@ LibraryView fast() { return corner("ff_n40C_1v95", 0.1, 0.15); }
 LibraryView typical() { return corner("tt_025C_1v80", 0.2, 0.25); }
 LibraryView slow() { return corner("ss_100C_1v60", 0.4, 0.45); }
 
+// 3 by 3 constraint tables, base + i / 100 + j / 1000, and pulse widths base + i / 100
+Table constraint(double base) { return grid(3, 3, base); }
+
+Table pulse(double base) {
+    Table table;
+    table.index1 = {0.01, 0.5, 1.5};
+    table.values = {{base, base + 0.01, base + 0.02}};
+    return table;
+}
+
+InputPin inputPin(const std::string& name, double capacitance) {
+    InputPin pin;
+    pin.name = name;
+    pin.riseCapacitance = pin.fallCapacitance = capacitance;
+    pin.maxTransition = 1.5;
+    return pin;
+}
+
+// a two-stage synchroniser whose every figure moves by step from one corner to the next
+LibraryView syncCorner(const std::string& name, double step) {
+    InputPin data = inputPin("A", 0.01);
+    data.constraints = {{"CLK", "setup_rising", constraint(0.4 + step), constraint(0.3 + step)},
+                        {"CLK", "hold_rising", constraint(-0.2 - step), constraint(-0.1 - step)}};
+    InputPin clock = inputPin("CLK", 0.002);
+    clock.clock = true;
+    clock.pulseWidths = {{"Q", pulse(0.15 + step), pulse(0.25 + step)}};
+
+    TimingArc clocked = arc("CLK", 7, 7, 0.3 + step, 0.35 + step);
+    clocked.sense = "non_unate";
+    clocked.type = "rising_edge";
+
+    CellView cell;
+    cell.name = "fostr__probe_sync2";
+    cell.flop = Flop{"CLK", "A", "", 2};
+    cell.leakage = {{"", 0.001}};
+    cell.inputs = {data, clock};
+    OutputPin output{"Q", "IQ2", 0.2, 1.5, {clocked}, {}};
+    cell.outputs.push_back(output);
+
+    LibraryView library = corner(name, 0.2, 0.25);
+    library.cells.push_back(cell);
+    return library;
+}
+
+LibraryView syncFast() { return syncCorner("ff_n40C_1v95", 0); }
+LibraryView syncTypical() { return syncCorner("tt_025C_1v80", 0.1); }
+LibraryView syncSlow() { return syncCorner("ss_100C_1v60", 0.3); }
+
+CellView& syncOf(LibraryView& library) { return library.cells.back(); }
+
+const char* const kSync = "fostr__probe_sync2";
+
 TimingArc& arcOf(LibraryView& library, std::size_t index) { return library.cells[1].outputs[0].timing[index]; }
 
 const char* const kCell = "fostr__probe_nand2";
@@ -228,6 +280,189 @@ TEST(unreadable_table_refused) {
     arcOf(broken, 0).cellFall.values[0][0] = std::numeric_limits<double>::quiet_NaN();
     CHECK_THROWS(std::invalid_argument, specifyDelays(kCell, broken, typical(), slow()), kCell,
                  "fostr__ff_n40C_1v95", "timing from A", "cell_fall", "not a finite number");
+}
+
+TEST(clocked_delays_take_middle_entry) {
+    std::vector<PathDelay> delays = clockedDelays(kSync, syncFast(), syncTypical(), syncSlow());
+    CHECK_EQ(delays.size(), std::size_t{1});
+    if (delays.empty()) return;
+    CHECK_EQ(delays[0].input, std::string("CLK"));
+    CHECK_EQ(delays[0].output, std::string("Q"));
+    CHECK_EQ(delays[0].edge, std::string("posedge"));
+    CHECK_EQ(delays[0].data, std::string("A"));
+    near(delays[0].rise[0], 0.333, __LINE__);
+    near(delays[0].rise[1], 0.433, __LINE__);
+    near(delays[0].rise[2], 0.633, __LINE__);
+    near(delays[0].fall[0], 0.383, __LINE__);
+    near(delays[0].fall[2], 0.683, __LINE__);
+
+    // no combinational path, and no clocked path in a combinational cell
+    CHECK(specifyDelays(kSync, syncFast(), syncTypical(), syncSlow()).empty());
+    CHECK(clockedDelays(kCell, fast(), typical(), slow()).empty());
+}
+
+TEST(clocked_delays_refused_without_the_data) {
+    LibraryView plain = syncTypical();
+    syncOf(plain).flop.reset();
+    CHECK_THROWS(std::invalid_argument, clockedDelays(kSync, syncFast(), plain, syncSlow()), kSync, "CLK to Q",
+                 "ff group whose next_state is a pin");
+    syncOf(plain).flop = Flop{"CLK", "(A&B)", "", 1};
+    CHECK_THROWS(std::invalid_argument, clockedDelays(kSync, syncFast(), plain, syncSlow()), kSync,
+                 "ff group whose next_state is a pin");
+
+    LibraryView falling = syncSlow();
+    syncOf(falling).outputs[0].timing[0].type = "falling_edge";
+    CHECK_THROWS(std::invalid_argument, clockedDelays(kSync, syncFast(), syncTypical(), falling), kSync, "CLK to Q",
+                 "missing from library fostr__ss_100C_1v60");
+}
+
+TEST(timing_checks_take_middle_entry) {
+    std::vector<TimingCheck> checks = timingChecks(kSync, syncFast(), syncTypical(), syncSlow());
+    CHECK_EQ(checks.size(), std::size_t{4});
+    if (checks.size() != 4) return;
+    CHECK_EQ(checks[0].task, std::string("$setuphold"));
+    CHECK_EQ(checks[0].reference, std::string("posedge CLK"));
+    CHECK_EQ(checks[0].data, std::string("posedge A"));
+    near(checks[0].first[0], 0.411, __LINE__);
+    near(checks[0].first[1], 0.511, __LINE__);
+    near(checks[0].first[2], 0.711, __LINE__);
+    near(checks[0].second[0], -0.189, __LINE__);
+    near(checks[0].second[2], -0.489, __LINE__);
+    CHECK_EQ(checks[1].data, std::string("negedge A"));
+    near(checks[1].first[1], 0.411, __LINE__);
+    near(checks[1].second[1], -0.189, __LINE__);
+    CHECK_EQ(checks[2].task, std::string("$width"));
+    CHECK_EQ(checks[2].reference, std::string("posedge CLK"));
+    CHECK(checks[2].data.empty());
+    near(checks[2].first[0], 0.16, __LINE__);
+    near(checks[2].first[2], 0.46, __LINE__);
+    CHECK_EQ(checks[3].reference, std::string("negedge CLK"));
+    near(checks[3].first[1], 0.36, __LINE__);
+
+    // the corners' slots follow the arguments
+    checks = timingChecks(kSync, syncSlow(), syncTypical(), syncFast());
+    near(checks[0].first[0], 0.711, __LINE__);
+    near(checks[0].first[2], 0.411, __LINE__);
+    CHECK(timingChecks(kCell, fast(), typical(), slow()).empty());
+}
+
+TEST(timing_checks_of_clear_pulses_and_one_edge) {
+    LibraryView libraries[3] = {syncFast(), syncTypical(), syncSlow()};
+    for (LibraryView& library : libraries) {
+        InputPin reset = inputPin("RESET_B", 0.003);
+        reset.constraints = {{"CLK", "recovery_rising", constraint(-0.2), {}}, {"CLK", "removal_rising", constraint(0.5), {}}};
+        reset.pulseWidths = {{"Q", {}, pulse(0.3)}};
+        syncOf(library).inputs.push_back(reset);
+        syncOf(library).inputs[0].constraints[0].fallConstraint = {};
+        syncOf(library).inputs[0].constraints[1].fallConstraint = {};
+    }
+    std::vector<TimingCheck> checks = timingChecks(kSync, libraries[0], libraries[1], libraries[2]);
+    CHECK_EQ(checks.size(), std::size_t{5});
+    if (checks.size() != 5) return;
+    CHECK_EQ(checks[0].data, std::string("posedge A"));
+    CHECK_EQ(checks[3].task, std::string("$recrem"));
+    CHECK_EQ(checks[3].reference, std::string("posedge RESET_B"));
+    CHECK_EQ(checks[3].data, std::string("posedge CLK"));
+    near(checks[3].first[1], -0.189, __LINE__);
+    near(checks[3].second[1], 0.511, __LINE__);
+    CHECK_EQ(checks[4].reference, std::string("negedge RESET_B"));
+    near(checks[4].first[1], 0.31, __LINE__);
+}
+
+TEST(timing_checks_refused_when_incomplete) {
+    LibraryView lone = syncTypical();
+    syncOf(lone).inputs[0].constraints.pop_back();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), lone, syncSlow()), kSync,
+                 "pin A: setup_rising from CLK has no hold_rising");
+
+    lone = syncTypical();
+    syncOf(lone).inputs[0].constraints.erase(syncOf(lone).inputs[0].constraints.begin());
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), lone, syncSlow()), kSync,
+                 "hold_rising from CLK has no setup_rising");
+
+    LibraryView odd = syncTypical();
+    syncOf(odd).inputs[0].constraints[0].type = "nochange_high_high";
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), odd, syncSlow()), kSync,
+                 "nochange_high_high from CLK is no constraint that a timing check can hold");
+
+    LibraryView lacking = syncSlow();
+    syncOf(lacking).inputs[0].constraints.pop_back();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), syncTypical(), lacking), kSync,
+                 "hold_rising of A from CLK is missing from library fostr__ss_100C_1v60");
+
+    lacking = syncFast();
+    syncOf(lacking).inputs[1].pulseWidths.clear();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, lacking, syncTypical(), syncSlow()), kSync,
+                 "min_pulse_width of CLK is missing from library fostr__ff_n40C_1v95");
+
+    lacking = syncFast();
+    syncOf(lacking).inputs.pop_back();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, lacking, syncTypical(), syncSlow()), kSync,
+                 "pin CLK is missing from library fostr__ff_n40C_1v95");
+
+    LibraryView extra = syncSlow();
+    syncOf(extra).inputs[0].constraints[0].relatedPin = "CLK2";
+    syncOf(extra).inputs[0].constraints[1].relatedPin = "CLK2";
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), syncTypical(), extra), kSync,
+                 "missing from library fostr__ss_100C_1v60");
+
+    LibraryView broken = syncFast();
+    syncOf(broken).inputs[1].pulseWidths[0].riseConstraint.values[0].pop_back();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, broken, syncTypical(), syncSlow()), kSync,
+                 "fostr__ff_n40C_1v95", "min_pulse_width, rise_constraint", "row 0 holds 2 values for 3 entries");
+
+    broken = syncSlow();
+    syncOf(broken).inputs[0].constraints[1].riseConstraint.values[1][1] = std::numeric_limits<double>::quiet_NaN();
+    CHECK_THROWS(std::invalid_argument, timingChecks(kSync, syncFast(), syncTypical(), broken), kSync,
+                 "fostr__ss_100C_1v60", "hold_rising, rise_constraint", "not a finite number");
+}
+
+TEST(render_synchroniser_source) {
+    const std::string source = check::readFile(FOSTR_SOURCE_DIR "/cells/fostr__schmitt_sync2_1.v");
+    const std::string expected =
+        check::readFile(FOSTR_SOURCE_DIR "/tests/cases/characterise/fostr__schmitt_sync2_1.v");
+    PathDelay path{"CLK", "Q", {0.2731, 0.3702, 0.5894}, {0.2655, 0.3614, 0.5733}, "posedge", "A"};
+    std::vector<TimingCheck> checks = {
+        {"$setuphold", "posedge CLK", "posedge A", {0.3012, 0.4197, 0.7355}, {-0.2214, -0.3058, -0.5349}},
+        {"$setuphold", "posedge CLK", "negedge A", {0.2688, 0.3741, 0.6553}, {-0.1807, -0.2499, -0.4371}},
+        {"$width", "posedge CLK", "", {0.1402, 0.1963, 0.3318}, {}},
+        {"$width", "negedge CLK", "", {0.1877, 0.2576, 0.4302}, {}},
+    };
+    CHECK_LINES(renderVerilog(source, {path},
+                              "generated by fostr-characterise from cells/fostr__schmitt_sync2_1.v; do not edit",
+                              checks),
+                expected);
+}
+
+TEST(render_of_unusable_checks_refused) {
+    PathDelay path{"CLK", "Q", {1, 2, 3}, {4, 5, 6}, "posedge", "A"};
+    TimingCheck check{"$setuphold", "posedge CLK", "posedge A", {1, 2, 3}, {-1, -2, -3}};
+    CHECK(renderVerilog(kSource, {path}, "note", {check}).find("$setuphold(posedge CLK, posedge A, "
+                                                              "1.0000:2.0000:3.0000, -1.0000:-2.0000:-3.0000);") !=
+          std::string::npos);
+
+    TimingCheck broken = check;
+    broken.second[2] = std::numeric_limits<double>::infinity();
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {path}, "note", {broken}), "$setuphold on posedge CLK",
+                 "not a finite number");
+    broken = check;
+    broken.data.clear();
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {path}, "note", {broken}), "has no data event");
+    broken = {"$width", "posedge CLK", "posedge A", {1, 2, 3}, {}};
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {path}, "note", {broken}), "has a data event");
+    broken = {"$period", "posedge CLK", "", {1, 2, 3}, {}};
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {path}, "note", {broken}),
+                 "$period is not $setuphold, $recrem or $width");
+
+    PathDelay odd = path;
+    odd.edge = "anyedge";
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {odd}, "note"), "CLK to Q", "edge anyedge");
+    odd = path;
+    odd.data = "";
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {odd}, "note"), "CLK to Q", "names no data pin");
+
+    // checks alone make no specify block
+    CHECK_THROWS(std::invalid_argument, renderVerilog(kSource, {}, "note", {check}), "no path delays");
 }
 
 TEST(render_inserts_block) {

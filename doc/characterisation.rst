@@ -74,7 +74,9 @@ The Schmitt input's slews run to 50 ns, because the cells exist for slow edges. 
 Views
 -----
 
-Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same units, 50% delay and 20%/80% slew thresholds, ``pg_pin`` groups and ``voltage_map``, 7 by 7 delay, transition and internal-power tables, pin capacitances, leakage per state with ``cell_leakage_power`` as their mean, and the area of the generator's drawing, which is the LEF's. The Verilog model is the hand-written function in ``cells/CELL.v`` with a ``specify`` block added. Each delay is written as min:typ:max from the ff, tt and ss libraries at the middle entry of the table (``index_1[3]``, ``index_2[3]``, a slew of 0.7071 ns into 4.743 fF). The tool writes ``build/lib`` and ``build/verilog``. ``make views`` rebuilds them and copies them (and the LEF) into ``lib/``, ``verilog/`` and ``lef/``, where ``signoff``'s ``[[rebuilt]]`` pairs compare them with every new build.
+Each Liberty file is laid out as the kit's ``sky130_fd_sc_hd`` Liberty: the same units, 50% delay and 20%/80% slew thresholds, ``pg_pin`` groups and ``voltage_map``, 7 by 7 delay, transition and internal-power tables, pin capacitances, leakage per state with ``cell_leakage_power`` as their mean, and the area of the generator's drawing, which is the LEF's. The Verilog model is the hand-written function in ``cells/CELL.v`` with a ``specify`` block added. Each delay is written as min:typ:max from the ff, tt and ss libraries at the middle entry of the table (``index_1[3]``, ``index_2[3]``, a slew of 0.7071 ns into 4.743 fF). A flip-flop's clock-to-Q arc becomes an edge-sensitive path such as ``(posedge CLK => (Q +: A))``, whose data is the ``next_state`` of its first ``ff`` group. Its constraints become timing checks, each limit taken as min:typ:max at the middle entry of its table (``index_1[1]``, ``index_2[1]`` of a 3 by 3 table, and ``index_1[1]`` of a pulse table): ``$setuphold`` for each edge of the data pin, ``$recrem`` for a clear and ``$width`` for each clock or clear pulse. The tool writes ``build/lib`` and ``build/verilog``. ``make views`` rebuilds them and copies them (and the LEF) into ``lib/``, ``verilog/`` and ``lef/``, where ``signoff``'s ``[[rebuilt]]`` pairs compare them with every new build.
+
+Icarus Verilog warns "Choosing typ expression" at every min:typ:max triple unless ``-T`` picks one, so the models are compiled with ``-Ttyp``. With ``-gspecify``, Icarus 13.0 also warns "Timing checks are not supported" at every timing check. Yosys reads the models without a warning, but with ``read_verilog -specify`` it refuses ``$width`` with two arguments.
 
 fostr__schmitt_inv_1
 --------------------
@@ -276,6 +278,31 @@ Each search is a bisection that stops when its bracket is 1 ps wide and may run 
 
 Q is watched to the end of every transient, never stopped at its first crossing. The transient runs on past the pushed-out limit by twice the reference's delay and transition and 0.2 ns, and a removal or RESET_B pulse, whose failure shows only when a latch left hovering resolves, is watched ten times that and 1 ns. Q must then be within 10% of VDD of a rail and must not have crossed VDD/2 in the last tenth of the window. A transient that misses this is run once more with a window five times as long, and if Q has still not settled the flip-flop is left metastable, and the run fails with the task, grid point and offset named.
 
+Chains
+~~~~~~
+
+A synchroniser is a chain of flip-flops on one clock, each of which stores the one before it, and its output is the last flop's. The set-up gives the number of stages and the net of the first flop's output inside the cell, which the deck reads as ``v(xdut.q1)``. The Liberty has one ``ff`` group a stage, ``ff ("IQ1","IQ1N")`` with ``next_state : "A"`` and ``ff ("IQ2","IQ2N")`` with ``next_state : "IQ1"``, and Q's function is ``IQ2``. The setup and hold arcs are on A, and the clock-to-Q arc is the last flop's. A netlist without the watched net fails every task with ngspice's ``no such vector xdut.q1`` and the name of the net.
+
+A chain is loaded by one clock pulse a flop, 3 ns apart, with A set 1.25 ns ahead of each pulse after the first, so the last flop's level goes in first. A clock that must end high stays high after the last pulse's rise, because a further rising edge would move every flop on by one. The first flop's output and Q are both checked at the end of the prelude, because the operating point leaves an unclocked latch of the chain at mid-rail. A cell without a clear has no ``clear`` or ``clear_constraints`` task, so ``fostr__schmitt_sync2_1`` runs five tasks a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - In a chain
+   * - Setup and hold
+     - bisected on the first flop's own output over one clock edge, with every flop at the same level, by the 10% push-out and the wrong-value criterion of a single flop
+   * - Clock to Q
+     - the first flop at 1, Q at 0 and A at 0 before the measured edges, so that Q rises on the first clock edge and falls on the second without a data edge between them
+   * - Clock pulses
+     - the flops at alternate levels with A at the inverse of the first, so that every flop switches on the pulse. Both the first flop's output and Q must end at their new levels, each pushed out by at most 10% of its own reference delay, so the width is that of the slower flop.
+   * - Energy of an input
+     - every flop at the level of the data, so that no output moves
+   * - Leakage
+     - the eight states of CLK, A and Q, each the mean of its two states of the first flop, because a ``when`` can name pins only
+
+The cold brackets of a single flop are kept. The Schmitt stage in A's path delays the first flop's data by hundreds of picoseconds, more at slow A slews, so A's setup grows and its hold falls below zero along each row. A search that starts from its neighbour reaches such a value by widening its bracket, as TR3 describes.
+
 Kit reference
 ~~~~~~~~~~~~~
 
@@ -328,4 +355,4 @@ At 1.6 V the ss devices are slower cold than hot: the kit's ``dfrtp_1`` setup at
 Limits
 ------
 
-Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``. The flip-flop arcs are written for a cell whose data reaches Q on one clock edge. The synchronisers, whose Q follows two or three edges and whose setup and hold are taken at the first flop's own output (DR6), need that extension, and the Verilog writer does not yet write timing checks (``$setuphold``, ``$recrem``, ``$width``) for flip-flops.
+Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``. The area of a cell comes from its generator's drawing, or from the set-up for a kit cell. ``fostr__schmitt_sync2_1`` has no generator yet, so it can only be characterised from its schematic, and such a run must give its area with ``--area fostr__schmitt_sync2_1=UM2``. The tool refuses ``--area`` for a cell that has an area of its own. The three-flop synchroniser with reset has no set-up yet.

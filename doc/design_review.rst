@@ -43,7 +43,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - A constraint bisection that watches Q of a three-flop synchroniser needs three clock periods a run, about 17 to 23 minutes on 2 cores, while the stage budgets already add up to 56 of 60 minutes.
      - breaks the 60-minute CI
      - Bisect on the first flop's own output over one clock edge, and time a synchroniser job on 2 cores before the cell enters CI.
-     - The characteriser's constraint bisection watches the output of a flip-flop whose data reaches it on one clock edge, and is timed on the kit's ``dfrtp_1`` at three corners on 2 cores in ``doc/build.rst`` (see CH1 and TR4). Watching the first flop's own output of a chained cell, the constraint bench and the timing of a synchroniser job come with the first synchroniser.
+     - The characteriser's constraint bisection watches the output of a flip-flop whose data reaches it on one clock edge, and is timed on the kit's ``dfrtp_1`` at three corners on 2 cores in ``doc/build.rst`` (see CH1 and TR4). In a chain it watches the first flop's own output over one clock edge (``doc/characterisation.rst``), with the unit tests ``chain_setup_and_hold_are_the_first_flops`` and ``chain_pulse_widths_are_the_slower_flops_in_either_order`` of ``tests/unit/flop_test.cpp``. The timing of a synchroniser job on 2 cores comes with the drawn ``fostr__schmitt_sync2_1``.
    * - DR7
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal

@@ -2,13 +2,13 @@
 
 Fostr is a SKY130 standard-cell library for a sensor front end that brings eight asynchronous, slow-edged and noisy lines into a 1.8 V clock domain. Its cells condition each line with a CMOS Schmitt input and synchronise it, with equal rise and fall delay on slow edges. They sit in `sky130_fd_sc_hd` rows, abut the kit's cells and are placed and routed with them.
 
-Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice. It also writes the clock, clear, setup, hold, recovery, removal and pulse-width arcs of flip-flops, which are checked on the kit's own `sky130_fd_sc_hd__dfrtp_1` until the library has a flip-flop of its own.
+Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice. It also writes the clock, clear, setup, hold, recovery, removal and pulse-width arcs of flip-flops and of chains of them, which are checked on the kit's own `sky130_fd_sc_hd__dfrtp_1` until the library has a flip-flop of its own.
 
 | Cell | Function | State |
 |---|---|---|
 | `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn at 9 sites, Liberty at tt, ss and ff; re-sized for the runt band, which is at most 0.34 mV except 1.92 mV at ss 100 C, while its window misses four rows at fs and over temperature by up to 10 mV and its stepped check and noise count miss at one corner each (pending) |
 | `fostr__schmitt_buf_1` | Schmitt buffer, X = A | drawn at 11 sites, Liberty at tt, ss and ff; runt band at X within 1 mV at every point; one output edge per noisy input edge at four corners and three at ss 100 C, where `sky130_fd_sc_hd__buf_1` gives 25 to 43; its window and skew miss five rows at fs and over temperature, as the inverter's does (pending) |
-| `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | not built |
+| `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | not drawn; its schematic is characterised into Liberty and Verilog with setup and hold at the first flop (doc/characterisation.rst) |
 | `fostr__schmitt_sync3r_1` | three-flop synchroniser with reset, double height | not built |
 | `fostr__mhdff_1` | metastability-hardened flip-flop | not built |
 

@@ -151,7 +151,7 @@ public:
 
 private:
     struct PulseStart {
-        int output, clockLevel, dataLevel;  // output: the watched net's
+        int output, clockLevel, dataLevel;  // output is the watched net's level at the start
         int expected;     // the watched net's level at the end
         bool answersEnd;  // the output answers the pulse's last edge
         bool late;

@@ -2,7 +2,7 @@
 
 Fostr is a SKY130 standard-cell library for a sensor front end that brings eight asynchronous, slow-edged and noisy lines into a 1.8 V clock domain. Its cells condition each line with a CMOS Schmitt input and synchronise it, with equal rise and fall delay on slow edges. They sit in `sky130_fd_sc_hd` rows, abut the kit's cells and are placed and routed with them.
 
-Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice. It also writes the clock, clear, setup, hold, recovery, removal and pulse-width arcs of flip-flops and of chains of them, which are checked on the kit's own `sky130_fd_sc_hd__dfrtp_1` until the library has a flip-flop of its own.
+Every cell is generated from C++17 source by the project's own geometry core, which writes GDS, Magic `.mag` and LEF. Schematics and the Verilog functions in `cells/` are written by hand, never taken from the layout. Liberty and the Verilog `specify` delays come from the project's own characteriser, which simulates the extracted cells with ngspice. It also writes the clock, clear, setup, hold, recovery, removal and pulse-width arcs of flip-flops, which are checked on the kit's own `sky130_fd_sc_hd__dfrtp_1` until the library has a flip-flop of its own, and those of a synchroniser's chain of flip-flops.
 
 | Cell | Function | State |
 |---|---|---|

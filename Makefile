@@ -1,4 +1,7 @@
 CELLS := fostr__schmitt_inv_1 fostr__schmitt_buf_1 fostr__schmitt_sync2_1
+# the synchroniser's RC-extracted netlist takes hours of ngspice to characterise (doc/build.rst), so a plain
+# make liberty, as CI runs it, leaves it out and make views characterises every cell
+LIBERTY_CELLS ?= fostr__schmitt_inv_1 fostr__schmitt_buf_1
 BUILD := build
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
@@ -50,7 +53,7 @@ extract: layout
 
 liberty: extract
 	$(MAKE) -C $(BUILD)/cmake -j$(JOBS) fostr-characterise
-	$(BUILD)/cmake/fostr-characterise --build $(BUILD) --jobs $(JOBS) $(CELLS)
+	$(BUILD)/cmake/fostr-characterise --build $(BUILD) --jobs $(JOBS) $(LIBERTY_CELLS)
 	touch $(CHARACTERISED)
 
 # the kit's flop, characterised from its own layout at tt into build/ only, to check the characteriser
@@ -71,7 +74,8 @@ $(KIT_LIBERTY):
 	$(MAKE) kit-reference
 
 # committed copies of views rebuilt just now, which signoff compares
-views: liberty
+views:
+	$(MAKE) liberty LIBERTY_CELLS="$(CELLS)"
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/fostr_sites.lef lef/
 	cp $(LIBERTY_CORNERS:%=$(BUILD)/lib/fostr__%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/

@@ -681,3 +681,138 @@ Cross-checks
 The noisy-edge count is made again from the waveform that ``buf_noise`` saves with ``wrdata``. At tt the Python count of the crossings of 0.9 V, split where the falling ramp starts (17 us), gave 1 and 1 for the buffer and 35 and 25 for ``buf_1``, equal to the bench's counts.
 
 The 100 ns skew is worked by hand at sf from the ``buf_hysteresis`` centre and the stage delays of ``buf_skew``'s fast edges. Rise is X rising and fall is X falling, so a negative skew means that X rises sooner than it falls. With a centre of -0.02198 of VDD, 2 x centre x 100% is -4.40%. The stage delays (258.1 ps rising, 283.9 ps falling) add -0.03% on a 100 ns ramp, for -4.42% by hand. The bench measured rise 12.87 ns and fall 15.25 ns, or -2.38%. Both have the same sign, but the difference (2.04 points, 46% of the hand value) is past the study's 30%. Measured from the quasi-static thresholds, X rose 5.14 ns after A passed V+ and fell 3.12 ns after A passed V-, against 258 ps and 284 ps on fast edges. The stage therefore takes 2.02 ns longer past V+ than past V- on the 100 ns ramp, which the fast-edge delays do not show, and this accounts for the difference. On the previous drawing the same check gave a difference of 1.27 points (20% of the hand value). The miss stands in ``signoff/pending`` as ``tests:miss:buffer_checks_skew_sf``.
+
+fostr__schmitt_sync2_1
+----------------------
+
+``fostr__schmitt_sync2_1`` brings an asynchronous line into the clock domain: Q follows A after two rising edges of CLK. A passes the buffer's Schmitt stage and output inverter onto the net ``x``, which is the first flop's data, and the first flop's output ``q1`` is the second flop's data. Both flops are master-slave flops of clocked inverters and share one clock buffer (CLK to ``clkn``, ``clkn`` to ``clkp``). The cell is double height (``doc/layout.rst``). Its schematic is ``cells/fostr__schmitt_sync2_1.spice``, and its Verilog model has the two stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A
+     - input
+     - asynchronous line, with hysteresis
+   * - CLK
+     - input
+     - clock, rising edge
+   * - Q
+     - output
+     - A after two rising edges of CLK
+   * - VPWR
+     - power
+     - supply
+   * - VGND
+     - ground
+     - ground, on both outer rails
+   * - VPB
+     - power
+     - n-well bias
+   * - VNB
+     - ground
+     - p-substrate bias
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Function
+     - n devices
+     - p devices
+   * - MN1 to MN3, MP1 to MP3
+     - Schmitt stage, output ``y``
+     - ``nfet_01v8``, as in the buffer
+     - ``pfet_01v8_hvt``, as in the buffer
+   * - MN4, MP4
+     - inverter, ``y`` to ``x``
+     - 0.52/0.15
+     - 1.0/0.15
+   * - MN5, MP5
+     - CLK to ``clkn``
+     - ``nfet_01v8_lvt`` 0.42/0.15
+     - 0.64/0.15
+   * - MN6, MP6
+     - ``clkn`` to ``clkp``, two fingers
+     - ``nfet_01v8_lvt`` 0.42/0.15
+     - 0.64/0.15
+   * - MN10 to MN20, MP10 to MP20
+     - first flop: master (``m1``, ``mb1``), slave (``s1``, ``sb1``) and output inverter to ``q1``
+     - ``nfet_01v8_lvt`` 0.42/0.15
+     - 0.64/0.15
+   * - MN30 to MN40, MP30 to MP40
+     - second flop, to Q
+     - ``nfet_01v8`` 0.42/0.15
+     - 0.64/0.15
+
+Every p device is ``pfet_01v8_hvt``, because hvtp covers the cell's whole p region (AR3). The master takes its data through a clocked inverter while CLK is low and closes its loop through a clocked inverter while CLK is high. The slave takes ``mb`` while CLK is high and closes its loop while CLK is low, and an output inverter on the slave's storage node drives the flop's output, so the next stage does not load the slave's loop. The first flop's master carries only its own loop, the input clocked inverter's drain and the slave's input gates.
+
+The first flop was sized on its settling time constant before it was drawn (RV6). ``studies/settling_probe`` runs the first flop of the schematic, with the clock buffer and the second flop's input as its load, and ``sky130_fd_sc_hd__dfrtp_1`` beside it, and fits tau to clock-to-Q against the logarithm of the data-to-clock offset (the method of the settling bench of the next issue). The figures below are from one run of ``make -C studies/settling_probe`` (14 decks, 533 s with three at a time), made on the schematic as it stood before the clock buffer's p devices were narrowed from 0.84 um to 0.64 um. Each variant sets the first flop's own widths, so only the clock's edges differ from the drawn cell. At ss 1.6 V -40 C the master's tau is 722 ps (data rising) and 598 ps (falling) with 0.64 um p devices, against 1751 ps for ``dfrtp_1``. With ``nfet_01v8`` in place of the low-threshold n devices it is 1614 ps. Wider p devices gain nothing there: 0.84 um gives 714 ps and 1.0 um 743 ps, because their capacitance grows as fast as their current near the metastable point, where the high-threshold p devices are barely on. The strip's pitch allows 0.64 um at most (``doc/layout.rst``), which is drawn. The second flop keeps standard-threshold n devices, because it sits in the lower row, whose n region also holds the Schmitt stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - First flop, master tau rise / fall (ps)
+     - First flop, slave tau rise / fall (ps)
+     - ``dfrtp_1``, master tau rise / fall (ps)
+     - ``dfrtp_1``, slave tau rise / fall (ps)
+   * - tt 1.8 V 25 C
+     - 24.4 / 20.2
+     - 23.3 / 21.7
+     - 44.8 / 44.0
+     - 49.5 / 52.1
+   * - ss 1.6 V -40 C
+     - 722 / 598
+     - 645 / 603
+     - 1751 / 1727
+     - 2536 / 2766
+
+A 100 MHz clock leaves about 5 ns of the high phase to the master and 4 ns of the low phase to the slave. At ss 1.6 V -40 C that is an exponent of about 6.9 + 6.2 = 13.1, far short of the 37 or so that ``sync2_mtbf`` (1e9 years) needs there. The row's bench is the next issue's, and the figure above says that no sizing of this topology with high-threshold p devices reaches it.
+
+The cell is 34 sites wide (15.64 um by 5.44 um, 85.082 um2). The area goal of 22 columns (55.0528 um2) is not met and stands in ``signoff/pending`` with this area.
+
+Window, noise and runts at x
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches ``sync2_hysteresis``, ``sync2_noise`` and ``sync2_runt`` are the buffer's, with CLK held low and the figures taken on ``x``, which drives only the first flop's input gates and its wiring. The window is the buffer's within 0.3 mV, because the stage and its output inverter are drawn alike. The table is from ``signoff sim signoff/fostr.toml sync2_hysteresis`` on the RC-extracted cell at commit e0778b9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V+ (of VDD)
+     - V- (of VDD)
+     - Width (V)
+     - Centre (of VDD)
+   * - tt_025C_1v80
+     - 0.5934
+     - 0.4171
+     - 0.3173
+     - +0.0053
+   * - ss_100C_1v60
+     - 0.5945
+     - 0.4271
+     - 0.2677
+     - +0.0108
+   * - ff_n40C_1v95
+     - 0.5893
+     - 0.4150
+     - 0.3399
+     - +0.0021
+   * - sf_025C_1v80
+     - 0.5773
+     - 0.3786
+     - 0.3576
+     - -0.0220
+   * - fs_025C_1v80
+     - 0.6115
+     - 0.4592
+     - 0.2743
+     - +0.0354
+
+The rows that miss are the buffer's: ``sync2_centre`` at fs (+0.0354 of VDD), ``sync2_vminus_temp`` (0.3431 of VDD at ss -40 C and 0.3471 at sf -40 C), ``sync2_width_temp`` (0.2399 V at fs 100 C) and ``sync2_centre_temp`` (+0.0501 of VDD at fs 100 C). The noise bench gives one edge on ``x`` per leg at all five corners, where the buffer gives three on the falling leg at ss 100 C.
+
+The runt band on ``x`` is wider than the buffer's at X, because X carries 10 fF in the buffer's bench and ``x`` little more than two gates. Past V- it is 0.21 mV at tt, 1.45 mV at ss 100 C, 0.046 mV at ff, 0.26 mV at sf and 0.18 mV at fs, and at -40 C 0.20 mV at tt, 0 at ss, 0.27 mV at sf and 0.14 mV at fs. Past V+ no point has a band. These are from ``signoff sim signoff/fostr.toml sync2_runt`` at commit e0778b9, which was stopped before its 100 C runs. ``sync2_runt_band`` misses at ss 100 C.

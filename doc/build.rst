@@ -13,11 +13,11 @@ Build and CI
    * - ``make extract``
      - ``signoff extract`` for every cell, with wire resistance, into ``build/extracted``
    * - ``make liberty``
-     - ``make extract``, then ``fostr-characterise`` at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
+     - ``make extract``, then ``fostr-characterise`` of the cells in ``LIBERTY_CELLS`` (the two Schmitt cells unless it is given) at tt, ss and ff into ``build/lib`` and ``build/verilog`` (see ``doc/characterisation.rst``)
    * - ``make kit-reference``
      - ``signoff extract`` of the kit's ``sky130_fd_sc_hd__dfrtp_1`` with capacitance only, then ``fostr-characterise`` at tt into ``build/kit_reference`` (see ``doc/characterisation.rst``)
    * - ``make views``
-     - ``make liberty``, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
+     - ``make liberty`` of every cell, then copies the built LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, to be committed whenever a cell changes
    * - ``make block``
      - ``make layout``, then the routed block ``frontend`` with OpenROAD-flow-scripts from ``$FLOW_HOME``, in an emptied ``build/block`` (see ``doc/block.rst``)
    * - ``make block-clean``
@@ -269,3 +269,10 @@ Projection for five cells
      - 63.2 min
 
 The projection is four times the 15 minutes that extraction and characterisation have on 2 cores. The three-flop synchroniser takes 58% of it, and the constraint and pulse-width searches take 63%, although the largest single task kind is ``clock`` (23%), because the synchronisers' clock-to-Q runs follow two and three edges. The earlier projection from chained kit flops, 40.9 min at commit 4ee8765, counted 10 steps a search on the kit's schematic netlist. Design review row CH1 records the overrun.
+
+The synchroniser
+~~~~~~~~~~~~~~~~
+
+``fostr__schmitt_sync2_1`` costs far more than the projection. Its five tasks a corner ran 654 transients at tt (202 in ``setup``, 213 in ``hold``, 146 in ``clock_pulses``, 77 in ``clock`` and 16 in ``leakage``) on its schematic, 2835.6 s of ngspice at three corners while other runs loaded the machine. On the RC-extracted netlist every transient takes about five times as long: one 10 ns ``setup`` probe at tt took 17.8 s of analysis against 3.3 s on the schematic, in the same loaded conditions (60 devices, 413 resistors and 769 capacitors on 297 nodes, half of the time spent in loading and factoring the matrix). The extracted cell's three corners therefore take about four hours of ngspice, two hours on 2 cores. A first ``make liberty`` with five workers was stopped after 33 minutes, with no task of the cell finished but ``leakage`` at tt.
+
+``make liberty``, which CI runs, characterises the two Schmitt cells only (``LIBERTY_CELLS``), and ``make views`` every cell. Until the synchroniser's views are characterised, its Liberty-based checks stand in ``signoff/pending`` (CH1).

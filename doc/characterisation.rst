@@ -355,4 +355,6 @@ At 1.6 V the ss devices are slower cold than hot: the kit's ``dfrtp_1`` setup at
 Limits
 ------
 
-Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``. The area of a cell comes from its generator's drawing, or from the set-up for a kit cell. ``fostr__schmitt_sync2_1`` has no generator yet, so it can only be characterised from its schematic, and such a run must give its area with ``--area fostr__schmitt_sync2_1=UM2``. The tool refuses ``--area`` for a cell that has an area of its own. The three-flop synchroniser with reset has no set-up yet.
+Each cell's set-up (pins, function, senses, grids and side states) is a table in ``src/characterise/cells.cpp``. The area of a cell comes from its generator's drawing, or from the set-up for a kit cell. A run on a schematic of a cell without a generator must give its area with ``--area CELL=UM2``, and the tool refuses ``--area`` for a cell that has an area of its own. The three-flop synchroniser with reset has no set-up yet.
+
+A transient of the RC-extracted ``fostr__schmitt_sync2_1`` (60 devices, 413 resistors and 769 capacitors on 297 nodes) takes about five times as long as one of its schematic, mostly in loading and factoring the matrix: a 10 ns setup probe at tt took 17.8 s against 3.3 s on a loaded machine. Its five tasks a corner run about 650 transients, so its three corners take hours of ngspice. ``make liberty``, which CI runs, therefore characterises the two Schmitt cells only, and ``make views`` characterises every cell into the committed views (``doc/build.rst``).

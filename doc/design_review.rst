@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN3 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, and rows SQ1 and SQ2 while the flip-flop arcs were built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, and rows SY1 and SY2 while the two-flop synchroniser was built.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -43,7 +43,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - A constraint bisection that watches Q of a three-flop synchroniser needs three clock periods a run, about 17 to 23 minutes on 2 cores, while the stage budgets already add up to 56 of 60 minutes.
      - breaks the 60-minute CI
      - Bisect on the first flop's own output over one clock edge, and time a synchroniser job on 2 cores before the cell enters CI.
-     - The characteriser's constraint bisection watches the output of a flip-flop whose data reaches it on one clock edge, and is timed on the kit's ``dfrtp_1`` at three corners on 2 cores in ``doc/build.rst`` (see CH1 and TR4). In a chain it watches the first flop's own output over one clock edge (``doc/characterisation.rst``), with the unit tests ``chain_setup_and_hold_are_the_first_flops`` and ``chain_pulse_widths_are_the_slower_flops_in_either_order`` of ``tests/unit/flop_test.cpp``. The timing of a synchroniser job on 2 cores comes with the drawn ``fostr__schmitt_sync2_1``.
+     - The characteriser's constraint bisection watches the output of a flip-flop whose data reaches it on one clock edge, and is timed on the kit's ``dfrtp_1`` at three corners on 2 cores in ``doc/build.rst`` (see CH1 and TR4). In a chain it watches the first flop's own output over one clock edge (``doc/characterisation.rst``), with the unit tests ``chain_setup_and_hold_are_the_first_flops`` and ``chain_pulse_widths_are_the_slower_flops_in_either_order`` of ``tests/unit/flop_test.cpp``. The drawn ``fostr__schmitt_sync2_1``'s jobs were timed by the transient on its RC-extracted netlist (SY2, ``doc/build.rst``): they do not fit the budget, so its characterisation is left out of CI and its Liberty-based checks stand in ``signoff/pending``.
    * - DR7
      - The first sizing's MN1 (0.84 um) and MP1 (1.26 um) need 2.10 um of diffusion height in one column, where the row leaves about 1.93 um.
      - costs time and the area goal
@@ -63,7 +63,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - All eight lines enter through the synchroniser cells, but no row tests their Schmitt inputs. A synchroniser with MN3's gate on A in both schematic and layout would pass LVS and its constraint bench, while a noisy slow edge would give several pulses at Q.
      - would let a broken synchroniser input pass
      - V+, V-, width, centre and noisy-edge rows for both synchroniser cells, with the buffer's limits, measured at every corner on each extracted cell's internal Schmitt output.
-     - Not built yet. The rule is written into the pending rows of ``fostr__schmitt_sync2_1`` and ``fostr__schmitt_sync3r_1``. The rows themselves must be added to the locked limits with the cells.
+     - The rows ``sync2_vplus`` to ``sync2_centre``, their ``_temp`` rows, ``sync2_noisy_edges`` and ``sync2_runt_band`` in the locked limits, measured on the labelled net ``x`` of the RC-extracted ``fostr__schmitt_sync2_1`` with CLK held low by the benches ``sync2_hysteresis``, ``sync2_noise`` and ``sync2_runt`` in ``signoff run``. The window and its misses are the buffer's, the noise count is one edge a leg at every corner, and the runt band misses at ss 100 C (``doc/cells.rst``, ``signoff/pending``). The MN3 fault's third entry must fail ``spec:sync2_width``. The three-flop synchroniser's rows come with that cell.
    * - R2-2
      - MTBF computed from the master latch's tau over the whole clock period overstates it when the slave, closing on an unresolved level, has a larger tau. With a half period of 1 ns, a 50 ps master and a 100 ps slave, the exponent is 30 and not 40.
      - would let a weak slave latch pass the tau and MTBF rows
@@ -98,7 +98,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - Only the inverter is required to draw hvtp. A 3-site cell without hvtp between kit ``inv_1`` cells, with a copy offset by its own width in the flipped row above, gave two hvtp.1 errors in the kit's KLayout deck, and none with the hvtp rectangle. The double-height cells and the hardened flip-flop would leave the same gap, and the flip-flop's lvt devices must keep lvtn 0.38 um from hvtp (lvtn.9).
      - blocks a later cell or the block
      - Every row cell draws hvtp across its whole width, from y = 1.25 um to 2.72 um in a single-height cell and to 4.19 um in a double-height one. The rule is in the row template of ``doc/layout.rst`` and in the pending rows of the three cells not built yet.
-     - Not built yet. ``signoff``'s ``abutment`` check of each cell will cover it.
+     - ``fostr__schmitt_sync2_1`` draws hvtp from 1.25 um to 4.19 um across its whole width and lvtn over its upper n region from 4.605 um, 0.415 um from hvtp. ``signoff``'s ``drc`` and ``abutment`` (``rows_5.44um``, 23 side-by-side junctions in 9 rows) pass on it, and the unit test ``cells.synchroniser_lvtn_keeps_clear_of_hvtp_and_covers_the_upper_n_devices`` checks the spacing and the gates' enclosure. The three-flop synchroniser and the hardened flip-flop are not built yet.
    * - AR4
      - The Schmitt buffer is the inverter and an output inverter, which cannot share diffusion with either end of the inverter's islands. With the 10-site inverter of RV4 it will need at least 11 sites (13.7632 um2) against its goal of 7 (8.7584 um2).
      - minor
@@ -200,6 +200,16 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - lets a glitch through and fails a clean cell
      - Edges and runts of the inverter are counted at the output of a ``sky130_fd_sc_hd__inv_1`` on Y (``inv_noise``, ``inv_runt``), and at X for the buffer. The synchroniser's benches will count on the net that drives its first flop.
      - ``inv_noisy_edges`` and the ``*_runt_band`` rows in ``signoff run``; the stand-in cases of ``tests/python/test_runt_benches.py``, in which a runt of Y to 1.0 V counts under a load at 1.2 V and a dip to 0.8 V does not count under a load at 0.6 V, in the runt bench and the noise bench alike.
+   * - RN4
+     - The synchroniser's area goal of 43.792 um2 (``buf_1`` and two ``dfxtp_1``) leaves one 5.44 um column for the Schmitt stage and the clock buffer once two ``dfxtp_1`` take 16, so it fails by construction.
+     - a goal no design can meet
+     - The goal is the library's 12-site buffer and two ``dfxtp_1``, 55.0528 um2 (22 columns of ``fostr_dbl``).
+     - The area goal of ``fostr__schmitt_sync2_1`` in ``signoff run``. The drawn cell is 85.082 um2 (34 columns): its flops are strips of clocked inverters on a fixed li1 pitch, 8.57 um each against 7.36 um for ``dfxtp_1``, and the lower row holds the buffer's 11-site drawing beside the second flop. The goal is missed and stands in ``signoff/pending`` with that area.
+   * - RV6
+     - At ss 1.6 V -40 C the kit's ``sky130_fd_sc_hd__dfrtp_1`` settles with a time constant of about 1.5 ns, against 103 ps at ss 100 C and 44 ps at tt. A synchroniser built like it misses ``sync2_mtbf`` there by many orders of magnitude while the ratio to it passes.
+     - the block's synchroniser fails cold
+     - The MTBF row at ss -40 C binds the design, not the ratio. The latches may use ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` under lvtn, 0.38 um from hvtp, and the first flop is sized at the cold slow corner.
+     - ``studies/settling_probe`` on the schematic, before drawing, in ``doc/cells.rst``: ``dfrtp_1``'s master tau at ss -40 C is 1751 ps and the first flop's 722 ps with ``nfet_01v8_lvt`` n devices, against 1614 ps with ``nfet_01v8``, so the upper row's n devices are all low-threshold under one lvtn band. No ``pfet_01v8_lvt`` can be drawn, because hvtp covers the whole p region (AR3), and wider p devices do not help (743 ps at 1.0 um). The probe's exponent over a 100 MHz period is about 13 against the 37 or so that ``sync2_mtbf`` needs, so the row will fail. Its bench is the next issue's, and the row stands in ``signoff/pending``.
    * - RT1
      - At ss_100C_1v60 and -40 C the stage lingers near its unstable point for microseconds. After a pulse 35.94 mV past V+ the inverter's Y was still at 1.42 V 1 us after the return and fell at 4.35 us, so the runt bench's first watch of 1 us could not decide the run, and the buffer's X stayed at its rail while its stage lingered.
      - voids a row at one point
@@ -239,3 +249,13 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - ``flop_left_metastable_fails_naming_the_point`` in ``tests/unit/flop_test.cpp``; the kit reference's characterisation in CI.
 
 The same reviewer confirmed by its own schematic runs that the thresholds lie within 3.9 mV of the RC-extracted table at every corner, that steps 10 mV past each threshold switch and steps 10 mV short of it hold, and that moving MN3's gate to A still fails ``inv_width``. With the sizing of that time, that fault left a width of 0.075 V at ss against 0.315 V for the healthy cell on the schematic, where the plan quotes 0.153 V and 0.405 V from the first sizing. On the RC-extracted netlist the ``inv_hysteresis`` bench gives the faulty cell a width of 0.075 V to 0.096 V at the five corners, against 0.313 V to 0.431 V for the healthy cell (``signoff sim signoff/fostr.toml inv_hysteresis`` on a patched copy at commit 08a6109).
+   * - SY1
+     - The synchroniser's net ``x`` carries only the first flop's input gates and its wiring, where the buffer's bench puts 10 fF on X. A runt of the Schmitt stage reaches ``x`` less filtered, so the band past V- at ss 100 C is 1.45 mV on ``x`` against 0.96 mV at the buffer's X, with the same stage.
+     - breaks a locked row
+     - None yet. A weaker inverter on ``y``, or load on ``x``, would filter the runt, but both move the stage's dynamics and want the runt-band search of the sizing study. The row stands in ``signoff/pending`` with its figure.
+     - ``sync2_runt`` in ``signoff run``; the runt figures of ``doc/cells.rst``.
+   * - SY2
+     - A transient of the RC-extracted synchroniser takes about five times as long as one of its schematic (17.8 s against 3.3 s for a 10 ns setup probe at tt on a loaded machine), so its 654 transients a corner take about four hours of ngspice at three corners. That is eight times the whole characterisation stage on 2 cores, and more than CI's 60 minutes on 8 cores.
+     - breaks the 60-minute CI
+     - CI's ``make liberty`` characterises the Schmitt cells only, and ``make views`` every cell. The synchroniser's Liberty, Verilog and the checks that read them stand in ``signoff/pending`` until a characterisation that fits the budget is found (fewer transients a search, finer tasks over more cores, or a stage moved out of CI by the plan).
+     - The per-transient times and counts in ``doc/build.rst``; the pending rows of the synchroniser's ``liberty``, ``logic``, ``arcs`` and ``rebuilt`` items.

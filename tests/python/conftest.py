@@ -92,9 +92,10 @@ def cell_names():
     if not build.is_dir():
         raise LayoutError(f"build folder {build} is missing: build the views with `make layout` or set FOSTR_BUILD")
 
+    # the sites' LEF sits beside the cells' and holds no macro
     names = set()
     for kind in ("gds", "mag", "lef"):
-        names |= {path.stem for path in (build / kind).glob(f"*.{kind}")}
+        names |= {path.stem for path in (build / kind).glob(f"*.{kind}") if path.name != "fostr_sites.lef"}
     tool = build / "cmake" / "fostr-layout"
     if tool.is_file():
         names |= tool_cells(tool, build)

@@ -14,6 +14,8 @@ BOUNDARY = (235, 4)
 DRAWING = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (64, 20), (78, 44), (93, 44), (94, 20), (95, 20),
            BOUNDARY}
 PINS = {(67, 16), (68, 16), (64, 16), (122, 16)}
+# lvtn, which only a double-height cell draws, over its upper row's n devices
+LOW_THRESHOLD = (125, 44)
 LABELS = {(67, 5), (68, 5), (64, 5), (64, 59)}
 
 
@@ -216,6 +218,10 @@ MAGIC_NOTES = (
     re.compile(r"^Mask-hint property number of values is not divisible by four\.  Truncated\.$"),
 )
 DONE = "fostr: script done"
+# the outer VGND rails of a double-height cell are pieces of one port, which the row above joins
+JOINED_PORTS = ("VGND",)
+PIECES = re.compile(r'^Feedback #\d+: Label "(\S+)" attached to more than one unconnected node: \S+$')
+WARNING_TOTAL = re.compile(r"^Total of (\d+) warnings?\.$")
 DEVICE_LINE = re.compile(r"^X\S+ (?:\S+ ){4}(sky130_fd_pr__\S+)\b(.*)$")
 
 
@@ -224,7 +230,17 @@ def magic_rcfile():
     return require_file(root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc", "Magic start-up file")
 
 
-def run_magic(mag_path, folder, commands, timeout):
+# Magic's extraction feedback, which `feedback find` prints; each entry must be a label of a port in pieces
+def pieces_only(stdout):
+    entries = [line for line in stdout.splitlines() if line.startswith("Feedback #")]
+    for entry in entries:
+        found = PIECES.match(entry)
+        if found is None or found.group(1) not in JOINED_PORTS:
+            raise LayoutError(f"Magic's extraction reported: {entry}")
+    return len(entries)
+
+
+def run_magic(mag_path, folder, commands, timeout, pieces=False):
     mag_path = require_file(Path(mag_path).resolve(), "Magic file")
     cell = mag_path.stem
     magic = shutil.which("magic")
@@ -254,8 +270,12 @@ def run_magic(mag_path, folder, commands, timeout):
         raise LayoutError(f"Magic on {mag_path}: {why}\n{tail}")
 
     # the core writes timestamp 0 to keep its output reproducible, and Magic notes that on stderr
+    allowed = pieces_only(run.stdout) if pieces else 0
     complaints = [line for line in run.stderr.splitlines()
                   if line.strip() and not any(note.match(line) for note in MAGIC_NOTES)]
+    if allowed:
+        complaints = [line for line in complaints
+                      if not (WARNING_TOTAL.match(line) and int(WARNING_TOTAL.match(line).group(1)) == allowed)]
     complaints += [line for line in run.stdout.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if run.returncode != 0:
         fail(f"exit code {run.returncode}")
@@ -293,9 +313,10 @@ def device_sizes(text, where):
 # each device of the .mag as Magic extracts it: (model, w, l) in um, one entry a finger
 def magic_devices(mag_path, folder, timeout=MAGIC_TIMEOUT):
     netlist = Path(folder).resolve() / "devices.spice"
+    listing = "for {set entry 1} {$entry <= [feedback count]} {incr entry} {feedback find $entry}"
     folder, fail = run_magic(mag_path, folder,
-                             f"extract path {{{Path(folder).resolve()}}}\nextract all\next2spice lvs\n"
-                             f"ext2spice -o {{{netlist}}}", timeout)
+                             f"extract path {{{Path(folder).resolve()}}}\nextract all\n{listing}\next2spice lvs\n"
+                             f"ext2spice -o {{{netlist}}}", timeout, pieces=True)
     if not netlist.is_file():
         fail(f"no netlist written at {netlist}")
     devices = []

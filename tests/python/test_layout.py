@@ -2,8 +2,8 @@
 import pytest
 
 from layout_checks import (
-    BOUNDARY, DRAWING, GRID, LABELS, PINS, ROW_HEIGHT, SITE_WIDTH, LayoutError, boundary_box, gds_units,
-    layer_pairs, off_grid, pair_name, read_gds, top_cell)
+    BOUNDARY, DRAWING, GRID, LABELS, LOW_THRESHOLD, PINS, ROW_HEIGHT, SITE_WIDTH, LayoutError, boundary_box,
+    gds_units, layer_pairs, off_grid, pair_name, read_gds, top_cell)
 
 KNOWN_MISSES = {}
 
@@ -32,6 +32,8 @@ def test_single_top_cell(layout_cell):
 def test_layer_set(layout_cell):
     polygons, labels = layer_pairs(gds_top(layout_cell))
     expected = DRAWING | PINS
+    if boundary_box(gds_top(layout_cell))[3] == 2 * ROW_HEIGHT:
+        expected = expected | {LOW_THRESHOLD}
 
     def listed(pairs):
         return sorted(pair_name(pair) for pair in pairs) or "none"
@@ -42,8 +44,8 @@ def test_layer_set(layout_cell):
 
 def test_boundary(layout_cell):
     left, bottom, right, top = boundary_box(gds_top(layout_cell))
-    assert (left, bottom, top) == (0, 0, ROW_HEIGHT), \
-        f"boundary {pair_name(BOUNDARY)} is ({left}, {bottom})-({right}, {top}) nm, not (0, 0)-(width, {ROW_HEIGHT})"
+    assert (left, bottom) == (0, 0) and top in (ROW_HEIGHT, 2 * ROW_HEIGHT), \
+        f"boundary {pair_name(BOUNDARY)} is ({left}, {bottom})-({right}, {top}) nm, not one or two rows from (0, 0)"
     assert right > 0 and right % SITE_WIDTH == 0, f"cell width {right} nm is not a multiple of {SITE_WIDTH} nm"
 
 

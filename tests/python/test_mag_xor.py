@@ -1,7 +1,7 @@
 import pytest
 
 from layout_checks import (
-    LayoutError, describe_xor, magic_devices, magic_gds, schematic_devices, xor_layouts)
+    LayoutError, describe_xor, magic_devices, magic_gds, pieces_only, schematic_devices, xor_layouts)
 
 # nsdm, psdm and npc are left out because Magic grows the implants by its own rules
 
@@ -116,3 +116,20 @@ def test_case_schematic_devices_garbled(tmp_path, change, message):
 def test_case_magic_devices_of_garbled_mag(cases, tmp_path):
     with pytest.raises(LayoutError, match="format error"):
         magic_devices(cases / "garbled.mag", tmp_path / "garbled")
+
+
+def test_case_feedback_of_vgnd_in_pieces_is_counted():
+    stdout = ('Feedback #1: Label "VGND" attached to more than one unconnected node: a_110_47#\n'
+              'Feedback #2: Label "VGND" attached to more than one unconnected node: a_95_957#\n')
+    assert pieces_only(stdout) == 2
+    assert pieces_only("") == 0
+
+
+@pytest.mark.parametrize("line", [
+    'Feedback #1: Label "VPWR" attached to more than one unconnected node: a_110_47#',
+    'Feedback #1: Illegal overlap (types do not connect)',
+    'Feedback #1: Label "VGND" attached to more than one unconnected node:',
+])
+def test_case_other_feedback_fails(line):
+    with pytest.raises(LayoutError, match="extraction reported"):
+        pieces_only('Feedback #2: Label "VGND" attached to more than one unconnected node: a_1_2#\n' + line + "\n")

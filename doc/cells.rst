@@ -815,4 +815,34 @@ The benches ``sync2_hysteresis``, ``sync2_noise`` and ``sync2_runt`` are the buf
 
 The rows that miss are the buffer's: ``sync2_centre`` at fs (+0.0354 of VDD), ``sync2_vminus_temp`` (0.3431 of VDD at ss -40 C and 0.3471 at sf -40 C), ``sync2_width_temp`` (0.2399 V at fs 100 C) and ``sync2_centre_temp`` (+0.0501 of VDD at fs 100 C). The noise bench gives one edge on ``x`` per leg at all five corners, where the buffer gives three on the falling leg at ss 100 C.
 
-The runt band on ``x`` is wider than the buffer's at X, because X carries 10 fF in the buffer's bench and ``x`` little more than two gates. Past V- it is 0.21 mV at tt, 1.45 mV at ss 100 C, 0.046 mV at ff, 0.26 mV at sf and 0.18 mV at fs, and at -40 C 0.20 mV at tt, 0 at ss, 0.27 mV at sf and 0.14 mV at fs. Past V+ no point has a band. These are from ``signoff sim signoff/fostr.toml sync2_runt`` at commit e0778b9, which was stopped before its 100 C runs. ``sync2_runt_band`` misses at ss 100 C.
+The runt band on ``x`` is wider than the buffer's at X, because X carries 10 fF in the buffer's bench and ``x`` little more than two gates (SY1). No point has a band past V+. The bands past V- below are from ``signoff run signoff/fostr.toml`` at commit 112b7da, on the RC-extracted cell. ``sync2_runt_band`` misses at ss 100 C with 1.45 mV, against 0.96 mV at the buffer's X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C (mV)
+     - nominal (mV)
+     - 100 C (mV)
+   * - tt_025C_1v80
+     - 0.198
+     - 0.214
+     - 0.183
+   * - ss_100C_1v60
+     - 0
+     - 1.450
+     - 1.450
+   * - ff_n40C_1v95
+     - 0.046
+     - 0.046
+     - 0.031
+   * - sf_025C_1v80
+     - 0.275
+     - 0.259
+     - 0.168
+   * - fs_025C_1v80
+     - 0.137
+     - 0.183
+     - 0.183
+
+One point of this bench takes 10 to 18 minutes of ngspice on the extracted synchroniser, against about 35 s for the buffer's, so CI leaves the bench out (``doc/build.rst``) and the rows stand in ``signoff/pending`` with these figures.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, and rows SY1 and SY2 while the two-flop synchroniser was built.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, rows SY1 and SY2 while the two-flop synchroniser was built, and rows CR1 to CR5 from one fresh reviewer who then read the specification, the plan and a written account of that change.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -259,3 +259,28 @@ The same reviewer confirmed by its own schematic runs that the thresholds lie wi
      - breaks the 60-minute CI
      - CI's ``make liberty`` characterises the Schmitt cells only, and ``make views`` every cell. The synchroniser's Liberty, Verilog and the checks that read them stand in ``signoff/pending`` until a characterisation that fits the budget is found (fewer transients a search, finer tasks over more cores, or a stage moved out of CI by the plan).
      - The per-transient times and counts in ``doc/build.rst``; the pending rows of the synchroniser's ``liberty``, ``logic``, ``arcs`` and ``rebuilt`` items.
+   * - CR1
+     - With the probe's taus at ss 1.6 V -40 C (master 722 ps and 598 ps, slave 645 ps and 603 ps), a 100 MHz clock and a 10 MHz line, the plan's MTBF formula gives about 1.7e4 s with every choice generous, against the 3.2e16 s (1e9 years) of ``sync2_mtbf``. The reviewer's own probe of the master in hold gave 765 ps. The clocked feedback inverter puts two high-threshold p devices in series in the loop, near threshold at the metastable point (about 0.65 V).
+     - breaks a locked row
+     - None in this change. The reviewer's probe with ``pfet_01v8_lvt`` at L = 0.35 um (the model's shortest bin) in the master's loop gave 58 ps at ss -40 C, but such devices need an opening in hvtp, against AR3's rule of hvtp across the whole width, with hvtp kept 0.36 um from every other p device and 0.74 um between low- and high-threshold devices. The settling bench and this redesign are the next issue's.
+     - ``sync2_mtbf`` stands in ``signoff/pending``; the settling table of ``doc/cells.rst``.
+   * - CR2
+     - ``sync2_runt_band`` fails at ss 100 C with 1.45 mV on ``x`` (SY1), and the stage was kept at the buffer's sizing, whose own band there has 0.04 mV of margin with 10 fF on X.
+     - breaks a locked row
+     - None in this change. The fix is a sizing search of the synchroniser's own stage against ``x``'s extracted load, binding the band at ss 100 C, ss -40 C and sf, which the plan allows in the double height. A dummy load on ``x`` would only copy the buffer's slim margin.
+     - The runt figures of ``doc/cells.rst``; ``sync2_runt_band`` stands in ``signoff/pending``.
+   * - CR3
+     - The synchroniser's runt bench takes 10 to 18 minutes of ngspice a point, 140 to 270 minutes at its 15 points, against 25 minutes for the whole ``signoff`` stage on 2 cores. The settling bench on the same netlist would cost hours more, and the other benches were not timed.
+     - breaks the 60-minute CI
+     - ``sync2_runt`` is left out of the CI configuration, and its rows stand in ``signoff/pending`` with the figures of a ``signoff run`` outside CI. The hysteresis and noise benches were timed in that run (``doc/build.rst``). Making the runt bench cheaper (a warm start from a known band, an early stop once ``x`` has settled) is not done.
+     - ``doc/build.rst``; the pending rows of ``sync2_runt_band`` and ``sync2_runt_band_temp``.
+   * - CR4
+     - With the synchroniser's characterisation out of CI, a change to its generator would leave committed views stale, its Liberty-based items can never clear, and the library can never reach SIGNOFF PASS. The four-hour figure was taken on a loaded machine, not on 2 cores.
+     - would let a fault pass, and blocks sign-off of the library
+     - The synchroniser has no committed Liberty or Verilog yet, so nothing of it can go stale, and its Liberty-based items fail openly and stand in ``signoff/pending``. A characterisation that fits the budget (fewer and shorter transients, finer tasks, the cause of the RC slowdown) is not found yet, and CH1 and SY2 stay open.
+     - The pending rows of the synchroniser's ``liberty``, ``logic``, ``arcs`` and constraint items; ``doc/build.rst``.
+   * - CR5
+     - Only ``x`` and ``q1`` were labelled, so a bench that sets or probes the first flop's storage nodes, as the slave's tau and the cross-checks at the metastable point need, would depend on the extractor's names, which move with the layout.
+     - blocks the settling bench
+     - The first flop's ``m1``, ``mb1``, ``s1`` and ``sb1`` carry li1 labels in the top cell as well.
+     - The unit test ``cells.synchroniser_labels_its_inner_nets``.

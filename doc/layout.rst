@@ -186,4 +186,4 @@ Two-flop synchroniser
 
 ``fostr__schmitt_sync2_1`` is 34 sites wide (15.64 um by 5.44 um, 85.082 um2), against the area goal of 22 columns (55.0528 um2). The lower row holds the buffer's drawing (output inverter and Schmitt stage) from the left edge, with its output named ``x``, and the second flop turned about y, so that its input is at the right and its output column Q at the left, next to the stage. The upper row holds the first flop, whose input is at the left, and the clock buffer (CLK to clkn, clkn to clkp with two fingers) at its right. The upper row's n devices are all low-threshold, the lower row's flop is drawn with ``nfet_01v8``.
 
-``x`` rises from the output inverter's column at the left edge on li1 across the middle to the first flop's high track. Right of both rows, three li1 columns carry clkn, clkp and the first flop's output q1 from the upper row's tracks to the lower row's. A (li1) is the stage's pad, CLK (li1) is the clock buffer's input pad, which runs up its gate column to the track at y = 3.23 um, clear of the clock tracks, and Q (li1) is the second flop's full-height output column. The nets ``x`` and ``q1`` carry li1 labels in the top cell, for benches.
+``x`` rises from the output inverter's column at the left edge on li1 across the middle to the first flop's high track. Right of both rows, three li1 columns carry clkn, clkp and the first flop's output q1 from the upper row's tracks to the lower row's. A (li1) is the stage's pad, CLK (li1) is the clock buffer's input pad, which runs up its gate column to the track at y = 3.23 um, clear of the clock tracks, and Q (li1) is the second flop's full-height output column. The nets ``x``, ``y``, ``q1`` and the first flop's storage nodes ``m1``, ``mb1``, ``s1`` and ``sb1`` carry li1 labels in the top cell, for benches.

@@ -184,8 +184,10 @@ std::unique_ptr<Cell> makeSchmittSync2(const SchmittSync2Sizes& sizes) {
     cell->addNetLabel({"li1", {xColumn, roundDown(xStrip.centre().y)}, "x"});
     const Rect yStrip = body.stage.outputColumn;
     cell->addNetLabel({"li1", {roundDown(yStrip.centre().x), roundDown(yStrip.centre().y)}, "y"});
-    const Rect q1Strip = upper(first.columns.at("q1"));
-    cell->addNetLabel({"li1", {first.netX.at("q1"), roundDown(q1Strip.centre().y)}, "q1"});
+    for (const char* net : {"m1", "mb1", "s1", "sb1", "q1"}) {
+        const Rect strip = upper(first.columns.at(net));
+        cell->addNetLabel({"li1", {roundDown(strip.centre().x), roundDown(strip.centre().y)}, net});
+    }
     return cell;
 }
 

@@ -325,7 +325,7 @@ TEST(synchroniser_labels_its_inner_nets) {
     auto cell = cells::makeCell("fostr__schmitt_sync2_1");
     std::vector<std::string> nets;
     for (const NetLabel& label : cell->netLabels()) nets.push_back(label.net);
-    CHECK_EQ(nets, (std::vector<std::string>{"x", "y", "q1"}));
+    CHECK_EQ(nets, (std::vector<std::string>{"x", "y", "m1", "mb1", "s1", "sb1", "q1"}));
     std::string mag = magic::renderMag(*cell, sky130::magicTypes(), sky130::layers(), {});
     CHECK(mag.find(" 0 FreeSans 200 0 0 0 q1\n") != std::string::npos);
     CHECK(mag.find("string MASKHINTS_LVTN 0 921 3128 1088\n") != std::string::npos);

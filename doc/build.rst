@@ -114,6 +114,37 @@ The kit reference is new in this table. Its characterisation shares the 15 minut
 
 In the two-core run the slowest ``signoff`` checks were ``spec`` (717 s), ``faults`` (238 s, of which routing the block again in the fault's copy is the largest part), ``arcs`` (78 s) and ``logic`` (56 s). Earlier two-core runs, of commit 4f7e409 before the kit reference (1668 s in all, ``signoff`` at 904 s and the tests at 427 s) and of commit 38cfc58 (1256 s, with ``make liberty`` at 268 s against 212 s at 4f7e409 and 253 s here), show how far the machine's speed can move between runs. More cores did not shorten the block's flow at this size.
 
+With the synchroniser
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` ran commit 581c157 on 2026-12-21 in a fresh clone with an empty ``HOME`` on all eight cores of this machine, with the two-flop synchroniser drawn and in the library's configuration, but its characterisation, its runt bench and its MN3 fault entry left out (below and ``signoff/pending``). It ended with ``SIGNOFF OPEN`` for the library and ``SIGNOFF PASS`` for the kit reference, with 258 ctest and 1036 pytest tests passing, in 1780 s. No two-core run was made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores (s)
+   * - install
+     - 5
+   * - C++ build and layout of every cell
+     - 12
+   * - ``make liberty`` (the Schmitt cells)
+     - 70
+   * - ``make kit-reference``
+     - 60
+   * - ``make block``
+     - 68
+   * - ``signoff run signoff/fostr.toml`` (``spec`` 609 s, ``faults`` 134 s)
+     - 746
+   * - ``signoff run signoff/kit_reference.toml``
+     - 8
+   * - tests (258 ctest, 1036 pytest)
+     - 811
+   * - total
+     - 1780
+
+The synchroniser's benches make the ``spec`` check the longest part of the ``signoff`` stage. In ``signoff run`` at commit 112b7da on eight cores, ``sync2_hysteresis`` took about 7 minutes for its 15 points and ``sync2_runt`` about 35 minutes, 10 to 18 minutes of ngspice a point, against 265 s of wall time for ``buf_runt`` on two cores. The MN3 fault's entry for the synchroniser re-ran ``sync2_hysteresis`` in the clean and the faulted copy, two runs at a time, for about 20 minutes. These two are left out of CI's configuration, each with a comment there, and the runt rows stand in ``signoff/pending`` with that run's figures. The test stage took 811 s against its 8 minutes, of which ``test_sync2_constraints.py`` runs four end-to-end cases of 12 transients each on the synchroniser's schematic. On two cores the synchroniser's ``spec`` runs alone would take longer than the whole budget, so the 60 minutes on two cores are not met with this cell (CR3, SY2).
+
 Runt and noise benches
 ----------------------
 

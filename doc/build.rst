@@ -143,7 +143,7 @@ With the synchroniser
    * - total
      - 1780
 
-The synchroniser's benches make the ``spec`` check the longest part of the ``signoff`` stage. In ``signoff run`` at commit 112b7da on eight cores, ``sync2_hysteresis`` took about 7 minutes for its 15 points and ``sync2_runt`` about 35 minutes, 10 to 18 minutes of ngspice a point, against 265 s of wall time for ``buf_runt`` on two cores. The MN3 fault's entry for the synchroniser re-ran ``sync2_hysteresis`` in the clean and the faulted copy, two runs at a time, for about 20 minutes. These two are left out of CI's configuration, each with a comment there, and the runt rows stand in ``signoff/pending`` with that run's figures. The test stage took 811 s against its 8 minutes, of which ``test_sync2_constraints.py`` runs four end-to-end cases of 12 transients each on the synchroniser's schematic. On two cores the synchroniser's ``spec`` runs alone would take longer than the whole budget, so the 60 minutes on two cores are not met with this cell (CR3, SY2).
+The synchroniser's benches make the ``spec`` check the longest part of the ``signoff`` stage. In ``signoff run`` at commit 112b7da on eight cores, ``sync2_hysteresis`` took about 7 minutes for its 15 points and ``sync2_runt`` about 35 minutes, 10 to 18 minutes of ngspice a point, against 265 s of wall time for ``buf_runt`` on two cores. For the MN3 fault's entry of the synchroniser, ``signoff`` ran ``sync2_hysteresis`` again at its 15 points in the clean copy, two runs at a time (about 8 minutes), beside the faulted copy's own runs, and that run was stopped before the fault check had finished. These two are left out of CI's configuration, each with a comment there, and the runt rows stand in ``signoff/pending`` with that run's figures. The test stage took 811 s against its 8 minutes, of which ``test_sync2_constraints.py`` runs four end-to-end cases of 12 transients each on the synchroniser's schematic. On two cores the synchroniser's ``spec`` runs alone would take longer than the whole budget, so the 60 minutes on two cores are not met with this cell (CR3, SY2).
 
 Runt and noise benches
 ----------------------

@@ -63,7 +63,7 @@ A fix whose cell or flow is not built yet is written into the plan and kept open
      - All eight lines enter through the synchroniser cells, but no row tests their Schmitt inputs. A synchroniser with MN3's gate on A in both schematic and layout would pass LVS and its constraint bench, while a noisy slow edge would give several pulses at Q.
      - would let a broken synchroniser input pass
      - V+, V-, width, centre and noisy-edge rows for both synchroniser cells, with the buffer's limits, measured at every corner on each extracted cell's internal Schmitt output.
-     - The rows ``sync2_vplus`` to ``sync2_centre``, their ``_temp`` rows, ``sync2_noisy_edges`` and ``sync2_runt_band`` in the locked limits, measured on the labelled net ``x`` of the RC-extracted ``fostr__schmitt_sync2_1`` with CLK held low by the benches ``sync2_hysteresis``, ``sync2_noise`` and ``sync2_runt`` in ``signoff run``. The window and its misses are the buffer's, the noise count is one edge a leg at every corner, and the runt band misses at ss 100 C (``doc/cells.rst``, ``signoff/pending``). The MN3 patch moves the synchroniser's MN3 as well, and in ``signoff run`` at commit 112b7da its third fault entry took ``sync2_width`` to 0.020 V to 0.023 V at the five corners, against 0.25 V. The entry is left out of CI's configuration for its cost (CR3). The three-flop synchroniser's rows come with that cell.
+     - The rows ``sync2_vplus`` to ``sync2_centre``, their ``_temp`` rows, ``sync2_noisy_edges`` and ``sync2_runt_band`` in the locked limits, measured on the labelled net ``x`` of the RC-extracted ``fostr__schmitt_sync2_1`` with CLK held low by the benches ``sync2_hysteresis``, ``sync2_noise`` and ``sync2_runt`` in ``signoff run``. The window and its misses are the buffer's, the noise count is one edge a leg at every corner, and the runt band misses at ss 100 C (``doc/cells.rst``, ``signoff/pending``). The MN3 patch moves the synchroniser's MN3 as well, and in ``signoff run`` at commit 112b7da its third fault entry took ``sync2_width`` to 0.020 V to 0.023 V at the five corners, against 0.25 V. The entry is left out of CI's configuration for its cost (CR3, ``doc/build.rst``). The three-flop synchroniser's rows come with that cell.
    * - R2-2
      - MTBF computed from the master latch's tau over the whole clock period overstates it when the slave, closing on an unresolved level, has a larger tau. With a half period of 1 ns, a 50 ps master and a 100 ps slave, the exponent is 30 and not 40.
      - would let a weak slave latch pass the tau and MTBF rows

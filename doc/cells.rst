@@ -749,7 +749,7 @@ fostr__schmitt_sync2_1
 
 Every p device is ``pfet_01v8_hvt``, because hvtp covers the cell's whole p region (AR3). The master takes its data through a clocked inverter while CLK is low and closes its loop through a clocked inverter while CLK is high. The slave takes ``mb`` while CLK is high and closes its loop while CLK is low, and an output inverter on the slave's storage node drives the flop's output, so the next stage does not load the slave's loop. The first flop's master carries only its own loop, the input clocked inverter's drain and the slave's input gates.
 
-The first flop was sized on its settling time constant before it was drawn (RV6). ``studies/settling_probe`` runs the first flop of the schematic, with the clock buffer and the second flop's input as its load, and ``sky130_fd_sc_hd__dfrtp_1`` beside it, and fits tau to clock-to-Q against the logarithm of the data-to-clock offset (the method of the settling bench of the next issue). The figures below are from one run of ``make -C studies/settling_probe`` (14 decks, 533 s with three at a time), made on the schematic as it stood before the clock buffer's p devices were narrowed from 0.84 um to 0.64 um. Each variant sets the first flop's own widths, so only the clock's edges differ from the drawn cell. At ss 1.6 V -40 C the master's tau is 722 ps (data rising) and 598 ps (falling) with 0.64 um p devices, against 1751 ps for ``dfrtp_1``. With ``nfet_01v8`` in place of the low-threshold n devices it is 1614 ps. Wider p devices gain nothing there: 0.84 um gives 714 ps and 1.0 um 743 ps, because their capacitance grows as fast as their current near the metastable point, where the high-threshold p devices are barely on. The strip's pitch allows 0.64 um at most (``doc/layout.rst``), which is drawn. The second flop keeps standard-threshold n devices, because it sits in the lower row, whose n region also holds the Schmitt stage.
+The first flop was sized on its settling time constant before it was drawn (RV6). ``studies/settling_probe`` runs the first flop of the schematic, with the clock buffer and the second flop's input as its load, and ``sky130_fd_sc_hd__dfrtp_1`` beside it, and fits tau to clock-to-Q against the logarithm of the data-to-clock offset (the method of the settling bench of the next issue). The figures below are from one run of ``make -C studies/settling_probe`` (14 decks, 533 s with three at a time), made on the schematic as it stood before the clock buffer's p devices were narrowed from 0.84 um to 0.64 um. Each variant sets the first flop's own widths, so only the clock's edges differ from the drawn cell's schematic. The drawn cell's wiring makes its settling time constants larger than these, and the MTBF exponent below smaller. At ss 1.6 V -40 C the master's tau is 722 ps (data rising) and 598 ps (falling) with 0.64 um p devices, against 1751 ps for ``dfrtp_1``. With ``nfet_01v8`` in place of the low-threshold n devices it is 1614 ps. Wider p devices gain nothing there: 0.84 um gives 714 ps and 1.0 um 743 ps, because their capacitance grows as fast as their current near the metastable point, where the high-threshold p devices are barely on. The strip's pitch allows 0.64 um at most (``doc/layout.rst``), which is drawn. The second flop keeps standard-threshold n devices, because it sits in the lower row, whose n region also holds the Schmitt stage.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ Every cell is generated from C++17 source by the project's own geometry core, wh
 |---|---|---|
 | `fostr__schmitt_inv_1` | six-transistor Schmitt inverter, Y = !A | drawn at 9 sites, Liberty at tt, ss and ff; re-sized for the runt band, which is at most 0.34 mV except 1.92 mV at ss 100 C, while its window misses four rows at fs and over temperature by up to 10 mV and its stepped check and noise count miss at one corner each (pending) |
 | `fostr__schmitt_buf_1` | Schmitt buffer, X = A | drawn at 11 sites, Liberty at tt, ss and ff; runt band at X within 1 mV at every point; one output edge per noisy input edge at four corners and three at ss 100 C, where `sky130_fd_sc_hd__buf_1` gives 25 to 43; its window and skew miss five rows at fs and over temperature, as the inverter's does (pending) |
-| `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | drawn at 34 columns of `fostr_dbl` (85.08 um2, against a goal of 55.05); its window at x is the buffer's and one edge a noisy leg at every corner, its runt band misses at ss 100 C, and its settling rows wait for their bench; the flops' settling time constant at ss -40 C is 0.41 of `sky130_fd_sc_hd__dfrtp_1`'s but far from what the MTBF row needs (pending) |
+| `fostr__schmitt_sync2_1` | Schmitt input and two-flop synchroniser, double height | drawn at 34 columns of `fostr_dbl` (85.08 um2, against a goal of 55.05); its window at x is the buffer's and one edge a noisy leg at every corner, its runt band misses at ss 100 C, and its settling rows wait for their bench; a probe of the first flop's schematic puts its settling time constant at ss -40 C at 0.41 of `sky130_fd_sc_hd__dfrtp_1`'s; the drawn cell's wiring makes it larger, and both are far from what the MTBF row needs (pending) |
 | `fostr__schmitt_sync3r_1` | three-flop synchroniser with reset, double height | not built |
 | `fostr__mhdff_1` | metastability-hardened flip-flop | not built |
 

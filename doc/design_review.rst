@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, rows SY1 and SY2 while the two-flop synchroniser was built, and rows CR1 to CR5 from one fresh reviewer who then read the specification, the plan and a written account of that change, and row DC1 from a settling probe of the extracted cell.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, rows SY1 and SY2 while the two-flop synchroniser was built, and rows CR1 to CR5 from one fresh reviewer who then read the specification, the plan and a written account of that change. Row DC1 was found by a settling probe of the extracted cell.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 

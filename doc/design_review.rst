@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, rows SY1 and SY2 while the two-flop synchroniser was built, and rows CR1 to CR5 from one fresh reviewer who then read the specification, the plan and a written account of that change. Row DC1 was found by a settling probe of the extracted cell.
+Each row is a failing case found by a review of the plan, with its severity, the fix taken and the test or run that covers it. Rows DR1 to DR9 come from the first review of the plan. Rows R2-1 and R2-2 come from a second review, which was made by reading the plan and the specification without simulation. Row RV1 comes from the review at the first landing, and rows RV2 and RV3 were found while the inverter was re-drawn for it. Rows AR1 onwards come from a review of that change by one reviewer who read only the plan, the specification and a written account of the change. Row HY1 was found while the hysteresis benches and the MN3 fault were built, and row CH1 while the characteriser was timed. Row RV4 comes from the review at the third landing, and rows TR1 to TR5 from one fresh reviewer who then read the specification and the changed plan. Rows TM1 and TM2 were found while the inverter was re-sized for them. Rows BF1 to BF3 were found while the Schmitt buffer was built, and rows BK1 and BK2 while the routed block was built. Rows RV5 and RN1 to RN4 come from the review after the buffer and the routed block, in which one fresh reviewer read the requirements and the changed plan, and row RV6 from a run made after it. Rows RT1 to RT5 were found while the runt benches were built and the stage was re-sized for them, rows SQ1 and SQ2 while the flip-flop arcs were built, rows SY1 and SY2 while the two-flop synchroniser was built, and rows CR1 to CR5 from one fresh reviewer who then read the specification, the plan and a written account of that change. Row DC1 was found by a settling probe of the extracted cell. Row IM1 was found by a check of the implant enclosure rules, which the kit's decks here do not report, on the synchroniser and on ``signoff``'s abutment array.
 
 A fix whose cell or flow is not built yet is written into the plan and kept open in ``signoff/pending``. The "Covered by" column then names the part that will carry the test, and says that it is not built yet.
 
@@ -289,3 +289,8 @@ The same reviewer confirmed by its own schematic runs that the thresholds lie wi
      - misstates a figure
      - Both documents give it as the schematic's, and the drawn cell's as larger.
      - The settling bench, not built yet.
+   * - IM1
+     - In ``fostr__schmitt_sync2_1`` psdm rose 5 nm, from 1.72 um to 1.725 um, exactly at the left edge of the second flop's p diffusion, so the corner of that diffusion was 0.12 um from psdm where psd.5a asks 0.125 um. The miss was found once in the cell and 25 times in ``signoff``'s abutment array (``rows_5.44um``), while ``signoff``'s ``drc`` and ``abutment`` passed.
+     - breaks a kit rule
+     - psdm falls to the flops' level 0.125 um left of that diffusion. The generator refuses a layout in which psdm cannot fall there clear of the Schmitt stage's Y contact (licon.9).
+     - ``tests/python/test_implant_enclosure.py``, which checks psd.5a, psd.5b, nsd.5a and nsd.5b on every cell and on rows of all cells in each flip, with hand-made cases at the limit, 5 nm short of it, a butted junction with and without its tap, the synchroniser's 5 nm step, and missing or garbled inputs. On the layout of commit cd25c67 it reported the one miss in the cell, 10 in its own rows and 25 in ``signoff``'s abutment array, and on the fixed layout none. ``signoff``'s ``drc``, ``abutment``, ``lvs`` and ``lef`` pass on the fixed layout, and its RC-extracted netlist from ``signoff extract`` equals that of commit cd25c67 apart from comment lines.

@@ -62,6 +62,8 @@ Row template
 
 Single-height cells are 2.72 um tall on site ``unithd`` and a whole number of 0.46 um sites wide. VGND runs along the bottom edge and VPWR along the top, each as a 0.17 um li1 rail and a 0.48 um met1 rail with an mcon on every 0.46 um track. The n-well starts at y = 1.305 um and runs 0.19 um past the top and the sides, as in the kit's cells. nsdm covers the cell up to y = 1.015 um and psdm from y = 1.355 um, each to the cell's side edges.
 
+psdm and nsdm enclose every diffusion and tap by 0.125 um, except along a butted junction (psd.5a, psd.5b, nsd.5a and nsd.5b). The kit's KLayout deck has no such rule, and Magic derives the implants from its own diffusion types, so ``signoff``'s DRC does not report a miss. ``tests/python/test_implant_enclosure.py`` checks these rules on each cell and on rows in which every cell meets itself in each flip, the double-height cells meet stacked single-height ones and a stacked pair of the kit's taps ends each row.
+
 hvtp covers the whole width of the cell from y = 1.25 um to the top edge, as in every cell of ``sky130_fd_sc_hd``, and the p devices under it are ``pfet_01v8_hvt``. Magic has no drawing type for hvtp, so the ``.mag`` view carries the rectangle as a ``MASKHINTS_HVTP`` property, which Magic writes to GDS whole. A cell without hvtp breaks the kit's rows. In ``signoff``'s abutment array, the hvtp of a kit cell and that of a tap in the flipped row above met at a single point where two copies of a cell without hvtp met diagonally (hvtp.1 and hvtp.2). Strips of hvtp along the cell's sides do not cure this. The inner edges of such strips lie on the 0.46 um site grid, offset by the strip width, so some placement always brings two of them in adjacent rows closer than the 0.38 um that hvtp.2 asks. Double-height cells draw hvtp across their whole width from y = 1.25 um to 4.19 um, as the kit's double-height cells do.
 
 Schmitt inverter
@@ -141,7 +143,7 @@ Double-height cells are 5.44 um tall on the project's site ``fostr_dbl`` (0.46 u
      - the whole width, every p device is ``pfet_01v8_hvt``
    * - psdm
      - 1.355 to 4.085
-     - stepped as in the buffer over the Schmitt stage, and 0.11 um clear of the flops' poly contacts
+     - stepped as in the buffer over the Schmitt stage, down to the flops' level 0.125 um left of the second flop's diffusion, and 0.11 um clear of the flops' poly contacts
    * - nsdm
      - to 1.015, and from 4.425
      - both n regions, 0.19 um past the outer edges

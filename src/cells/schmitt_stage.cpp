@@ -229,6 +229,7 @@ SchmittStage drawSchmittStage(Cell& cell, const SchmittInvSizes& sizes, const St
     stage.powerStrap = powerStrap;
     stage.psdmStep = psdmStep;
     stage.psdmHigh = psdmHigh;
+    stage.yContact = yCut;
     return stage;
 }
 SchmittBufferBody drawSchmittBuffer(Cell& cell, const SchmittBufSizes& sizes, const std::string& output) {

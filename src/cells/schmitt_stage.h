@@ -24,6 +24,7 @@ struct SchmittStage {
     Rect powerStrap;
     Coord psdmStep = 0;
     Coord psdmHigh = 0;
+    Rect yContact;
 };
 
 void checkSchmittSizes(const SchmittInvSizes& sizes);

@@ -140,11 +140,16 @@ std::unique_ptr<Cell> makeSchmittSync2(const SchmittSync2Sizes& sizes) {
     const Coord stripPsdm = kDiffTop - sizes.second.pWidth - kImplantEncloseDiff.value;
     if (sizes.first.pWidth != sizes.second.pWidth || sizes.clock.pWidth != sizes.first.pWidth)
         throw std::invalid_argument("the strips of both rows share one p width");
+    // psdm falls to the strips' level 0.125 um left of the second flop's diffusion (psd.5a), clear of the Y contact
+    const Coord licon9 = kPolyLiconToPdiff.value - kImplantEncloseDiff.value;
+    const Coord stripStep = secondLeft - kImplantEncloseDiff.value;
+    if (stripPsdm >= body.stage.psdmHigh || stripStep - licon9 < body.stage.yContact.right)
+        throw std::invalid_argument("psdm cannot fall to the strips' level clear of the Y contact");
     cell->addShape("psdm", Polygon{{{0, kPsdmBottom},
                                     {body.stage.psdmStep, kPsdmBottom},
                                     {body.stage.psdmStep, body.stage.psdmHigh},
-                                    {secondLeft, body.stage.psdmHigh},
-                                    {secondLeft, stripPsdm},
+                                    {stripStep, body.stage.psdmHigh},
+                                    {stripStep, stripPsdm},
                                     {width, stripPsdm},
                                     {width, upper(stripPsdm)},
                                     {0, upper(stripPsdm)}}});

@@ -11,7 +11,6 @@ import pytest
 from layout_checks import LayoutError, require_file
 
 REPOSITORY = Path(__file__).resolve().parents[2]
-CASES = REPOSITORY / "tests" / "cases" / "layout"
 
 
 def build_folder():
@@ -130,12 +129,17 @@ def layout_cell(request):
     return BuiltCell(request.param, build_folder())
 
 
-@pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    # the GDS and .mag cases are written afresh from their generator, so that none is committed
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+# the GDS and .mag cases are written afresh from their generator, so that none is committed
+def written_cases(tmp_path_factory, kind):
+    spec = importlib.util.spec_from_file_location(f"make_{kind}_cases",
+                                                  REPOSITORY / "tests" / "cases" / kind / "make_cases.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
-    folder = tmp_path_factory.mktemp("layout_cases")
+    folder = tmp_path_factory.mktemp(f"{kind}_cases")
     generator.write_cases(folder)
     return folder
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    return written_cases(tmp_path_factory, "layout")

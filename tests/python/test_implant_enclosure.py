@@ -1,24 +1,15 @@
-import importlib.util
-
 import pytest
 
-from conftest import REPOSITORY, build_folder, cell_names
+from conftest import build_folder, cell_names, written_cases
 from implant_enclosure import KIT_TAP, abutment_rows, enclosure_misses, file_misses, region
 from layout_checks import BOUNDARY, ROW_HEIGHT, LayoutError
-
-CASES = REPOSITORY / "tests" / "cases" / "implants"
 
 KNOWN_MISSES = {}
 
 
 @pytest.fixture(scope="module")
 def implant_cases(tmp_path_factory):
-    spec = importlib.util.spec_from_file_location("make_implant_cases", CASES / "make_cases.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    folder = tmp_path_factory.mktemp("implant_cases")
-    generator.write_cases(folder)
-    return folder
+    return written_cases(tmp_path_factory, "implants")
 
 
 # real cells, alone and abutted

@@ -290,7 +290,7 @@ The same reviewer confirmed by its own schematic runs that the thresholds lie wi
      - Both documents give it as the schematic's, and the drawn cell's as larger.
      - The settling bench, not built yet.
    * - IM1
-     - In ``fostr__schmitt_sync2_1`` psdm rose 5 nm, from 1.72 um to 1.725 um, exactly at the left edge of the second flop's p diffusion, so the corner of that diffusion was 0.12 um from psdm where psd.5a asks 0.125 um. The miss was found once in the cell and 25 times in ``signoff``'s abutment array (``rows_5.44um``), while ``signoff``'s ``drc`` and ``abutment`` passed.
+     - In ``fostr__schmitt_sync2_1`` psdm fell 5 nm, from the Schmitt stage's 1.725 um to the flops' 1.72 um, exactly at the left edge of the second flop's p diffusion, so the corner of that diffusion was 0.12 um from psdm where psd.5a asks 0.125 um. The miss was found once in the cell and 25 times in ``signoff``'s abutment array (``rows_5.44um``), while ``signoff``'s ``drc`` and ``abutment`` passed.
      - breaks a kit rule
      - psdm falls to the flops' level 0.125 um left of that diffusion. The generator refuses a layout in which psdm cannot fall there clear of the Schmitt stage's Y contact (licon.9).
      - ``tests/python/test_implant_enclosure.py``, which checks psd.5a, psd.5b, nsd.5a and nsd.5b on every cell and on rows of all cells in each flip, with hand-made cases at the limit, 5 nm short of it, a butted junction with and without its tap, the synchroniser's 5 nm step, and missing or garbled inputs. On the layout of commit cd25c67 it reported the one miss in the cell, 10 in its own rows and 25 in ``signoff``'s abutment array, and on the fixed layout none. ``signoff``'s ``drc``, ``abutment``, ``lvs`` and ``lef`` pass on the fixed layout, and its RC-extracted netlist from ``signoff extract`` equals that of commit cd25c67 apart from comment lines.

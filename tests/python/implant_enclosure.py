@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from layout_checks import BOUNDARY, ROW_HEIGHT, LayoutError, read_klayout
+from layout_checks import BOUNDARY, ROW_HEIGHT, LayoutError, layer_region, read_klayout
 
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -15,12 +15,7 @@ KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 def region(layout, cell, pair):
-    import klayout.db as db
-
-    index = layout.find_layer(*pair)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return layer_region(layout, cell, pair).merged()
 
 
 # psd.5a, psd.5b, nsd.5a and nsd.5b: implant around diffusion and tap, except along a butted junction
